@@ -1,0 +1,131 @@
+# ------------------------------------------------------------------
+# cells.py  leaf-cell parameter sets and their checks
+# ------------------------------------------------------------------
+import math
+import tomllib
+from pathlib import Path
+
+KIT = "sky130"
+GRID_UM = 0.005
+
+# kit limits per device
+DEVICE_LIMITS = {
+    "sky130_fd_pr__nfet_01v8":     {"min_w": 0.42, "min_l": 0.15},
+    "sky130_fd_pr__pfet_01v8":     {"min_w": 0.42, "min_l": 0.15},
+    "sky130_fd_pr__cap_mim_m3_1":  {"min_w": 1.0,  "min_l": 1.0, "max_w": 30.0, "max_l": 30.0},
+}
+
+# key, kind, device it sizes
+CELL_KEYS = {
+    "tgate": {
+        "wn":      ("length", "sky130_fd_pr__nfet_01v8"),
+        "ln":      ("length", "sky130_fd_pr__nfet_01v8"),
+        "wp":      ("length", "sky130_fd_pr__pfet_01v8"),
+        "lp":      ("length", "sky130_fd_pr__pfet_01v8"),
+        "fingers": ("count",  None),
+        "dummies": ("count0", None),
+    },
+    "mim_unit": {
+        "w": ("length", "sky130_fd_pr__cap_mim_m3_1"),
+        "l": ("length", "sky130_fd_pr__cap_mim_m3_1"),
+    },
+}
+
+
+class CellError(ValueError):
+    """A parameter set that no cell can be built from."""
+
+
+def on_grid(value):
+    steps = value / GRID_UM
+    return abs(steps - round(steps)) < 1e-6
+
+
+def _check_number(cell, key, value, kind):
+    where = f"{cell}.{key}"
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CellError(f"{where}: expected a number, got {value!r}")
+    if not math.isfinite(value):
+        raise CellError(f"{where}: expected a finite number, got {value!r}")
+    if kind == "count":
+        if not isinstance(value, int) or value < 1:
+            raise CellError(f"{where}: expected a whole number of at least 1, got {value!r}")
+    elif kind == "count0":
+        if not isinstance(value, int) or value < 0:
+            raise CellError(f"{where}: expected a whole number of at least 0, got {value!r}")
+    elif value <= 0:
+        raise CellError(f"{where}: expected a positive length in um, got {value!r}")
+    elif not on_grid(value):
+        raise CellError(f"{where}: {value} um is off the {GRID_UM} um manufacturing grid")
+
+
+def check_cell(cell, params, kit):
+    """Return the checked parameters of one cell, or raise CellError."""
+    if kit != KIT:
+        raise CellError(f"kit {kit!r} is not supported: only {KIT!r} is")
+    if cell not in CELL_KEYS:
+        raise CellError(f"unknown cell {cell!r}: known cells are {', '.join(sorted(CELL_KEYS))}")
+    if not isinstance(params, dict):
+        raise CellError(f"{cell}: expected a table of parameters")
+
+    keys = CELL_KEYS[cell]
+    for key in params:
+        if key not in keys:
+            raise CellError(f"{cell}.{key}: unknown parameter")
+    for key, (kind, _) in keys.items():
+        if key not in params:
+            raise CellError(f"{cell}.{key}: missing parameter")
+        _check_number(cell, key, params[key], kind)
+
+    # per-device limits
+    checked = dict(params)
+    fingers = checked.get("fingers", 1)
+    for key, (kind, device) in keys.items():
+        if device is None:
+            continue
+        limits = DEVICE_LIMITS[device]
+        value = checked[key]
+        if key.startswith("w"):
+            finger = value / fingers if cell == "tgate" else value
+            if finger < limits["min_w"] - 1e-9:
+                raise CellError(f"{cell}.{key}: {finger:g} um a finger is below the "
+                                f"{limits['min_w']} um minimum of {device}")
+            if cell == "tgate" and not on_grid(finger):
+                raise CellError(f"{cell}.{key}: {finger:g} um a finger is off the grid")
+            if "max_w" in limits and value > limits["max_w"]:
+                raise CellError(f"{cell}.{key}: {value} um is above the {limits['max_w']} um "
+                                f"maximum of {device}")
+        else:
+            if value < limits["min_l"] - 1e-9:
+                raise CellError(f"{cell}.{key}: {value} um is below the {limits['min_l']} um "
+                                f"minimum of {device}")
+            if "max_l" in limits and value > limits["max_l"]:
+                raise CellError(f"{cell}.{key}: {value} um is above the {limits['max_l']} um "
+                                f"maximum of {device}")
+    return checked
+
+
+def load_cells(path):
+    """Read a cell parameter file and check every cell in it."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise CellError(f"{path}: cannot read ({err.strerror})") from err
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as err:
+        raise CellError(f"{path}: not valid TOML ({err})") from err
+
+    kit = data.get("kit")
+    if kit is None:
+        raise CellError(f"{path}: kit: missing key")
+    cells = {}
+    for name, params in data.items():
+        if name == "kit":
+            continue
+        cells[name] = check_cell(name, params, kit)
+    for name in CELL_KEYS:
+        if name not in cells:
+            raise CellError(f"{path}: {name}: missing cell")
+    return kit, cells

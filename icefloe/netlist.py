@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------
+# netlist.py  schematic netlists rendered from Jinja2 templates
+# ------------------------------------------------------------------
+from pathlib import Path
+
+import jinja2
+
+from icefloe.cells import CellError, check_cell
+
+TEMPLATES = Path(__file__).parent / "templates"
+GENERATOR = "icefloe.netlist"
+
+_environment = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(TEMPLATES),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+
+def render(cell, params, kit):
+    """Return the schematic netlist of one cell as text."""
+    checked = check_cell(cell, params, kit)
+    name = f"{cell}.sp.j2"
+    try:
+        template = _environment.get_template(name)
+    except jinja2.TemplateNotFound as err:
+        raise CellError(f"{cell}: no netlist template {name}") from err
+    return template.render(cell=cell, p=checked, generator=GENERATOR,
+                           template=f"icefloe/templates/{name}")
+
+
+def write(cell, params, kit, path):
+    text = render(cell, params, kit)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

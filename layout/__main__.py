@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------
+# __main__.py  builds the GDS of the drawn cells
+# ------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+from icefloe.cells import CellError, load_cells
+from layout import mim_unit, tgate
+from layout.gdsout import write_gds
+
+GENERATORS = {"tgate": tgate, "mim_unit": mim_unit}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m layout")
+    parser.add_argument("cell", nargs="*", help="cells to draw (default: all)")
+    parser.add_argument("--cells", default="specs/cells.toml")
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+    try:
+        _, cells = load_cells(args.cells)
+    except CellError as err:
+        print(f"layout: error: {err}", file=sys.stderr)
+        return 1
+    for name in args.cell or sorted(GENERATORS):
+        if name not in GENERATORS:
+            print(f"layout: error: no generator for {name!r}", file=sys.stderr)
+            return 1
+        design = GENERATORS[name].generate(cells[name])
+        path = Path(args.out) / f"{name}.gds"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        write_gds(design, path, name)
+        print(f"wrote {path}")
+    return 0
+
+
+raise SystemExit(main())

@@ -1,0 +1,14 @@
+# a fractional finger count
+kit = "sky130"
+
+[tgate]
+wn      = 2.0
+ln      = 0.15
+wp      = 4.0
+lp      = 0.15
+fingers = 1.5
+dummies = 1
+
+[mim_unit]
+w = 6.9
+l = 6.9

@@ -1,0 +1,11 @@
+# the MIM unit left out
+kit = "sky130"
+
+[tgate]
+wn      = 2.0
+ln      = 0.15
+wp      = 4.0
+lp      = 0.15
+fingers = 2
+dummies = 1
+

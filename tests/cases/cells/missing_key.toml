@@ -1,0 +1,13 @@
+# the pfet length left out
+kit = "sky130"
+
+[tgate]
+wn      = 2.0
+ln      = 0.15
+wp      = 4.0
+fingers = 2
+dummies = 1
+
+[mim_unit]
+w = 6.9
+l = 6.9

@@ -1,0 +1,14 @@
+# a kit that is not on this machine
+kit = "nokit"
+
+[tgate]
+wn      = 2.0
+ln      = 0.15
+wp      = 4.0
+lp      = 0.15
+fingers = 2
+dummies = 1
+
+[mim_unit]
+w = 6.9
+l = 6.9
