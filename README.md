@@ -39,8 +39,8 @@ signed off. `SIGNOFF OPEN` means every failing item stands in
 while that file holds a row.
 
 Python packages come from `pyproject.toml`: numpy, Jinja2, PyYAML, laygo2
-0.6.9 (which does not declare numpy and PyYAML itself), the klayout module
-and pytest.
+0.6.9, matplotlib, the klayout module and pytest. laygo2 imports numpy,
+PyYAML and matplotlib without declaring them, so the project names them.
 
 ## 3. Layout
 
