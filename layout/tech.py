@@ -50,11 +50,7 @@ LAYERS = {
 # Design rules (nm)
 # ==================================================================
 RULES = {
-    "poly_width":          150,
-    "poly_space":          210,
     "poly_endcap":         130,
-    "poly_diff_space":      75,
-    "diff_space":          270,
     "contact":             170,
     "licon_space":         170,
     "licon_diff_encl":      40,
@@ -63,39 +59,28 @@ RULES = {
     "licon_poly_encl":      50,
     "licon_poly_encl_end":  80,
     "licon_tap_encl_end":  120,
-    "poly_licon_diff_space": 190,
-    "poly_licon_pdiff_space": 235,
     "npc_licon_encl":      100,
-    "npc_gate_space":       90,
-    "li_width":            170,
-    "li_space":            170,
     "li_licon_encl_end":    80,
     "mcon_space":          190,
-    "m1_width":            140,
-    "m1_space":            140,
     "m1_mcon_encl":         30,
     "m1_mcon_encl_end":     60,
-    "m1_min_area":       83000,
     "via1":                150,
-    "via1_space":          170,
     "via1_m1_encl":         55,
     "via1_m1_encl_end":     85,
     "via1_m2_encl":         55,
     "via1_m2_encl_end":     85,
     "implant_encl":        125,
     "nwell_pdiff_encl":    180,
-    "nwell_ndiff_space":   340,
     "via3":                200,
     "via3_space":          200,
     "capm_via3_encl":      140,
     "m3_capm_encl":        140,
     "m4_via3_encl":         65,
-    "m4_width":            300,
 }
 
 # Transistor row pitches that follow from the rules above. The source and
 # drain strip is one licon wide with the licon-to-gate space each side.
-SD_STRIP = RULES["contact"] + 2 * RULES["licon_gate_space"]       # 280
+SD_STRIP = RULES["contact"] + 2 * RULES["licon_gate_space"]
 TAP_GAP = 680       # diffusion edge to tap edge, clears the dummy gate contact
 GATE_CONTACT = 240  # diffusion edge to gate strap licon, over 0.235 um to p+ diffusion
 DUMMY_CONTACT = 270 # diffusion edge to dummy gate licon, clears the column li ends

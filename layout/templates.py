@@ -86,7 +86,7 @@ def contact_row(length, size, space, margin):
     if room < size:
         return []
     count = (room - size) // (size + space) + 1
-    span = count * size + (count - 1) * (size + space - size)
+    span = count * size + (count - 1) * space
     start = snap(margin + (room - span) // 2)
     return [start + i * (size + space) for i in range(count)]
 

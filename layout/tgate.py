@@ -43,12 +43,13 @@ def generate(params):
     # a on the nmos side and b on the pmos side, one met2 strap each
     tracks = [wn // 2, p_origin - wp // 2]
     routes = routing_grid_m1m2(pitch, tracks, templates.VIA1)
-    columns = range(fingers + 2 * params["dummies"] + 1)
     dummies = params["dummies"]
-    net = {k: ("a" if (k - dummies) % 2 == 0 else "b") for k in columns}
+    columns = range(fingers + 2 * dummies + 1)
+    # fingers alternate a, b, a; an end dummy shorts its column to the next
+    net = {}
     for k in columns:
-        if not dummies <= k <= dummies + fingers:
-            net[k] = "a"
+        inner = min(max(k, dummies), dummies + fingers)
+        net[k] = "b" if (inner - dummies) % 2 else "a"
     for k in columns:
         design.route(grid=routes, mn=[[k, 0], [k, 1]])
     for row, name in enumerate(("a", "b")):

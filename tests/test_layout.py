@@ -107,12 +107,31 @@ def test_mim_outline(tmp_path):
     assert plate.area() * layout.dbu ** 2 == pytest.approx(params["w"] * params["l"])
 
 
-def test_finger_count_sets_the_columns(tmp_path):
-    layout, params, _ = build("tgate", tmp_path)
-    mcon = layout.find_layer(*LAYERS[("via1", "drawing")])
-    vias = kdb.Region(layout.top_cell().begin_shapes_rec(mcon))
-    # one via per column: a on the outer and shared columns, b between fingers
-    assert vias.count() == params["fingers"] + 2 * params["dummies"] + 1
+def strap_columns(layout):
+    """Via1 x positions on the lower (a) and upper (b) met2 strap."""
+    index = layout.find_layer(*LAYERS[("via1", "drawing")])
+    vias = [shape.box.center() for shape in layout.top_cell().shapes(index).each()]
+    rows = sorted({point.y for point in vias})
+    assert len(rows) == 2
+    return [sorted(point.x for point in vias if point.y == row) for row in rows]
+
+
+@pytest.mark.parametrize("case, a_columns, b_columns", [
+    ("good",        [0, 1, 3, 4], [2]),
+    ("odd_fingers", [0, 1, 3],    [2, 4, 5]),
+])
+def test_columns_follow_the_fingers(case, a_columns, b_columns, tmp_path):
+    # an end dummy takes the net of the column beside it, so it is shorted
+    layout, params, kit = build("tgate", tmp_path, CASES / f"{case}.toml")
+    pitch = 150 + 280
+    a_vias, b_vias = strap_columns(layout)
+    first = min(a_vias + b_vias)
+    assert [(x - first) // pitch for x in a_vias] == a_columns
+    assert [(x - first) // pitch for x in b_vias] == b_columns
+    text = netlist.render("tgate", params, kit)
+    right = "a" if params["fingers"] % 2 == 0 else "b"
+    assert f"XMND2 {right} vss {right} vss" in text
+    assert f"XMPD2 {right} vdd {right} vdd" in text
 
 
 # ==================================================================
