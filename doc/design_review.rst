@@ -164,6 +164,11 @@ release.
      - Test or run
      - Status
    * - DR-1
+     - rows tgate_ron and tgate_ron_650mv on the extracted transmission gate,
+       on-resistance over 0.1 V to 0.65 V at five corners and at 1.62 V and
+       −40 °C for every process (recorded without a bound)
+     - in place
+   * - DR-1
      - settling and coefficient rows at sf_1v62_m40c
      - planned
    * - DR-1
@@ -229,9 +234,11 @@ release.
      - signoff run fails a binding row whose bench is missing
      - in place
 
-The DR-11 check is the only one in place. ``signoff/cp_integrator.toml``
-includes the locked limits, so all binding rows are listed, and each row stands
-as pending until its bench is built.
+Two checks are in place. The on-resistance rows of the drawn transmission
+gate give DR-1 its first measured figures (see the datasheet of the leaf
+cells, Section 1.2). ``signoff/cp_integrator.toml`` includes the locked
+limits, so all binding rows are listed, and each row stands as pending until
+its bench is built.
 
 
 2. Cases from a second reading
@@ -283,7 +290,9 @@ built. Table 3 lists the cases and their rules.
      - V_ref,cm is fixed at 0.30 V, so the reference drive stays within
        0.1 V to 0.5 V. The settling bench runs at both full-scale reference
        values, with the input chosen for the 150 mV step.
-     - not built yet; listed as pending
+     - The drawn gate measures at most 6.8 kΩ at 0.65 V and 1.62 V, −40 °C
+       (row tgate_ron_650mv), which gives 3.4 ns with 0.5 pF, so the case
+       does not hold for it. The bench rule is kept and listed as pending.
    * - C-4
      - The specification gives no output swing, so dc_gain and settling are
        proved only near zero output.

@@ -63,6 +63,7 @@ with a pin shape and a label for each port.
 | `icefloe/`          | the tool: cell parameters, netlist templates, command line |
 | `specs/cells.toml`  | device sizes of the drawn leaf cells                      |
 | `layout/`           | laygo2 technology, templates, generators, GDS writer      |
+| `benches/`          | ngspice decks that signoff runs on the extracted cells    |
 | `signoff/`          | configuration, copied limits, pending list                |
-| `tests/`            | pytest, `cases/` (own inputs), `fixtures/`, `faults/`     |
-| `doc/`              | design review table                                      |
+| `tests/`            | pytest and `cases/`, its own input files                  |
+| `doc/`              | datasheet of the leaf cells, design review table          |
