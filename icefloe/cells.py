@@ -77,6 +77,10 @@ def check_cell(cell, params, kit):
             raise CellError(f"{cell}.{key}: missing parameter")
         _check_number(cell, key, params[key], kind)
 
+    # the finger row takes one end dummy a side at most
+    if params.get("dummies", 0) > 1:
+        raise CellError(f"{cell}.dummies: {params['dummies']} a side, the finger row takes 0 or 1")
+
     # per-device limits
     checked = dict(params)
     fingers = checked.get("fingers", 1)

@@ -25,6 +25,7 @@ REJECTED = [
     ("off_grid",        "tgate.wp: 4.002 um is off the 0.005 um manufacturing grid"),
     ("zero_fingers",    "tgate.fingers: expected a whole number of at least 1"),
     ("half_finger",     "tgate.fingers: expected a whole number of at least 1"),
+    ("two_dummies",     "tgate.dummies: 2 a side, the finger row takes 0 or 1"),
     ("unknown_key",     "tgate.spacing: unknown parameter"),
     ("missing_key",     "tgate.lp: missing parameter"),
     ("missing_cell",    "mim_unit: missing cell"),
