@@ -109,6 +109,15 @@ def check_cell(cell, params, kit):
     return checked
 
 
+def end_dummy_nets(fingers):
+    """Nets of the left and right end dummies of a finger row.
+
+    Fingers alternate a, b, a from the left, and each end dummy is shorted
+    to the column beside it, so the right one is on b for an odd count.
+    """
+    return "a", "a" if fingers % 2 == 0 else "b"
+
+
 def load_cells(path):
     """Read a cell parameter file and check every cell in it."""
     path = Path(path)

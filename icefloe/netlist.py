@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from icefloe.cells import CellError, check_cell
+from icefloe.cells import CellError, check_cell, end_dummy_nets
 
 TEMPLATES = Path(__file__).parent / "templates"
 GENERATOR = "icefloe.netlist"
@@ -25,7 +25,8 @@ def render(cell, params, kit):
         template = _environment.get_template(name)
     except jinja2.TemplateNotFound as err:
         raise CellError(f"{cell}: no netlist template {name}") from err
-    return template.render(cell=cell, p=checked, generator=GENERATOR,
+    dummy_nets = end_dummy_nets(checked["fingers"]) if "fingers" in checked else ()
+    return template.render(cell=cell, p=checked, dummy_nets=dummy_nets, generator=GENERATOR,
                            template=f"icefloe/templates/{name}")
 
 

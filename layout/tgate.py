@@ -5,6 +5,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
+from icefloe.cells import end_dummy_nets
 from layout import templates
 from layout.gdsout import outline
 from layout.tech import GATE_GAP, MFG_GRID, gate_pitch, placement_grid, routing_grid_m1m2, to_nm
@@ -45,11 +46,10 @@ def generate(params):
     routes = routing_grid_m1m2(pitch, tracks, templates.VIA1)
     dummies = params["dummies"]
     columns = range(fingers + 2 * dummies + 1)
-    # fingers alternate a, b, a; an end dummy shorts its column to the next
-    net = {}
-    for k in columns:
-        inner = min(max(k, dummies), dummies + fingers)
-        net[k] = "b" if (inner - dummies) % 2 else "a"
+    # fingers alternate a, b, a; the outer dummy columns follow the netlist
+    net = {k: "b" if (k - dummies) % 2 else "a" for k in columns}
+    if dummies:
+        net[columns[0]], net[columns[-1]] = end_dummy_nets(fingers)
     for k in columns:
         design.route(grid=routes, mn=[[k, 0], [k, 1]])
     for row, name in enumerate(("a", "b")):
