@@ -1,0 +1,4 @@
+# a file that is not TOML
+kit = "sky130
+[timing
+osr = 
