@@ -6,11 +6,17 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 CONFIG  := signoff/cp_integrator.toml
 CELLS   := specs/cells.toml
+SPEC    := specs/cp_integrator.toml
+TABLES  := build/tables
 LEAVES  := tgate mim_unit
 
-.PHONY: all setup netlists layout tables size views signoff test clean
+# inputs of the device tables
+TABLE_SOURCES := $(SPEC) $(addprefix icefloe/, characterise.py grid.py mismatch.py rawfile.py \
+                   spec.py spice.py templates/sweep.sp.j2 templates/mismatch.sp.j2)
 
-all: signoff
+.PHONY: all setup netlists layout tables figures point-cost size views signoff test clean
+
+all: tables signoff
 
 # ==================================================================
 # Set-up
@@ -32,7 +38,21 @@ netlists: setup
 layout: setup
 	$(BIN)/python -m layout --cells $(CELLS) --out build/gds $(LEAVES)
 
-tables size views:
+$(TABLES)/.built: $(BIN)/.installed $(TABLE_SOURCES)
+	$(BIN)/icefloe characterise --spec $(SPEC) --out $(TABLES)
+	touch $@
+
+tables: $(TABLES)/.built
+
+# figures of doc/characterisation.rst, committed
+figures: tables
+	$(BIN)/icefloe plots --spec $(SPEC) --tables $(TABLES) --out doc/figures
+
+# batch against one process a point, outside CI
+point-cost: setup
+	$(BIN)/icefloe point-cost --spec $(SPEC) --corner tt --points 20 --out build/pointcost
+
+size views:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
@@ -42,7 +62,7 @@ tables size views:
 signoff: netlists layout
 	signoff run $(CONFIG)
 
-test: netlists layout
+test: netlists layout tables
 	$(BIN)/python -m pytest -q
 	signoff run $(CONFIG)
 

@@ -2,18 +2,28 @@
 # cli.py  icefloe command line
 # ------------------------------------------------------------------
 import argparse
+import resource
 import sys
+import time
+from pathlib import Path
 
 from icefloe import netlist
 from icefloe.cells import CellError, load_cells
 
 NOT_BUILT = {
-    "characterise": "the gm/ID tables",
-    "size":         "the sizing core",
-    "table1":       "the Table I recomputation",
+    "size":   "the sizing core",
+    "table1": "the Table I recomputation",
 }
 
 
+def _children_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ==================================================================
+# Commands
+# ==================================================================
 def _netlist(args):
     kit, cells = load_cells(args.cells)
     names = args.cell or sorted(cells)
@@ -23,6 +33,57 @@ def _netlist(args):
         path = netlist.write(name, cells[name], kit, f"{args.out}/{name}.spice")
         print(f"wrote {path}")
     return 0
+
+
+def _characterise(args):
+    from icefloe import characterise, mismatch
+    from icefloe.spec import load_spec
+
+    spec = load_spec(args.spec)
+    start, cpu = time.monotonic(), _children_cpu_seconds()
+    times = characterise.build(spec, args.out, jobs=args.jobs)
+    for corner, seconds in times.items():
+        print(f"wrote {characterise.table_path(args.out, corner)} in {seconds:.1f} s")
+
+    result = mismatch.monte_carlo(spec.nfet, spec.pfet, Path(args.out) / "run" / "mismatch")
+    path = Path(args.out) / "mismatch.json"
+    mismatch.write(result, path)
+    mismatch.check(result)
+    print(f"wrote {path}")
+
+    wall = time.monotonic() - start
+    print(f"characterise: {wall:.1f} s wall time, "
+          f"{_children_cpu_seconds() - cpu:.1f} core-seconds of ngspice")
+    return 0
+
+
+def _plots(args):
+    from icefloe import plots
+    from icefloe.spec import load_spec
+    from icefloe.tables import load_tables
+
+    spec = load_spec(args.spec)
+    tables = load_tables(args.tables, spec)
+    for path in plots.write_all(spec, tables, args.out):
+        print(f"wrote {path}")
+    return 0
+
+
+def _point_cost(args):
+    from icefloe import pointcost
+
+    return pointcost.main(["--spec", args.spec, "--corner", args.corner,
+                           "--points", str(args.points), "--out", args.out])
+
+
+# ==================================================================
+# Entry
+# ==================================================================
+def _errors():
+    """Every error class that ends a command with a message and exit 1."""
+    from icefloe import characterise, mismatch, rawfile, spice, spec, tables
+    return (CellError, spec.SpecError, tables.TableError, characterise.CharacteriseError,
+            mismatch.MismatchError, rawfile.RawError, spice.SpiceError)
 
 
 def main(argv=None):
@@ -35,6 +96,27 @@ def main(argv=None):
     sub.add_argument("--out", default="build/netlist")
     sub.set_defaults(run=_netlist)
 
+    sub = commands.add_parser("characterise", help="build the device tables of every corner")
+    sub.add_argument("--spec", default="specs/cp_integrator.toml")
+    sub.add_argument("--out", default="build/tables")
+    sub.add_argument("--jobs", type=int, default=None,
+                     help="corners run at once (default: one per core, at most one per corner)")
+    sub.set_defaults(run=_characterise)
+
+    sub = commands.add_parser("plots", help="draw the characterisation curves from the tables")
+    sub.add_argument("--spec", default="specs/cp_integrator.toml")
+    sub.add_argument("--tables", default="build/tables")
+    sub.add_argument("--out", default="doc/figures")
+    sub.set_defaults(run=_plots)
+
+    sub = commands.add_parser("point-cost",
+                              help="time a batch corner against one ngspice run per point")
+    sub.add_argument("--spec", default="specs/cp_integrator.toml")
+    sub.add_argument("--corner", default="tt")
+    sub.add_argument("--points", type=int, default=20)
+    sub.add_argument("--out", default="build/pointcost")
+    sub.set_defaults(run=_point_cost)
+
     for name, what in NOT_BUILT.items():
         sub = commands.add_parser(name, help=f"{what} (not built yet)")
         sub.add_argument("rest", nargs="*")
@@ -44,8 +126,11 @@ def main(argv=None):
     if args.run is None:
         print(f"icefloe {args.command}: {args.what} are not built yet", file=sys.stderr)
         return 2
+    if getattr(args, "jobs", None) is not None and args.jobs < 1:
+        print(f"icefloe {args.command}: error: --jobs must be at least 1", file=sys.stderr)
+        return 1
     try:
         return args.run(args)
-    except CellError as err:
+    except _errors() as err:
         print(f"icefloe {args.command}: error: {err}", file=sys.stderr)
         return 1
