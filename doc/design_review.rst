@@ -20,9 +20,13 @@ The following parts are built in this release:
 * the cell ``mim_unit``, one cap_mim_m3_1 unit of about 100 fF,
 * the schematic netlists of both cells,
 * the signoff configuration ``signoff/cp_integrator.toml``, which runs DRC, LVS
-  and extraction on both cells.
+  and extraction on both cells,
+* the specification file ``specs/cp_integrator.toml`` and its loader,
+* the device tables of nfet_01v8 and pfet_01v8 at five corners, their lookup,
+  and the threshold mismatch read from the kit (see the datasheet of the
+  device characterisation).
 
-The tables, the sizing tool, the OTA, the capacitor array, the SC-CMFB, the
+The sizing tool, the OTA, the capacitor array, the SC-CMFB, the
 block layout, the benches, the planted faults and the hand-over views are not
 built yet. A test or run that belongs to one of them is marked "planned".
 
@@ -169,6 +173,12 @@ release.
        −40 °C for every process (recorded without a bound)
      - in place
    * - DR-1
+     - switch tables of on-resistance, junction capacitance and junction
+       current against node voltage at every corner, supply and temperature
+       (``make tables``); composed for the leaf-cell gate they agree with
+       tgate_ron_650mv to three digits
+     - in place
+   * - DR-1
      - settling and coefficient rows at sf_1v62_m40c
      - planned
    * - DR-1
@@ -221,22 +231,31 @@ release.
      - predicted beside extracted settling error in the datasheet
      - planned
    * - DR-8
+     - device tables at 125 °C, with gm/ID read at a fixed ID/W (pfet_01v8 at
+       100 nA/µm and L = 1 µm gives 13.9 S/A at 125 °C against 16.9 S/A at
+       27 °C); the lookup refuses a gm/ID that a table does not reach
+     - in place
+   * - DR-8
      - sizing test at the 125 °C tables
      - planned
    * - DR-9
      - CI time reported by each issue
      - planned
    * - DR-10
-     - cases in ``tests/cases`` for an inconsistent fs, OSR and bandwidth and
-       for a missing or off-grid table
-     - planned
+     - cases in ``tests/cases/spec`` for an inconsistent fs, OSR and
+       bandwidth (OSR 64, and rates just inside and just outside 0.1 %), and
+       table-set tests with a corner deleted, a garbled file and an axis off
+       the grid, each refused with the corner named
+     - in place
    * - DR-11
      - signoff run fails a binding row whose bench is missing
      - in place
 
-Two checks are in place. The on-resistance rows of the drawn transmission
+Five checks are in place. The on-resistance rows of the drawn transmission
 gate give DR-1 its first measured figures (see the datasheet of the leaf
-cells, Section 1.2). ``signoff/cp_integrator.toml`` includes the locked
+cells, Section 1.2). The device tables and the checks of the specification
+file and the table set cover the table side of DR-1, DR-8 and DR-10 (see the
+datasheet of the device characterisation). ``signoff/cp_integrator.toml`` includes the locked
 limits, so all binding rows are listed, and each row stands as pending until
 its bench is built.
 
@@ -300,7 +319,8 @@ built. Table 3 lists the cases and their rules.
        dc_gain and settling error over zero output and both ends of the swing
        are reported, with the 0.4 pF next-stage load reset in Φ2 and
        reconnected in Φ1.
-     - not built yet; listed as pending
+     - The ±0.3 V swing is in the specification file. The benches are not
+       built yet and are listed as pending.
 
 Note that C-1 and C-3 together leave V_X = 0.30 V + 2(vcmi − vin,cm), which
 moves by 0.2 V over the input common-mode range. The tool must choose vcmi so
