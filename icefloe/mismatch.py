@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # mismatch.py  threshold mismatch of the kit and its Monte Carlo check
 # ------------------------------------------------------------------
-import json
 import math
 import re
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import jinja2
 import numpy
 
-from icefloe import spice
+from icefloe import results, spice
 
 # kit files beside the combined library
 MODELS_FOLDER = "continuous"
@@ -398,14 +397,7 @@ def monte_carlo(nfet, pfet, folder, seed=SEED, samples=SAMPLES, geometries=GEOME
 # ==================================================================
 
 def write(result, path):
-    path = Path(path)
-    try:
-        text = json.dumps(result, indent=2, allow_nan=False)
-    except ValueError as err:
-        raise MismatchError(f"{path}: result holds a value JSON cannot carry ({err})") from err
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text + "\n")
-    return path
+    return results.write_json(result, path, MismatchError)
 
 
 def _number(value):

@@ -1,0 +1,17 @@
+# ------------------------------------------------------------------
+# results.py  JSON result files of the measurements
+# ------------------------------------------------------------------
+import json
+from pathlib import Path
+
+
+def write_json(result, path, error=ValueError):
+    """Write a result as JSON, refusing NaN and infinity with error."""
+    path = Path(path)
+    try:
+        text = json.dumps(result, indent=2, allow_nan=False)
+    except ValueError as err:
+        raise error(f"{path}: result holds a value JSON cannot carry ({err})") from err
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text + "\n")
+    return path
