@@ -111,12 +111,17 @@ def render(spec, corner, library):
 # ==================================================================
 # Results
 # ==================================================================
-def _vector(vectors, device, quantity, path):
-    key = f"@m.x{device['name']}.m{device['model']}[{quantity}]"
+def _name(vectors, key, path):
+    """The name ngspice gave a saved op parameter, which may be wrapped in i() or v()."""
     for name in (key, f"i({key})", f"v({key})"):
         if name in vectors:
-            return vectors[name]
+            return name
     raise CharacteriseError(f"{path}: no vector {key}")
+
+
+def _vector(vectors, device, quantity, path):
+    key = f"@m.x{device['name']}.m{device['model']}[{quantity}]"
+    return vectors[_name(vectors, key, path)]
 
 
 def _check_axis(values, expected, what, path):
@@ -124,7 +129,17 @@ def _check_axis(values, expected, what, path):
         raise CharacteriseError(f"{path}: {what} is off the expected grid")
 
 
-def _dc_tables(spec, folder, axes, sweep):
+def _sweep(vectors, name, shape, path):
+    """A saved vector of a two-source DC sweep as (vds, vgs)."""
+    if name not in vectors:
+        raise CharacteriseError(f"{path}: no vector {name}")
+    values = vectors[name]
+    if values.size != shape[0] * shape[1]:
+        raise CharacteriseError(f"{path}: {values.size} points, expected {shape[0] * shape[1]}")
+    return values.reshape(shape)
+
+
+def _dc_tables(folder, axes, sweep):
     shape = (len(axes["temp"]), len(grid.L_UM), len(grid.WF_UM), len(grid.VSB),
              len(axes["vgs"]), len(axes["vds"]))
     tables = {f"{kind}/{name}": np.full(shape, np.nan, dtype=np.float32)
@@ -135,25 +150,24 @@ def _dc_tables(spec, folder, axes, sweep):
         for b_index in range(len(grid.VSB)):
             path = folder / f"dc_{t_index}_{b_index}.raw"
             vectors = rawfile.read(path)
-            for node, axis in (("v(g)", "vgs"), ("v(d)", "vds")):
-                if node not in vectors:
-                    raise CharacteriseError(f"{path}: no vector {node}")
-            _check_axis(vectors["v(g)"].reshape(sweep_shape)[0], axes["vgs"], "vgs", path)
-            _check_axis(vectors["v(d)"].reshape(sweep_shape)[:, 0], axes["vds"], "vds", path)
+            _check_axis(_sweep(vectors, "v(g)", sweep_shape, path)[0], axes["vgs"], "vgs", path)
+            _check_axis(_sweep(vectors, "v(d)", sweep_shape, path)[:, 0], axes["vds"], "vds",
+                        path)
 
             for device in sweep:
                 kind = device["kind"]
                 l_index = grid.L_UM.index(device["l"])
                 w_index = grid.WF_UM.index(device["w"])
                 for quantity, name, sign, per_width in DEVICE_QUANTITIES:
-                    values = _vector(vectors, device, quantity, path).reshape(sweep_shape).T
+                    key = f"@m.x{device['name']}.m{device['model']}[{quantity}]"
+                    values = _sweep(vectors, _name(vectors, key, path), sweep_shape, path).T
                     values = sign * values / (device["w"] if per_width else 1.0)
                     tables[f"{kind}/{name}"][t_index, l_index, w_index, b_index] = values
             path.unlink()
     return tables
 
 
-def _switch_tables(spec, folder, axes, halves):
+def _switch_tables(folder, axes, halves):
     shape = (len(axes["temp"]), len(axes["tg_vdd"]), len(grid.WF_UM), len(axes["tg_node"]))
     tables = {f"{kind}/{name}": np.full(shape, np.nan, dtype=np.float32)
               for kind in KINDS for name in ("switch_g_w", "switch_cj_w", "switch_ij_w")}
@@ -182,7 +196,7 @@ def _switch_tables(spec, folder, axes, halves):
     return tables
 
 
-def _noise_tables(spec, folder, axes, sweep):
+def _noise_tables(folder, axes, sweep):
     shape = (len(axes["temp"]), len(grid.L_UM), len(grid.WF_UM), len(grid.NOISE_VDS),
              len(axes["noise_vgs"]), len(grid.NOISE_FREQ))
     tables = {f"{kind}/sid_w": np.full(shape, np.nan, dtype=np.float32) for kind in KINDS}
@@ -235,9 +249,9 @@ def build_corner(spec, corner, out):
     axes = grid.expected(spec)
     sweep = devices(spec)
     try:
-        dc = _dc_tables(spec, folder, axes, sweep)
-        switch = _switch_tables(spec, folder, axes, switches(spec))
-        noise = _noise_tables(spec, folder, axes, sweep)
+        dc = _dc_tables(folder, axes, sweep)
+        switch = _switch_tables(folder, axes, switches(spec))
+        noise = _noise_tables(folder, axes, sweep)
     except (rawfile.RawError, CharacteriseError) as err:
         raise CharacteriseError(f"{corner}: {err}") from err
     for name, values in {**dc, **switch, **noise}.items():

@@ -123,3 +123,26 @@ def test_command_refuses_zero_jobs(tmp_path):
     assert result.returncode == 1
     assert "--jobs must be at least 1" in result.stderr
     assert not (tmp_path / "tables").exists()
+
+
+# ==================================================================
+# Sweep vectors
+# ==================================================================
+def test_sweep_vector_is_shaped_by_vds_then_vgs():
+    values = np.arange(6.0)
+    shaped = characterise._sweep({"v(g)": values}, "v(g)", (2, 3), "a.raw")
+    assert shaped.tolist() == [[0.0, 1.0, 2.0], [3.0, 4.0, 5.0]]
+
+
+def test_sweep_vector_refuses_a_short_or_missing_sweep():
+    with pytest.raises(characterise.CharacteriseError, match="5 points, expected 6"):
+        characterise._sweep({"v(g)": np.zeros(5)}, "v(g)", (2, 3), "a.raw")
+    with pytest.raises(characterise.CharacteriseError, match="no vector v\\(d\\)"):
+        characterise._sweep({"v(g)": np.zeros(6)}, "v(d)", (2, 3), "a.raw")
+
+
+@pytest.mark.parametrize("stored", ["@m.xn.mdev[gm]", "i(@m.xn.mdev[gm])", "v(@m.xn.mdev[gm])"])
+def test_op_parameter_names(stored):
+    assert characterise._name({stored: np.zeros(1)}, "@m.xn.mdev[gm]", "a.raw") == stored
+    with pytest.raises(characterise.CharacteriseError, match="no vector @m.xn.mdev\\[gds\\]"):
+        characterise._name({stored: np.zeros(1)}, "@m.xn.mdev[gds]", "a.raw")
