@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 import json
 import math
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,25 +10,11 @@ import pytest
 
 from icefloe import grid, pointcost
 from icefloe.pointcost import Point, PointCostError
+from standin import Spec
 
 ROOT   = Path(__file__).parents[1]
 CASES  = ROOT / "tests" / "cases" / "pointcost"
 OUTPUT = CASES / "nfet_125c.out"
-
-
-@dataclass
-class Spec:
-    temp_min:       float = -40.0
-    temp_nominal:   float = 27.0
-    temp_max:       float = 125.0
-    supply_min:     float = 1.62
-    supply_nominal: float = 1.8
-    supply_max:     float = 1.98
-    nfet:           str   = "sky130_fd_pr__nfet_01v8"
-    pfet:           str   = "sky130_fd_pr__pfet_01v8"
-    corners:        tuple = ("tt", "ss")
-    path:           str   = "test spec"
-
 
 SPEC = Spec()
 

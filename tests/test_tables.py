@@ -7,25 +7,13 @@ import os
 import re
 import shutil
 import zipfile
-from dataclasses import dataclass
 
 import numpy as np
 import pytest
 
 from icefloe import grid, tables
 from icefloe.tables import TableError, load_tables
-
-
-@dataclass
-class Spec:
-    temp_min:       float = -40.0
-    temp_nominal:   float = 27.0
-    temp_max:       float = 125.0
-    supply_min:     float = 1.62
-    supply_nominal: float = 1.8
-    supply_max:     float = 1.98
-    corners:        tuple = ("tt", "ss")
-
+from standin import Spec
 
 SPEC = Spec()
 META = {"corner": "tt", "kit": "sky130", "generator": "icefloe.characterise",
