@@ -267,17 +267,16 @@ A peer tool that simulates point by point starts one ngspice process for
 each bias point, loads the kit and runs one device. ``make point-cost``
 measures both side by side in one run at tt: the batch corner, then 20 grid
 points each in its own process with the same op parameters and noise
-analysis. The run of ``icefloe point-cost`` on the same commit gave the
-figures in the following table.
+analysis. The run on commit 3a6377a gave the figures in the following table.
 
 =============================  ===============  =================  ==============
 Method                         Points           Core-seconds       Per point
 =============================  ===============  =================  ==============
-batch, one process a corner    2,391,120 (DC)   52.6               22 µs
-one process a point            20               90.7               4.53 s
+batch, one process a corner    2,391,120 (DC)   58.8               25 µs
+one process a point            20               85.6               4.28 s
 =============================  ===============  =================  ==============
 
-A point costs about 2·10⁵ times as much in its own process. The batch
+A point costs about 1.7·10⁵ times as much in its own process. The batch
 figure charges the kit load, the noise and switch sweeps to the DC points
 alone, so the ratio is on the low side. The single points agree with the
 batch table within 5.1·10⁻⁸ in id and gm, so both ran the same devices.
