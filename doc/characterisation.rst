@@ -280,3 +280,7 @@ A point costs about 1.7·10⁵ times as much in its own process. The batch
 figure charges the kit load, the noise and switch sweeps to the DC points
 alone, so the ratio is on the low side. The single points agree with the
 batch table within 5.1·10⁻⁸ in id and gm, so both ran the same devices.
+
+In CI on 2 cores (``taskset -c 0,1`` on a clean clone of commit d02d198
+with an empty HOME), ``make tables`` took 187 s of wall time and 287
+core-seconds of ngspice, and the whole CI run took 268 s.
