@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from icefloe.tables import TableError
+from icefloe.tables import TableError, axis_index
 
 # vth barely moves with VGS; it is read in saturation at no body bias
 SPREAD_VGS = 0.9
@@ -24,23 +24,16 @@ class Spread:
     highest: tuple
 
 
-def _index(axis, value, name):
-    found = np.flatnonzero(np.abs(np.asarray(axis) - value) < 1e-6)
-    if found.size != 1:
-        raise TableError(f"tolerance box: {name} = {value} is not on the table grid")
-    return int(found[0])
-
-
 def threshold_spread(tables, dev, l):
     """Least and greatest vth/vth(tt, nominal temperature) - 1 over every corner,
     temperature and finger width at one length."""
     axes = tables.axes
     if REFERENCE_CORNER not in tables.corners:
         raise TableError("tolerance box: no typical table to take the box about")
-    l_index = _index(axes["l"], l, "l")
-    g_index = _index(axes["vgs"], SPREAD_VGS, "vgs")
-    d_index = _index(axes["vds"], SPREAD_VDS, "vds")
-    t_nominal = _index(axes["temp"], tables.spec.temp_nominal, "temp")
+    l_index = axis_index(axes["l"], l, "l", "tolerance box")
+    g_index = axis_index(axes["vgs"], SPREAD_VGS, "vgs", "tolerance box")
+    d_index = axis_index(axes["vds"], SPREAD_VDS, "vds", "tolerance box")
+    t_nominal = axis_index(axes["temp"], tables.spec.temp_nominal, "temp", "tolerance box")
 
     reference = tables.arrays[REFERENCE_CORNER][f"{dev}/vth"][t_nominal, l_index, :, 0,
                                                              g_index, d_index]

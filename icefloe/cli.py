@@ -2,7 +2,6 @@
 # cli.py  icefloe command line
 # ------------------------------------------------------------------
 import argparse
-import resource
 import sys
 import time
 from pathlib import Path
@@ -14,11 +13,6 @@ NOT_BUILT = {
     "size":   "the sizing core",
     "table1": "the Table I recomputation",
 }
-
-
-def _children_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ==================================================================
@@ -36,11 +30,11 @@ def _netlist(args):
 
 
 def _characterise(args):
-    from icefloe import characterise, mismatch
+    from icefloe import characterise, mismatch, spice
     from icefloe.spec import load_spec
 
     spec = load_spec(args.spec)
-    start, cpu = time.monotonic(), _children_cpu_seconds()
+    start, cpu = time.monotonic(), spice.children_core_seconds()
     times = characterise.build(spec, args.out, jobs=args.jobs)
     for corner, seconds in times.items():
         print(f"wrote {characterise.table_path(args.out, corner)} in {seconds:.1f} s")
@@ -53,7 +47,7 @@ def _characterise(args):
 
     wall = time.monotonic() - start
     print(f"characterise: {wall:.1f} s wall time, "
-          f"{_children_cpu_seconds() - cpu:.1f} core-seconds of ngspice")
+          f"{spice.children_core_seconds() - cpu:.1f} core-seconds of ngspice")
     return 0
 
 

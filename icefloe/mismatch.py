@@ -400,10 +400,6 @@ def write(result, path):
     return results.write_json(result, path, MismatchError)
 
 
-def _number(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
-
-
 def check(result):
     """Raise MismatchError unless every case holds 40 samples and a ratio within bounds."""
     cases = result.get("cases") if isinstance(result, dict) else None
@@ -419,7 +415,7 @@ def check(result):
         if missing:
             problems.append(f"{label}: missing {', '.join(missing)}")
             continue
-        garbled = [key for key in RESULT_KEYS if not _number(case[key])]
+        garbled = [key for key in RESULT_KEYS if not results.is_number(case[key])]
         if garbled:
             problems.append(f"{label}: {', '.join(garbled)} not a finite number")
             continue

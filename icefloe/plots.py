@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from icefloe import tables as tablemod  # noqa: E402
+from icefloe.tables import axis_index  # noqa: E402
 
 GENERATOR = "icefloe.plots"
 
@@ -26,13 +27,6 @@ COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green",
            "fs": "tab:orange"}
 
 
-def _index(axis, value, name):
-    found = np.flatnonzero(np.abs(np.asarray(axis) - value) < 1e-6)
-    if found.size != 1:
-        raise tablemod.TableError(f"plot: {name} = {value} is not on the table grid")
-    return int(found[0])
-
-
 def _save(figure, path, title):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -47,12 +41,12 @@ def _save(figure, path, title):
 def gm_id_curves(tables, dev):
     """gm/ID against ID/W of every corner at each plotted temperature."""
     axes = tables.axes
-    l_index = _index(axes["l"], GMID_L_UM, "l")
-    w_index = _index(axes["wf"], GMID_WF_UM, "wf")
-    vds_index = _index(axes["vds"], GMID_VDS, "vds")
+    l_index = axis_index(axes["l"], GMID_L_UM, "l", "plot")
+    w_index = axis_index(axes["wf"], GMID_WF_UM, "wf", "plot")
+    vds_index = axis_index(axes["vds"], GMID_VDS, "vds", "plot")
     curves = {}
     for temp in GMID_TEMPS:
-        t_index = _index(axes["temp"], temp, "temp")
+        t_index = axis_index(axes["temp"], temp, "temp", "plot")
         for corner in tables.corners:
             arrays = tables.arrays[corner]
             current = arrays[f"{dev}/id_w"][t_index, l_index, w_index, 0, :, vds_index]
@@ -65,11 +59,11 @@ def gm_id_curves(tables, dev):
 def switch_resistance(tables, corner, temp, vdd):
     """On-resistance of the leaf-cell transmission gate against node voltage."""
     axes = tables.axes
-    t_index = _index(axes["temp"], temp, "temp")
-    v_index = _index(axes["tg_vdd"], vdd, "tg_vdd")
+    t_index = axis_index(axes["temp"], temp, "temp", "plot")
+    v_index = axis_index(axes["tg_vdd"], vdd, "tg_vdd", "plot")
     conductance = np.zeros(len(axes["tg_node"]))
     for dev, (finger, count) in SWITCH_FINGERS.items():
-        w_index = _index(axes["wf"], finger, "wf")
+        w_index = axis_index(axes["wf"], finger, "wf", "plot")
         per_um = tables.arrays[corner][f"{dev}/switch_g_w"][t_index, v_index, w_index]
         conductance = conductance + per_um * finger * count
     if np.any(conductance <= 0):

@@ -70,19 +70,9 @@ class Point(NamedTuple):
     vds:  float
 
 
-def _children_core_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def _own_core_seconds():
     usage = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime
-
-
-def _number(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float)) \
-        and math.isfinite(value)
 
 
 def _check_corner(spec, corner):
@@ -157,7 +147,7 @@ def _check_point(point):
                              f"{', '.join(characterise.KINDS)}")
     for field in Point._fields[1:]:
         value = getattr(point, field)
-        if not _number(value):
+        if not results.is_number(value):
             raise PointCostError(f"{point}: {field} = {value!r} is not a finite number")
     if point.l <= 0 or point.wf <= 0:
         raise PointCostError(f"{point}: the device size must be positive")
@@ -240,9 +230,9 @@ def run_single(point, spec, corner, folder):
     """Run one point in its own ngspice process; return its values and core-seconds."""
     _check_corner(spec, corner)
     deck = render(point, spec, corner, spice.kit_library())
-    before = _children_core_seconds()
+    before = spice.children_core_seconds()
     output = spice.run(deck, folder, name="point.sp")
-    core_seconds = _children_core_seconds() - before
+    core_seconds = spice.children_core_seconds() - before
     if not core_seconds > 0:
         raise PointCostError(f"{folder}: no processor time was recorded for the run")
     try:
@@ -337,7 +327,7 @@ def agreement(singles, batches):
             if not isinstance(single, dict) or not isinstance(batch, dict) \
                     or quantity not in single or quantity not in batch:
                 raise PointCostError(f"no {quantity} to compare")
-            if not _number(single[quantity]) or not _number(batch[quantity]):
+            if not results.is_number(single[quantity]) or not results.is_number(batch[quantity]):
                 raise PointCostError(f"{quantity} is not a finite number")
             differences.append(relative_difference(single[quantity], batch[quantity], floor))
         worst = max(range(len(differences)), key=differences.__getitem__)
@@ -350,7 +340,7 @@ def agreement(singles, batches):
 # Summary
 # ==================================================================
 def _positive(value, what):
-    if not _number(value) or value <= 0:
+    if not results.is_number(value) or value <= 0:
         raise PointCostError(f"{what} = {value!r} is not a positive number")
     return float(value)
 
@@ -401,9 +391,9 @@ def measure(spec, corner, count, folder):
     folder = Path(folder)
 
     # batch
-    children, own = _children_core_seconds(), _own_core_seconds()
+    children, own = spice.children_core_seconds(), _own_core_seconds()
     batch_wall = characterise.build_corner(spec, corner, folder / "batch")
-    batch_core = _children_core_seconds() - children
+    batch_core = spice.children_core_seconds() - children
     python_core = _own_core_seconds() - own
 
     # single points, one after another
@@ -439,7 +429,7 @@ def check(result):
         raise PointCostError("result holds no comparison with the batch table")
     for quantity in COMPARED:
         entry = found.get(quantity)
-        if not isinstance(entry, dict) or not _number(entry.get("largest")):
+        if not isinstance(entry, dict) or not results.is_number(entry.get("largest")):
             raise PointCostError(f"result holds no {quantity} difference")
         if entry["largest"] > AGREEMENT:
             raise PointCostError(f"{quantity} of point {entry.get('point')} differs from the "

@@ -2,6 +2,7 @@
 # results.py  JSON result files of the measurements
 # ------------------------------------------------------------------
 import json
+import math
 from pathlib import Path
 
 
@@ -15,3 +16,8 @@ def write_json(result, path, error=ValueError):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text + "\n")
     return path
+
+
+def is_number(value):
+    """A finite int or float, never a bool."""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import os
 import re
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -79,3 +80,9 @@ def version():
     if result.returncode != 0 or found is None:
         raise SpiceError("ngspice --version printed no version")
     return found.group(1)
+
+
+def children_core_seconds():
+    """User and system time of every finished child process, in seconds."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

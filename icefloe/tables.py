@@ -73,6 +73,14 @@ def _number(where, name, value):
     return value
 
 
+def axis_index(axis, value, name, where):
+    """Index of a value that must lie exactly on a grid axis."""
+    found = np.flatnonzero(np.abs(np.asarray(axis) - value) < grid.TOLERANCE)
+    if found.size != 1:
+        raise TableError(f"{where}: {name} = {value} is not on the table grid")
+    return int(found[0])
+
+
 def _point(**bias):
     return " ".join(f"{name}={value:g}" for name, value in bias.items())
 
