@@ -14,9 +14,16 @@ LEAVES  := tgate mim_unit
 TABLE_SOURCES := $(SPEC) $(addprefix icefloe/, characterise.py grid.py mismatch.py rawfile.py \
                    spec.py spice.py templates/sweep.sp.j2 templates/mismatch.sp.j2)
 
+SIZE    := build/size/cp_integrator.json
+REPORT  := design/cp_integrator.sizing.md
+
+# inputs of the sizing result
+SIZE_SOURCES := $(SPEC) $(CELLS) $(addprefix icefloe/, integrator.py ota.py sizing.py \
+                  sizingreport.py tables.py mismatch.py)
+
 .PHONY: all setup netlists layout tables figures point-cost size views signoff test clean
 
-all: tables signoff
+all: tables $(SIZE) signoff
 
 # ==================================================================
 # Set-up
@@ -52,7 +59,15 @@ figures: tables
 point-cost: setup
 	$(BIN)/icefloe point-cost --spec $(SPEC) --corner tt --points 20 --out build/pointcost
 
-size views:
+# sizing result for the flow, and the committed report beside it
+$(SIZE): $(TABLES)/.built $(SIZE_SOURCES)
+	$(BIN)/icefloe size --spec $(SPEC) --cells $(CELLS) --tables $(TABLES) --out build/size
+
+size: $(TABLES)/.built
+	$(BIN)/icefloe size --spec $(SPEC) --cells $(CELLS) --tables $(TABLES) --out build/size \
+	    --report $(REPORT)
+
+views:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
@@ -62,7 +77,7 @@ size views:
 signoff: netlists layout
 	signoff run $(CONFIG)
 
-test: netlists layout tables
+test: netlists layout tables $(SIZE)
 	$(BIN)/python -m pytest -q
 	signoff run $(CONFIG)
 

@@ -9,12 +9,6 @@ from pathlib import Path
 from icefloe import netlist
 from icefloe.cells import CellError, load_cells
 
-NOT_BUILT = {
-    "size":   "the sizing core",
-    "table1": "the Table I recomputation",
-}
-
-
 # ==================================================================
 # Commands
 # ==================================================================
@@ -70,14 +64,57 @@ def _point_cost(args):
                            "--points", str(args.points), "--out", args.out])
 
 
+def _size(args):
+    from icefloe import results, sizing, sizingreport
+    from icefloe.spec import load_spec
+    from icefloe.tables import load_tables
+
+    spec = load_spec(args.spec)
+    kit, cells = load_cells(args.cells)
+    if kit != spec.kit:
+        raise CellError(f"{args.cells}: kit {kit!r} differs from the specification's {spec.kit!r}")
+    if "mim_unit" not in cells:
+        raise CellError(f"{args.cells}: no mim_unit cell to count capacitors in")
+    unit = cells["mim_unit"]
+    tables = load_tables(args.tables, spec)
+    result = sizing.size(spec, tables, unit)
+
+    # nothing is written before the whole sizing has passed
+    data = sizingreport.to_json(result, spec, unit)
+    report = sizingreport.to_markdown(data, spec)
+    path = results.write_json(data, Path(args.out) / "cp_integrator.json", sizing.SizingError)
+    print(f"wrote {path}")
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(report)
+        print(f"wrote {args.report}")
+    print(report)
+    return 0
+
+
+def _table1(args):
+    from icefloe import integrator
+
+    print("Table I recomputed (N' = 12, Cs = 10 pF, Vov = 80 mV, k = 0.5, T_INT = 0.2 us); "
+          "the paper's values are for comparison only")
+    print(f"{'step':>8} {'conv T_SR':>10} {'paper':>7} {'CP T_SR':>9} {'paper':>7} "
+          f"{'I_CP/I_conv':>12} {'paper':>7}")
+    for row in integrator.table_one():
+        print(f"{row['step'] * 1e3:6.0f}mV {row['conv_fraction'] * 100:9.1f}% "
+              f"{row['paper_conv_fraction'] * 100:6.1f}% {row['cp_fraction'] * 100:8.1f}% "
+              f"{row['paper_cp_fraction'] * 100:6.1f}% {row['ratio'] * 100:11.1f}% "
+              f"{row['paper_ratio'] * 100:6.1f}%")
+    return 0
+
+
 # ==================================================================
 # Entry
 # ==================================================================
 def _errors():
     """Every error class that ends a command with a message and exit 1."""
-    from icefloe import characterise, mismatch, rawfile, spice, spec, tables
+    from icefloe import characterise, mismatch, rawfile, sizing, spice, spec, tables
     return (CellError, spec.SpecError, tables.TableError, characterise.CharacteriseError,
-            mismatch.MismatchError, rawfile.RawError, spice.SpiceError)
+            mismatch.MismatchError, rawfile.RawError, spice.SpiceError, sizing.SizingError)
 
 
 def main(argv=None):
@@ -111,15 +148,18 @@ def main(argv=None):
     sub.add_argument("--out", default="build/pointcost")
     sub.set_defaults(run=_point_cost)
 
-    for name, what in NOT_BUILT.items():
-        sub = commands.add_parser(name, help=f"{what} (not built yet)")
-        sub.add_argument("rest", nargs="*")
-        sub.set_defaults(run=None, what=what)
+    sub = commands.add_parser("size", help="size the CP and the conventional integrator")
+    sub.add_argument("--spec", default="specs/cp_integrator.toml")
+    sub.add_argument("--cells", default="specs/cells.toml")
+    sub.add_argument("--tables", default="build/tables")
+    sub.add_argument("--out", default="build/size")
+    sub.add_argument("--report", default=None, help="also write the report here")
+    sub.set_defaults(run=_size)
+
+    sub = commands.add_parser("table1", help="recompute Table I of the charge-pump paper")
+    sub.set_defaults(run=_table1)
 
     args = parser.parse_args(argv)
-    if args.run is None:
-        print(f"icefloe {args.command}: {args.what} are not built yet", file=sys.stderr)
-        return 2
     if getattr(args, "jobs", None) is not None and args.jobs < 1:
         print(f"icefloe {args.command}: error: --jobs must be at least 1", file=sys.stderr)
         return 1

@@ -108,9 +108,3 @@ def test_command_writes_every_cell(tmp_path):
         capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     assert sorted(path.name for path in tmp_path.iterdir()) == ["mim_unit.spice", "tgate.spice"]
-
-
-def test_steps_not_built_fail():
-    result = subprocess.run([str(ICEFLOE), "size"], capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 2
-    assert "not built yet" in result.stderr

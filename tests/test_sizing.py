@@ -1,0 +1,233 @@
+# ------------------------------------------------------------------
+# test_sizing.py  sizing of the CP integrator on the device tables
+# ------------------------------------------------------------------
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from icefloe import behaviour, ota, sizing, sizingreport
+from icefloe.cells import load_cells
+from icefloe.spec import load_spec
+from icefloe.tables import load_tables
+
+ROOT   = Path(__file__).resolve().parent.parent
+SPEC   = ROOT / "specs" / "cp_integrator.toml"
+TABLES = ROOT / "build" / "tables"
+REPORT = ROOT / "design" / "cp_integrator.sizing.md"
+
+
+@pytest.fixture(scope="module")
+def sized():
+    spec = load_spec(SPEC)
+    tables = load_tables(TABLES, spec)
+    _, cells = load_cells(ROOT / "specs" / "cells.toml")
+    unit = cells["mim_unit"]
+    result = sizing.size(spec, tables, unit)
+    return spec, tables, unit, result
+
+
+# ==================================================================
+# Current
+# ==================================================================
+def test_current_covers_every_corner(sized):
+    _, _, _, result = sized
+    for name, need in result["currents"].items():
+        assert result["state"].tail >= need, f"{name} needs {need * 1e6:.2f} uA"
+    for name, need in result["conventional"]["currents"].items():
+        assert result["conventional"]["tail"] >= need, f"conventional {name}"
+
+
+def test_current_against_hand(sized):
+    # equation 21 at the split the sizing found, without the switch pole
+    spec, _, _, result = sized
+    row = result["predictions"]["tt"]
+    t_lin = sizing.integration_time(spec) * (1.0 - row["slewing_fraction"])
+    hand = row["count"] * row["vov_mv"] * 1e-3 * row["load_pf"] * 1e-12 / (row["beta"] * t_lin)
+    assert hand <= row["required_ua"] * 1e-6 <= 1.15 * hand
+
+
+def test_cp_needs_less_than_conventional(sized):
+    _, _, _, result = sized
+    assert result["state"].tail < result["conventional"]["tail"]
+
+
+# ==================================================================
+# Saturation and headroom
+# ==================================================================
+def test_saturated_everywhere(sized):
+    _, _, _, result = sized
+    worst = min(result["saturation"], key=lambda row: row["margin"])
+    assert worst["margin"] >= 0.0, worst
+    box_rows = [row for row in result["saturation"] if "threshold" in row]
+    corner_rows = [row for row in result["saturation"] if "corner" in row]
+    assert {(row["threshold"], row["overdrive"]) for row in box_rows} == set(ota.BOX_SIGNS)
+    assert {row["role"] for row in box_rows} == set(ota.COUNTS)
+    assert {row["corner"] for row in corner_rows} == set(sized[0].corners)
+
+
+def _box_margins(spec, typical, vx, vout):
+    return [ota.margins(*ota.box_point(typical, spec.tol_threshold, spec.tol_overdrive, *signs),
+                        spec.supply_min, vx, vout) for signs in ota.BOX_SIGNS]
+
+
+def test_headroom_edge(sized):
+    spec, tables, _, result = sized
+    typical = sizing.typical_points(tables, spec, result["devices"])
+    x_low, x_high, out_low, out_high = sizing.box_ranges(spec, typical)
+    vout = result["vcmo"]
+
+    inside = _box_margins(spec, typical, x_high - 1e-3, vout)
+    outside = _box_margins(spec, typical, x_high + 1e-3, vout)
+    assert min(row["tail"] for row in inside) > 0.0
+    assert min(row["tail"] for row in outside) < 0.0
+
+    inside = _box_margins(spec, typical, 0.0, out_high - 1e-3)
+    outside = _box_margins(spec, typical, 0.0, out_high + 1e-3)
+    assert min(row["pcas"] for row in inside) > 0.0
+    assert min(row["pcas"] for row in outside) < 0.0
+
+
+def test_box_moves_overdrive_by_its_magnitude():
+    typical = {"pair": {"vth": 1.0, "vov": -0.05, "vdsat": 0.08}}
+    vgs, saturation = ota.box_point(typical, 0.3, 0.2, +1, +1)
+    assert vgs["pair"] == pytest.approx(1.3 - 0.05 + 0.01, abs=1e-12)
+    assert saturation["pair"] == pytest.approx(0.096, abs=1e-12)
+    vgs, _ = ota.box_point(typical, 0.3, 0.2, -1, -1)
+    assert vgs["pair"] == pytest.approx(0.7 - 0.06, abs=1e-12)
+
+
+# ==================================================================
+# Noise and capacitors
+# ==================================================================
+def test_flicker_share_at_hottest(sized):
+    spec, tables, _, result = sized
+    hot = sizing._hot_corners(spec)
+    assert all(corner.temp == 125.0 for corner in hot)
+    flicker, _ = sizing._flicker(tables, spec, result["devices"], hot)
+    assert 0.0 < flicker <= sizing.FLICKER_SHARE * spec.noise_target
+
+
+def test_kt_over_c_by_hand(sized):
+    # 4 kT/C over OSR at 125 C and 1 pF: 4 x 1.380649e-23 x 398.15 / 1e-12 / 128
+    spec = sized[0]
+    value = sizing.thermal_inband(spec, 125.0, 1e-12, 0.0, 1.0, 0.0, 1.0, 1.0)
+    assert value == pytest.approx(13.1067e-6, rel=1e-3)
+
+
+def test_sampling_capacitor_against_hand(sized):
+    # Noise power is (4 kT/Cs + (shunt/signal)^2 X beta/(4 C_L))/OSR. With the
+    # network's ratios frozen at the chosen size, Cs is solved by hand from
+    # the room that the 1/f part leaves in 0.8 x 20 uV.
+    spec, tables, unit, result = sized
+    flicker, _ = sizing._flicker(tables, spec, result["devices"], sizing._hot_corners(spec))
+    room = (sizing.NOISE_SHARE * spec.noise_target) ** 2 - flicker ** 2
+    kt = sizing.thermal_voltage(spec.temp_max)
+    worst = 0.0
+    for corner in sizing._hot_corners(spec):
+        points = sizing.corner_points(tables, corner, result["devices"])
+        _, net = sizing._thermal(tables, spec, corner, result["state"], unit, result["devices"],
+                                 points, result["cs2_bottom_at_series"])
+        white_times_gm, _ = sizing.ota_noise(tables, corner.process, corner.temp,
+                                             result["devices"], points)
+        amplifier = (net.shunt / (net.cs / 2.0)) ** 2 * white_times_gm * net.beta \
+            / (4.0 * net.cload)
+        worst = max(worst, 4.0 * kt / (spec.osr * room - amplifier))
+    chosen = 2 * result["state"].cs_half * sizing.unit_capacitance(unit, "low")
+    assert worst <= chosen <= 1.2 * worst
+
+    # kT/C alone would need less
+    alone = 4.0 * kt / (spec.osr * room)
+    assert alone < chosen
+
+
+def test_noise_prediction_within_budget(sized):
+    spec, _, _, result = sized
+    for name, row in result["predictions"].items():
+        assert row["noise_uvrms"] <= sizing.NOISE_SHARE * spec.noise_target * 1e6 * 1.0001, name
+
+
+# ==================================================================
+# Windows and common mode
+# ==================================================================
+def test_windows_inside(sized):
+    _, _, _, result = sized
+    for check in result["windows"]:
+        assert sizing.inside(check), check
+
+
+@pytest.mark.parametrize("edge", ["top", "floor"])
+def test_window_edge_cases(sized, edge):
+    spec, _, _, result = sized
+    floor = result["floor"]
+    x_low, x_high = result["x_range"]
+    limit = sizing.WINDOW_TOP if edge == "top" else floor
+    for shift, expected in ((-2e-3, True), (+2e-3, False)):
+        vcmi = limit + (shift if edge == "top" else -shift)
+        checks = sizing.window_checks(spec, result["state"].vref_cm, vcmi, floor, x_low, x_high)
+        vcmi_check = next(check for check in checks if check[0] == "vcmi")
+        assert sizing.inside(vcmi_check) is expected, (edge, shift)
+
+
+def test_window_tolerance_of_one_millivolt():
+    assert sizing.inside(("node", 0.5009, 0.0, 0.5))
+    assert not sizing.inside(("node", 0.5011, 0.0, 0.5))
+    assert sizing.inside(("node", 0.30 - 0.20, 0.1, 0.5))
+
+
+def test_infeasible_window_is_named():
+    from standin import Spec
+    spec = Spec()
+    spec.reference, spec.input_cm_min, spec.input_cm_max = 0.2, 0.2, 0.7
+    with pytest.raises(sizing.SizingError, match=r"headroom: .* lies outside"):
+        sizing.solve_headroom(spec, -0.05, -0.2, 0.25)
+
+
+@pytest.mark.parametrize("end", ["input_cm_min", "input_cm_max"])
+def test_common_mode_against_behaviour(sized, end):
+    spec, _, _, result = sized
+    state = result["state"]
+    vin_cm = getattr(spec, end)
+    network = behaviour.Network(kind="cp", cs=1e-12, k=spec.coefficient, vcmi=state.vcmi,
+                                vref_cm=state.vref_cm, vref=spec.reference)
+    modelled = behaviour.common_mode(network, vin_cm)
+    assert modelled == pytest.approx(sizing.common_mode_x(state.vref_cm, state.vcmi, vin_cm),
+                                     abs=1e-6)
+
+
+# ==================================================================
+# Report and command
+# ==================================================================
+def test_committed_report_is_current(sized):
+    spec, _, unit, result = sized
+    data = sizingreport.to_json(result, spec, unit)
+    assert REPORT.read_text() == sizingreport.to_markdown(data, spec), \
+        "design/cp_integrator.sizing.md differs from a fresh sizing; run make size"
+
+
+def test_infeasible_specification_writes_nothing(tmp_path):
+    text = SPEC.read_text()
+    text, count = re.subn(r'target\s*=\s*"20 uV"', 'target    = "2 uV"', text)
+    assert count == 1
+    spec = tmp_path / "tight.toml"
+    spec.write_text(text)
+    out = tmp_path / "size"
+    report = tmp_path / "report.md"
+    done = subprocess.run([sys.executable, "-m", "icefloe", "size", "--spec", str(spec),
+                           "--cells", str(ROOT / "specs" / "cells.toml"), "--tables", str(TABLES),
+                           "--out", str(out), "--report", str(report)],
+                          capture_output=True, text=True, cwd=ROOT, timeout=600)
+    assert done.returncode == 1, done.stderr
+    assert "noise" in done.stderr
+    assert not out.exists() and not report.exists()
+
+
+def test_table_one_command():
+    done = subprocess.run([sys.executable, "-m", "icefloe", "table1"], capture_output=True,
+                          text=True, cwd=ROOT, timeout=60)
+    assert done.returncode == 0, done.stderr
+    rows = [line for line in done.stdout.splitlines() if line.strip().endswith("%")]
+    assert [row.split()[0] for row in rows] == ["350mV", "250mV", "150mV"]
