@@ -7,9 +7,9 @@ delta-sigma modulator on SKY130 1.8 V devices. It is a fully differential
 charge-pump integrator with k = 0.5, sampling at 2.56 MHz with an OSR of 128
 for a 10 kHz band, and its integration phase T_INT is about 191 ns. The OTA is a
 folded cascode with a PMOS input pair, and the switched nodes are held between
-0.1 V and 0.5 V, below the dead band of the transmission gates at mid-rail. The
-binding rows and the five corners are those of the architecture of
-icefloe-sizer, Section 2.
+a floor set by the switch junctions and 0.5 V, below the dead band of the
+transmission gates at mid-rail. The binding rows and the five corners are
+those of the architecture of icefloe-sizer, Section 2.
 
 The following parts are built in this release:
 
@@ -24,10 +24,13 @@ The following parts are built in this release:
 * the specification file ``specs/cp_integrator.toml`` and its loader,
 * the device tables of nfet_01v8 and pfet_01v8 at five corners, their lookup,
   and the threshold mismatch read from the kit (see the datasheet of the
-  device characterisation).
+  device characterisation),
+* the sizing core, ``icefloe size``, with its report
+  ``design/cp_integrator.sizing.md``, its tests and the two planted faults of
+  the sizing (see the datasheet of the sizing).
 
-The sizing tool, the OTA, the capacitor array, the SC-CMFB, the
-block layout, the benches, the planted faults and the hand-over views are not
+The OTA netlist and layout, the capacitor array, the SC-CMFB, the block
+layout, the benches, the other planted faults and the hand-over views are not
 built yet. A test or run that belongs to one of them is marked "planned".
 
 
@@ -186,10 +189,23 @@ release.
      - planned
    * - DR-1
      - sizing test that the predicted Φ1 pole uses the worst on-resistance
-     - planned
+       (``test_switch_pole_uses_worst_node``, the path resistance at the
+       highest reference pin and V_X against every other pair of ends)
+     - in place
+   * - DR-1
+     - switch junctions in ε1 and ε2, and the window floor from the junction
+       forward current at 125 °C (``icefloe size``)
+     - in place
    * - DR-2
-     - common-mode test of the V_X formula against the behavioural model
-     - planned
+     - common-mode test of the V_X formula against the behavioural model, at
+       both input common-mode ends with the chosen V_ref,cm and vcmi
+       (``test_behaviour.py``, ``test_common_mode_against_behaviour``)
+     - in place
+   * - DR-2
+     - headroom solve of V_ref,cm and vcmi with every switched node and V_X
+       checked at both input common-mode ends (``test_windows_inside``,
+       ``test_window_edge_cases``)
+     - in place
    * - DR-2
      - V_X printed at the end of each integrator bench
      - planned
@@ -213,8 +229,9 @@ release.
      - trnoise transient goal at tt beside the noise row in the datasheet
      - planned
    * - DR-5
-     - sizing test that the 1/f share of 9 µVrms holds at 125 °C
-     - planned
+     - sizing test that the 1/f share of 9 µVrms holds at 125 °C at every
+       process (``test_flicker_share_at_hottest``)
+     - in place
    * - DR-5
      - noise row
      - planned
@@ -222,11 +239,20 @@ release.
      - offset row, 40 samples at five corners
      - planned
    * - DR-6
+     - offset σ as a sizing constraint at every corner, 1.40 mV predicted at
+       worst (``make size``)
+     - in place
+   * - DR-6
      - Pelgrom prediction beside the sampled σ at tt
      - planned
    * - DR-7
      - settling row at five corners
      - planned
+   * - DR-7
+     - sizing tests that C_L holds every output part and that N' starts from
+       Vov/β (``test_load_counts_every_part``,
+       ``test_settling_count_starts_from_overdrive``)
+     - in place
    * - DR-7
      - predicted beside extracted settling error in the datasheet
      - planned
@@ -236,8 +262,10 @@ release.
        27 °C); the lookup refuses a gm/ID that a table does not reach
      - in place
    * - DR-8
-     - sizing test at the 125 °C tables
-     - planned
+     - sizing at the 125 °C tables: the pair at 100 nA/µm with gm/ID and Vov
+       read per corner (14.4 S/A and 139 mV at ss_1v62_125c in the sizing
+       report), and the 1/f and Cs tests at 125 °C
+     - in place
    * - DR-9
      - CI time reported by each issue
      - planned
@@ -251,13 +279,14 @@ release.
      - signoff run fails a binding row whose bench is missing
      - in place
 
-Five checks are in place. The on-resistance rows of the drawn transmission
-gate give DR-1 its first measured figures (see the datasheet of the leaf
-cells, Section 1.2). The device tables and the checks of the specification
-file and the table set cover the table side of DR-1, DR-8 and DR-10 (see the
-datasheet of the device characterisation). ``signoff/cp_integrator.toml`` includes the locked
-limits, so all binding rows are listed, and each row stands as pending until
-its bench is built.
+The on-resistance rows of the drawn transmission gate give DR-1 its first
+measured figures (see the datasheet of the leaf cells, Section 1.2). The
+device tables and the checks of the specification file and the table set
+cover the table side of DR-1, DR-8 and DR-10 (see the datasheet of the device
+characterisation). The sizing covers its side of DR-1, DR-2 and DR-5 to DR-8
+(see the datasheet of the sizing). ``signoff/cp_integrator.toml`` includes the
+locked limits, so all binding rows are listed, and each row stands as pending
+until its bench is built.
 
 
 2. Cases from a second reading
@@ -322,7 +351,11 @@ built. Table 3 lists the cases and their rules.
      - The ±0.3 V swing is in the specification file. The benches are not
        built yet and are listed as pending.
 
-Note that C-1 and C-3 together leave V_X = 0.30 V + 2(vcmi − vin,cm), which
-moves by 0.2 V over the input common-mode range. The tool must choose vcmi so
-that V_X stays between 0.1 V and 0.5 V and within the headroom of the PMOS
-tail at both ends of the range.
+Note that with one fixed reference common mode V_X moves by 0.2 V over the
+input common-mode range. The sizing now chooses V_ref,cm and vcmi together
+(0.25 V and 0.17 V in the sizing report), so that V_X runs from 0.19 V to
+−0.01 V, inside the OTA input range of −0.18 V to 0.25 V in the tolerance box
+at 1.62 V. Every switched node lies between the junction floor of −0.07 V and
+0.5 V, and the driven pins stay at or above ground. The reference pins sit at
+0.05 V and 0.45 V, so the rule of C-3 that fixed V_ref,cm at 0.30 V is
+replaced by the solve.

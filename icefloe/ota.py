@@ -1,29 +1,31 @@
 # ------------------------------------------------------------------
 # ota.py  folded-cascode OTA devices, bias and headroom
 # ------------------------------------------------------------------
-# PMOS-input folded cascode. Every bias branch carries the 1 uA reference
-# current, and every mirrored device repeats the fingers of its diode, so
-# its current is a whole multiple of the reference.
-#
-#   tail      pfet  gate vbp0, tail current I_SS
-#   pair      pfet  x2, body tied to the common source
-#   sink      nfet  x2, gate is the cmfb port
-#   ncas      nfet  x2, gate vbn2
-#   pcas      pfet  x2, gate vbp2
-#   source    pfet  x2, gate vbp1
-#   ref       nfet  diode of ibias, gate vbn1
-#   mirror_tail, mirror_source, mirror_pcas   nfet, gate vbn1, feed the pfet diodes
-#   tail_diode, source_diode, pcas_diode      pfet diodes making vbp0, vbp1 and vbp2
-#   ncas_feed  pfet  gate vbp1, feeds ncas_diode
-#   ncas_diode nfet  diode making vbn2
-# The two cascode diodes are narrow and long, and may carry a whole
-# multiple of the reference current, so that their gate voltage exceeds the
-# cascode's by the drain voltage of the device below it.
 import functools
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from icefloe import mismatch
+
+# ==================================================================
+# Roles
+# ==================================================================
+# PMOS-input folded cascode. Every bias branch carries the 1 uA reference
+# current, and every mirrored device repeats the fingers of its diode, so its
+# current is a whole multiple of the reference. The two cascode gate diodes
+# are narrow and long and may carry a multiple of the reference, so that
+# their gate voltage exceeds the cascode's by the drain voltage of the device
+# below it.
+
+# gate net of each role
+GATES = {"tail": "vbp0", "pair": "input", "sink": "cmfb", "ncas": "vbn2", "pcas": "vbp2",
+         "source": "vbp1", "ref": "vbn1", "mirror_tail": "vbn1", "mirror_source": "vbn1",
+         "mirror_pcas": "vbn1", "tail_diode": "vbp0", "source_diode": "vbp1",
+         "pcas_diode": "vbp2", "ncas_feed": "vbp1", "ncas_diode": "vbn2"}
+
+# the input pair sits in its own well, tied to its common source; every
+# other body is on its rail
+SOURCE_BODY = ("pair",)
 
 # instance counts of each role
 COUNTS = {"tail": 1, "pair": 2, "sink": 2, "ncas": 2, "pcas": 2, "source": 2,
@@ -35,7 +37,7 @@ TYPES = {"tail": "pfet", "pair": "pfet", "sink": "nfet", "ncas": "nfet", "pcas":
          "pcas_diode": "pfet", "ncas_feed": "pfet", "ncas_diode": "nfet"}
 DIODES = ("ref", "tail_diode", "source_diode", "pcas_diode", "ncas_diode")
 
-# gate bias of each role in the tolerance box
+# threshold and overdrive signs of the four corners of the tolerance box
 BOX_SIGNS = ((+1, +1), (+1, -1), (-1, +1), (-1, -1))
 
 
@@ -52,7 +54,6 @@ class Device:
     current: float
     vds:     float = 0.6
     vsb:     float = 0.0
-    extra:   dict = field(default_factory=dict)
 
     @property
     def dev(self):

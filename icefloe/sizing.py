@@ -70,6 +70,9 @@ WINDOW_TOP        = 0.5        # V, below the transmission-gate dead band
 WINDOW_BOTTOM     = -0.2       # V
 LEAK_SHARE        = 1e-4       # of the largest step's charge, per phase
 WINDOW_TOLERANCE  = 1e-3       # V
+# Pins driven from outside (reference, input, vcmi) stay at or above ground,
+# because their buffers run from the same single supply.
+DRIVEN_FLOOR      = 0.0        # V
 SOLVE_STEP        = 0.005      # V
 
 # coefficient: systematic error allowed from whole unit counts
@@ -228,14 +231,15 @@ def window_checks(spec, vref_cm, vcmi, floor, x_low, x_high):
     """Every switched node and V_X against its window: (name, value, low, high)."""
     checks = []
     top = WINDOW_TOP
-    checks.append(("vcmi", vcmi, floor, top))
+    driven = max(floor, DRIVEN_FLOOR)
+    checks.append(("vcmi", vcmi, driven, top))
     for sign, label in ((-1, "low"), (+1, "high")):
-        checks.append((f"reference pin {label}", vref_cm + sign * spec.reference, floor, top))
+        checks.append((f"reference pin {label}", vref_cm + sign * spec.reference, driven, top))
     for vin_cm in (spec.input_cm_min, spec.input_cm_max):
         tag = f"at input common mode {vin_cm:.3f} V"
         for sign in (-1, +1):
             pin = vin_cm + sign * spec.reference / 2.0
-            checks.append((f"input pin {tag}", pin, floor, top))
+            checks.append((f"input pin {tag}", pin, driven, top))
         vx = common_mode_x(vref_cm, vcmi, vin_cm)
         checks.append((f"V_X switch node {tag}", vx, floor, top))
         checks.append((f"V_X OTA input range {tag}", vx, x_low, x_high))
@@ -287,9 +291,10 @@ def _density_at_gm_id(tables, spec, dev, gm_id, l, wf, vds):
 
 
 def _diode_fingers(target_density):
-    """Finger width and count of a 1 uA diode whose density lies nearest the target, in log."""
+    """Finger width and count of a 1 uA diode whose density lies nearest the target, in log.
+    Of two equal choices the wider finger is taken, which needs fewer fingers."""
     best = None
-    for wf in FINGER_WIDTHS:
+    for wf in sorted(FINGER_WIDTHS, reverse=True):
         for fingers in range(1, 65):
             density = BIAS_CURRENT / (fingers * wf)
             distance = abs(math.log(density / target_density))

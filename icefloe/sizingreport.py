@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 from pathlib import Path
 
-from icefloe import integrator, sizing
+from icefloe import integrator, ota, sizing
 
 REPORT_GENERATOR = "make size"
 
@@ -11,7 +11,9 @@ REPORT_GENERATOR = "make size"
 def _devices(result):
     rows = {}
     for role, device in result["devices"].items():
-        rows[role] = {"type": device.dev, "count": device.count, "w": round(device.w, 4),
+        body = "source" if role in ota.SOURCE_BODY else ("vdd" if device.dev == "pfet" else "vss")
+        rows[role] = {"type": device.dev, "count": device.count, "gate": ota.GATES[role],
+                      "body": body, "w": round(device.w, 4),
                       "l": device.l, "wf": device.wf, "fingers": device.fingers,
                       "current_ua": round(device.current * 1e6, 6)}
     return rows
@@ -153,10 +155,11 @@ def to_markdown(data, spec):
         "",
         "Widths are totals per device, split into fingers of the finger width.",
         "",
-        _table(["Role", "Type", "Count", "W (um)", "L (um)", "Finger (um)", "Fingers",
-                "Current (uA)"],
-               [[role, d["type"], d["count"], f"{d['w']:g}", f"{d['l']:g}", f"{d['wf']:g}",
-                 d["fingers"], f"{d['current_ua']:g}"] for role, d in otadata["devices"].items()]),
+        _table(["Role", "Type", "Count", "Gate", "Body", "W (um)", "L (um)", "Finger (um)",
+                "Fingers", "Current (uA)"],
+               [[role, d["type"], d["count"], d["gate"], d["body"], f"{d['w']:g}", f"{d['l']:g}",
+                 f"{d['wf']:g}", d["fingers"], f"{d['current_ua']:g}"]
+                for role, d in otadata["devices"].items()]),
         "",
         f"The least saturation margin over the tolerance box and the process corners at "
         f"{spec.supply_min:.2f} V is {data['saturation_least_margin'] * 1e3:.1f} mV.",

@@ -159,17 +159,36 @@ def test_windows_inside(sized):
         assert sizing.inside(check), check
 
 
-@pytest.mark.parametrize("edge", ["top", "floor"])
-def test_window_edge_cases(sized, edge):
+EDGES = [
+    # edge, check, input common mode that moves V_X, side of the edge that is inside
+    ("top",            "vcmi",                         None,           -1),
+    ("driven floor",   "vcmi",                         None,           +1),
+    ("junction floor", "V_X switch node at input common mode {cm:.3f} V", "input_cm_max", +1),
+    ("OTA input top",  "V_X OTA input range at input common mode {cm:.3f} V", "input_cm_min",
+     -1),
+]
+
+
+@pytest.mark.parametrize("edge, name, end, inward", EDGES, ids=[edge[0] for edge in EDGES])
+def test_window_edge_cases(sized, edge, name, end, inward):
     spec, _, _, result = sized
     floor = result["floor"]
     x_low, x_high = result["x_range"]
-    limit = sizing.WINDOW_TOP if edge == "top" else floor
-    for shift, expected in ((-2e-3, True), (+2e-3, False)):
-        vcmi = limit + (shift if edge == "top" else -shift)
-        checks = sizing.window_checks(spec, result["state"].vref_cm, vcmi, floor, x_low, x_high)
-        vcmi_check = next(check for check in checks if check[0] == "vcmi")
-        assert sizing.inside(vcmi_check) is expected, (edge, shift)
+    vref_cm = result["state"].vref_cm
+    limit = {"top": sizing.WINDOW_TOP, "driven floor": sizing.DRIVEN_FLOOR,
+             "junction floor": floor, "OTA input top": x_high}[edge]
+    for shift, expected in ((2e-3, True), (-2e-3, False)):
+        value = limit + inward * shift
+        if end is None:
+            vcmi = value
+        else:
+            vin_cm = getattr(spec, end)
+            vcmi = (value - vref_cm) / 2.0 + vin_cm
+            name = name.format(cm=vin_cm)
+        checks = sizing.window_checks(spec, vref_cm, vcmi, floor, x_low, x_high)
+        check = next(check for check in checks if check[0] == name)
+        assert check[1] == pytest.approx(value, abs=1e-9)
+        assert sizing.inside(check) is expected, (edge, shift)
 
 
 def test_window_tolerance_of_one_millivolt():
@@ -231,3 +250,39 @@ def test_table_one_command():
     assert done.returncode == 0, done.stderr
     rows = [line for line in done.stdout.splitlines() if line.strip().endswith("%")]
     assert [row.split()[0] for row in rows] == ["350mV", "250mV", "150mV"]
+
+
+# ==================================================================
+# Load, settling count and switch pole
+# ==================================================================
+def test_load_counts_every_part(sized):
+    _, _, _, result = sized
+    for name, row in result["predictions"].items():
+        parts = row["load_parts_pf"]
+        assert set(parts) == {"next stage", "cmfb", "ci bottom plate", "switches", "ota drains"}
+        assert all(value > 0.0 for value in parts.values()), name
+        assert row["load_pf"] > sum(parts.values()), name
+
+
+def test_settling_count_starts_from_overdrive(sized):
+    spec, _, _, result = sized
+    for name, row in result["predictions"].items():
+        bare = math.log(row["vov_mv"] * 1e-3 / (row["beta"] * spec.settling_error
+                                                * spec.coefficient * spec.largest_step))
+        assert row["count"] == pytest.approx(bare + sizing.SETTLE_MARGIN, rel=1e-9), name
+        assert row["count"] > math.log(1.0 / spec.settling_error), name
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss_1v62_125c", "sf_1v62_m40c"])
+def test_switch_pole_uses_worst_node(sized, corner_name):
+    spec, tables, _, result = sized
+    state = result["state"]
+    corner = next(corner for corner in sizing.signoff_corners(spec) if corner.name == corner_name)
+    vx_ends = sizing._vx_ends(spec, state)
+    pins = (state.vref_cm - spec.reference, state.vref_cm + spec.reference)
+    used = result["predictions"][corner_name]["switch_ohm"]
+    for pin in pins:
+        for vx in vx_ends:
+            path = sum(sizing.switch_resistance(tables, corner, state.switch, node)
+                       for node in (pin, 0.5 * (pin + vx), vx))
+            assert path <= used * (1 + 1e-9), (pin, vx)

@@ -8,9 +8,9 @@ The sizing chose the following currents. Both integrators use the same sampling 
 
 | Figure | CP | Conventional |
 |---|---|---|
-| greatest corner requirement (uA) | 14.62 | 33.15 |
+| greatest corner requirement (uA) | 14.63 | 33.21 |
 | tail current I_SS (uA) | 15 | 34 |
-| ratio CP/conventional of the requirements | 0.441 |  |
+| ratio CP/conventional of the requirements | 0.440 |  |
 | ratio CP/conventional of the tail currents | 0.441 |  |
 
 The corner that sets the CP current is ss_1v62_125c. The OTA draws 41.0 uA from vdd at its design point, counting the tail, both top current sources and the pfet bias branches.
@@ -21,15 +21,15 @@ The headroom solve chose the reference and sampling common modes below.
 
 | Port | Value (V) |
 |---|---|
-| V_ref,cm | 0.190 |
-| vcmi | 0.200 |
+| V_ref,cm | 0.250 |
+| vcmi | 0.170 |
 | vcmo | 0.910 |
 | V_X at the lowest input common mode | 0.190 |
 | V_X at the highest input common mode | -0.010 |
 | switched-node floor | -0.068 |
 | switched-node top | 0.500 |
 | OTA input range in the tolerance box, low | -0.179 |
-| OTA input range in the tolerance box, high | 0.245 |
+| OTA input range in the tolerance box, high | 0.249 |
 
 ## 3. Capacitors and switches
 
@@ -49,23 +49,23 @@ Every signal switch is a transmission gate of nfet 2 um and pfet 4 um at L = 0.1
 
 Widths are totals per device, split into fingers of the finger width.
 
-| Role | Type | Count | W (um) | L (um) | Finger (um) | Fingers | Current (uA) |
-|---|---|---|---|---|---|---|---|
-| pair | pfet | 2 | 80 | 0.75 | 4 | 20 | 7.5 |
-| tail_diode | pfet | 1 | 6 | 1 | 1 | 6 | 1 |
-| tail | pfet | 1 | 90 | 1 | 1 | 90 | 15 |
-| source_diode | pfet | 1 | 5 | 2 | 1 | 5 | 1 |
-| source | pfet | 2 | 45 | 2 | 1 | 45 | 9 |
-| sink | nfet | 2 | 20 | 8 | 4 | 5 | 16.5 |
-| ncas | nfet | 2 | 12 | 2 | 4 | 3 | 9 |
-| pcas | pfet | 2 | 60 | 0.5 | 4 | 15 | 9 |
-| ref | nfet | 1 | 11 | 1 | 1 | 11 | 1 |
-| mirror_tail | nfet | 1 | 11 | 1 | 1 | 11 | 1 |
-| mirror_source | nfet | 1 | 11 | 1 | 1 | 11 | 1 |
-| ncas_diode | nfet | 1 | 1 | 8 | 1 | 1 | 3 |
-| ncas_feed | pfet | 1 | 15 | 2 | 1 | 15 | 3 |
-| pcas_diode | pfet | 1 | 1 | 0.75 | 1 | 1 | 3 |
-| mirror_pcas | nfet | 1 | 33 | 1 | 1 | 33 | 3 |
+| Role | Type | Count | Gate | Body | W (um) | L (um) | Finger (um) | Fingers | Current (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| pair | pfet | 2 | input | source | 80 | 0.75 | 4 | 20 | 7.5 |
+| tail_diode | pfet | 1 | vbp0 | vdd | 6 | 1 | 2 | 3 | 1 |
+| tail | pfet | 1 | vbp0 | vdd | 90 | 1 | 2 | 45 | 15 |
+| source_diode | pfet | 1 | vbp1 | vdd | 5 | 2 | 1 | 5 | 1 |
+| source | pfet | 2 | vbp1 | vdd | 45 | 2 | 1 | 45 | 9 |
+| sink | nfet | 2 | cmfb | vss | 20 | 8 | 4 | 5 | 16.5 |
+| ncas | nfet | 2 | vbn2 | vss | 12 | 2 | 4 | 3 | 9 |
+| pcas | pfet | 2 | vbp2 | vdd | 60 | 0.5 | 4 | 15 | 9 |
+| ref | nfet | 1 | vbn1 | vss | 11 | 1 | 1 | 11 | 1 |
+| mirror_tail | nfet | 1 | vbn1 | vss | 11 | 1 | 1 | 11 | 1 |
+| mirror_source | nfet | 1 | vbn1 | vss | 11 | 1 | 1 | 11 | 1 |
+| ncas_diode | nfet | 1 | vbn2 | vss | 1 | 8 | 1 | 1 | 3 |
+| ncas_feed | pfet | 1 | vbp1 | vdd | 15 | 2 | 1 | 15 | 3 |
+| pcas_diode | pfet | 1 | vbp2 | vdd | 1 | 0.75 | 1 | 1 | 3 |
+| mirror_pcas | nfet | 1 | vbn1 | vss | 33 | 1 | 1 | 33 | 3 |
 
 The least saturation margin over the tolerance box and the process corners at 1.62 V is 34.6 mV.
 
@@ -75,11 +75,11 @@ The predicted figures at each sign-off corner are listed below. Settling error, 
 
 | Corner | gm/ID | Vov (mV) | beta | C_L (pF) | N' | switch tau (ns) | required (uA) | slewing fraction | settling error (%) | DC gain (dB) | k/0.5 | offset sigma (mV) | noise (uVrms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 17.5 | 114 | 0.706 | 1.409 | 8.87 | 0.83 | 11.28 | 0.056 | 0.0014 | 78.2 | 1.0102 | 1.40 | 13.1 |
-| ss_1v62_125c | 14.4 | 139 | 0.715 | 1.503 | 9.06 | 1.67 | 14.62 | 0.043 | 0.0237 | 68.1 | 1.0098 | 1.39 | 14.0 |
-| ff_1v98_m40c | 21.8 | 92 | 0.694 | 1.321 | 8.67 | 0.45 | 8.68 | 0.085 | 0.0000 | 83.3 | 1.0103 | 1.39 | 12.3 |
-| sf_1v62_m40c | 22.1 | 91 | 0.707 | 1.518 | 8.64 | 0.86 | 9.66 | 0.088 | 0.0002 | 83.4 | 1.0106 | 1.37 | 11.1 |
-| fs_1v98_125c | 14.4 | 139 | 0.703 | 1.307 | 9.07 | 0.88 | 12.97 | 0.048 | 0.0068 | 68.4 | 1.0095 | 1.40 | 15.5 |
+| tt | 17.5 | 114 | 0.706 | 1.409 | 8.87 | 0.87 | 11.28 | 0.056 | 0.0014 | 78.2 | 1.0102 | 1.40 | 13.1 |
+| ss_1v62_125c | 14.4 | 139 | 0.715 | 1.503 | 9.06 | 1.79 | 14.63 | 0.043 | 0.0238 | 68.1 | 1.0098 | 1.39 | 14.0 |
+| ff_1v98_m40c | 21.8 | 92 | 0.694 | 1.321 | 8.67 | 0.47 | 8.68 | 0.085 | 0.0000 | 83.3 | 1.0103 | 1.39 | 12.3 |
+| sf_1v62_m40c | 22.1 | 91 | 0.707 | 1.518 | 8.64 | 0.93 | 9.67 | 0.088 | 0.0002 | 83.4 | 1.0106 | 1.37 | 11.1 |
+| fs_1v98_125c | 14.4 | 139 | 0.703 | 1.307 | 9.07 | 0.90 | 12.97 | 0.048 | 0.0068 | 68.4 | 1.0095 | 1.40 | 15.5 |
 
 The noise splits into the sampled thermal part and the 1/f part of the OTA.
 
