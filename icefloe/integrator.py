@@ -38,6 +38,18 @@ def _not_negative(name, value):
     return float(value)
 
 
+def boundary(low, high, short, steps=SPLIT_STEPS):
+    """Bisect for the edge between low, where short(value) holds, and high, where it
+    does not; the end on the side of high is returned."""
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if short(middle):
+            low = middle
+        else:
+            high = middle
+    return high
+
+
 def series(first, second):
     """Two capacitances in series."""
     if first + second == 0.0:
@@ -203,16 +215,10 @@ def linear_current_with_pole(count, vov, cload, beta, t_lin, tau_switch):
     def error(current):
         return two_pole_error(t_lin, cload * vov / (beta * current), tau_switch)
 
-    low, high = bare, bare
+    high = bare
     while error(high) > target:
         high *= 2.0
-    for _ in range(SPLIT_STEPS):
-        middle = 0.5 * (low + high)
-        if error(middle) > target:
-            low = middle
-        else:
-            high = middle
-    return high
+    return boundary(bare, high, lambda current: error(current) > target)
 
 
 @dataclass(frozen=True)
@@ -241,13 +247,7 @@ def optimum_split(linear, slewing, t_int):
     elif gap(high) <= 0.0:
         raise IntegratorError("slewing needs more than the whole integration phase")
     else:
-        for _ in range(SPLIT_STEPS):
-            middle = 0.5 * (low + high)
-            if gap(middle) < 0.0:
-                low = middle
-            else:
-                high = middle
-        fraction = high
+        fraction = boundary(low, high, lambda fraction: gap(fraction) < 0.0)
     lin, slew = linear(t_int * (1.0 - fraction)), slewing(t_int * fraction)
     return Split(fraction=fraction, current=max(lin, slew), linear=lin, slewing=slew)
 

@@ -210,13 +210,7 @@ def window_floor(tables, spec, switch, cs):
     if current(high) > allowed:
         raise SizingError(f"window floor: the switch junction leaks {current(high):.3g} A at 0 V, "
                           f"more than {allowed:.3g} A")
-    for _ in range(40):
-        middle = 0.5 * (low + high)
-        if current(middle) > allowed:
-            low = middle
-        else:
-            high = middle
-    return high
+    return integrator.boundary(low, high, lambda node: current(node) > allowed, steps=40)
 
 
 # ==================================================================
@@ -678,6 +672,15 @@ def _thermal(tables, spec, corner, state, unit, devices, points, cs2_bottom, kin
     return noise, net
 
 
+def _next_length(role, length, why):
+    """The next load length above the present one; why names the failing part."""
+    longer = [value for value in LOAD_LENGTHS if value > length]
+    if not longer:
+        raise SizingError(f"{why} at the longest length of the {role} devices, "
+                          f"{LOAD_LENGTHS[-1]:g} um")
+    return longer[0]
+
+
 def _ci_units(spec, cs_half, epsilon_1):
     """Ci units that bring the input-path coefficient nearest k, and the error left."""
     ideal = cs_half * (1.0 - epsilon_1) / spec.coefficient
@@ -706,12 +709,9 @@ def _size_once(tables, spec, unit, cs2_bottom, log):
         for role in ("source", "sink"):
             limit = math.sqrt(OFFSET_SHARES[role]) * OFFSET_TARGET
             if parts[role] > limit:
-                longer = [l for l in LOAD_LENGTHS if l > state.lengths[role]]
-                if not longer:
-                    raise SizingError(f"offset: the {role} part {parts[role] * 1e3:.3g} mV "
-                                      f"exceeds its share {limit * 1e3:.3g} mV at the longest "
-                                      f"length")
-                state.lengths[role] = longer[0]
+                state.lengths[role] = _next_length(
+                    role, state.lengths[role], f"offset: the {role} part "
+                    f"{parts[role] * 1e3:.3g} mV exceeds its share {limit * 1e3:.3g} mV")
 
         # pair: longer until 1/f and its offset part fit
         flicker_share = FLICKER_SHARE * spec.noise_target
@@ -723,12 +723,10 @@ def _size_once(tables, spec, unit, cs2_bottom, log):
                 break
             loudest = max(flicker_parts, key=flicker_parts.get)
             if flicker > flicker_share and loudest != "pair":
-                longer = [l for l in LOAD_LENGTHS if l > state.lengths[loudest]]
-                if not longer:
-                    raise SizingError(f"noise: the {loudest} devices hold the largest 1/f part "
-                                      f"at the longest length ({flicker * 1e6:.3g} uV against "
-                                      f"{flicker_share * 1e6:.3g} uV)")
-                state.lengths[loudest] = longer[0]
+                state.lengths[loudest] = _next_length(
+                    loudest, state.lengths[loudest], f"noise: the {loudest} devices hold the "
+                    f"largest 1/f part ({flicker * 1e6:.3g} uV against "
+                    f"{flicker_share * 1e6:.3g} uV)")
                 devices = build_devices(tables, spec, state.tail, state.pair_l, state.lengths)
                 continue
             longer = round(max(state.pair_l + PAIR_L_STEP, state.pair_l * PAIR_L_GROWTH)
