@@ -45,7 +45,11 @@ present tail current and lengths, then takes these steps in order:
    rounded up to a whole multiple of the 1 µA reference, and the switches
    grow by a finger while their pole exceeds a tenth of the OTA's.
 
-The loop ends when a pass changes nothing. It is run with each plate of Cs2
+Every device is a whole number of fingers of one of the table's finger widths
+(1, 2 or 4 µm). The tables characterise a single finger, and with the kit's
+ngspice set-up (ngbehavior=hsa, which signoff and the tool both use) a device
+of nf fingers carries exactly nf times a finger's current, which
+``test_fingers.py`` checks. The loop ends when a pass changes nothing. It is run with each plate of Cs2
 facing the series node, and the orientation with the smaller current is kept.
 A specification that no pass can meet stops the command with the failing
 constraint named, and nothing is written.
@@ -97,6 +101,18 @@ its diode. The same check is run with the table values of every process at
 −40, 27 and 125 °C. Every pfet is kept at L ≥ 0.25 µm, where the box encloses
 the threshold spread of pfet_01v8 (see the datasheet of the device
 characterisation).
+
+
+1.5 DC gain
+-----------
+
+The DC gain is gm of the pair over the mean output conductance of the two
+sides, each the cascoded sink and pair below and the cascoded source above.
+The devices are first looked up at a design drain voltage. Their gate
+voltages then give every node voltage through the bias structure, and the
+lookup is repeated twice with the drain and body voltages found there. The
+prediction is the least gain over both ends of V_X and the output at zero and
+at both ends of the ±0.3 V swing, the six points of the dc_gain bench.
 
 
 2. Result
@@ -162,7 +178,7 @@ Table 2 gives the predicted figures at the worst corner of each.
      - ss_1v62_125c
      - 0.05 %
    * - OTA DC gain
-     - 68.1 dB
+     - 72.3 dB
      - ss_1v62_125c
      - 60 dB
    * - OTA supply current
@@ -170,7 +186,7 @@ Table 2 gives the predicted figures at the worst corner of each.
      - design point
      - 60 µA
    * - k/0.5
-     - 1.0106
+     - 1.0104
      - sf_1v62_m40c
      - 0.95 to 1.05
    * - OTA offset σ
@@ -213,9 +229,14 @@ Table 3 lists the tests of the sizing and the planted faults that guard them.
        against hand calculations, saturation everywhere and a case 1 mV past
        the tail and cascode headroom, the 1/f share at 125 °C, kT/C by hand
        (13.11 µV for 1 pF at 125 °C), windows with cases 2 mV inside and
-       outside an edge, V_X against the behavioural model, the switch pole at
-       the worst node, the committed report against a fresh sizing, and a
-       specification whose noise target cannot be met, which writes nothing
+       outside each edge, V_X against the behavioural model, the switch pole
+       at the worst node, the DC gain by hand and as the least of its six
+       points, the worst corner picked in either order, the committed report
+       against a fresh sizing, and a specification whose noise target cannot
+       be met, which writes nothing
+   * - ``test_fingers.py``
+     - a pfet of nf = 5 and nf = 45 fingers against one finger in ngspice
+       with the kit's set-up, which must scale exactly
 
 The two faults of the sizing are patches in ``tests/faults`` that signoff
 plants in a copy of the project. The corner reduction switched from maximum to

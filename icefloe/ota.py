@@ -171,13 +171,19 @@ def sigma_vt(device, w, l):
 # ==================================================================
 # Small-signal figures
 # ==================================================================
-def dc_gain(points):
-    """Differential DC gain in V/V from the operating points of one corner."""
+def output_conductance(points):
+    """Conductance of one output: the cascoded sink and pair below, the cascoded source above."""
     pair, sink, ncas = points["pair"], points["sink"], points["ncas"]
     pcas, source = points["pcas"], points["source"]
     down = ncas["gds"] * (sink["gds"] + pair["gds"]) / (ncas["gm"] + ncas["gmb"])
     up = pcas["gds"] * source["gds"] / (pcas["gm"] + pcas["gmb"])
-    return pair["gm"] / (down + up)
+    return down + up
+
+
+def dc_gain(side_a, side_b):
+    """Differential DC gain in V/V from the operating points of the two output sides."""
+    return side_a["pair"]["gm"] / (0.5 * (output_conductance(side_a)
+                                          + output_conductance(side_b)))
 
 
 def offset_sigma(devices, points, nfet, pfet):

@@ -107,6 +107,11 @@ CORNER_NAMES = {"tt": "tt", "ss": "ss_1v62_125c", "ff": "ff_1v98_m40c",
 
 ITERATIONS = 30
 
+# table range of the drain and body bias in a lookup
+VDS_FLOOR = 0.05               # V
+BIAS_TOP  = grid.BIAS_TOP      # V
+VSB_TOP   = grid.VSB[-1]       # V
+
 
 class SizingError(ValueError):
     """A specification that cannot be sized, with the failing constraint named."""
@@ -404,6 +409,26 @@ def typical_points(tables, spec, devices):
 def corner_points(tables, corner, devices):
     return {role: ota.operating_point(tables, corner.process, corner.temp, device)
             for role, device in devices.items()}
+
+
+def biased_points(tables, corner, devices, vx, vout, passes=2):
+    """Operating points with each drain at the voltage the bias structure gives it.
+
+    The first lookup takes every device at its design VDS. Its VGS values set
+    the node voltages, and the lookup is repeated with the VDS and body bias
+    found there.
+    """
+    points = corner_points(tables, corner, devices)
+    for _ in range(passes):
+        vgs = {role: point["vgs"] for role, point in points.items()}
+        vds = ota.drain_voltages(vgs, corner.vdd, vx, vout)
+        fold = vgs["ncas_diode"] - vgs["ncas"]
+        body = {"ncas": fold, "pcas": vds["source"]}
+        placed = {role: replace(device, vds=min(BIAS_TOP, max(VDS_FLOOR, vds[role])),
+                                vsb=min(VSB_TOP, max(0.0, body.get(role, device.vsb))))
+                  for role, device in devices.items()}
+        points = corner_points(tables, corner, placed)
+    return points
 
 
 def box_check(spec, typical, vx_ends, out_ends):
@@ -865,14 +890,27 @@ def output_common_mode(spec, typical):
     return round(0.5 * (low + high), 2)
 
 
-def predictions(tables, spec, unit, state, devices, cs2_bottom):
+def dc_gain_least(tables, spec, corner, state, devices, vcmo):
+    """Least DC gain over both ends of V_X and the output at zero and at both swing ends."""
+    swing = spec.output_swing / 2.0
+    gains = []
+    for vx in _vx_ends(spec, state):
+        for offset in (0.0, swing):
+            side_a = biased_points(tables, corner, devices, vx, vcmo + offset)
+            side_b = side_a if offset == 0.0 else biased_points(tables, corner, devices, vx,
+                                                                vcmo - offset)
+            gains.append(ota.dc_gain(side_a, side_b))
+    return min(gains)
+
+
+def predictions(tables, spec, unit, state, devices, cs2_bottom, vcmo):
     """Every predicted figure at every sign-off corner."""
     rows = {}
     for corner in signoff_corners(spec):
         points = corner_points(tables, corner, devices)
         net = _networks("cp", tables, spec, corner, state, unit, devices, points, cs2_bottom)
         vov = overdrive(devices["pair"], points["pair"])
-        gain = ota.dc_gain(points)
+        gain = dc_gain_least(tables, spec, corner, state, devices, vcmo)
         terms = integrator.finite_gain("cp", spec.coefficient, gain)
         epsilon_1, epsilon_2 = integrator.coefficient_errors(net.cs, net.cp_top, net.cp_bottom)
         coefficient = state.cs_half * (1.0 - epsilon_1) / state.ci * terms.alpha
@@ -945,7 +983,7 @@ def _size(spec, tables, unit):
                           f"output {worst['vout']:.3f} V, {spec.supply_min:.2f} V")
 
     conv_tail, conv_currents, conv_units = _size_conventional(tables, spec, unit, state, devices)
-    predicted = predictions(tables, spec, unit, state, devices, cs2_bottom)
+    predicted = predictions(tables, spec, unit, state, devices, cs2_bottom, vcmo)
     floor = window_floor(tables, spec, state.switch, 2 * state.cs_half * unit_capacitance(unit))
     x_low, x_high, out_low, out_high = box_ranges(spec, typical)
     windows = window_checks(spec, state.vref_cm, state.vcmi, floor, x_low, x_high)

@@ -153,7 +153,9 @@ def to_markdown(data, spec):
         "",
         "## 4. OTA devices",
         "",
-        "Widths are totals per device, split into fingers of the finger width.",
+        "Widths are totals per device, split into fingers of the finger width. The device "
+        "tables characterise one finger, and a device of nf fingers carries nf times its "
+        "current in ngspice with ngbehavior=hsa.",
         "",
         _table(["Role", "Type", "Count", "Gate", "Body", "W (um)", "L (um)", "Finger (um)",
                 "Fingers", "Current (uA)"],

@@ -286,3 +286,73 @@ def test_switch_pole_uses_worst_node(sized, corner_name):
             path = sum(sizing.switch_resistance(tables, corner, state.switch, node)
                        for node in (pin, 0.5 * (pin + vx), vx))
             assert path <= used * (1 + 1e-9), (pin, vx)
+
+
+# ==================================================================
+# Worst over corners, in either order
+# ==================================================================
+def test_worst_corner_picks_do_not_depend_on_order(sized):
+    spec, tables, _, result = sized
+    devices = result["devices"]
+    hot = sizing._hot_corners(spec)
+    forward, _ = sizing._flicker(tables, spec, devices, hot)
+    backward, _ = sizing._flicker(tables, spec, devices, hot[::-1])
+    singles = [sizing._flicker(tables, spec, devices, [corner])[0] for corner in hot]
+    assert forward == backward == max(singles)
+    assert len(set(singles)) == len(singles)
+
+    corners = sizing.signoff_corners(spec)
+    forward = sizing._offset_parts(tables, spec, devices, corners)[0]
+    backward = sizing._offset_parts(tables, spec, devices, corners[::-1])[0]
+    singles = [sizing._offset_parts(tables, spec, devices, [corner])[0] for corner in corners]
+    assert forward == backward == max(singles)
+
+
+def test_box_ranges_are_the_common_part(sized):
+    spec, tables, _, result = sized
+    typical = sizing.typical_points(tables, spec, result["devices"])
+    x_low, x_high, out_low, out_high = sizing.box_ranges(spec, typical)
+    for signs in ota.BOX_SIGNS:
+        vgs, saturation = ota.box_point(typical, spec.tol_threshold, spec.tol_overdrive, *signs)
+        low, high = ota.input_range(vgs, saturation, spec.supply_min)
+        assert low <= x_low and x_high <= high
+        low, high = ota.output_range(vgs, saturation, spec.supply_min)
+        assert low <= out_low and out_high <= high
+
+
+# ==================================================================
+# DC gain
+# ==================================================================
+def _side(gds_source):
+    return {"pair":   {"gm": 100e-6, "gds": 0.2e-6},
+            "sink":   {"gm": 120e-6, "gds": 0.3e-6},
+            "ncas":   {"gm": 90e-6,  "gmb": 10e-6, "gds": 1.0e-6},
+            "pcas":   {"gm": 95e-6,  "gmb": 5e-6,  "gds": 2.0e-6},
+            "source": {"gm": 80e-6,  "gds": gds_source}}
+
+
+def test_dc_gain_by_hand():
+    # down: 1e-6 x 0.5e-6 / 100e-6 = 5e-9, up: 2e-6 x 0.5e-6 / 100e-6 = 10e-9,
+    # so gm/g_out = 100e-6 / 15e-9 = 6667 (76.5 dB)
+    side = _side(0.5e-6)
+    assert ota.output_conductance(side) == pytest.approx(15e-9, rel=1e-12, abs=0.0)
+    assert ota.dc_gain(side, side) == pytest.approx(100e-6 / 15e-9, rel=1e-12)
+
+
+def test_dc_gain_averages_both_sides_in_either_order():
+    low, high = _side(0.5e-6), _side(1.5e-6)
+    # the second side's up conductance is 30e-9, so the mean output conductance is 25e-9
+    assert ota.dc_gain(low, high) == ota.dc_gain(high, low)
+    assert ota.dc_gain(low, high) == pytest.approx(100e-6 / 25e-9, rel=1e-12)
+
+
+def test_dc_gain_prediction_is_the_least(sized):
+    spec, tables, _, result = sized
+    corner = sizing.signoff_corners(spec)[0]
+    least = sizing.dc_gain_least(tables, spec, corner, result["state"], result["devices"],
+                                 result["vcmo"])
+    for vx in sizing._vx_ends(spec, result["state"]):
+        middle = sizing.biased_points(tables, corner, result["devices"], vx, result["vcmo"])
+        assert least <= ota.dc_gain(middle, middle) * (1 + 1e-12)
+    assert 20 * math.log10(least) == pytest.approx(result["predictions"]["tt"]["dc_gain_db"],
+                                                   abs=1e-9)

@@ -47,7 +47,7 @@ Every signal switch is a transmission gate of nfet 2 um and pfet 4 um at L = 0.1
 
 ## 4. OTA devices
 
-Widths are totals per device, split into fingers of the finger width.
+Widths are totals per device, split into fingers of the finger width. The device tables characterise one finger, and a device of nf fingers carries nf times its current in ngspice with ngbehavior=hsa.
 
 | Role | Type | Count | Gate | Body | W (um) | L (um) | Finger (um) | Fingers | Current (uA) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -75,11 +75,11 @@ The predicted figures at each sign-off corner are listed below. Settling error, 
 
 | Corner | gm/ID | Vov (mV) | beta | C_L (pF) | N' | switch tau (ns) | required (uA) | slewing fraction | settling error (%) | DC gain (dB) | k/0.5 | offset sigma (mV) | noise (uVrms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 17.5 | 114 | 0.706 | 1.409 | 8.87 | 0.87 | 11.28 | 0.056 | 0.0014 | 78.2 | 1.0102 | 1.40 | 13.1 |
-| ss_1v62_125c | 14.4 | 139 | 0.715 | 1.503 | 9.06 | 1.79 | 14.63 | 0.043 | 0.0238 | 68.1 | 1.0098 | 1.39 | 14.0 |
-| ff_1v98_m40c | 21.8 | 92 | 0.694 | 1.321 | 8.67 | 0.47 | 8.68 | 0.085 | 0.0000 | 83.3 | 1.0103 | 1.39 | 12.3 |
-| sf_1v62_m40c | 22.1 | 91 | 0.707 | 1.518 | 8.64 | 0.93 | 9.67 | 0.088 | 0.0002 | 83.4 | 1.0106 | 1.37 | 11.1 |
-| fs_1v98_125c | 14.4 | 139 | 0.703 | 1.307 | 9.07 | 0.90 | 12.97 | 0.048 | 0.0068 | 68.4 | 1.0095 | 1.40 | 15.5 |
+| tt | 17.5 | 114 | 0.706 | 1.409 | 8.87 | 0.87 | 11.28 | 0.056 | 0.0014 | 73.5 | 1.0101 | 1.40 | 13.1 |
+| ss_1v62_125c | 14.4 | 139 | 0.715 | 1.503 | 9.06 | 1.79 | 14.63 | 0.043 | 0.0238 | 72.3 | 1.0100 | 1.39 | 14.0 |
+| ff_1v98_m40c | 21.8 | 92 | 0.694 | 1.321 | 8.67 | 0.47 | 8.68 | 0.085 | 0.0000 | 72.8 | 1.0101 | 1.39 | 12.3 |
+| sf_1v62_m40c | 22.1 | 91 | 0.707 | 1.518 | 8.64 | 0.93 | 9.67 | 0.088 | 0.0002 | 72.7 | 1.0104 | 1.37 | 11.1 |
+| fs_1v98_125c | 14.4 | 139 | 0.703 | 1.307 | 9.07 | 0.90 | 12.97 | 0.048 | 0.0068 | 72.9 | 1.0097 | 1.40 | 15.5 |
 
 The noise splits into the sampled thermal part and the 1/f part of the OTA.
 
