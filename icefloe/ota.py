@@ -187,7 +187,8 @@ def dc_gain(side_a, side_b):
 
 
 def offset_sigma(devices, points, nfet, pfet):
-    """Input offset sigma in V: each matched pair's threshold mismatch times its gm over the pair's."""
+    """Input offset sigma in V, each matched pair's threshold mismatch weighted by its gm
+    over the input pair's."""
     gm_pair = points["pair"]["gm"]
     total = 0.0
     parts = {}

@@ -577,6 +577,11 @@ def signal_capacitance(net):
     return net.cs / 2.0 if net.kind == "cp" else net.cs
 
 
+def next_stage_charge(spec):
+    """Charge the next-stage load takes a side when it meets the largest output."""
+    return spec.load_capacitance * spec.output_swing / 2.0
+
+
 def required_current(spec, net, vov):
     """I_SS of the optimum split, with the switch pole and the next-stage charge."""
     t_int = integration_time(spec)
@@ -584,7 +589,8 @@ def required_current(spec, net, vov):
     count = integrator.settling_count(vov, net.beta, spec.settling_error, v_step, SETTLE_MARGIN)
     kz = integrator.zero_factor(net.ci, net.beta, net.cload)
     tau_switch = net.resistance * net.series_c
-    load_charge = 2.0 * spec.load_capacitance * spec.output_swing / 2.0
+    # the tail current moves both sides' charge, as it slews each side at I_SS/2
+    load_charge = 2.0 * next_stage_charge(spec)
     split = integrator.optimum_split(
         lambda t_lin: integrator.linear_current_with_pole(count, vov, net.cload, net.beta, t_lin,
                                                           tau_switch),
@@ -599,8 +605,8 @@ def settling_prediction(spec, net, vov, current):
     t_int = integration_time(spec)
     v_step = spec.coefficient * spec.largest_step
     kz = integrator.zero_factor(net.ci, net.beta, net.cload)
-    load_charge = 2.0 * spec.load_capacitance * spec.output_swing / 2.0
-    charge = max(0.0, net.cload * (kz * v_step - vov / net.beta)) + load_charge
+    charge = (max(0.0, net.cload * (kz * v_step - vov / net.beta))
+              + 2.0 * next_stage_charge(spec))
     t_sr = charge / current
     t_lin = t_int - t_sr
     if t_lin <= 0.0:
@@ -785,8 +791,8 @@ def _size_once(tables, spec, unit, cs2_bottom, log):
 
         # integrating capacitor corrected for the input-path coefficient error
         tt_points = corner_points(tables, tt, devices)
-        net = _networks("cp", tables, spec, tt, replace(state, ci=round(cs_half / spec.coefficient)),
-                        unit, devices, tt_points, cs2_bottom)
+        trial = replace(state, ci=round(cs_half / spec.coefficient))
+        net = _networks("cp", tables, spec, tt, trial, unit, devices, tt_points, cs2_bottom)
         epsilon_1, _ = integrator.coefficient_errors(net.cs, net.cp_top, net.cp_bottom)
         state.ci, error = _ci_units(spec, state.cs_half, epsilon_1)
         while abs(error) > COEFFICIENT_BUDGET:

@@ -33,8 +33,8 @@ def to_json(result, spec, unit):
         "ports": {
             "vref_cm": state.vref_cm, "vcmi": state.vcmi, "vcmo": result["vcmo"],
             "ibias_ua": sizing.BIAS_CURRENT * 1e6,
-            "vx_range": [sizing.common_mode_x(state.vref_cm, state.vcmi, spec.input_cm_min),
-                         sizing.common_mode_x(state.vref_cm, state.vcmi, spec.input_cm_max)],
+            "vx_range": [round(sizing.common_mode_x(state.vref_cm, state.vcmi, vin_cm), 9)
+                         for vin_cm in (spec.input_cm_min, spec.input_cm_max)],
         },
         "capacitors": {
             "unit": {"w": unit["w"], "l": unit["l"], "ff": cap * 1e15},

@@ -5,6 +5,7 @@ import math
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -356,3 +357,21 @@ def test_dc_gain_prediction_is_the_least(sized):
         assert least <= ota.dc_gain(middle, middle) * (1 + 1e-12)
     assert 20 * math.log10(least) == pytest.approx(result["predictions"]["tt"]["dc_gain_db"],
                                                    abs=1e-9)
+
+
+def test_output_swing_past_the_cascodes_is_refused(sized):
+    spec, tables, _, result = sized
+    typical = sizing.typical_points(tables, spec, result["devices"])
+    _, _, out_low, out_high = sizing.box_ranges(spec, typical)
+    room = out_high - out_low
+    fits = replace(spec, output_swing=room - 2e-3)
+    assert sizing.output_common_mode(fits, typical) > 0.0
+    too_wide = replace(spec, output_swing=room + 2e-3)
+    with pytest.raises(sizing.SizingError, match="output swing"):
+        sizing.output_common_mode(too_wide, typical)
+
+
+def test_next_stage_charge_by_hand(sized):
+    # 0.4 pF times 0.15 V, the largest output a side
+    spec = sized[0]
+    assert sizing.next_stage_charge(spec) == pytest.approx(60e-15, rel=1e-12, abs=0.0)
