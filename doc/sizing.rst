@@ -37,7 +37,9 @@ present tail current and lengths, then takes these steps in order:
    at 125 °C, every process and the low capacitor corner.
 #. Ci is the unit count that brings the input-path coefficient
    k(1 − ε1) nearest 0.5, and Cs grows while the error left by whole units
-   exceeds 2 %.
+   exceeds 2 %. The input path is the one the coefficient row measures. The
+   reference path keeps k(1 − ε2), 1.1 % below the input path in this run,
+   which moves the modulator's full scale by that much.
 #. The headroom solve chooses V_ref,cm and vcmi on a 5 mV grid, so that the
    least margin over every switched-node window and the OTA input range is
    largest (Section 1.3).
