@@ -156,12 +156,12 @@ every corner and the predicted figures.
      -
 
 The CP needs 0.440 of the conventional current (0.441 of the rounded tail
-currents). The charge-pump paper gives
-28.6 % for a 150 mV step with no next-stage load (Table I, which the same code
-reproduces, see the report). Here the next-stage load, the SC-CMFB capacitors
-and the Ci plate add 0.75 to 0.84 pF to each output against Cs of 2.19 pF, and
-the paper's Fig. 3 shows the ratio rising towards 40 % and above as C_l/Cs
-grows. The slewing fraction lies between 4 % and 9 % at every corner, because
+currents). The charge-pump paper gives 28.6 % for a 150 mV step with no
+next-stage load (Table I, which the same code reproduces, see the report).
+Here the next-stage load, the SC-CMFB capacitors and the Ci plate add 0.75 to
+0.84 pF to each output against Cs of 2.19 pF. With C_l/Cs = 0.36, equations 10
+and 11 alone give a ratio of 0.45 (the paper's Fig. 3 puts it below 40 % at
+0.2). The slewing fraction lies between 4 % and 9 % at every corner, because
 the 75 mV output step stays near the linear range of the pair (Vov/β is 128 to
 198 mV), so most of the slewing charge is the next-stage load's.
 
