@@ -477,12 +477,13 @@ def drain_noise(tables, corner_process, temp, devices, points, freq):
 
 
 def ota_noise(tables, process, temp, devices, points):
-    """Input-referred differential OTA noise: white density times gm, and 1/f coefficient."""
+    """Input-referred differential OTA noise: white density times gm, and the 1/f
+    coefficient of each of pair, source and sink (V2 at 1 Hz)."""
     white = drain_noise(tables, process, temp, devices, points, 1e6)
     low = drain_noise(tables, process, temp, devices, points, 1.0)
     gm = points["pair"]["gm"]
     white_times_gm = 2.0 * sum(white.values()) / gm
-    flicker = 2.0 * sum(max(0.0, low[role] - white[role]) for role in low) / gm ** 2
+    flicker = {role: 2.0 * max(0.0, low[role] - white[role]) / gm ** 2 for role in low}
     return white_times_gm, flicker
 
 
@@ -679,18 +680,13 @@ def _offset_parts(tables, spec, devices, corners):
 
 def _flicker(tables, spec, devices, corners, kind="cp"):
     """Largest in-band 1/f noise over the corners at the integrator input, V rms,
-    with the share of each role at that corner."""
+    with the 1/f coefficient of each role at that corner."""
     referral = _flicker_referral(kind)
-    band = math.log(spec.noise_band_high / spec.noise_band_low)
     candidates = []
     for corner in corners:
         points = _pair_and_loads(tables, corner, devices)
-        white = drain_noise(tables, corner.process, corner.temp, devices, points, 1e6)
-        low = drain_noise(tables, corner.process, corner.temp, devices, points, 1.0)
-        gm = points["pair"]["gm"]
-        parts = {role: referral ** 2 * 2.0 * max(0.0, low[role] - white[role]) / gm ** 2 * band
-                 for role in low}
-        candidates.append((math.sqrt(sum(parts.values())), parts))
+        _, parts = ota_noise(tables, corner.process, corner.temp, devices, points)
+        candidates.append((flicker_inband(spec, sum(parts.values()), referral), parts))
     return max(candidates, key=lambda candidate: candidate[0])
 
 
@@ -923,10 +919,9 @@ def predictions(tables, spec, unit, state, devices, cs2_bottom, vcmo):
         sigma, _ = ota.offset_sigma(devices, points, spec.nfet, spec.pfet)
         white_times_gm, flicker = ota_noise(tables, corner.process, corner.temp, devices, points)
         thermal = thermal_inband(spec, corner.temp, net.cs, net.shunt, signal_capacitance(net),
-                                 white_times_gm,
-                                 net.beta, net.cload)
-        low_noise = flicker_inband(spec, flicker, terms.offset_gain / (spec.coefficient
-                                                                      * terms.alpha))
+                                 white_times_gm, net.beta, net.cload)
+        referral = terms.offset_gain / (spec.coefficient * terms.alpha)
+        low_noise = flicker_inband(spec, sum(flicker.values()), referral)
         split, count, kz, tau_switch = required_current(spec, net, vov)
         rows[corner.name] = {
             "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
