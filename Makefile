@@ -39,8 +39,8 @@ setup: $(BIN)/.installed
 # ==================================================================
 # Flow steps
 # ==================================================================
-netlists: setup
-	$(BIN)/icefloe netlist --cells $(CELLS) --out build/netlist $(LEAVES)
+netlists: setup $(SIZE)
+	$(BIN)/icefloe netlist --cells $(CELLS) --sizing $(SIZE) --out build/netlist $(LEAVES) ota
 
 layout: setup
 	$(BIN)/python -m layout --cells $(CELLS) --out build/gds $(LEAVES)

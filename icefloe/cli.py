@@ -13,13 +13,24 @@ from icefloe.cells import CellError, load_cells
 # Commands
 # ==================================================================
 def _netlist(args):
+    from icefloe import otacell
+
     kit, cells = load_cells(args.cells)
-    names = args.cell or sorted(cells)
+    names = args.cell or sorted(cells) + ([otacell.CELL] if args.sizing else [])
+    texts = {}
     for name in names:
-        if name not in cells:
+        if name == otacell.CELL:
+            if not args.sizing:
+                raise CellError(f"{name}: the OTA is drawn from a sizing result, give --sizing")
+            texts[name] = netlist.render_ota(otacell.read_sizing(args.sizing), args.sizing)
+        elif name in cells:
+            texts[name] = netlist.render(name, cells[name], kit)
+        else:
             raise CellError(f"{args.cells}: no cell {name!r}")
-        path = netlist.write(name, cells[name], kit, f"{args.out}/{name}.spice")
-        print(f"wrote {path}")
+
+    # nothing is written before every cell has rendered
+    for name, text in texts.items():
+        print(f"wrote {netlist.write_text(text, f'{args.out}/{name}.spice')}")
     return 0
 
 
@@ -121,9 +132,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="icefloe")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    sub = commands.add_parser("netlist", help="write the schematic netlists of the leaf cells")
+    sub = commands.add_parser("netlist", help="write the schematic netlists of the cells")
     sub.add_argument("cell", nargs="*", help="cells to write (default: all)")
     sub.add_argument("--cells", default="specs/cells.toml")
+    sub.add_argument("--sizing", default=None, help="sizing result that the OTA is drawn from")
     sub.add_argument("--out", default="build/netlist")
     sub.set_defaults(run=_netlist)
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import jinja2
 
+from icefloe import otacell
 from icefloe.cells import CellError, check_cell, end_dummy_nets
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -15,6 +16,7 @@ _environment = jinja2.Environment(
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )
+_environment.filters["microns"] = otacell.microns
 
 
 def render(cell, params, kit):
@@ -31,7 +33,20 @@ def render(cell, params, kit):
 
 
 def write(cell, params, kit, path):
-    text = render(cell, params, kit)
+    return write_text(render(cell, params, kit), path)
+
+
+def render_ota(data, sizing):
+    """Return the OTA's schematic netlist from a sizing result."""
+    devices = otacell.check_sizing(data)
+    name = f"{otacell.CELL}.sp.j2"
+    template = _environment.get_template(name)
+    return template.render(cell=otacell.CELL, ports=otacell.PORTS, groups=otacell.GROUPS,
+                           rows=otacell.instances(devices), generator=GENERATOR,
+                           template=f"icefloe/templates/{name}", sizing=sizing)
+
+
+def write_text(text, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import math
 from dataclasses import dataclass, field, replace
+from typing import NamedTuple
 
 from icefloe import grid, integrator, ota
 from icefloe.integrator import IntegratorError
@@ -226,35 +227,70 @@ def common_mode_x(vref_cm, vcmi, vin_cm):
     return vref_cm + 2.0 * (vcmi - vin_cm)
 
 
+class Window(NamedTuple):
+    """One node against its window, with the name of each edge."""
+    name: str
+    value: float
+    low: float
+    high: float
+    low_edge: str = "floor"
+    high_edge: str = "top"
+
+
 def window_checks(spec, vref_cm, vcmi, floor, x_low, x_high):
-    """Every switched node and V_X against its window: (name, value, low, high)."""
+    """Every switched node and V_X against its window."""
     checks = []
     top = WINDOW_TOP
     driven = max(floor, DRIVEN_FLOOR)
-    checks.append(("vcmi", vcmi, driven, top))
+    ceiling = f"{top:g} V ceiling"
+    checks.append(Window("vcmi", vcmi, driven, top, "driven-pin floor", ceiling))
     for sign, label in ((-1, "low"), (+1, "high")):
-        checks.append((f"reference pin {label}", vref_cm + sign * spec.reference, driven, top))
+        checks.append(Window(f"reference pin {label}", vref_cm + sign * spec.reference,
+                             driven, top, "driven-pin floor", ceiling))
     for vin_cm in (spec.input_cm_min, spec.input_cm_max):
         tag = f"at input common mode {vin_cm:.3f} V"
         for sign in (-1, +1):
             pin = vin_cm + sign * spec.reference / 2.0
-            checks.append((f"input pin {tag}", pin, driven, top))
+            checks.append(Window(f"input pin {tag}", pin, driven, top, "driven-pin floor",
+                                 ceiling))
         vx = common_mode_x(vref_cm, vcmi, vin_cm)
-        checks.append((f"V_X switch node {tag}", vx, floor, top))
-        checks.append((f"V_X OTA input range {tag}", vx, x_low, x_high))
+        checks.append(Window(f"V_X switch node {tag}", vx, floor, top, "switched-node floor",
+                             ceiling))
+        checks.append(Window(f"V_X OTA input range {tag}", vx, x_low, x_high,
+                             "OTA input bottom", "V_X top"))
         for sign in (-1, +1):
             pin = vref_cm + sign * spec.reference
-            checks.append((f"series node {tag}", 0.5 * (pin + vx), floor, top))
+            checks.append(Window(f"series node {tag}", 0.5 * (pin + vx), floor, top,
+                                 "switched-node floor", ceiling))
     return checks
 
 
 def window_margin(check):
-    _, value, low, high = check
+    value, low, high = check[1:4]
     return min(value - low, high - value)
 
 
 def inside(check):
     return window_margin(check) >= -WINDOW_TOLERANCE
+
+
+def window_refusal(check):
+    """Why a node lies outside its window past the tolerance, or None."""
+    if inside(check):
+        return None
+    if check.value < check.low:
+        edge, limit, past = check.low_edge, check.low, check.low - check.value
+    else:
+        edge, limit, past = check.high_edge, check.high, check.value - check.high
+    return (f"{check.name} at {check.value:.4f} V lies {past * 1e3:.1f} mV past the {edge} "
+            f"at {limit:.4f} V")
+
+
+def refuse_outside(checks):
+    for check in checks:
+        reason = window_refusal(check)
+        if reason:
+            raise SizingError(f"window: {reason}")
 
 
 def solve_headroom(spec, floor, x_low, x_high):
@@ -272,9 +308,7 @@ def solve_headroom(spec, floor, x_low, x_high):
                 best = (score, vref_cm, vcmi, worst)
     score, vref_cm, vcmi, worst = best
     if score < -WINDOW_TOLERANCE:
-        name, value, low, high = worst
-        raise SizingError(f"headroom: {name} at {value:.4f} V lies outside {low:.4f} to "
-                          f"{high:.4f} V for every V_ref,cm and vcmi")
+        raise SizingError(f"headroom: {window_refusal(worst)}, for every V_ref,cm and vcmi")
     return vref_cm, vcmi, score
 
 
@@ -883,6 +917,22 @@ def saturation_rows(tables, spec, state, devices, vcmo):
     return rows
 
 
+def corner_margins(spec, state, rows):
+    """Least VDS - Vdsat of every role at each sign-off corner's process and
+    temperature, the lowest supply, the top of V_X and both swing ends."""
+    top = max(_vx_ends(spec, state))
+    least = {}
+    for corner in signoff_corners(spec):
+        picked = [row for row in rows if row.get("corner") == corner.process
+                  and row["temp"] == corner.temp and row["vx"] == top]
+        if not picked:
+            raise SizingError(f"saturation: no row at {corner.name}")
+        roles = least.setdefault(corner.name, {})
+        for row in picked:
+            roles[row["role"]] = min(roles.get(row["role"], math.inf), row["margin"])
+    return least
+
+
 def output_common_mode(spec, typical):
     _, _, low, high = box_ranges(spec, typical)
     swing = spec.output_swing / 2.0
@@ -988,6 +1038,7 @@ def _size(spec, tables, unit):
     floor = window_floor(tables, spec, state.switch, 2 * state.cs_half * unit_capacitance(unit))
     x_low, x_high, out_low, out_high = box_ranges(spec, typical)
     windows = window_checks(spec, state.vref_cm, state.vcmi, floor, x_low, x_high)
+    refuse_outside(windows)
     return {
         "state": state, "devices": devices, "currents": currents, "log": log,
         "cs2_bottom_at_series": cs2_bottom,

@@ -61,6 +61,10 @@ def to_json(result, spec, unit):
         "other_orientation": result["other_orientation"],
         "predictions": result["predictions"],
         "saturation_least_margin": min(row["margin"] for row in result["saturation"]),
+        "corner_margins_mv": {
+            name: {role: round(margin * 1e3, 3) for role, margin in roles.items()}
+            for name, roles in sizing.corner_margins(spec, result["state"],
+                                                     result["saturation"]).items()},
         "iterations": result["log"],
     }
 

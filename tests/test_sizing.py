@@ -192,6 +192,52 @@ def test_window_edge_cases(sized, edge, name, end, inward):
         assert sizing.inside(check) is expected, (edge, shift)
 
 
+# edge, check, side of the edge that is inside
+VX_EDGES = [
+    ("V_X top",             "V_X OTA input range", -1),
+    ("switched-node floor", "V_X switch node",     +1),
+    ("0.5 V ceiling",       "V_X switch node",     -1),
+]
+VX_CASES = [(edge, check, inward, end) for edge, check, inward in VX_EDGES
+            for end in ("input_cm_min", "input_cm_max")]
+
+
+@pytest.mark.parametrize("edge, check_name, inward, end", VX_CASES,
+                         ids=[f"{case[0]}-{case[3]}" for case in VX_CASES])
+def test_vx_edges_two_millivolts_each_side(sized, edge, check_name, inward, end):
+    spec, _, _, result = sized
+    floor = result["floor"]
+    x_low, x_high = result["x_range"]
+    vref_cm = result["state"].vref_cm
+    vin_cm = getattr(spec, end)
+    limit = {"V_X top": x_high, "switched-node floor": floor,
+             "0.5 V ceiling": sizing.WINDOW_TOP}[edge]
+    name = f"{check_name} at input common mode {vin_cm:.3f} V"
+
+    for shift in (2e-3, -2e-3):
+        # vcmi that puts this end's V_X the given distance inside the edge
+        value = limit + inward * shift
+        vcmi = (value - vref_cm) / 2.0 + vin_cm
+        checks = sizing.window_checks(spec, vref_cm, vcmi, floor, x_low, x_high)
+        check = next(check for check in checks if check.name == name)
+        assert check.value == pytest.approx(value, abs=1e-9)
+        if shift > 0:
+            assert sizing.window_refusal(check) is None
+        else:
+            with pytest.raises(sizing.SizingError, match=re.escape(f"past the {edge} at")):
+                sizing.refuse_outside([check])
+            assert name in sizing.window_refusal(check)
+
+
+def test_refusal_picks_the_edge_that_is_crossed():
+    below = sizing.Window("node", -0.0031, 0.0, 0.5, "low edge", "high edge")
+    above = sizing.Window("node", 0.5031, 0.0, 0.5, "low edge", "high edge")
+    assert "past the low edge at 0.0000 V" in sizing.window_refusal(below)
+    assert "past the high edge at 0.5000 V" in sizing.window_refusal(above)
+    with pytest.raises(sizing.SizingError, match="node at -0.0031 V lies 3.1 mV"):
+        sizing.refuse_outside([sizing.Window("inner", 0.25, 0.0, 0.5), below, above])
+
+
 def test_window_tolerance_of_one_millivolt():
     assert sizing.inside(("node", 0.5009, 0.0, 0.5))
     assert not sizing.inside(("node", 0.5011, 0.0, 0.5))
@@ -202,7 +248,7 @@ def test_infeasible_window_is_named():
     from standin import Spec
     spec = Spec()
     spec.reference, spec.input_cm_min, spec.input_cm_max = 0.2, 0.2, 0.7
-    with pytest.raises(sizing.SizingError, match=r"headroom: .* lies outside"):
+    with pytest.raises(sizing.SizingError, match=r"headroom: .* mV past the .* for every"):
         sizing.solve_headroom(spec, -0.05, -0.2, 0.25)
 
 

@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------
+# test_ota_benches.py  OTA benches against the sizing and a second run
+# ------------------------------------------------------------------
+import csv
+import json
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from icefloe import ota, otacell
+
+ROOT = Path(__file__).parents[1]
+CONFIG = "signoff/cp_integrator.toml"
+SIZING = ROOT / "build" / "size" / "cp_integrator.json"
+SCHEMATIC = ROOT / "build" / "netlist" / "ota.spice"
+BENCHES = ROOT / "benches"
+CORNERS = ("tt", "ss_1v62_125c", "ff_1v98_m40c", "sf_1v62_m40c", "fs_1v98_125c")
+
+# a figure line of signoff sim: "BENCH CORNER[ at]: name=value, name=value"; a
+# mismatch run prints each value as "least..greatest(sigma s)"
+FIGURE_LINE = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (\w+=.*)$")
+SPREAD = re.compile(r"^(\S+?)\.\.(\S+)\(sigma (\S+)\)$")
+
+
+def _value(text):
+    spread = SPREAD.match(text)
+    if spread:
+        return {"least": float(spread.group(1)), "greatest": float(spread.group(2)),
+                "sigma": float(spread.group(3))}
+    return float(text)
+
+
+def _sizing():
+    assert SIZING.is_file(), f"{SIZING} is missing: make builds it before pytest"
+    return json.loads(SIZING.read_text())
+
+
+def simulate(bench, *options):
+    """Figures of every corner from one schematic run of signoff sim."""
+    assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing: make netlists builds it"
+    command = ["signoff", "sim", CONFIG, bench, "--schematic", *options]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) != bench:
+            continue
+        row = figures.setdefault(match.group(2), {})
+        for pair in match.group(3).split(", "):
+            name, value = pair.split("=", 1)
+            row[name] = _value(value)
+    assert figures, f"signoff sim printed no figure of {bench}:\n{done.stdout}"
+    return figures, done.stdout
+
+
+def row_values(bench):
+    path = ROOT / "build" / "signoff" / f"cp_integrator.sim.{bench}" / "spec" / "values.csv"
+    with path.open() as stream:
+        return list(csv.DictReader(stream))
+
+
+# ==================================================================
+# Port values of the benches
+# ==================================================================
+def _deck_numbers(deck, pattern):
+    text = (BENCHES / deck).read_text()
+    return [float(value) for value in re.findall(pattern, text, flags=re.MULTILINE)]
+
+
+def test_dc_gain_ports_are_the_sizing_result():
+    ports = _sizing()["ports"]
+    assert _deck_numbers("dc_gain.sp", r"^let vx_ends\[\d\] = (\S+)$") == ports["vx_range"]
+    assert _deck_numbers("dc_gain.sp", r"^Vcmo\s+vcmo 0 dc (\S+)$") == [ports["vcmo"]]
+
+
+def test_offset_ports_are_the_sizing_result():
+    ports = _sizing()["ports"]
+    middle = round(sum(ports["vx_range"]) / 2.0, 6)
+    assert _deck_numbers("offset.sp", r"^Vx\s+vx\s+0 dc (\S+)$") == [middle]
+    assert _deck_numbers("offset.sp", r"^Vcmo\s+vcmo 0 dc (\S+)$") == [ports["vcmo"]]
+
+
+def test_ota_op_ports_are_the_sizing_result():
+    ports = _sizing()["ports"]
+    assert _deck_numbers("ota_op.sp", r"^Vx\s+vx\s+0 dc (\S+)$") == [max(ports["vx_range"])]
+    assert _deck_numbers("ota_op.sp", r"^Vcmo\s+vcmo 0 dc (\S+)$") == [ports["vcmo"]]
+
+
+def test_ota_op_probes_every_instance():
+    text = (BENCHES / "ota_op.sp").read_text()
+    probed = set()
+    for kind in ("pfets", "nfets"):
+        names = re.search(rf"^set {kind} = \( (.*) \)$", text, flags=re.MULTILINE).group(1)
+        probed |= {(name, kind[0]) for name in names.split()}
+    placed = {(name[1:].lower(), ota.TYPES[role][0])
+              for role, rows in otacell.INSTANCES.items() for name, _, _ in rows}
+    assert probed == placed
+
+
+# ==================================================================
+# DC gain against a second simulation
+# ==================================================================
+def test_dc_gain_against_ac_at_tt():
+    figures, _ = simulate("dc_gain", "--corner", "tt")
+    row = figures["tt"]
+    # the servo slope and the AC ratio at the same operating point
+    assert abs(row["gain_top_zero_db"] - row["ac_gain_db"]) < 1.0
+    assert row["gain_db"] == min(value for name, value in row.items()
+                                 if name.startswith("gain_") and name != "gain_db")
+
+
+# ==================================================================
+# Offset against Pelgrom
+# ==================================================================
+def test_offset_sigma_against_pelgrom_at_tt():
+    simulate("offset", "--corner", "tt", "--samples", "40")
+    rows = [row for row in row_values("offset") if row["row"] == "offset_sigma"]
+    assert len(rows) == 1 and rows[0]["netlist"] == "schematic", rows
+    sampled = float(rows[0]["value"])
+    predicted = _sizing()["predictions"]["tt"]["offset_sigma_mv"]
+    assert 0.5 <= sampled / predicted <= 2.0, (sampled, predicted)
+
+
+# ==================================================================
+# Saturation against the sizing's check
+# ==================================================================
+def _role(instance):
+    for role, rows in otacell.INSTANCES.items():
+        if any(name[1:].lower() == instance for name, _, _ in rows):
+            return role
+    raise AssertionError(f"no role places {instance}")
+
+
+def test_saturation_against_sizing_at_lowest_supply():
+    figures, _ = simulate("ota_op", "--at", "vdd=1.62")
+    predicted = _sizing()["corner_margins_mv"]
+    assert set(figures) == set(CORNERS)
+    for corner, row in figures.items():
+        margins = {name[len("margin_"):-len("_mv")]: value for name, value in row.items()
+                   if name.startswith("margin_") and name != "margin_least_mv"}
+        assert len(margins) == sum(len(rows) for rows in otacell.INSTANCES.values())
+        for instance, simulated in margins.items():
+            expected = predicted[corner][_role(instance)]
+            assert expected > 0.0, (corner, instance)
+            assert simulated > 0.0, (corner, instance, simulated)
+            # the bias-structure node model tracks the simulation
+            assert abs(simulated - expected) < 25.0, (corner, instance, simulated, expected)
