@@ -27,10 +27,13 @@ The following parts are built in this release:
   device characterisation),
 * the sizing core, ``icefloe size``, with its report
   ``design/cp_integrator.sizing.md``, its tests and the two planted faults of
-  the sizing (see the datasheet of the sizing).
+  the sizing (see the datasheet of the sizing),
+* the schematic of the folded-cascode OTA, written from the sizing result,
+  and its dc_gain, offset and ota_op testbenches, run on the schematic at
+  five corners (see the datasheet of the OTA).
 
-The OTA netlist and layout, the capacitor array, the SC-CMFB, the block
-layout, the benches, the other planted faults and the hand-over views are not
+The OTA layout, the capacitor array, the SC-CMFB, the block layout, the
+integrator benches, the other planted faults and the hand-over views are not
 built yet. A test or run that belongs to one of them is marked "planned".
 
 
@@ -204,8 +207,12 @@ release.
    * - DR-2
      - headroom solve of V_ref,cm and vcmi with every switched node and V_X
        checked at both input common-mode ends (``test_windows_inside``,
-       ``test_window_edge_cases``)
+       ``test_window_edge_cases``, ``test_vx_edges_two_millivolts_each_side``)
      - in place
+   * - DR-2
+     - dc_gain testbench at both ends of the V_X range (dc_gain/schematic,
+       72.96 dB least at sf_1v62_m40c)
+     - in place on the schematic
    * - DR-2
      - V_X printed at the end of each integrator bench
      - planned
@@ -236,15 +243,17 @@ release.
      - noise row
      - planned
    * - DR-6
-     - offset row, 40 samples at five corners
-     - planned
+     - offset row, 40 samples at five corners (offset_sigma/schematic,
+       1.51 to 1.54 mV)
+     - in place on the schematic; extracted cell planned
    * - DR-6
      - offset σ as a sizing constraint at every corner, 1.40 mV predicted at
        worst (``make size``)
      - in place
    * - DR-6
-     - Pelgrom prediction beside the sampled σ at tt
-     - planned
+     - Pelgrom prediction beside the sampled σ at tt, ratio 1.10 against a
+       bound of 0.5 to 2 (``test_offset_sigma_against_pelgrom_at_tt``)
+     - in place on the schematic
    * - DR-7
      - settling row at five corners
      - planned
@@ -284,78 +293,175 @@ measured figures (see the datasheet of the leaf cells, Section 1.2). The
 device tables and the checks of the specification file and the table set
 cover the table side of DR-1, DR-8 and DR-10 (see the datasheet of the device
 characterisation). The sizing covers its side of DR-1, DR-2 and DR-5 to DR-8
-(see the datasheet of the sizing). ``signoff/cp_integrator.toml`` includes the
-locked limits, so all binding rows are listed, and each row stands as pending
-until its bench is built.
+(see the datasheet of the sizing). The OTA schematic gives DR-2 and DR-6
+their first simulated figures (see the datasheet of the OTA).
+``signoff/cp_integrator.toml`` includes the locked limits, so all binding rows
+are listed, and each row stands as pending until its bench and its extracted
+cell are built.
 
 
-2. Cases from a second reading
-==============================
+2. Cases from a second reading and its review
+=============================================
 
-A second reading of the plan found four more cases. They were found by reading
-only and have not been simulated. Each gives a rule for parts still to be
-built. Table 3 lists the cases and their rules.
+A second reading of the plan found four cases (C-1 to C-4), found by reading
+only. The changed plan then went to one more reviewer, who worked its
+arithmetic by hand and with short ngspice probes of the kit and found three
+more faults (R2-1 to R2-3). Table 3 gives each case and the rule that the
+plan took for it.
 
-.. list-table:: Table 3. Cases from a second reading
+.. list-table:: Table 3. Cases from the second reading and its review
    :header-rows: 1
-   :widths: 7 43 35 15
+   :widths: 7 9 44 40
 
    * - ID
+     - Severity
      - Case
      - Rule
-     - Status
    * - C-1
+     - high
      - Benches that move the reference common mode with the input
        (V_ref,cm = 2·vin,cm − vcmi) hide a failing input common-mode range.
        With a fixed reference common mode in the application, V_X moves by
        twice the input common-mode change. For vcmi = 0.15 V and
        V_ref,cm = 0.35 V, V_X is 0.25 V at 0.20 V input common mode and
-       0.05 V at 0.30 V. At 1.62 V and −40 °C the PMOS tail then keeps 0.17 V
-       instead of 0.27 V.
-     - The port table states one fixed reference common mode. The settling
-       and coefficient benches run with it at 0.20 V and 0.30 V input common
-       mode, starting from the resulting V_X. The OTA is sized for that range
-       of V_X.
-     - not built yet; listed as pending
+       0.05 V at 0.30 V.
+     - One fixed V_ref,cm. Every integrator bench runs at both ends of the
+       input common-mode range from that end's equilibrium V_X and prints V_X.
    * - C-2
+     - high
      - The .noise runs of the noise row use a DC operating point that the
-       integrator never reaches. In the frozen Φ1 network neither Ci nor the
-       SC-CMFB gives DC feedback, so V_X and the CMFB node are set by leakage
-       and gmin and the outputs drift toward a rail. The OTA can then leave
-       saturation and read low noise.
-     - Noiseless DC-only bench elements hold V_X, the output common mode and
-       the CMFB node at their values from the clocked transient. The noise
-       bench fails when the branch currents of the OTA differ from those of
-       the transient.
-     - not built yet; listed as pending
+       integrator never reaches. In a frozen phase V_X, the output common mode
+       and the CMFB node float toward a rail, and the row can read low on a
+       noisy block.
+     - A short clocked transient first. V_X, both outputs and the CMFB node
+       are held at its end values, and the bench gives no figure when the
+       supply current differs by more than 5 % or a hold carries more than
+       1 % of the tail current.
    * - C-3
-     - Full-scale reference drive enters the dead band of the switches. With
-       vcmi = 0.15 V and 0.30 V input common mode, the bench setting gives
-       V_ref,cm = 0.45 V, and ±0.2 V a side puts the reference pins at 0.25 V
-       and 0.65 V. At 0.65 V the on-resistance exceeds 100 kΩ, which with
-       0.5 pF of series capacitance is a 50 ns time constant. About 2 % is
-       left unsettled after 191 ns against 0.05 %.
-     - V_ref,cm is fixed at 0.30 V, so the reference drive stays within
-       0.1 V to 0.5 V. The settling bench runs at both full-scale reference
-       values, with the input chosen for the 150 mV step.
-     - The drawn gate measures at most 6.8 kΩ at 0.65 V and 1.62 V, −40 °C
-       (row tgate_ron_650mv), which gives 3.4 ns with 0.5 pF, so the case
-       does not hold for it. The bench rule is kept and listed as pending.
+     - medium
+     - Full-scale reference drive was never applied by a bench, so reference
+       pins outside the switch window would pass the settling row at the
+       reference common mode.
+     - Settling at both full-scale reference values, with the input chosen to
+       give the largest step.
    * - C-4
-     - The specification gives no output swing, so dc_gain and settling are
-       proved only near zero output.
-     - A differential output swing is added to the specification. The worst
-       dc_gain and settling error over zero output and both ends of the swing
-       are reported, with the 0.4 pF next-stage load reset in Φ2 and
-       reconnected in Φ1.
-     - The ±0.3 V swing is in the specification file. The benches are not
-       built yet and are listed as pending.
+     - medium
+     - With no output swing in the specification, gain and settling were
+       proved only near zero output, and a cascode that leaves saturation at
+       0.25 V differential passes every row.
+     - A differential output swing of ±0.3 V in the specification. DC gain at
+       zero and both swing ends, settling ending at each swing end with the
+       switched next-stage load, and the saturation invariant at the swing
+       ends.
+   * - R2-1
+     - high
+     - A reference common mode fixed at 0.30 V forced vcmi = 0.20 V and V_X up
+       to 0.30 V. pfet_01v8 at 100 nA/µm and 1.62 V has a VSG of 1.10 to
+       1.22 V at sf and −40 °C, so the tolerance box left the PMOS tail no
+       headroom. A nominal pin of 0.10 V also failed a plain floating-point
+       window test.
+     - V_ref,cm and vcmi are outputs of the headroom solve, with V_X,max near
+       0.15 V. The window floor comes from the switch-junction forward current
+       at 125 °C, edges are compared with a 1 mV tolerance, and in the box Vov
+       is VGS − VT from the tables, not 2·ID/gm.
+   * - R2-2
+     - high
+     - At the plan's own rates a clocked cycle costs 0.33 to 0.45 s, so the
+       8,192-cycle noise transient passes signoff's 30-minute run limit, and
+       the settling bench and the tail-halved fault add 17 to 23
+       core-minutes.
+     - The long noise transient never runs in CI, a 256-cycle short form
+       does, and the budget is about 90 core-minutes. Every issue measures
+       its CI time on two cores.
+   * - R2-3
+     - high
+     - A 0.4 pF next-stage load whose near plate is reset to 0.30 V takes 140
+       to 260 fC a side each Φ1 and drops the output common mode by about
+       0.18 V, which the sizing left out.
+     - The next stage is common-mode insensitive. Its differential charge,
+       0.4 pF times the largest output a side (60 fC at 0.15 V), enters the
+       slewing charge.
 
-Note that with one fixed reference common mode V_X moves by 0.2 V over the
-input common-mode range. The sizing now chooses V_ref,cm and vcmi together
-(0.25 V and 0.17 V in the sizing report), so that V_X runs from 0.19 V to
-−0.01 V, inside the OTA input range of −0.18 V to 0.25 V in the tolerance box
-at 1.62 V. Every switched node lies between the junction floor of −0.07 V and
-0.5 V, and the driven pins stay at or above ground. The reference pins sit at
-0.05 V and 0.45 V, so the rule of C-3 that fixed V_ref,cm at 0.30 V is
-replaced by the solve.
+Table 4 gives the test or run that covers each case and its status in this
+release.
+
+.. list-table:: Table 4. Coverage of the cases
+   :header-rows: 1
+   :widths: 8 67 25
+
+   * - ID
+     - Test or run
+     - Status
+   * - C-1
+     - windows invariant with one fixed V_ref,cm at both input common-mode
+       ends (``test_windows_inside``, ``test_common_mode_against_behaviour``)
+     - in place
+   * - C-1
+     - dc_gain at both ends of the V_X range that the fixed V_ref,cm gives
+       (dc_gain/schematic)
+     - in place on the schematic
+   * - C-1
+     - settling, coefficient, supply and noise benches at both input
+       common-mode ends from their equilibrium V_X
+     - planned (pending row release:case:fixed_reference_cm)
+   * - C-2
+     - noise bench with the held operating point and its consistency test
+     - planned (pending row release:case:noise_operating_point)
+   * - C-3
+     - reference pins of both full-scale values inside the switch window
+       (``test_windows_inside``)
+     - in place
+   * - C-3
+     - settling bench at both full-scale reference values
+     - planned (pending row release:case:full_scale_reference)
+   * - C-4
+     - dc_gain at zero and at both ends of the ±0.3 V swing, least of six
+       points (dc_gain/schematic, 72.96 dB least at sf_1v62_m40c)
+     - in place on the schematic
+   * - C-4
+     - saturation at both swing ends, in the sizing over the tolerance box
+       (``test_saturated_everywhere``) and in simulation against the sizing at
+       1.62 V (``test_saturation_against_sizing_at_lowest_supply``)
+     - in place
+   * - C-4
+     - settling ending at each swing end with the switched next-stage load
+     - planned (pending row release:case:output_swing)
+   * - R2-1
+     - headroom solve of V_ref,cm and vcmi (0.25 V and 0.17 V in the sizing
+       report, V_X from 0.19 V to −0.01 V)
+     - in place
+   * - R2-1
+     - window floor from the switch junction at 125 °C (−0.068 V in the
+       sizing report) and the 1 mV tolerance
+       (``test_window_tolerance_of_one_millivolt``)
+     - in place
+   * - R2-1
+     - a case 2 mV inside and one 2 mV outside the V_X top, the switched-node
+       floor and the 0.5 V ceiling at both input common-mode ends, the outside
+       ones refused with the edge named
+       (``test_vx_edges_two_millivolts_each_side``); the top and the driven
+       floor of vcmi (``test_window_edge_cases``)
+     - in place
+   * - R2-1
+     - tolerance box on VT and VGS − VT (``test_box_moves_overdrive_by_its_magnitude``)
+     - in place
+   * - R2-1
+     - dc_gain at both ends of the V_X range (dc_gain/schematic)
+     - in place on the schematic
+   * - R2-2
+     - CI time on two cores, reported by each issue
+     - in place
+   * - R2-3
+     - next-stage charge in the slewing charge, against 0.4 pF × 0.15 V =
+       60 fC (``test_next_stage_charge_by_hand``)
+     - in place
+   * - R2-3
+     - settling bench with the switched next-stage load
+     - planned (pending row release:case:output_swing)
+
+The solve puts V_X,max at 0.19 V rather than the 0.15 V that the plan
+estimated. The OTA input range in the tolerance box at 1.62 V reaches 0.25 V,
+so the PMOS tail stays saturated there, and the ota_op testbench gives the
+tail 230 to 592 mV of margin at the top of V_X over the five corners (see the
+datasheet of the OTA). The reference pins sit at 0.05 V and 0.45 V, so the rule of the
+first reading that fixed V_ref,cm at 0.30 V is replaced by the solve.

@@ -264,8 +264,8 @@ yet:
   of a device is up to 5 % of its white part, so the white noise is
   overstated by up to that much. The cascodes are left out.
 * The offset prediction takes the threshold mismatch of the whole device
-  from the kit, with its total width. It is not yet compared with a Monte
-  Carlo of the OTA.
+  from the kit, with its total width. On the OTA schematic, 40 samples at tt
+  give a σ 1.10 times the prediction (see the datasheet of the OTA).
 * The conventional integrator uses the same switches, Cs and load roles as
   the CP, and only its pair scales with its current.
 * The tolerance box scales each device's own threshold. The cascode gate
