@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from icefloe import ota, otacell
+from icefloe import ota, otacell, spice
 
 ROOT = Path(__file__).parents[1]
 CONFIG = "signoff/cp_integrator.toml"
@@ -111,6 +111,58 @@ def test_dc_gain_against_ac_at_tt():
     assert abs(row["gain_top_zero_db"] - row["ac_gain_db"]) < 1.0
     assert row["gain_db"] == min(value for name, value in row.items()
                                  if name.startswith("gain_") and name != "gain_db")
+
+
+def _echoed(output):
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = (\S+)$", output, flags=re.MULTILINE)}
+
+
+def test_dc_gain_picks_in_both_orders(tmp_path):
+    # the same deck with the V_X ends swapped must give the same least and greatest
+    deck = (BENCHES / "dc_gain.sp").read_text()
+    swapped = (deck.replace("let vx_ends[0] = 0.19", "let vx_ends[0] = SWAP")
+                   .replace("let vx_ends[1] = -0.01", "let vx_ends[1] = 0.19")
+                   .replace("let vx_ends[0] = SWAP", "let vx_ends[0] = -0.01"))
+    assert swapped != deck
+    figures = _kit_run(swapped, tmp_path / "swapped", "tt", 1.8, 27)
+    reference, _ = simulate("dc_gain", "--corner", "tt")
+    reference = reference["tt"]
+
+    assert figures["gain_db"] == pytest.approx(reference["gain_db"], abs=2e-3)
+    assert figures["supply_ua"] == pytest.approx(reference["supply_ua"], abs=2e-3)
+    assert figures["supply_top_ua"] == pytest.approx(reference["supply_bottom_ua"], abs=2e-3)
+    assert figures["gain_top_high_db"] == pytest.approx(reference["gain_bottom_high_db"],
+                                                        abs=2e-3)
+    assert reference["supply_top_ua"] != reference["supply_bottom_ua"]
+
+
+def _kit_run(deck, folder, corner, vdd, temp):
+    title, body = deck.split("\n", 1)
+    text = (f"{title}\n.lib {spice.kit_library()} {corner}\n.param vdd={vdd}\n"
+            f".temp {temp}\n.include {SCHEMATIC}\n{body}")
+    return _echoed(spice.run(text, folder))
+
+
+def test_ota_op_least_margin_in_both_orders(tmp_path):
+    figures, _ = simulate("ota_op", "--corner", "tt", "--at", "vdd=1.62")
+    row = figures["tt"]
+    margins = {name: value for name, value in row.items()
+               if name.startswith("margin_") and name != "margin_least_mv"}
+    assert row["margin_least_mv"] == pytest.approx(min(margins.values()), abs=1e-3)
+
+    # the least search visits the nfets first in this copy
+    deck = (BENCHES / "ota_op.sp").read_text()
+    loop = "let least = 1e3\nforeach name $pfets $nfets"
+    assert loop in deck
+    reordered = _kit_run(deck.replace(loop, "let least = 1e3\nforeach name $nfets $pfets"),
+                         tmp_path / "reordered", "tt", 1.62, 27)
+    assert reordered["margin_least_mv"] == pytest.approx(row["margin_least_mv"], abs=2e-3)
+    first_nfet = reordered["margin_sinkn_mv"]
+    assert first_nfet > reordered["margin_least_mv"]
+    # each side's cascode takes its least at the opposite swing end
+    for left, right in (("ncasn", "ncasp"), ("pcasn", "pcasp")):
+        assert row[f"margin_{left}_mv"] == pytest.approx(row[f"margin_{right}_mv"], abs=0.5)
 
 
 # ==================================================================
