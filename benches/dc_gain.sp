@@ -42,9 +42,9 @@ let step = 0.01
 let gains = vector(6) * 0
 let supply = vector(2) * 0
 let point = 0
-let end = 0
-while end < 2
-  alter vx dc = vx_ends[end]
+let vx_index = 0
+while vx_index < 2
+  alter vx dc = vx_ends[vx_index]
   let t = 0
   while t < 3
     * two servo points across the target, one plot
@@ -61,8 +61,8 @@ while end < 2
   * supply current with the output at zero
   alter vtgt dc = 0
   op
-  let supply[end] = -i(vdd) * 1e6
-  let end = end + 1
+  let supply[vx_index] = -i(vdd) * 1e6
+  let vx_index = vx_index + 1
 end
 
 let gain_db = 20 * log10(vecmin(gains))

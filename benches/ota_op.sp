@@ -1,10 +1,10 @@
-* ota_op  saturation margin of every OTA device at the swing ends
+* ota_op  saturation margin of every OTA device at the V_X and swing ends
 * ------------------------------------------------------------------
-* ota_op.sp  VDS - Vdsat of every OTA device at both swing ends
+* ota_op.sp  VDS - Vdsat of every OTA device at the range ends
 * ------------------------------------------------------------------
-* The OTA sits at the top of the sizing's V_X range with the differential
+* The OTA sits at each end of the sizing's V_X range with the differential
 * output servoed to each end of the +/-0.3 V swing. Each device's figure
-* is the smaller of its two margins. The probes name the schematic's
+* is the least of its four margins. The probes name the schematic's
 * instances, so the deck runs only with --schematic.
 
 Xdut inp inn outp outn cmfb ibias vdd 0 ota
@@ -29,13 +29,20 @@ Bcm   cmfb 0 V = v(vdd) / 2 * (1 + tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcmo
 set pfets = ( tail pairn pairp pcasn pcasp sourcen sourcep taildiode sourcediode pcasdiode ncasfeed )
 set nfets = ( sinkn sinkp ncasn ncasp ref mirrortail mirrorsource mirrorpcas ncasdiode )
 foreach name $pfets $nfets
-  let m_{$name} = vector(2) * 0
+  let m_{$name} = vector(4) * 0
 end
 
+* port values of the sizing result (ports.vx_range)
+let vx_ends = vector(2)
+let vx_ends[0] = 0.19
+let vx_ends[1] = -0.01
 let targets = vector(2) * 0.6 - 0.3
 let k = 0
-while k < 2
-  alter vtgt dc = targets[k]
+while k < 4
+  let vx_index = floor(k / 2)
+  let side = k - 2 * vx_index
+  alter vx dc = vx_ends[vx_index]
+  alter vtgt dc = targets[side]
   op
   foreach name $pfets
     let m_{$name}[k] = abs(@m.xdut.x{$name}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.x{$name}.msky130_fd_pr__pfet_01v8[vdsat])

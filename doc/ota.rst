@@ -217,8 +217,8 @@ swing are the sizing result's, and a test holds the decks' values equal to it.
        offset_sigma row runs it with 40 fixed-seed samples at each corner.
      - ``vos_mv``, and the servo's residual ``vod_mv``
    * - ota_op
-     - V_X at the top of the range, output at each end of the ±0.3 V swing.
-       Each device's figure is the smaller of its two VDS − Vdsat margins.
+     - V_X at both ends of the range, output at each end of the ±0.3 V swing.
+       Each device's figure is the least of its four VDS − Vdsat margins.
        The probes name the schematic's instances, so this deck is run with
        ``signoff sim --schematic`` and no row uses it.
      - ``margin_INSTANCE_mv``, ``margin_least_mv``
@@ -331,8 +331,8 @@ The sampled σ lies 10 % above the prediction, which is within the ±11 % that
 3.3 Saturation
 --------------
 
-Table 6 gives the least VDS − Vdsat of each main role at 1.62 V, the top of
-V_X and both swing ends, as the sizing predicts it (``corner_margins_mv`` of
+Table 6 gives the least VDS − Vdsat of each main role at 1.62 V, both ends
+of V_X and both swing ends, as the sizing predicts it (``corner_margins_mv`` of
 the sizing result, at each corner's process and temperature) and as the
 ota_op testbench simulates it. Both numbers are in mV, predicted first.
 
@@ -349,35 +349,35 @@ ota_op testbench simulates it. Both numbers are in mV, predicted first.
      - source
    * - tt
      - 386 / 386
-     - 777 / 777
+     - 578 / 577
      - 95 / 95
      - 342 / 343
      - 293 / 300
      - 84 / 78
    * - ss_1v62_125c
      - 536 / 531
-     - 487 / 499
+     - 287 / 300
      - 136 / 122
      - 201 / 209
      - 219 / 233
      - 118 / 101
    * - ff_1v98_m40c
      - 286 / 289
-     - 979 / 969
+     - 779 / 770
      - 64 / 75
      - 443 / 438
      - 350 / 351
      - 58 / 59
    * - sf_1v62_m40c
      - 224 / 230
-     - 1031 / 1020
+     - 831 / 820
      - 72 / 80
      - 434 / 429
      - 343 / 345
      - 62 / 61
    * - fs_1v98_125c
      - 599 / 592
-     - 439 / 453
+     - 239 / 254
      - 124 / 112
      - 216 / 223
      - 227 / 240
@@ -387,8 +387,8 @@ Every device is saturated in simulation where the sizing calls it saturated,
 at every corner, and the bias devices keep at least 260 mV in simulation. The
 largest gap between prediction and simulation over all 20 instances is 17 mV
 (the sources at ss_1v62_125c, where the prediction is the higher). The test fails on a device in triode or on a gap
-of 25 mV or more. The sizing's own check also moves VT and VGS − VT over the
-tolerance box, which this testbench does not.
+of 25 mV or more. The pair has its least margin at the bottom of V_X and the
+tail at the top.
 
 
 4. Not run and limits
@@ -396,9 +396,9 @@ tolerance box, which this testbench does not.
 
 * Every figure here is taken on the schematic. The extracted cell waits for
   the layout, and its rows stand in ``signoff/pending``.
-* The ota_op testbench runs at the top of V_X only. The pair's margin falls
-  as V_X falls, and it is predicted at the bottom of V_X by the sizing but
-  not simulated there.
+* The ota_op testbench runs at the nominal threshold of each corner. The
+  tolerance box, which moves VT and VGS − VT, is the sizing's own check and is
+  not simulated.
 * The offset testbench runs at one operating point, the middle of V_X. The
   offset at the ends of V_X is not simulated.
 * No AC or transient figure other than the 1 Hz cross-check is taken. The

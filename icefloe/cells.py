@@ -118,13 +118,18 @@ def end_dummy_nets(fingers):
     return "a", "a" if fingers % 2 == 0 else "b"
 
 
+def read_text(path):
+    """Text of an input file, or CellError naming it."""
+    try:
+        return Path(path).read_text()
+    except OSError as err:
+        raise CellError(f"{path}: cannot read ({err.strerror})") from err
+
+
 def load_cells(path):
     """Read a cell parameter file and check every cell in it."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise CellError(f"{path}: cannot read ({err.strerror})") from err
+    text = read_text(path)
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as err:

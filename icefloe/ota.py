@@ -37,6 +37,13 @@ TYPES = {"tail": "pfet", "pair": "pfet", "sink": "nfet", "ncas": "nfet", "pcas":
          "pcas_diode": "pfet", "ncas_feed": "pfet", "ncas_diode": "nfet"}
 DIODES = ("ref", "tail_diode", "source_diode", "pcas_diode", "ncas_diode")
 
+
+def body(role):
+    """Body of a role: its own source, or the rail of its type."""
+    if role in SOURCE_BODY:
+        return "source"
+    return "vdd" if TYPES[role] == "pfet" else "vss"
+
 # threshold and overdrive signs of the four corners of the tolerance box
 BOX_SIGNS = ((+1, +1), (+1, -1), (-1, +1), (-1, -1))
 

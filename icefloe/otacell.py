@@ -3,17 +3,16 @@
 # ------------------------------------------------------------------
 import json
 import math
-from pathlib import Path
 
 from icefloe import ota
-from icefloe.cells import DEVICE_LIMITS, KIT, CellError, on_grid
+from icefloe.cells import DEVICE_LIMITS, KIT, CellError, on_grid, read_text
 
 CELL = "ota"
 PORTS = ("inp", "inn", "outp", "outn", "cmfb", "ibias", "vdd", "vss")
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
 # the reference diode's gate and drain are the ibias port
-GATE_NETS = {"input": None, "vbn1": "ibias"}
+GATE_NETS = {"vbn1": "ibias"}
 
 # instances of each role: name, drain, source; the gate and body follow the role
 #   side n carries inp to outn, side p carries inn to outp
@@ -60,10 +59,10 @@ def _number(where, value, whole=False):
     return value
 
 
-def _gate_nets(role, gate, side):
+def _gate_net(gate, side):
     if gate == "input":
         return ("inp", "inn")[side]
-    return GATE_NETS.get(gate) or gate
+    return GATE_NETS.get(gate, gate)
 
 
 def _check_device(role, row, models):
@@ -80,8 +79,7 @@ def _check_device(role, row, models):
     # the roles are wired by the template, so the result must agree with it
     _number(f"{where}.count", row["count"], whole=True)
     expected = {"type": ota.TYPES[role], "count": ota.COUNTS[role], "gate": ota.GATES[role],
-                "body": "source" if role in ota.SOURCE_BODY
-                        else ("vdd" if ota.TYPES[role] == "pfet" else "vss")}
+                "body": ota.body(role)}
     for key, value in expected.items():
         if row[key] != value:
             raise CellError(f"{where}.{key}: {row[key]!r}, the OTA cell needs {value!r}")
@@ -147,21 +145,16 @@ def instances(devices):
     for role, placed in INSTANCES.items():
         device = devices[role]
         for side, (name, drain, source) in enumerate(placed):
-            body = source if role in ota.SOURCE_BODY else ("vdd" if device["type"] == "pfet"
-                                                            else "vss")
+            body = ota.body(role)
             rows.append({"name": name, "role": role, "drain": drain,
-                         "gate": _gate_nets(role, ota.GATES[role], side),
-                         "source": source, "body": body, **device})
+                         "gate": _gate_net(ota.GATES[role], side), "source": source,
+                         "body": source if body == "source" else body, **device})
     return rows
 
 
 def read_sizing(path):
     """Read a sizing result file as plain data."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise CellError(f"{path}: cannot read ({err.strerror})") from err
+    text = read_text(path)
     try:
         data = json.loads(text)
     except json.JSONDecodeError as err:

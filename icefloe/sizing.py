@@ -919,12 +919,12 @@ def saturation_rows(tables, spec, state, devices, vcmo):
 
 def corner_margins(spec, state, rows):
     """Least VDS - Vdsat of every role at each sign-off corner's process and
-    temperature, the lowest supply, the top of V_X and both swing ends."""
-    top = max(_vx_ends(spec, state))
+    temperature, the lowest supply, both ends of V_X and both swing ends."""
+    ends = _vx_ends(spec, state)
     least = {}
     for corner in signoff_corners(spec):
         picked = [row for row in rows if row.get("corner") == corner.process
-                  and row["temp"] == corner.temp and row["vx"] == top]
+                  and row["temp"] == corner.temp and row["vx"] in ends]
         if not picked:
             raise SizingError(f"saturation: no row at {corner.name}")
         roles = least.setdefault(corner.name, {})

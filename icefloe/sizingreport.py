@@ -11,9 +11,8 @@ REPORT_GENERATOR = "make size"
 def _devices(result):
     rows = {}
     for role, device in result["devices"].items():
-        body = "source" if role in ota.SOURCE_BODY else ("vdd" if device.dev == "pfet" else "vss")
         rows[role] = {"type": device.dev, "count": device.count, "gate": ota.GATES[role],
-                      "body": body, "w": round(device.w, 4),
+                      "body": ota.body(role), "w": round(device.w, 4),
                       "l": device.l, "wf": device.wf, "fingers": device.fingers,
                       "current_ua": round(device.current * 1e6, 6)}
     return rows

@@ -86,7 +86,7 @@ def test_offset_ports_are_the_sizing_result():
 
 def test_ota_op_ports_are_the_sizing_result():
     ports = _sizing()["ports"]
-    assert _deck_numbers("ota_op.sp", r"^Vx\s+vx\s+0 dc (\S+)$") == [max(ports["vx_range"])]
+    assert _deck_numbers("ota_op.sp", r"^let vx_ends\[\d\] = (\S+)$") == ports["vx_range"]
     assert _deck_numbers("ota_op.sp", r"^Vcmo\s+vcmo 0 dc (\S+)$") == [ports["vcmo"]]
 
 
@@ -188,6 +188,7 @@ def _role(instance):
 
 
 def test_saturation_against_sizing_at_lowest_supply():
+    # both ends of V_X and of the swing, at each corner's process and temperature
     figures, _ = simulate("ota_op", "--at", "vdd=1.62")
     predicted = _sizing()["corner_margins_mv"]
     assert set(figures) == set(CORNERS)

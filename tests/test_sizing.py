@@ -421,3 +421,40 @@ def test_next_stage_charge_by_hand(sized):
     # 0.4 pF times 0.15 V, the largest output a side
     spec = sized[0]
     assert sizing.next_stage_charge(spec) == pytest.approx(60e-15, rel=1e-12, abs=0.0)
+
+
+# ==================================================================
+# Corner margins beside the ota_op testbench
+# ==================================================================
+def _margin_rows(spec, state, margins):
+    ends = sizing._vx_ends(spec, state)
+    rows = [{"threshold": 1, "overdrive": 1, "vx": ends[0], "vout": 0.9, "role": "tail",
+             "margin": -1.0}]
+    for corner in sizing.signoff_corners(spec):
+        for vx, margin in zip(ends, margins):
+            rows.append({"corner": corner.process, "temp": corner.temp, "vx": vx,
+                         "vout": 0.9, "role": "tail", "margin": margin})
+        # another temperature and a V_X inside the range are not ota_op points
+        rows.append({"corner": corner.process, "temp": corner.temp + 1.0, "vx": ends[0],
+                     "vout": 0.9, "role": "tail", "margin": 0.002})
+        rows.append({"corner": corner.process, "temp": corner.temp, "vx": sum(ends) / 2,
+                     "vout": 0.9, "role": "tail", "margin": 0.001})
+    return rows
+
+
+@pytest.mark.parametrize("margins", [(0.10, 0.05), (0.05, 0.10)])
+def test_corner_margins_take_the_least_in_either_order(sized, margins):
+    spec, _, _, result = sized
+    least = sizing.corner_margins(spec, result["state"],
+                                  _margin_rows(spec, result["state"], margins))
+    assert set(least) == {corner.name for corner in sizing.signoff_corners(spec)}
+    for roles in least.values():
+        assert roles == {"tail": 0.05}
+
+
+def test_corner_margins_refuse_a_missing_corner(sized):
+    spec, _, _, result = sized
+    rows = [row for row in _margin_rows(spec, result["state"], (0.1, 0.1))
+            if row.get("corner") != "sf"]
+    with pytest.raises(sizing.SizingError, match="no row at sf_1v62_m40c"):
+        sizing.corner_margins(spec, result["state"], rows)
