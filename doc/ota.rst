@@ -21,7 +21,7 @@ that is not its finger count times its finger width, or any kit but sky130.
 The layout is not drawn yet, so every figure on this page is taken on the
 schematic.
 
-The sizes and predictions below come from ``make size`` on commit 993d582.
+The sizes and predictions below come from ``make size`` on commit 30764c7.
 The signoff figures come from ``signoff run signoff/cp_integrator.toml`` on
 the same commit, which simulates the schematic (the items dc_gain/schematic
 and offset_sigma/schematic). The saturation margins come from
@@ -66,7 +66,7 @@ The cell has the ports below, in the order of its subcircuit line.
 Each role is one kit device of the given finger count, and the roles of
 count 2 are placed once a side. Table 2 lists them as sized.
 
-.. list-table:: Table 2. Devices (make size, commit 993d582)
+.. list-table:: Table 2. Devices (make size, commit 30764c7)
    :header-rows: 1
    :widths: 18 8 8 14 10 10 32
 
