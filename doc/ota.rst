@@ -186,7 +186,7 @@ are predicted and simulated on the same bias.
 2. Testbenches
 ==============
 
-The three decks in ``benches/`` drive the inputs at inp = V_X + vid/2 and
+The four decks in ``benches/`` drive the inputs at inp = V_X + vid/2 and
 inn = V_X − vid/2 and feed both supplies from the corner's vdd, with ibias
 from its own supply so that the supply current is the OTA's alone. A loop on
 ``cmfb`` holds the output common mode at vcmo = 0.91 V within 0.3 mV, and a
@@ -216,6 +216,12 @@ swing are the sizing result's, and a test holds the decks' values equal to it.
        offset is the input that the servo needed, with its sign turned. The
        offset_sigma row runs it with 40 fixed-seed samples at each corner.
      - ``vos_mv``, and the servo's residual ``vod_mv``
+   * - ota_ac
+     - V_X at the top of the range, output at zero, each output loaded by the
+       integration-phase load of the sizing at tt (C_L = 1.409 pF). An AC
+       analysis gives the open-loop gain A = vod/vid, and the loop gain is
+       β·A with the sizing's β at tt (0.706).
+     - ``ugf_mhz`` of A, ``loop_ugf_mhz`` and ``phase_margin_deg`` of β·A
    * - ota_op
      - V_X at both ends of the range, output at each end of the ±0.3 V swing.
        Each device's figure is the least of its four VDS − Vdsat margins.
@@ -304,8 +310,8 @@ draws and differ by only 2 %. They are not five independent estimates.
 3.2 Cross-checks
 ----------------
 
-Two figures that signoff reports are checked by a second calculation in
-``tests/test_ota_benches.py``, each run on the schematic.
+Three figures that signoff reports are checked by a second simulation or a
+hand calculation in ``tests/test_ota_benches.py``, each run on the schematic.
 
 .. list-table:: Table 5. Cross-checks at tt
    :header-rows: 1
@@ -324,6 +330,11 @@ Two figures that signoff reports are checked by a second calculation in
      - 1.542 mV
      - 1.399 mV (ratio 1.10)
      - ratio 0.5 to 2
+   * - Loop unity-gain frequency against β·gm/(2π·C_L) from the sizing
+       (Section 3.4)
+     - 10.36 MHz
+     - 10.45 MHz
+     - within 10 %
 
 The sampled σ lies 10 % above the prediction, which is within the ±11 % that
 40 samples carry. The same ratio holds at the other corners (1.09 to 1.11).
@@ -391,6 +402,59 @@ of 25 mV or more. The pair has its least margin at the bottom of V_X and the
 tail at the top.
 
 
+3.4 Loop bandwidth
+------------------
+
+Table 7 gives the unity-gain frequency of the loop gain β·A and its phase
+margin under the integration-phase load, from the ota_ac testbench (rows
+ota_loop_ugf and ota_phase_margin, recorded without a bound). The hand value
+is β·gm/(2π·C_L), with gm of one pair device from the sizing's gm/ID at the
+corner and half the 15 µA tail. The testbench keeps the load and β of tt at
+every corner, so the hand value does too.
+
+.. list-table:: Table 7. Loop bandwidth and phase margin, schematic
+   :header-rows: 1
+   :widths: 25 20 20 20 15
+
+   * - Corner
+     - gm of the pair (µS)
+     - β·gm/(2π·C_L) (MHz)
+     - Loop unity gain, simulated (MHz)
+     - Phase margin (°)
+   * - tt
+     - 131.0
+     - 10.45
+     - 10.36
+     - 83.4
+   * - ss_1v62_125c
+     - 107.7
+     - 8.58
+     - 8.63
+     - 84.1
+   * - ff_1v98_m40c
+     - 163.3
+     - 13.02
+     - 13.06
+     - 82.1
+   * - sf_1v62_m40c
+     - 165.7
+     - 13.21
+     - 12.02
+     - 82.3
+   * - fs_1v98_125c
+     - 107.6
+     - 8.58
+     - 9.08
+     - 84.0
+
+The simulated loop bandwidth lies within 10 % of the hand value at every
+corner, and ``test_loop_bandwidth_against_hand_at_tt`` holds it there at tt,
+so the gm that the sizing's settling prediction rests on is the gm of the
+drawn schematic. With 82 to 84° of phase margin the loop settles as the
+single pole that the settling prediction assumes. The phase margin leaves out
+the switch pole, which the settling prediction adds on its own.
+
+
 4. Not run and limits
 =====================
 
@@ -401,8 +465,9 @@ tail at the top.
   not simulated.
 * The offset testbench runs at one operating point, the middle of V_X. The
   offset at the ends of V_X is not simulated.
-* No AC or transient figure other than the 1 Hz cross-check is taken. The
-  OTA's bandwidth and slew rate are measured by the integrator's settling
+* The loop bandwidth is taken with a grounded capacitor for the
+  integration-phase load and a fixed β. The switched network, the slew rate
+  and the settling itself are measured by the integrator's settling
   testbench.
 * The cmfb loop of the testbenches is a bench element, so the SC-CMFB's own
   error and its loading of the outputs are not part of these figures.

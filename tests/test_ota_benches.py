@@ -90,6 +90,15 @@ def test_ota_op_ports_are_the_sizing_result():
     assert _deck_numbers("ota_op.sp", r"^Vcmo\s+vcmo 0 dc (\S+)$") == [ports["vcmo"]]
 
 
+def test_ota_ac_load_is_the_sizing_result():
+    tt = _sizing()["predictions"]["tt"]
+    loads = _deck_numbers("ota_ac.sp", r"^Cload[pn]\s+out[pn] 0 (\S+)p$")
+    assert loads == [round(tt["load_pf"], 3)] * 2
+    assert _deck_numbers("ota_ac.sp", r"^let beta = (\S+)$") == [round(tt["beta"], 4)]
+    assert _deck_numbers("ota_ac.sp", r"^Vx\s+vx\s+0 dc (\S+)$") == \
+        [max(_sizing()["ports"]["vx_range"])]
+
+
 def test_ota_op_probes_every_instance():
     text = (BENCHES / "ota_op.sp").read_text()
     probed = set()
@@ -163,6 +172,21 @@ def test_ota_op_least_margin_in_both_orders(tmp_path):
     # each side's cascode takes its least at the opposite swing end
     for left, right in (("ncasn", "ncasp"), ("pcasn", "pcasp")):
         assert row[f"margin_{left}_mv"] == pytest.approx(row[f"margin_{right}_mv"], abs=0.5)
+
+
+# ==================================================================
+# Loop bandwidth against the sizing's gm
+# ==================================================================
+def test_loop_bandwidth_against_hand_at_tt():
+    figures, _ = simulate("ota_ac", "--corner", "tt")
+    tt = _sizing()["predictions"]["tt"]
+    tail = _sizing()["ota"]["tail_ua"] * 1e-6
+    # beta gm / (2 pi C_L), gm of one pair device at half the tail current
+    gm = tt["gm_id"] * tail / 2.0
+    hand = tt["beta"] * gm / (2.0 * math.pi * tt["load_pf"] * 1e-12) / 1e6
+    assert figures["tt"]["loop_ugf_mhz"] == pytest.approx(hand, rel=0.1)
+    assert figures["tt"]["ugf_mhz"] * tt["beta"] == pytest.approx(
+        figures["tt"]["loop_ugf_mhz"], rel=0.05)
 
 
 # ==================================================================

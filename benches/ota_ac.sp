@@ -1,0 +1,52 @@
+* ota_ac  open-loop AC response of the OTA under the integration-phase load
+* ------------------------------------------------------------------
+* ota_ac.sp  OTA unity-gain frequency and phase margin
+* ------------------------------------------------------------------
+* Each output carries the integration-phase load C_L of the sizing at tt
+* as a grounded capacitor, and the loop gain is the open-loop gain times
+* the feedback factor beta of the same phase. The servo and the bench
+* common-mode loop set the operating point with the output at zero; the
+* ratio vod/vid is the OTA's own gain whatever the servo adds.
+
+Xdut inp inn outp outn cmfb ibias vdd 0 ota
+
+* supplies and bias
+Vdd   vdd  0 {vdd}
+Vdd_b vddb 0 {vdd}
+Ibias vddb ibias dc 1u
+
+* input common mode at the top of V_X, differential servo and stimulus
+Vx     vx   0 dc 0.19
+Bservo vids 0 V = 0.2 * tanh(50 * (0 - v(outp, outn)))
+Vstim  vid  vids dc 0 ac 1
+Einp   inp  vx vid 0  0.5
+Einn   inn  vx vid 0 -0.5
+
+* output common-mode loop
+Vcmo  vcmo 0 dc 0.91
+Bcm   cmfb 0 V = v(vdd) / 2 * (1 + tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcmo))))
+
+* integration-phase load of the sizing at tt (predictions.tt.load_pf)
+Cloadp outp 0 1.409p
+Cloadn outn 0 1.409p
+
+.control
+* feedback factor of the sizing at tt (predictions.tt.beta)
+let beta = 0.7059
+
+ac dec 100 1k 1g
+let gain = v(outp, outn) / v(vid)
+let gain_db = db(gain)
+let loop_db = db(beta * gain)
+let loop_phase = 180 / pi * cph(gain)
+meas ac ugf_hz when gain_db = 0
+meas ac loop_ugf_hz when loop_db = 0
+meas ac loop_phase_deg find loop_phase when loop_db = 0
+let ugf_mhz = ugf_hz / 1e6
+let loop_ugf_mhz = loop_ugf_hz / 1e6
+let phase_margin_deg = 180 + loop_phase_deg
+echo ugf_mhz = $&ugf_mhz
+echo loop_ugf_mhz = $&loop_ugf_mhz
+echo phase_margin_deg = $&phase_margin_deg
+.endc
+.end
