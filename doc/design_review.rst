@@ -29,8 +29,8 @@ The following parts are built in this release:
   ``design/cp_integrator.sizing.md``, its tests and the two planted faults of
   the sizing (see the datasheet of the sizing),
 * the schematic of the folded-cascode OTA, written from the sizing result,
-  and its dc_gain, offset and ota_op testbenches, run on the schematic at
-  five corners (see the datasheet of the OTA).
+  and its dc_gain, offset, ota_ac and ota_op testbenches, run on the
+  schematic at five corners (see the datasheet of the OTA).
 
 The OTA layout, the capacitor array, the SC-CMFB, the block layout, the
 integrator benches, the other planted faults and the hand-over views are not
