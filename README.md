@@ -36,9 +36,10 @@ offset_sigma rows to the schematic, and
 `signoff sim signoff/cp_integrator.toml BENCH --schematic` runs one bench
 (dc_gain, offset, ota_ac or ota_op) while designing. Two more targets serve
 the datasheet and run outside CI: `make figures` redraws the plots of
-`doc/characterisation.rst` from the tables, and `make point-cost` times a batch corner against one ngspice process per bias
-point. CI runs `.ci/run`, which installs the Debian packages it needs, calls
-`make test` and prints the open items of `signoff/pending`.
+`doc/characterisation.rst` from the tables, and `make point-cost` times a
+batch corner against one ngspice process per bias point. CI runs `.ci/run`,
+which installs the Debian packages it needs, calls `make test` and prints the
+open items of `signoff/pending`.
 
 ## 2. Tools
 
