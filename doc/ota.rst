@@ -21,10 +21,11 @@ that is not its finger count times its finger width, or any kit but sky130.
 The layout is not drawn yet, so every figure on this page is taken on the
 schematic.
 
-The sizes and predictions below come from ``make size`` on commit 30764c7.
+The sizes and predictions below come from ``make size`` on commit c8a1b55.
 The signoff figures come from ``signoff run signoff/cp_integrator.toml`` on
 the same commit, which simulates the schematic (the items dc_gain/schematic
-and offset_sigma/schematic). The saturation margins come from
+and offset_sigma/schematic, and the recorded rows ota_supply_dc,
+ota_loop_ugf and ota_phase_margin). The saturation margins come from
 ``signoff sim signoff/cp_integrator.toml ota_op --schematic --at vdd=1.62``
 on that commit.
 
@@ -66,7 +67,7 @@ The cell has the ports below, in the order of its subcircuit line.
 Each role is one kit device of the given finger count, and the roles of
 count 2 are placed once a side. Table 2 lists them as sized.
 
-.. list-table:: Table 2. Devices (make size, commit 30764c7)
+.. list-table:: Table 2. Devices (make size, commit c8a1b55)
    :header-rows: 1
    :widths: 18 8 8 14 10 10 32
 
