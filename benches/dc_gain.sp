@@ -28,10 +28,12 @@ Einn   inn  vx vid 0 -0.5
 Vcmo  vcmo 0 dc 0.91
 Bcm   cmfb 0 V = v(vdd) / 2 * (1 + tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcmo))))
 
+* the 20 mV step moves the input by only about 4 uV, so the solution
+* tolerances are tightened well below it
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 .control
-* port values of the sizing result (ports.vx_range, ports.vcmo)
+* port values of the sizing result (ports.vx_range)
 let vx_ends = vector(2)
 let vx_ends[0] = 0.19
 let vx_ends[1] = -0.01
