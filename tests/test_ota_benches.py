@@ -19,6 +19,10 @@ SCHEMATIC = ROOT / "build" / "netlist" / "ota.spice"
 BENCHES = ROOT / "benches"
 CORNERS = ("tt", "ss_1v62_125c", "ff_1v98_m40c", "sf_1v62_m40c", "fs_1v98_125c")
 
+# role of each instance as the ota_op testbench names it
+ROLES = {name[1:].lower(): role for role, rows in otacell.INSTANCES.items()
+         for name, _, _ in rows}
+
 # a figure line of signoff sim: "BENCH CORNER[ at]: name=value, name=value"; a
 # mismatch run prints each value as "least..greatest(sigma s)"
 FIGURE_LINE = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (\w+=.*)$")
@@ -54,7 +58,17 @@ def simulate(bench, *options):
             name, value = pair.split("=", 1)
             row[name] = _value(value)
     assert figures, f"signoff sim printed no figure of {bench}:\n{done.stdout}"
-    return figures, done.stdout
+    return figures
+
+
+@pytest.fixture(scope="module")
+def dc_gain_tt():
+    return simulate("dc_gain", "--corner", "tt")["tt"]
+
+
+@pytest.fixture(scope="module")
+def margins_low_supply():
+    return simulate("ota_op", "--at", "vdd=1.62")
 
 
 def row_values(bench):
@@ -105,17 +119,15 @@ def test_ota_op_probes_every_instance():
     for kind in ("pfets", "nfets"):
         names = re.search(rf"^set {kind} = \( (.*) \)$", text, flags=re.MULTILINE).group(1)
         probed |= {(name, kind[0]) for name in names.split()}
-    placed = {(name[1:].lower(), ota.TYPES[role][0])
-              for role, rows in otacell.INSTANCES.items() for name, _, _ in rows}
+    placed = {(name, ota.TYPES[role][0]) for name, role in ROLES.items()}
     assert probed == placed
 
 
 # ==================================================================
 # DC gain against a second simulation
 # ==================================================================
-def test_dc_gain_against_ac_at_tt():
-    figures, _ = simulate("dc_gain", "--corner", "tt")
-    row = figures["tt"]
+def test_dc_gain_against_ac_at_tt(dc_gain_tt):
+    row = dc_gain_tt
     # the servo slope and the AC ratio at the same operating point
     assert abs(row["gain_top_zero_db"] - row["ac_gain_db"]) < 1.0
     assert row["gain_db"] == min(value for name, value in row.items()
@@ -127,7 +139,7 @@ def _echoed(output):
             re.findall(r"^(\w+) = (\S+)$", output, flags=re.MULTILINE)}
 
 
-def test_dc_gain_picks_in_both_orders(tmp_path):
+def test_dc_gain_picks_in_both_orders(tmp_path, dc_gain_tt):
     # the same deck with the V_X ends swapped must give the same least and greatest
     deck = (BENCHES / "dc_gain.sp").read_text()
     swapped = (deck.replace("let vx_ends[0] = 0.19", "let vx_ends[0] = SWAP")
@@ -135,8 +147,7 @@ def test_dc_gain_picks_in_both_orders(tmp_path):
                    .replace("let vx_ends[0] = SWAP", "let vx_ends[0] = -0.01"))
     assert swapped != deck
     figures = _kit_run(swapped, tmp_path / "swapped", "tt", 1.8, 27)
-    reference, _ = simulate("dc_gain", "--corner", "tt")
-    reference = reference["tt"]
+    reference = dc_gain_tt
 
     assert figures["gain_db"] == pytest.approx(reference["gain_db"], abs=2e-3)
     assert figures["supply_ua"] == pytest.approx(reference["supply_ua"], abs=2e-3)
@@ -153,9 +164,8 @@ def _kit_run(deck, folder, corner, vdd, temp):
     return _echoed(spice.run(text, folder))
 
 
-def test_ota_op_least_margin_in_both_orders(tmp_path):
-    figures, _ = simulate("ota_op", "--corner", "tt", "--at", "vdd=1.62")
-    row = figures["tt"]
+def test_ota_op_least_margin_in_both_orders(tmp_path, margins_low_supply):
+    row = margins_low_supply["tt"]
     margins = {name: value for name, value in row.items()
                if name.startswith("margin_") and name != "margin_least_mv"}
     assert row["margin_least_mv"] == pytest.approx(min(margins.values()), abs=1e-3)
@@ -178,7 +188,7 @@ def test_ota_op_least_margin_in_both_orders(tmp_path):
 # Loop bandwidth against the sizing's gm
 # ==================================================================
 def test_loop_bandwidth_against_hand_at_tt():
-    figures, _ = simulate("ota_ac", "--corner", "tt")
+    figures = simulate("ota_ac", "--corner", "tt")
     tt = _sizing()["predictions"]["tt"]
     tail = _sizing()["ota"]["tail_ua"] * 1e-6
     # beta gm / (2 pi C_L), gm of one pair device at half the tail current
@@ -204,16 +214,9 @@ def test_offset_sigma_against_pelgrom_at_tt():
 # ==================================================================
 # Saturation against the sizing's check
 # ==================================================================
-def _role(instance):
-    for role, rows in otacell.INSTANCES.items():
-        if any(name[1:].lower() == instance for name, _, _ in rows):
-            return role
-    raise AssertionError(f"no role places {instance}")
-
-
-def test_saturation_against_sizing_at_lowest_supply():
+def test_saturation_against_sizing_at_lowest_supply(margins_low_supply):
     # both ends of V_X and of the swing, at each corner's process and temperature
-    figures, _ = simulate("ota_op", "--at", "vdd=1.62")
+    figures = margins_low_supply
     predicted = _sizing()["corner_margins_mv"]
     assert set(figures) == set(CORNERS)
     for corner, row in figures.items():
@@ -221,7 +224,7 @@ def test_saturation_against_sizing_at_lowest_supply():
                    if name.startswith("margin_") and name != "margin_least_mv"}
         assert len(margins) == sum(len(rows) for rows in otacell.INSTANCES.values())
         for instance, simulated in margins.items():
-            expected = predicted[corner][_role(instance)]
+            expected = predicted[corner][ROLES[instance]]
             assert expected > 0.0, (corner, instance)
             assert simulated > 0.0, (corner, instance, simulated)
             # the bias-structure node model tracks the simulation
