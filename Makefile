@@ -18,8 +18,8 @@ SIZE    := build/size/cp_integrator.json
 REPORT  := design/cp_integrator.sizing.md
 
 # inputs of the sizing result
-SIZE_SOURCES := $(SPEC) $(CELLS) $(addprefix icefloe/, integrator.py ota.py sizing.py \
-                  sizingreport.py tables.py mismatch.py)
+SIZE_SOURCES := $(SPEC) $(CELLS) $(wildcard icefloe/sizing/*.py) \
+                $(addprefix icefloe/, integrator.py ota.py sizingreport.py tables.py mismatch.py)
 
 .PHONY: all setup netlists layout tables figures point-cost size views signoff test clean
 

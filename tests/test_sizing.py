@@ -106,9 +106,9 @@ def test_box_moves_overdrive_by_its_magnitude():
 # ==================================================================
 def test_flicker_share_at_hottest(sized):
     spec, tables, _, result = sized
-    hot = sizing._hot_corners(spec)
+    hot = sizing.flow._hot_corners(spec)
     assert all(corner.temp == 125.0 for corner in hot)
-    flicker, _ = sizing._flicker(tables, spec, result["devices"], hot)
+    flicker, _ = sizing.flow._flicker(tables, spec, result["devices"], hot)
     assert 0.0 < flicker <= sizing.FLICKER_SHARE * spec.noise_target
 
 
@@ -124,13 +124,14 @@ def test_sampling_capacitor_against_hand(sized):
     # network's ratios frozen at the chosen size, Cs is solved by hand from
     # the room that the 1/f part leaves in 0.8 x 20 uV.
     spec, tables, unit, result = sized
-    flicker, _ = sizing._flicker(tables, spec, result["devices"], sizing._hot_corners(spec))
+    flicker, _ = sizing.flow._flicker(tables, spec, result["devices"],
+                                      sizing.flow._hot_corners(spec))
     room = (sizing.NOISE_SHARE * spec.noise_target) ** 2 - flicker ** 2
     kt = sizing.thermal_voltage(spec.temp_max)
     worst = 0.0
-    for corner in sizing._hot_corners(spec):
+    for corner in sizing.flow._hot_corners(spec):
         points = sizing.corner_points(tables, corner, result["devices"])
-        _, net = sizing._thermal(tables, spec, corner, result["state"], unit, result["devices"],
+        _, net = sizing.flow._thermal(tables, spec, corner, result["state"], unit, result["devices"],
                                  points, result["cs2_bottom_at_series"])
         white_times_gm, _ = sizing.ota_noise(tables, corner.process, corner.temp,
                                              result["devices"], points)
@@ -325,7 +326,7 @@ def test_switch_pole_uses_worst_node(sized, corner_name):
     spec, tables, _, result = sized
     state = result["state"]
     corner = next(corner for corner in sizing.signoff_corners(spec) if corner.name == corner_name)
-    vx_ends = sizing._vx_ends(spec, state)
+    vx_ends = sizing.flow._vx_ends(spec, state)
     pins = (state.vref_cm - spec.reference, state.vref_cm + spec.reference)
     used = result["predictions"][corner_name]["switch_ohm"]
     for pin in pins:
@@ -341,17 +342,17 @@ def test_switch_pole_uses_worst_node(sized, corner_name):
 def test_worst_corner_picks_do_not_depend_on_order(sized):
     spec, tables, _, result = sized
     devices = result["devices"]
-    hot = sizing._hot_corners(spec)
-    forward, _ = sizing._flicker(tables, spec, devices, hot)
-    backward, _ = sizing._flicker(tables, spec, devices, hot[::-1])
-    singles = [sizing._flicker(tables, spec, devices, [corner])[0] for corner in hot]
+    hot = sizing.flow._hot_corners(spec)
+    forward, _ = sizing.flow._flicker(tables, spec, devices, hot)
+    backward, _ = sizing.flow._flicker(tables, spec, devices, hot[::-1])
+    singles = [sizing.flow._flicker(tables, spec, devices, [corner])[0] for corner in hot]
     assert forward == backward == max(singles)
     assert len(set(singles)) == len(singles)
 
     corners = sizing.signoff_corners(spec)
-    forward = sizing._offset_parts(tables, spec, devices, corners)[0]
-    backward = sizing._offset_parts(tables, spec, devices, corners[::-1])[0]
-    singles = [sizing._offset_parts(tables, spec, devices, [corner])[0] for corner in corners]
+    forward = sizing.flow._offset_parts(tables, spec, devices, corners)[0]
+    backward = sizing.flow._offset_parts(tables, spec, devices, corners[::-1])[0]
+    singles = [sizing.flow._offset_parts(tables, spec, devices, [corner])[0] for corner in corners]
     assert forward == backward == max(singles)
 
 
@@ -398,7 +399,7 @@ def test_dc_gain_prediction_is_the_least(sized):
     corner = sizing.signoff_corners(spec)[0]
     least = sizing.dc_gain_least(tables, spec, corner, result["state"], result["devices"],
                                  result["vcmo"])
-    for vx in sizing._vx_ends(spec, result["state"]):
+    for vx in sizing.flow._vx_ends(spec, result["state"]):
         middle = sizing.biased_points(tables, corner, result["devices"], vx, result["vcmo"])
         assert least <= ota.dc_gain(middle, middle) * (1 + 1e-12)
     assert 20 * math.log10(least) == pytest.approx(result["predictions"]["tt"]["dc_gain_db"],
@@ -427,7 +428,7 @@ def test_next_stage_charge_by_hand(sized):
 # Corner margins beside the ota_op testbench
 # ==================================================================
 def _margin_rows(spec, state, margins):
-    ends = sizing._vx_ends(spec, state)
+    ends = sizing.flow._vx_ends(spec, state)
     rows = [{"threshold": 1, "overdrive": 1, "vx": ends[0], "vout": 0.9, "role": "tail",
              "margin": -1.0}]
     for corner in sizing.signoff_corners(spec):

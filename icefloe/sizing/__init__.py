@@ -1,0 +1,75 @@
+# ------------------------------------------------------------------
+# __init__.py  sizing of the CP and conventional integrators
+# ------------------------------------------------------------------
+from icefloe.integrator import IntegratorError
+from icefloe.ota import OtaError
+from icefloe.tables import TableError
+from icefloe.sizing import (checks, conventional, corners, devices, flow, method, network, noise,
+                            reduction, switches, windows)
+# every constant of the method, as before the split
+from icefloe.sizing.method import *
+from icefloe.sizing.reduction import reduce_corners
+from icefloe.sizing.corners import (Corner, integration_time, signoff_corners, thermal_voltage,
+                                    unit_capacitance)
+from icefloe.sizing.switches import Switch, switch_junction, switch_resistance, window_floor
+from icefloe.sizing.windows import (Window, common_mode_x, inside, refuse_outside, solve_headroom,
+                                    window_checks, window_margin, window_refusal)
+from icefloe.sizing.devices import (biased_points, box_check, box_ranges, build_devices,
+                                    corner_points, typical_points, whole_multiple)
+from icefloe.sizing.noise import drain_noise, flicker_inband, ota_noise, thermal_inband
+from icefloe.sizing.network import (Network, network, next_stage_charge, required_current,
+                                    settling_prediction, signal_capacitance)
+from icefloe.sizing.flow import State, overdrive, size_once
+from icefloe.sizing.conventional import size_conventional
+from icefloe.sizing.checks import (corner_margins, dc_gain_least, output_common_mode, predictions,
+                                   saturation_rows, supply_current)
+
+# ==================================================================
+# Entry
+# ==================================================================
+def size(spec, tables, unit):
+    """Size the CP integrator and the conventional one; raise SizingError when infeasible."""
+    try:
+        return _size(spec, tables, unit)
+    except (IntegratorError, OtaError, TableError) as err:
+        raise SizingError(f"sizing stopped: {err}") from err
+
+
+def _size(spec, tables, unit):
+    options = {}
+    for cs2_bottom in (True, False):
+        log = []
+        state, devices, currents = size_once(tables, spec, unit, cs2_bottom, log)
+        options[cs2_bottom] = (state, devices, currents, log)
+    cs2_bottom = min(options, key=lambda key: (options[key][0].tail, options[key][0].cs_half,
+                                               not key))
+    state, devices, currents, log = options[cs2_bottom]
+
+    typical = typical_points(tables, spec, devices)
+    vcmo = output_common_mode(spec, typical)
+    rows = saturation_rows(tables, spec, state, devices, vcmo)
+    failing = [row for row in rows if row["margin"] < 0.0]
+    if failing:
+        worst = min(failing, key=lambda row: row["margin"])
+        where = (f"box threshold {worst['threshold']:+d}, overdrive {worst['overdrive']:+d}"
+                 if "threshold" in worst else f"{worst['corner']} at {worst['temp']:g} C")
+        raise SizingError(f"saturation: {worst['role']} leaves saturation by "
+                          f"{-worst['margin'] * 1e3:.1f} mV at {where}, V_X {worst['vx']:.3f} V, "
+                          f"output {worst['vout']:.3f} V, {spec.supply_min:.2f} V")
+
+    conv_tail, conv_currents, conv_units = size_conventional(tables, spec, unit, state, devices)
+    predicted = predictions(tables, spec, unit, state, devices, cs2_bottom, vcmo)
+    floor = window_floor(tables, spec, state.switch, 2 * state.cs_half * unit_capacitance(unit))
+    x_low, x_high, out_low, out_high = box_ranges(spec, typical)
+    windows = window_checks(spec, state.vref_cm, state.vcmi, floor, x_low, x_high)
+    refuse_outside(windows)
+    return {
+        "state": state, "devices": devices, "currents": currents, "log": log,
+        "cs2_bottom_at_series": cs2_bottom,
+        "other_orientation": {"tail_ua": options[not cs2_bottom][0].tail * 1e6,
+                              "cs_half": options[not cs2_bottom][0].cs_half},
+        "vcmo": vcmo, "floor": floor, "x_range": (x_low, x_high), "out_range": (out_low, out_high),
+        "windows": windows, "saturation": rows,
+        "conventional": {"tail": conv_tail, "currents": conv_currents, "units": conv_units},
+        "predictions": predicted, "supply": supply_current(devices),
+    }

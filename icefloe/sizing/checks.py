@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------
+# checks.py  saturation checks and predictions
+# ------------------------------------------------------------------
+import math
+
+from icefloe import integrator, ota
+from icefloe.sizing.method import SizingError
+from icefloe.sizing.corners import Corner, signoff_corners
+from icefloe.sizing.devices import (biased_points, box_check, box_ranges, corner_points,
+                                    typical_points)
+from icefloe.sizing.noise import flicker_inband, ota_noise, thermal_inband
+from icefloe.sizing.network import required_current, settling_prediction, signal_capacitance
+from icefloe.sizing.flow import _networks, _vx_ends, overdrive
+
+# ==================================================================
+# Checks and predictions
+# ==================================================================
+def saturation_rows(tables, spec, state, devices, vcmo):
+    """Tolerance-box rows and process-corner rows at the lowest supply."""
+    swing = spec.output_swing / 2.0
+    vx_ends = _vx_ends(spec, state)
+    out_ends = (vcmo - swing, vcmo + swing)
+    typical = typical_points(tables, spec, devices)
+    rows = box_check(spec, typical, vx_ends, out_ends)
+    for process in spec.corners:
+        for temp in (spec.temp_min, spec.temp_nominal, spec.temp_max):
+            corner = Corner(process, f"{process} at {temp:g} C", spec.supply_min, temp, "nominal")
+            points = corner_points(tables, corner, devices)
+            vgs = {role: point["vgs"] for role, point in points.items()}
+            saturation = {role: point["vdsat"] for role, point in points.items()}
+            for vx in vx_ends:
+                for vout in out_ends:
+                    for role, margin in ota.margins(vgs, saturation, spec.supply_min, vx,
+                                                    vout).items():
+                        rows.append({"corner": process, "temp": temp, "vx": vx, "vout": vout,
+                                     "role": role, "margin": margin})
+    return rows
+
+
+def corner_margins(spec, state, rows):
+    """Least VDS - Vdsat of every role at each sign-off corner's process and
+    temperature, the lowest supply, both ends of V_X and both swing ends."""
+    ends = _vx_ends(spec, state)
+    least = {}
+    for corner in signoff_corners(spec):
+        picked = [row for row in rows if row.get("corner") == corner.process
+                  and row["temp"] == corner.temp and row["vx"] in ends]
+        if not picked:
+            raise SizingError(f"saturation: no row at {corner.name}")
+        roles = least.setdefault(corner.name, {})
+        for row in picked:
+            roles[row["role"]] = min(roles.get(row["role"], math.inf), row["margin"])
+    return least
+
+
+def output_common_mode(spec, typical):
+    _, _, low, high = box_ranges(spec, typical)
+    swing = spec.output_swing / 2.0
+    if high - low < 2.0 * swing:
+        raise SizingError(f"output swing: the cascodes stay saturated only from {low:.3f} to "
+                          f"{high:.3f} V in the tolerance box, less than +/-{swing:.3f} V")
+    return round(0.5 * (low + high), 2)
+
+
+def dc_gain_least(tables, spec, corner, state, devices, vcmo):
+    """Least DC gain over both ends of V_X and the output at zero and at both swing ends."""
+    swing = spec.output_swing / 2.0
+    gains = []
+    for vx in _vx_ends(spec, state):
+        for offset in (0.0, swing):
+            side_a = biased_points(tables, corner, devices, vx, vcmo + offset)
+            side_b = side_a if offset == 0.0 else biased_points(tables, corner, devices, vx,
+                                                                vcmo - offset)
+            gains.append(ota.dc_gain(side_a, side_b))
+    return min(gains)
+
+
+def predictions(tables, spec, unit, state, devices, cs2_bottom, vcmo):
+    """Every predicted figure at every sign-off corner."""
+    rows = {}
+    for corner in signoff_corners(spec):
+        points = corner_points(tables, corner, devices)
+        net = _networks("cp", tables, spec, corner, state, unit, devices, points, cs2_bottom)
+        vov = overdrive(devices["pair"], points["pair"])
+        gain = dc_gain_least(tables, spec, corner, state, devices, vcmo)
+        terms = integrator.finite_gain("cp", spec.coefficient, gain)
+        epsilon_1, epsilon_2 = integrator.coefficient_errors(net.cs, net.cp_top, net.cp_bottom)
+        coefficient = state.cs_half * (1.0 - epsilon_1) / state.ci * terms.alpha
+        sigma, _ = ota.offset_sigma(devices, points, spec.nfet, spec.pfet)
+        white_times_gm, flicker = ota_noise(tables, corner.process, corner.temp, devices, points)
+        thermal = thermal_inband(spec, corner.temp, net.cs, net.shunt, signal_capacitance(net),
+                                 white_times_gm, net.beta, net.cload)
+        referral = terms.offset_gain / (spec.coefficient * terms.alpha)
+        low_noise = flicker_inband(spec, sum(flicker.values()), referral)
+        split, count, kz, tau_switch = required_current(spec, net, vov)
+        rows[corner.name] = {
+            "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+            "cap_corner": corner.cap,
+            "cs_pf": net.cs * 1e12, "ci_pf": net.ci * 1e12,
+            "load_pf": net.cload * 1e12, "beta": net.beta, "kz": kz,
+            "vov_mv": vov * 1e3, "gm_id": points["pair"]["gm"] / devices["pair"].current,
+            "count": count, "switch_ohm": net.resistance, "switch_tau_ns": tau_switch * 1e9,
+            "required_ua": split.current * 1e6, "slewing_fraction": split.fraction,
+            "settling_error_pct": 100.0 * settling_prediction(spec, net, vov, state.tail),
+            "dc_gain_db": 20.0 * math.log10(gain),
+            "coefficient_ratio": coefficient / spec.coefficient,
+            "epsilon_1": epsilon_1, "epsilon_2": epsilon_2,
+            "offset_sigma_mv": sigma * 1e3,
+            "noise_thermal_uvrms": thermal * 1e6, "noise_flicker_uvrms": low_noise * 1e6,
+            "noise_uvrms": math.hypot(thermal, low_noise) * 1e6,
+            "load_parts_pf": {name: value * 1e12 for name, value in net.parts.items()},
+        }
+    return rows
+
+
+def supply_current(devices):
+    """DC current from vdd: tail, both top sources and the pfet bias branches."""
+    return (devices["tail"].current + 2.0 * devices["source"].current
+            + sum(devices[role].current for role in ("tail_diode", "source_diode",
+                                                      "pcas_diode", "ncas_feed")))

@@ -1,0 +1,191 @@
+# ------------------------------------------------------------------
+# devices.py  OTA devices, operating points and the tolerance box
+# ------------------------------------------------------------------
+import math
+from dataclasses import replace
+
+from icefloe import ota
+from icefloe.ota import Device
+from icefloe.tables import TableError
+from icefloe.sizing.method import (BIAS_CURRENT, BIAS_TOP, DIODE_LENGTHS, DIODE_MAX_MULTIPLE,
+                                   FINGER_WIDTHS, PAIR_DENSITY, PAIR_WF, PFET_MIN_L, ROLE_TARGETS,
+                                   SAT_MARGIN, SOURCE_SHARE, SizingError, VDS_FLOOR, VSB_TOP)
+
+# ==================================================================
+# Devices
+# ==================================================================
+def _typical(tables, spec, device):
+    return ota.operating_point(tables, "tt", spec.temp_nominal, device)
+
+
+def _density_at_gm_id(tables, spec, dev, gm_id, l, wf, vds):
+    return tables.at_gm_id("tt", dev, "id_w", spec.temp_nominal, l, wf, gm_id, vds)
+
+
+def _diode_fingers(target_density):
+    """Finger width and count of a 1 uA diode whose density lies nearest the target, in log.
+    Of two equal choices the wider finger is taken, which needs fewer fingers."""
+    best = None
+    for wf in sorted(FINGER_WIDTHS, reverse=True):
+        for fingers in range(1, 65):
+            density = BIAS_CURRENT / (fingers * wf)
+            distance = abs(math.log(density / target_density))
+            if best is None or distance < best[0] - 1e-12:
+                best = (distance, wf, fingers)
+    return best[1], best[2]
+
+
+def whole_multiple(current):
+    return max(1, math.ceil(current / BIAS_CURRENT - 1e-9))
+
+
+def _cascode_diode(tables, spec, role, cascode, drop, vsb):
+    """Narrow, long diode whose gate voltage exceeds the cascode's by at least drop.
+
+    It is one finger of the narrowest table width. The shortest length, and
+    then the least current multiple, that give the drop are taken, so its
+    threshold stays near the cascode's.
+    """
+    cascode_vgs = ota.operating_point(tables, "tt", spec.temp_nominal, cascode)["vgs"]
+    wf = FINGER_WIDTHS[0]
+    for l in DIODE_LENGTHS:
+        if l < cascode.l:
+            continue
+        for multiple in range(1, DIODE_MAX_MULTIPLE + 1):
+            trial = Device(role, l, wf, 1, multiple * BIAS_CURRENT, vds=1.0, vsb=vsb)
+            try:
+                vgs = ota.operating_point(tables, "tt", spec.temp_nominal, trial, vds=1.0)["vgs"]
+            except TableError:
+                continue
+            if vgs - cascode_vgs >= drop:
+                trial.vds = vgs
+                return trial, multiple
+    raise SizingError(f"bias: no {role} of one {wf} um finger up to {DIODE_MAX_MULTIPLE} uA "
+                      f"raises the cascode gate by {drop:.3f} V")
+
+
+def build_devices(tables, spec, tail_current, pair_l, lengths):
+    """Every OTA device for a tail current, pair length and load lengths."""
+    devices = {}
+    multiple = whole_multiple(tail_current)
+    tail_current = multiple * BIAS_CURRENT
+    source_current = whole_multiple(SOURCE_SHARE * tail_current) * BIAS_CURRENT
+    sink_current = source_current + tail_current / 2.0
+
+    # pair, an even finger count a device for the common-centroid row
+    pair_fingers = 2 * math.ceil(tail_current / 2.0 / PAIR_DENSITY / PAIR_WF / 2.0)
+    devices["pair"] = Device("pair", pair_l, PAIR_WF, pair_fingers, tail_current / 2.0, vds=0.8)
+
+    # mirrored pfets: tail and top sources repeat their diode's fingers
+    for role, diode, current in (("tail", "tail_diode", tail_current),
+                                 ("source", "source_diode", source_current)):
+        gm_id, l, wf = ROLE_TARGETS[role]
+        l = lengths.get(role, l)
+        target = _density_at_gm_id(tables, spec, "pfet", gm_id, l, wf, 0.4)
+        wf, fingers = _diode_fingers(target)
+        devices[diode] = Device(diode, l, wf, fingers, BIAS_CURRENT, vds=1.1)
+        devices[role] = Device(role, l, wf, fingers * whole_multiple(current), current, vds=0.4)
+
+    # sinks, gate driven by the common-mode loop
+    gm_id, _, wf = ROLE_TARGETS["sink"]
+    l = lengths["sink"]
+    density = _density_at_gm_id(tables, spec, "nfet", gm_id, l, wf, 0.3)
+    devices["sink"] = Device("sink", l, wf, max(2, math.ceil(sink_current / density / wf)),
+                             sink_current, vds=0.3)
+
+    # cascodes
+    for role in ("ncas", "pcas"):
+        gm_id, l, wf = ROLE_TARGETS[role]
+        density = _density_at_gm_id(tables, spec, ota.TYPES[role], gm_id, l, wf, 0.5)
+        devices[role] = Device(role, l, wf, max(1, math.ceil(source_current / density / wf)),
+                               source_current, vds=0.5)
+
+    # reference diode and the mirrors that feed the pfet diodes
+    gm_id, l, wf = ROLE_TARGETS["mirror"]
+    target = _density_at_gm_id(tables, spec, "nfet", gm_id, l, wf, 0.3)
+    wf, fingers = _diode_fingers(target)
+    devices["ref"] = Device("ref", l, wf, fingers, BIAS_CURRENT, vds=0.55)
+    for role in ("mirror_tail", "mirror_source"):
+        devices[role] = Device(role, l, wf, fingers, BIAS_CURRENT, vds=0.3)
+
+    # cascode gate diodes: each raises its gate by the saturation voltage
+    # of the device below the cascode, plus the margin
+    sink = _typical(tables, spec, devices["sink"])
+    source = _typical(tables, spec, devices["source"])
+    box_high = 1.0 + spec.tol_overdrive
+    fold = sink["vdsat"] * box_high + SAT_MARGIN
+    source_drop = source["vdsat"] * box_high + SAT_MARGIN
+    devices["ncas"].vsb = min(0.6, fold)
+    devices["pcas"].vsb = min(0.6, source_drop)
+    devices["ncas_diode"], multiple = _cascode_diode(tables, spec, "ncas_diode", devices["ncas"],
+                                                     fold, 0.0)
+    feed = devices["source_diode"]
+    devices["ncas_feed"] = Device("ncas_feed", feed.l, feed.wf, feed.fingers * multiple,
+                                  multiple * BIAS_CURRENT, vds=0.6)
+    devices["pcas_diode"], multiple = _cascode_diode(tables, spec, "pcas_diode", devices["pcas"],
+                                                     source_drop, 0.0)
+    devices["mirror_pcas"] = Device("mirror_pcas", l, wf, fingers * multiple,
+                                    multiple * BIAS_CURRENT, vds=0.3)
+
+    # the tolerance box holds pfet_01v8 only from PFET_MIN_L up
+    for role, device in devices.items():
+        if device.dev == "pfet" and device.l < PFET_MIN_L:
+            raise SizingError(f"devices: {role} is a pfet at L = {device.l:g} um, below "
+                              f"{PFET_MIN_L:g} um where the tolerance box holds")
+    return devices
+
+
+def typical_points(tables, spec, devices):
+    return {role: _typical(tables, spec, device) for role, device in devices.items()}
+
+
+def corner_points(tables, corner, devices):
+    return {role: ota.operating_point(tables, corner.process, corner.temp, device)
+            for role, device in devices.items()}
+
+
+def biased_points(tables, corner, devices, vx, vout, passes=2):
+    """Operating points with each drain at the voltage the bias structure gives it.
+
+    The first lookup takes every device at its design VDS. Its VGS values set
+    the node voltages, and the lookup is repeated with the VDS and body bias
+    found there.
+    """
+    points = corner_points(tables, corner, devices)
+    for _ in range(passes):
+        vgs = {role: point["vgs"] for role, point in points.items()}
+        vds = ota.drain_voltages(vgs, corner.vdd, vx, vout)
+        fold = vgs["ncas_diode"] - vgs["ncas"]
+        body = {"ncas": fold, "pcas": vds["source"]}
+        placed = {role: replace(device, vds=min(BIAS_TOP, max(VDS_FLOOR, vds[role])),
+                                vsb=min(VSB_TOP, max(0.0, body.get(role, device.vsb))))
+                  for role, device in devices.items()}
+        points = corner_points(tables, corner, placed)
+    return points
+
+
+def box_check(spec, typical, vx_ends, out_ends):
+    """Saturation margins at the four corners of the tolerance box at the lowest supply."""
+    rows = []
+    for sign_threshold, sign_overdrive in ota.BOX_SIGNS:
+        vgs, saturation = ota.box_point(typical, spec.tol_threshold, spec.tol_overdrive,
+                                        sign_threshold, sign_overdrive)
+        for vx in vx_ends:
+            for vout in out_ends:
+                for role, margin in ota.margins(vgs, saturation, spec.supply_min, vx,
+                                                vout).items():
+                    rows.append({"threshold": sign_threshold, "overdrive": sign_overdrive,
+                                 "vx": vx, "vout": vout, "role": role, "margin": margin})
+    return rows
+
+
+def box_ranges(spec, typical):
+    """V_X and output ranges common to every corner of the box at the lowest supply."""
+    x_low, x_high, out_low, out_high = -math.inf, math.inf, -math.inf, math.inf
+    for signs in ota.BOX_SIGNS:
+        vgs, saturation = ota.box_point(typical, spec.tol_threshold, spec.tol_overdrive, *signs)
+        low, high = ota.input_range(vgs, saturation, spec.supply_min)
+        x_low, x_high = max(x_low, low), min(x_high, high)
+        low, high = ota.output_range(vgs, saturation, spec.supply_min)
+        out_low, out_high = max(out_low, low), min(out_high, high)
+    return x_low, x_high, out_low, out_high

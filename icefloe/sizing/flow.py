@@ -1,0 +1,231 @@
+# ------------------------------------------------------------------
+# flow.py  fixed-point sizing of the CP integrator
+# ------------------------------------------------------------------
+import math
+from dataclasses import dataclass, replace
+
+from icefloe import integrator, ota
+from icefloe.sizing.method import (BIAS_CURRENT, COEFFICIENT_BUDGET, FLICKER_SHARE, ITERATIONS,
+                                   LOAD_LENGTHS, NOISE_SHARE, OFFSET_SHARES, OFFSET_TARGET,
+                                   PAIR_L_GROWTH, PAIR_L_MAX, PAIR_L_STEP, PFET_MIN_L,
+                                   SWITCH_MAX_FINGERS, SWITCH_SHARE, SizingError)
+from icefloe.sizing.reduction import reduce_corners
+from icefloe.sizing.corners import Corner, signoff_corners, unit_capacitance
+from icefloe.sizing.switches import Switch, window_floor
+from icefloe.sizing.windows import common_mode_x, solve_headroom
+from icefloe.sizing.devices import (whole_multiple, box_ranges, build_devices, corner_points,
+                                    typical_points)
+from icefloe.sizing.noise import flicker_inband, ota_noise, thermal_inband
+from icefloe.sizing.network import network, required_current, signal_capacitance
+
+# ==================================================================
+# Sizing flow
+# ==================================================================
+@dataclass
+class State:
+    tail:     float
+    pair_l:   float
+    lengths:  dict
+    switch:   Switch
+    cs_half:  int
+    ci:       int
+    vref_cm:  float
+    vcmi:     float
+
+
+def _flicker_referral(kind):
+    """Input-referred gain of the OTA's low-frequency noise, gamma_OS/(k alpha) of
+    Table II at infinite gain."""
+    return 0.5 if kind == "cp" else 1.0
+
+
+def _hot_corners(spec):
+    return [Corner(process, f"{process} at {spec.temp_max:g} C", spec.supply_min, spec.temp_max,
+                   "low") for process in spec.corners]
+
+
+def _vx_ends(spec, state):
+    return (common_mode_x(state.vref_cm, state.vcmi, spec.input_cm_min),
+            common_mode_x(state.vref_cm, state.vcmi, spec.input_cm_max))
+
+
+def _networks(kind, tables, spec, corner, state, unit, devices, points, cs2_bottom, units=None):
+    vx = max(_vx_ends(spec, state))
+    cx_gate = points["pair"]["cgg"]
+    out_junction = points["ncas"]["cjd"] + points["pcas"]["cjd"]
+    if units is None:
+        units = {"cs_half": state.cs_half, "ci": state.ci}
+    return network(kind, tables, spec, corner, units, unit, state.switch, cs2_bottom, cx_gate,
+                   out_junction, vx, state.vref_cm)
+
+
+def overdrive(device, point):
+    """Vov = 2 ID/gm of the input pair, as the settling equations use it."""
+    return 2.0 * device.current / point["gm"]
+
+
+def _pair_and_loads(tables, corner, devices):
+    return {role: ota.operating_point(tables, corner.process, corner.temp, devices[role])
+            for role in ("pair", "source", "sink")}
+
+
+def _offset_parts(tables, spec, devices, corners):
+    """Worst offset sigma over the corners, with each role's part at that corner."""
+    candidates = []
+    for corner in corners:
+        points = _pair_and_loads(tables, corner, devices)
+        sigma, parts = ota.offset_sigma(devices, points, spec.nfet, spec.pfet)
+        candidates.append((sigma, parts, corner))
+    return max(candidates, key=lambda candidate: candidate[0])
+
+
+def _flicker(tables, spec, devices, corners, kind="cp"):
+    """Largest in-band 1/f noise over the corners at the integrator input, V rms,
+    with the 1/f coefficient of each role at that corner."""
+    referral = _flicker_referral(kind)
+    candidates = []
+    for corner in corners:
+        points = _pair_and_loads(tables, corner, devices)
+        _, parts = ota_noise(tables, corner.process, corner.temp, devices, points)
+        candidates.append((flicker_inband(spec, sum(parts.values()), referral), parts))
+    return max(candidates, key=lambda candidate: candidate[0])
+
+
+def _thermal(tables, spec, corner, state, unit, devices, points, cs2_bottom, kind="cp",
+             units=None):
+    net = _networks(kind, tables, spec, corner, state, unit, devices, points, cs2_bottom, units)
+    white_times_gm, _ = ota_noise(tables, corner.process, corner.temp, devices, points)
+    noise = thermal_inband(spec, corner.temp, net.cs, net.shunt, signal_capacitance(net),
+                           white_times_gm, net.beta, net.cload)
+    return noise, net
+
+
+def _next_length(role, length, why):
+    """The next load length above the present one; why names the failing part."""
+    longer = [value for value in LOAD_LENGTHS if value > length]
+    if not longer:
+        raise SizingError(f"{why} at the longest length of the {role} devices, "
+                          f"{LOAD_LENGTHS[-1]:g} um")
+    return longer[0]
+
+
+def _ci_units(spec, cs_half, epsilon_1):
+    """Ci units that bring the input-path coefficient nearest k, and the error left."""
+    ideal = cs_half * (1.0 - epsilon_1) / spec.coefficient
+    units = max(1, round(ideal))
+    error = cs_half * (1.0 - epsilon_1) / units / spec.coefficient - 1.0
+    return units, error
+
+
+def size_once(tables, spec, unit, cs2_bottom, log):
+    """Fixed-point sizing of the CP integrator for one orientation of Cs2."""
+    corners = signoff_corners(spec)
+    hot = _hot_corners(spec)
+    budget = NOISE_SHARE * spec.noise_target
+    state = State(tail=10e-6, pair_l=PFET_MIN_L, lengths={"source": 0.5, "sink": 0.5},
+                  switch=Switch(1), cs_half=4, ci=8, vref_cm=0.25, vcmi=0.15)
+    tt = corners[[corner.process for corner in corners].index("tt")] \
+        if "tt" in spec.corners else corners[0]
+
+    for iteration in range(ITERATIONS):
+        before = (state.tail, state.pair_l, dict(state.lengths), state.switch, state.cs_half,
+                  state.ci, state.vref_cm, state.vcmi)
+        devices = build_devices(tables, spec, state.tail, state.pair_l, state.lengths)
+
+        # loads: longer until their offset parts fit their shares
+        sigma, parts, _ = _offset_parts(tables, spec, devices, corners)
+        for role in ("source", "sink"):
+            limit = math.sqrt(OFFSET_SHARES[role]) * OFFSET_TARGET
+            if parts[role] > limit:
+                state.lengths[role] = _next_length(
+                    role, state.lengths[role], f"offset: the {role} part "
+                    f"{parts[role] * 1e3:.3g} mV exceeds its share {limit * 1e3:.3g} mV")
+
+        # pair: longer until 1/f and its offset part fit
+        flicker_share = FLICKER_SHARE * spec.noise_target
+        pair_limit = math.sqrt(OFFSET_SHARES["pair"]) * OFFSET_TARGET
+        while True:
+            flicker, flicker_parts = _flicker(tables, spec, devices, hot)
+            _, parts, _ = _offset_parts(tables, spec, devices, corners)
+            if flicker <= flicker_share and parts["pair"] <= pair_limit:
+                break
+            loudest = max(flicker_parts, key=flicker_parts.get)
+            if flicker > flicker_share and loudest != "pair":
+                state.lengths[loudest] = _next_length(
+                    loudest, state.lengths[loudest], f"noise: the {loudest} devices hold the "
+                    f"largest 1/f part ({flicker * 1e6:.3g} uV against "
+                    f"{flicker_share * 1e6:.3g} uV)")
+                devices = build_devices(tables, spec, state.tail, state.pair_l, state.lengths)
+                continue
+            longer = round(max(state.pair_l + PAIR_L_STEP, state.pair_l * PAIR_L_GROWTH)
+                           / PAIR_L_STEP) * PAIR_L_STEP
+            if longer > PAIR_L_MAX:
+                what = "1/f share" if flicker > flicker_share else "offset share"
+                raise SizingError(f"noise: the input pair cannot meet its {what} at L = "
+                                  f"{PAIR_L_MAX:g} um ({flicker * 1e6:.3g} uV of 1/f against "
+                                  f"{flicker_share * 1e6:.3g} uV)")
+            state.pair_l = round(longer, 6)
+            devices["pair"] = replace(devices["pair"], l=state.pair_l)
+        if flicker >= budget:
+            raise SizingError(f"noise: the 1/f part {flicker * 1e6:.3g} uV leaves nothing of "
+                              f"{budget * 1e6:.3g} uV for the sampled noise")
+
+        # sampling capacitor from the rest of the budget at the hottest corners
+        thermal_limit = math.sqrt(max(0.0, budget ** 2 - flicker ** 2))
+        hot_points = [corner_points(tables, corner, devices) for corner in hot]
+        cs_half = 1
+        while True:
+            trial = replace(state, cs_half=cs_half, ci=max(1, round(cs_half / spec.coefficient)))
+            worst = max(_thermal(tables, spec, corner, trial, unit, devices, points,
+                                 cs2_bottom)[0] for corner, points in zip(hot, hot_points))
+            if worst <= thermal_limit:
+                break
+            cs_half += 1
+            if cs_half > 400:
+                raise SizingError(f"noise: no sampling capacitor up to 400 units a half meets "
+                                  f"{thermal_limit * 1e6:.3g} uV of thermal noise")
+        state.cs_half = cs_half
+
+        # integrating capacitor corrected for the input-path coefficient error
+        tt_points = corner_points(tables, tt, devices)
+        trial = replace(state, ci=round(cs_half / spec.coefficient))
+        net = _networks("cp", tables, spec, tt, trial, unit, devices, tt_points, cs2_bottom)
+        epsilon_1, _ = integrator.coefficient_errors(net.cs, net.cp_top, net.cp_bottom)
+        state.ci, error = _ci_units(spec, state.cs_half, epsilon_1)
+        while abs(error) > COEFFICIENT_BUDGET:
+            state.cs_half += 1
+            state.ci, error = _ci_units(spec, state.cs_half, epsilon_1)
+
+        # windows and the OTA input range
+        typical = typical_points(tables, spec, devices)
+        x_low, x_high, _, _ = box_ranges(spec, typical)
+        floor = window_floor(tables, spec, state.switch,
+                             2 * state.cs_half * unit_capacitance(unit))
+        state.vref_cm, state.vcmi, _ = solve_headroom(spec, floor, x_low, x_high)
+
+        # current at every corner, then the switches against the OTA pole
+        currents, ratios = {}, {}
+        for corner in corners:
+            points = corner_points(tables, corner, devices)
+            net = _networks("cp", tables, spec, corner, state, unit, devices, points, cs2_bottom)
+            vov = overdrive(devices["pair"], points["pair"])
+            split, _, _, tau_switch = required_current(spec, net, vov)
+            currents[corner.name] = split.current
+            ratios[corner.name] = tau_switch * net.beta * state.tail / (net.cload * vov)
+        _, required = reduce_corners(currents)
+        state.tail = whole_multiple(required) * BIAS_CURRENT
+        if max(ratios.values()) > SWITCH_SHARE:
+            state.switch = Switch(state.switch.fingers + 1)
+            if state.switch.fingers > SWITCH_MAX_FINGERS:
+                raise SizingError("switches: no transmission gate up to "
+                                  f"{SWITCH_MAX_FINGERS} fingers keeps the switch pole below "
+                                  f"{SWITCH_SHARE:g} of the OTA's")
+
+        after = (state.tail, state.pair_l, dict(state.lengths), state.switch, state.cs_half,
+                 state.ci, state.vref_cm, state.vcmi)
+        log.append({"iteration": iteration, "tail_ua": state.tail * 1e6, "pair_l": state.pair_l,
+                    "cs_half": state.cs_half, "ci": state.ci,
+                    "switch_fingers": state.switch.fingers})
+        if after == before:
+            return state, devices, currents
+    raise SizingError(f"sizing does not settle in {ITERATIONS} iterations")
