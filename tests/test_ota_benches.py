@@ -27,6 +27,7 @@ ROLES = {name[1:].lower(): role for role, rows in otacell.INSTANCES.items()
 # mismatch run prints each value as "least..greatest(sigma s)"
 FIGURE_LINE = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (\w+=.*)$")
 SPREAD = re.compile(r"^(\S+?)\.\.(\S+)\(sigma (\S+)\)$")
+NO_FIGURE = "no line 'name = number' was printed"
 
 
 def _value(text):
@@ -48,6 +49,8 @@ def simulate(bench, *options):
     command = ["signoff", "sim", CONFIG, bench, "--schematic", *options]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+    # a run without figures leaves a stretch row unmeasured and signoff sim still exits 0
+    assert NO_FIGURE not in done.stdout, done.stdout
     figures = {}
     for line in done.stdout.splitlines():
         match = FIGURE_LINE.match(line)
@@ -69,6 +72,16 @@ def dc_gain_tt():
 @pytest.fixture(scope="module")
 def margins_low_supply():
     return simulate("ota_op", "--at", "vdd=1.62")
+
+
+@pytest.fixture(scope="module")
+def ota_ac_tt():
+    return simulate("ota_ac", "--corner", "tt")
+
+
+@pytest.fixture(scope="module")
+def offset_samples():
+    return simulate("offset", "--corner", "tt", "--samples", "40")
 
 
 def row_values(bench):
@@ -187,8 +200,8 @@ def test_ota_op_least_margin_in_both_orders(tmp_path, margins_low_supply):
 # ==================================================================
 # Loop bandwidth against the sizing's gm
 # ==================================================================
-def test_loop_bandwidth_against_hand_at_tt():
-    figures = simulate("ota_ac", "--corner", "tt")
+def test_loop_bandwidth_against_hand_at_tt(ota_ac_tt):
+    figures = ota_ac_tt
     tt = _sizing()["predictions"]["tt"]
     tail = _sizing()["ota"]["tail_ua"] * 1e-6
     # beta gm / (2 pi C_L), gm of one pair device at half the tail current
@@ -202,8 +215,7 @@ def test_loop_bandwidth_against_hand_at_tt():
 # ==================================================================
 # Offset against Pelgrom
 # ==================================================================
-def test_offset_sigma_against_pelgrom_at_tt():
-    simulate("offset", "--corner", "tt", "--samples", "40")
+def test_offset_sigma_against_pelgrom_at_tt(offset_samples):
     rows = [row for row in row_values("offset") if row["row"] == "offset_sigma"]
     assert len(rows) == 1 and rows[0]["netlist"] == "schematic", rows
     sampled = float(rows[0]["value"])
@@ -229,3 +241,174 @@ def test_saturation_against_sizing_at_lowest_supply(margins_low_supply):
             assert simulated > 0.0, (corner, instance, simulated)
             # the bias-structure node model tracks the simulation
             assert abs(simulated - expected) < 25.0, (corner, instance, simulated, expected)
+
+
+# ==================================================================
+# Loop checks
+# ==================================================================
+OTA_DECKS = ("dc_gain", "offset", "ota_ac", "ota_op")
+CHECKS = ("output common mode misses vcmo", "cmfb sits", "servo input",
+          "differential output misses its target")
+
+# Above every corner's supply, where the outputs cannot go. At 1.75 V the
+# bench loop still closes at tt with the outputs in triode.
+VCMO_OUT_OF_REACH = "2.2"
+
+# The servo then moves the output by about 50 mV, short of the 0.3 V targets.
+SHORT_BOUND = "1e-5"
+
+OPEN_CONFIG = """\
+include = "signoff/cp_integrator.limits.toml"
+
+[library]
+cells     = ["ota"]
+schematic = "build/netlist/{cell}.spice"
+
+[[cell]]
+name   = "ota"
+layout = ""
+"""
+
+
+def _loop_checks(text):
+    """Each loop check block of a deck, as its stripped lines."""
+    lines = [line.strip() for line in text.splitlines()]
+    blocks = []
+    for start, line in enumerate(lines):
+        if line != "* loop check":
+            continue
+        block, ends = [], 0
+        for line in lines[start:]:
+            block.append(line)
+            ends += line == "end"
+            if ends == 4:
+                break
+        blocks.append(block)
+    return blocks
+
+
+def test_loop_check_is_one_text_in_every_deck():
+    reference = _loop_checks((BENCHES / "offset.sp").read_text())[0]
+    said = [line for line in reference if line.startswith("echo loop open: ")]
+    assert [next(name for name in CHECKS if name in line) for line in said] == list(CHECKS)
+    for deck in OTA_DECKS:
+        text = (BENCHES / f"{deck}.sp").read_text()
+        blocks = _loop_checks(text)
+        assert blocks and all(block == reference for block in blocks), deck
+
+        # the check reads the node that the bounded servo drives
+        driven = re.search(r"^Bservo\s+(\w+)\s+0 V = v\(bound\) \* tanh\(", text,
+                           flags=re.MULTILINE).group(1)
+        assert re.findall(r"^set servo = (\w+)$", text, flags=re.MULTILINE) == [driven]
+
+        # a check follows every operating point
+        lines = [line.strip() for line in text.splitlines() if line.strip()]
+        analyses = [index for index, line in enumerate(lines)
+                    if line == "op" or line.startswith("dc ")]
+        assert analyses, deck
+        for index in analyses:
+            assert lines[index + 1] == "* loop check", (deck, lines[index])
+
+
+def _figure_names(deck):
+    text = (BENCHES / f"{deck}.sp").read_text()
+    names = re.findall(r"^\s*echo (\S+) = ", text, flags=re.MULTILINE)
+    names += re.findall(r"^\s*meas \w+ (\w+) ", text, flags=re.MULTILINE)
+    devices = []
+    for kind in ("pfets", "nfets"):
+        listed = re.search(rf"^set {kind} = \( (.*) \)$", text, flags=re.MULTILINE)
+        devices += listed.group(1).split() if listed else []
+    expanded = set()
+    for name in names:
+        if "{$name}" in name:
+            expanded |= {name.replace("{$name}", device) for device in devices}
+        else:
+            expanded.add(name)
+    return expanded
+
+
+def test_committed_decks_print_every_figure(dc_gain_tt, offset_samples, ota_ac_tt,
+                                            margins_low_supply):
+    runs = {"dc_gain": {"tt": dc_gain_tt}, "offset": offset_samples,
+            "ota_ac": ota_ac_tt, "ota_op": margins_low_supply}
+    for deck, corners in runs.items():
+        assert corners, deck
+        for corner, row in corners.items():
+            assert set(row) == _figure_names(deck), (deck, corner)
+
+
+def _open_copy(deck, pattern, value):
+    text, count = re.subn(pattern, rf"\g<1>{value}", (BENCHES / f"{deck}.sp").read_text(),
+                          flags=re.MULTILINE)
+    assert count == 1, (deck, pattern)
+    return text
+
+
+@pytest.fixture(scope="module")
+def open_loops(tmp_path_factory):
+    """signoff sim output and run logs of the deck copies whose loops cannot close."""
+    assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing: make netlists builds it"
+    folder = tmp_path_factory.mktemp("loop_open")
+    copies = {deck: _open_copy(deck, r"^(Vcmo\s+vcmo 0 dc )\S+$", VCMO_OUT_OF_REACH)
+              for deck in OTA_DECKS}
+    copies["servo_bound"] = _open_copy("ota_op", r"^(Vbound\s+bound\s+0 dc )\S+$",
+                                       SHORT_BOUND)
+
+    config = OPEN_CONFIG
+    for bench, text in copies.items():
+        (folder / f"{bench}.sp").write_text(text)
+        config += f'\n[[bench]]\nname = "{bench}"\ndeck = "{folder / bench}.sp"\n'
+    (folder / "loop_open.toml").write_text(config)
+
+    # two mismatch samples, so that the offset_sigma row is judged
+    options = {bench: ["--corner", "tt"] for bench in copies}
+    options["offset"] += ["--samples", "2"]
+    results = {}
+    for bench, extra in options.items():
+        command = ["signoff", "sim", str(folder / "loop_open.toml"), bench, "--schematic",
+                   *extra]
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        runs = ROOT / "build" / "signoff" / f"loop_open.sim.{bench}" / "spec" / bench
+        logs = [path.read_text() for path in sorted(runs.glob("*/run.log"))]
+        results[bench] = (done, logs)
+    return results
+
+
+def _says(logs):
+    return [re.findall(r"^loop open: .*$", log, flags=re.MULTILINE) for log in logs]
+
+
+@pytest.mark.parametrize("deck", OTA_DECKS)
+def test_common_mode_out_of_reach_prints_no_figure(open_loops, deck):
+    done, logs = open_loops[deck]
+    output = done.stdout + done.stderr
+    assert not [line for line in done.stdout.splitlines() if FIGURE_LINE.match(line)], output
+    assert f"{deck} tt" in output and NO_FIGURE in output, output
+    assert len(logs) == (2 if deck == "offset" else 1), output
+    for said in _says(logs):
+        assert len(said) == 1, said
+        assert said[0].startswith(f"loop open: output common mode misses vcmo "
+                                  f"{VCMO_OUT_OF_REACH} V by "), said
+        assert " at vx " in said[0] and " and target " in said[0], said
+
+
+@pytest.mark.parametrize("deck, row", [("dc_gain", "dc_gain"), ("offset", "offset_sigma")])
+def test_common_mode_out_of_reach_fails_the_row(open_loops, deck, row):
+    done, _ = open_loops[deck]
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert re.search(rf"^row {row}, not measured: ", done.stdout, flags=re.MULTILINE), \
+        done.stdout
+
+
+def test_short_servo_bound_prints_no_figure(open_loops):
+    done, logs = open_loops["servo_bound"]
+    output = done.stdout + done.stderr
+    assert not [line for line in done.stdout.splitlines() if FIGURE_LINE.match(line)], output
+    assert NO_FIGURE in output, output
+    said = _says(logs)
+    assert len(said) == 1 and len(said[0]) == 1, said
+    reached = re.match(r"^loop open: servo input (\S+) V reaches 90 % of its bound (\S+) V "
+                       r"at vx ", said[0][0])
+    assert reached, said
+    assert float(reached.group(2)) == float(SHORT_BOUND)
+    assert float(reached.group(1)) >= 0.9 * float(SHORT_BOUND)
