@@ -48,6 +48,9 @@ DERIVED = {
     "vgs":   lambda get, vgs: np.broadcast_to(vgs, get("vth").shape),
 }
 
+# stored quantities interpolated in log(value) along l and vgs
+GEOMETRIC = ("id_w",)
+
 PICKS = ("max", "min")
 
 # a damaged archive surfaces as any of these
@@ -270,16 +273,21 @@ def worst(corners, function, pick="max"):
 # ==================================================================
 # Lookup
 # ==================================================================
-def _contract(block, points, keep=None):
-    """Weighted sum of a block over every axis but keep."""
-    if keep is not None:
-        block = np.moveaxis(block, keep, -1)
-    for axis, axis_points in enumerate(points):
-        if axis == keep:
+def _contract(block, points, keep=()):
+    """Weighted sum of a block over every axis not in keep, kept axes in their order."""
+    for axis in reversed(range(len(points))):
+        if axis in keep:
             continue
-        weights = np.array([weight for _, weight in axis_points])
-        block = np.tensordot(weights, block, axes=(0, 0))
+        block = np.tensordot(block, _weights(points[axis]), axes=(axis, 0))
     return block
+
+
+def _indices(points):
+    return [index for index, _ in points]
+
+
+def _weights(points):
+    return np.array([weight for _, weight in points])
 
 
 class TableSet:
@@ -335,10 +343,13 @@ class TableSet:
                          / (scale(axis[lower + 1]) - scale(axis[lower])))
         return [(lower, 1.0 - fraction), (lower + 1, fraction)]
 
-    def _block(self, corner, dev, quantity, points, names, keep=None):
-        """Table values of a stored or derived quantity at the given points."""
-        indices = [np.arange(self.axes[name].size) if axis == keep
-                   else [index for index, _ in points[axis]]
+    def _block(self, corner, dev, quantity, points, names):
+        """Table values of a stored or derived quantity at the given points.
+
+        An axis whose points are None is taken whole.
+        """
+        indices = [np.arange(self.axes[name].size) if points[axis] is None
+                   else _indices(points[axis])
                    for axis, name in enumerate(names)]
         index = np.ix_(*indices)
         arrays = self.arrays[corner]
@@ -352,16 +363,46 @@ class TableSet:
                 return DERIVED[quantity](get, vgs)
         return get(quantity)
 
-    def _vgs_curve(self, where, corner, dev, quantity, temp, l, wf, vds, vsb):
-        """A quantity along the whole vgs axis at one length, width and drain bias."""
-        points = [self._exact(where, "temp", temp),
-                  self._bracket(where, "l", l, log=True),
-                  self._exact(where, "wf", wf),
-                  self._bracket(where, "vsb", vsb),
-                  None,
-                  self._bracket(where, "vds", vds)]
-        block = self._block(corner, dev, quantity, points, BIAS_AXES, keep=4)
-        return _contract(block, points, keep=4)
+    def _vgs_curve(self, where, corner, dev, quantity, bias, gates=None):
+        """A quantity at the vgs points of gates, or along the whole vgs axis."""
+        lengths = self._bracket(where, "l", bias["l"], log=True)
+        points = [self._exact(where, "temp", bias["temp"]),
+                  lengths,
+                  self._exact(where, "wf", bias["wf"]),
+                  self._bracket(where, "vsb", bias["vsb"]),
+                  gates,
+                  self._bracket(where, "vds", bias["vds"])]
+        block = self._block(corner, dev, quantity, points, BIAS_AXES)
+        if quantity not in GEOMETRIC:
+            return _contract(block, points, keep=(4,))
+
+        # vds and vsb stay linear and go first, so a drain bias just above
+        # the zero-vds plane still gives a positive current to blend in log
+        block = _contract(block, points, keep=(1, 4))
+        gate_values = self.axes["vgs"] if gates is None else self.axes["vgs"][_indices(gates)]
+        labels = [("l", self.axes["l"][_indices(lengths)]), ("vgs", gate_values)]
+        return self._log_blend(where, quantity, block, _weights(lengths), labels, bias)
+
+    def _log_blend(self, where, quantity, values, weights, labels, bias):
+        """Values blended along their first axis in log(value)."""
+        if weights.size == 1:
+            return values[0]
+        positive = np.all(values > 0.0, axis=0)
+        safe = np.where(values > 0.0, values, 1.0)
+        blend = np.exp(np.tensordot(weights, np.log(safe), axes=(0, 0)))
+        if positive.all():
+            return blend
+
+        # The tables hold zero current at vds = 0, or simulator noise of
+        # either sign around it, so within the first vds step a current that
+        # is not positive is blended linearly. Anywhere else it is a fault.
+        if bias["vds"] < self.axes["vds"][1] - grid.TOLERANCE:
+            return np.where(positive, blend, np.tensordot(weights, values, axes=(0, 0)))
+        index = tuple(np.argwhere(values <= 0.0)[0])
+        table = _point(**{name: axis[i] for (name, axis), i in zip(labels, index)})
+        raise TableError(f"{where}: {quantity} is {values[index]:.3g} at the table point "
+                         f"{table}, so it cannot be interpolated in log({quantity}) at "
+                         f"{_point(**bias)}")
 
     @staticmethod
     def _finite(where, quantity, value, bias):
@@ -382,16 +423,22 @@ class TableSet:
         """A stored or derived quantity at one bias point.
 
         temp and wf must be table values. vgs, vds and vsb are interpolated
-        linearly and l linearly in log(l). Derived quantities (gm_id, gain,
-        ft, vov) are formed at the grid points and then interpolated, so
-        gm_id follows the same curve that at_gm_id searches.
+        linearly and l linearly in log(l), except id_w, which is interpolated
+        in log(id_w) along vgs and log(l) after its vds and vsb blend.
+        Derived quantities (gm_id, gain, ft, vov) are formed at the grid
+        points and then interpolated, so gm_id follows the same curve that
+        at_gm_id searches.
         """
         where = self._where(corner, dev)
         self._check_quantity(where, quantity, BIAS_QUANTITIES + tuple(DERIVED))
-        curve = self._vgs_curve(where, corner, dev, quantity, temp, l, wf, vds, vsb)
-        gates = self._bracket(where, "vgs", vgs)
-        result = sum(weight * curve[index] for index, weight in gates)
         bias = dict(temp=temp, l=l, wf=wf, vgs=vgs, vds=vds, vsb=vsb)
+        gates = self._bracket(where, "vgs", vgs)
+        curve = self._vgs_curve(where, corner, dev, quantity, bias, gates)
+        if quantity in GEOMETRIC:
+            labels = [("vgs", self.axes["vgs"][_indices(gates)])]
+            result = self._log_blend(where, quantity, curve, _weights(gates), labels, bias)
+        else:
+            result = np.dot(_weights(gates), curve)
         return self._finite(where, quantity, result, bias)
 
     def at_current_density(self, corner, dev, quantity, temp, l, wf, id_w, vds, vsb=0.0):
@@ -401,8 +448,8 @@ class TableSet:
         target = _number(where, "id_w", id_w)
         if target <= 0.0:
             raise TableError(f"{where}: id_w: expected a positive current density, got {target:g}")
-        current = self._vgs_curve(where, corner, dev, "id_w", temp, l, wf, vds, vsb)
         bias = dict(temp=temp, l=l, wf=wf, vds=vds, vsb=vsb)
+        current = self._vgs_curve(where, corner, dev, "id_w", bias)
         vgs = self._rising_crossing(where, current, target, bias)
         return self.value(corner, dev, quantity, temp, l, wf, vgs, vds, vsb)
 
@@ -437,8 +484,8 @@ class TableSet:
         where = self._where(corner, dev)
         self._check_quantity(where, quantity, BIAS_QUANTITIES + tuple(DERIVED))
         target = _number(where, "gm_id", gm_id)
-        ratio = self._vgs_curve(where, corner, dev, "gm_id", temp, l, wf, vds, vsb)
         bias = dict(temp=temp, l=l, wf=wf, vds=vds, vsb=vsb)
+        ratio = self._vgs_curve(where, corner, dev, "gm_id", bias)
         if not np.all(np.isfinite(ratio)):
             raise TableError(f"{where}: gm/ID is undefined somewhere along vgs at "
                              f"{_point(**bias)} (zero id_w)")

@@ -342,13 +342,101 @@ def test_grid_point_is_the_table_value(tset):
 
 
 def test_off_grid_vgs_vds_and_length(tset):
-    # l is the geometric mean of 0.5 and 0.75, half a step in log(l)
+    # l is the geometric mean of 0.5 and 0.75, half a step in log(l), where
+    # the geometric blend of a 1/l strength is exact
     l = math.sqrt(0.5 * 0.75)
     got = tset.value("tt", "nfet", "id_w", 27.0, l, 1.0, 0.6125, 0.9125)
-    square_mean = (0.2 ** 2 + 0.225 ** 2) / 2.0
-    length_mean = (0.15 / 0.5 + 0.15 / 0.75) / 2.0
-    hand = K0 * 1.01 * length_mean * square_mean * (1.0 + 0.1 * 0.9125)
+    hand = K0 * 1.01 * (0.15 / l) * (0.2 * 0.225) * (1.0 + 0.1 * 0.9125)
     assert got == pytest.approx(hand, rel=1e-5)
+
+
+def test_current_between_gate_voltages_is_geometric(tset):
+    low = float(current("tt", "nfet", 27.0, 0.5, 1.0, 0.6, 0.9))
+    high = float(current("tt", "nfet", 27.0, 0.5, 1.0, 0.625, 0.9))
+    got = tset.value("tt", "nfet", "id_w", 27.0, 0.5, 1.0, 0.61, 0.9)
+    assert got == pytest.approx(low ** 0.6 * high ** 0.4, rel=1e-5)
+    assert got < 0.6 * low + 0.4 * high
+
+
+def test_current_between_lengths_is_geometric(tset):
+    short = float(current("tt", "pfet", 125.0, 0.5, 4.0, 0.8, 0.6))
+    long = float(current("tt", "pfet", 125.0, 0.75, 4.0, 0.8, 0.6))
+    fraction = math.log(0.6 / 0.5) / math.log(0.75 / 0.5)
+    got = tset.value("tt", "pfet", "id_w", 125.0, 0.6, 4.0, 0.8, 0.6)
+    assert got == pytest.approx(short ** (1.0 - fraction) * long ** fraction, rel=1e-5)
+
+
+def test_current_on_the_grid_is_unchanged(tset):
+    for l, vgs in ((0.5, 0.6), (2.0, 1.375), (8.0, 0.2)):
+        got = tset.value("ss", "pfet", "id_w", 125.0, l, 2.0, vgs, 0.45)
+        assert got == pytest.approx(float(current("ss", "pfet", 125.0, l, 2.0, vgs, 0.45)),
+                                    rel=1e-6)
+
+
+def test_other_quantities_stay_linear(tset):
+    fraction = math.log(0.6 / 0.5) / math.log(0.75 / 0.5)
+    got = tset.value("tt", "nfet", "cgg_w", 27.0, 0.6, 1.0, 0.61, 0.9)
+    assert got == pytest.approx(CGG * (0.5 + fraction * 0.25), rel=1e-5)
+
+    corners = [[float(transconductance("tt", "nfet", 27.0, l, 1.0, vgs, 0.9))
+                for vgs in (0.6, 0.625)] for l in (0.5, 0.75)]
+    along_vgs = [0.6 * low + 0.4 * high for low, high in corners]
+    hand = (1.0 - fraction) * along_vgs[0] + fraction * along_vgs[1]
+    got = tset.value("tt", "nfet", "gm_w", 27.0, 0.6, 1.0, 0.61, 0.9)
+    assert got == pytest.approx(hand, rel=1e-5)
+
+
+def test_current_density_is_met_off_the_grid(tset):
+    target = 3.0e-7
+    got = tset.at_current_density("tt", "pfet", "id_w", 27.0, 0.6, 2.0, target, 0.45)
+    assert got == pytest.approx(target, rel=1e-9)
+
+
+# poisoned point: temp=27 l=0.5 wf=1 vsb=0 vgs=0.6, at vds 0.9 or at vds 0
+ZERO_CURRENT = (1, 3, 0, 0, 24, 18)
+ZERO_DRAIN = (1, 3, 0, 0, 24, 0)
+
+
+@pytest.mark.parametrize("value, l, vgs, words", [
+    (0.0,    0.5, 0.61, "id_w is 0 at the table point vgs=0.6, so it cannot be interpolated in "
+                        "log(id_w) at temp=27 l=0.5 wf=1 vgs=0.61 vds=0.9 vsb=0"),
+    (-1e-12, 0.6, 0.6,  "id_w is -1e-12 at the table point l=0.5 vgs=0.6, so it cannot be "
+                        "interpolated in log(id_w) at temp=27 l=0.6 wf=1 vgs=0.6 vds=0.9 vsb=0"),
+])
+def test_current_not_positive_is_refused(broken, value, l, vgs, words):
+    loaded = broken(_poison("nfet/id_w", ZERO_CURRENT, value))
+    assert loaded.value("ss", "nfet", "id_w", 27.0, 0.5, 1.0, 0.6, 0.9) == np.float32(value)
+    with pytest.raises(TableError, match="^ss nfet: " + re.escape(words)):
+        loaded.value("ss", "nfet", "id_w", 27.0, l, 1.0, vgs, 0.9)
+
+
+def test_current_density_past_a_zero_current_is_refused(broken):
+    loaded = broken(_poison("nfet/id_w", ZERO_CURRENT, 0.0))
+    with pytest.raises(TableError, match=r"^ss nfet: id_w is 0 at the table point l=0\.5 vgs=0\.6, "
+                                         r"so it cannot be interpolated in log\(id_w\) at temp=27 l=0\.6"):
+        loaded.at_current_density("ss", "nfet", "vgs", 27.0, 0.6, 1.0, 1.0e-6, 0.9)
+
+
+def test_zero_drain_bias_blends_linearly(broken):
+    loaded = broken(_poison("nfet/id_w", ZERO_DRAIN, 0.0))
+    high = float(current("ss", "nfet", 27.0, 0.5, 1.0, 0.625, 0.0))
+    got = loaded.value("ss", "nfet", "id_w", 27.0, 0.5, 1.0, 0.61, 0.0)
+    assert got == pytest.approx(0.4 * high, rel=1e-5)
+
+    # just above zero the vds blend comes first and leaves a positive current
+    low = 0.2 * float(current("ss", "nfet", 27.0, 0.5, 1.0, 0.6, 0.05))
+    high = 0.8 * high + 0.2 * float(current("ss", "nfet", 27.0, 0.5, 1.0, 0.625, 0.05))
+    got = loaded.value("ss", "nfet", "id_w", 27.0, 0.5, 1.0, 0.61, 0.01)
+    assert got == pytest.approx(low ** 0.6 * high ** 0.4, rel=1e-5)
+
+
+def test_negative_current_in_the_first_drain_step_blends_linearly(broken):
+    loaded = broken(_poison("nfet/id_w", ZERO_DRAIN, -1.0e-3))
+    low = -0.8e-3 + 0.2 * float(current("ss", "nfet", 27.0, 0.5, 1.0, 0.6, 0.05))
+    high = (0.8 * float(current("ss", "nfet", 27.0, 0.5, 1.0, 0.625, 0.0))
+            + 0.2 * float(current("ss", "nfet", 27.0, 0.5, 1.0, 0.625, 0.05)))
+    got = loaded.value("ss", "nfet", "id_w", 27.0, 0.5, 1.0, 0.61, 0.01)
+    assert got == pytest.approx(0.6 * low + 0.4 * high, rel=1e-5)
 
 
 def test_off_grid_source_bias(tset):
