@@ -9,7 +9,7 @@
 * loops are bounded by tanh, because an unbounded source let the first
 * operating point settle with cmfb at several hundred volts.
 
-Xdut inp inn outp outn cmfb ibias vdd 0 ota
+Xdut inp inn outp outn cmfb cmref ibias vdd 0 ota
 
 * supplies and bias
 Vdd   vdd  0 {vdd}
@@ -17,7 +17,7 @@ Vdd_b vddb 0 {vdd}
 Ibias vddb ibias dc 1u
 
 * input common mode and differential servo
-Vx     vx    0 dc 0.19
+Vx     vx    0 dc 0.2
 Vtgt   tgt   0 dc 0
 Vbound bound 0 dc 0.2
 Bservo vids  0 V = v(bound) * tanh(50 * (v(tgt) - v(outp, outn)))
@@ -26,7 +26,7 @@ Einp   inp   vx vid 0  0.5
 Einn   inn   vx vid 0 -0.5
 
 * output common-mode loop
-Vcmo  vcmo 0 dc 0.91
+Vcmo  vcmo 0 dc 0.76
 Bcm   cmfb 0 V = v(vdd) / 2 * (1 + tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcmo))))
 
 * the 20 mV step moves the input by only about 4 uV, so the solution
@@ -41,8 +41,8 @@ let loop_open = 0
 
 * port values of the sizing result (ports.vx_range)
 let vx_ends = vector(2)
-let vx_ends[0] = 0.19
-let vx_ends[1] = -0.01
+let vx_ends[0] = 0.2
+let vx_ends[1] = 0
 let targets = vector(3) - 1
 let targets = targets * 0.3
 let step = 0.01

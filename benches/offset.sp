@@ -6,7 +6,7 @@
 * is zero. The offset is the input it needed, with its sign turned so
 * that it reads as a source in series with inp.
 
-Xdut inp inn outp outn cmfb ibias vdd 0 ota
+Xdut inp inn outp outn cmfb cmref ibias vdd 0 ota
 
 * supplies and bias
 Vdd   vdd  0 {vdd}
@@ -14,7 +14,7 @@ Vdd_b vddb 0 {vdd}
 Ibias vddb ibias dc 1u
 
 * input common mode at the middle of the sizing's V_X range, and servo
-Vx     vx    0 dc 0.09
+Vx     vx    0 dc 0.1
 Vtgt   tgt   0 dc 0
 Vbound bound 0 dc 0.2
 Bservo vid   0 V = v(bound) * tanh(500 * (v(tgt) - v(outp, outn)))
@@ -22,7 +22,7 @@ Einp   inp   vx vid 0  0.5
 Einn   inn   vx vid 0 -0.5
 
 * output common-mode loop
-Vcmo  vcmo 0 dc 0.91
+Vcmo  vcmo 0 dc 0.76
 Bcm   cmfb 0 V = v(vdd) / 2 * (1 + tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcmo))))
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14

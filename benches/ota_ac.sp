@@ -8,7 +8,7 @@
 * common-mode loop set the operating point with the output at zero; the
 * ratio vod/vid is the OTA's own gain whatever the servo adds.
 
-Xdut inp inn outp outn cmfb ibias vdd 0 ota
+Xdut inp inn outp outn cmfb cmref ibias vdd 0 ota
 
 * supplies and bias
 Vdd   vdd  0 {vdd}
@@ -16,7 +16,7 @@ Vdd_b vddb 0 {vdd}
 Ibias vddb ibias dc 1u
 
 * input common mode at the top of V_X, differential servo and stimulus
-Vx     vx    0 dc 0.19
+Vx     vx    0 dc 0.2
 Vtgt   tgt   0 dc 0
 Vbound bound 0 dc 0.2
 Bservo vids  0 V = v(bound) * tanh(50 * (v(tgt) - v(outp, outn)))
@@ -25,12 +25,12 @@ Einp   inp   vx vid 0  0.5
 Einn   inn   vx vid 0 -0.5
 
 * output common-mode loop
-Vcmo  vcmo 0 dc 0.91
+Vcmo  vcmo 0 dc 0.76
 Bcm   cmfb 0 V = v(vdd) / 2 * (1 + tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcmo))))
 
 * integration-phase load of the sizing at tt (predictions.tt.load_pf)
-Cloadp outp 0 1.409p
-Cloadn outn 0 1.409p
+Cloadp outp 0 1.513p
+Cloadn outn 0 1.513p
 
 .control
 * A loop left open still yields numbers, so every operating point is
@@ -39,7 +39,7 @@ set servo = vids
 let loop_open = 0
 
 * feedback factor of the sizing at tt (predictions.tt.beta)
-let beta = 0.7059
+let beta = 0.7089
 
 * operating point that the ac analysis solves again
 op

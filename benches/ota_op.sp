@@ -7,7 +7,7 @@
 * is the least of its four margins. The probes name the schematic's
 * instances, so the deck runs only with --schematic.
 
-Xdut inp inn outp outn cmfb ibias vdd 0 ota
+Xdut inp inn outp outn cmfb cmref ibias vdd 0 ota
 
 * supplies and bias
 Vdd   vdd  0 {vdd}
@@ -15,7 +15,7 @@ Vdd_b vddb 0 {vdd}
 Ibias vddb ibias dc 1u
 
 * input common mode and differential servo
-Vx     vx    0 dc 0.19
+Vx     vx    0 dc 0.2
 Vtgt   tgt   0 dc 0.3
 Vbound bound 0 dc 0.2
 Bservo vid   0 V = v(bound) * tanh(50 * (v(tgt) - v(outp, outn)))
@@ -23,7 +23,7 @@ Einp   inp   vx vid 0  0.5
 Einn   inn   vx vid 0 -0.5
 
 * output common-mode loop
-Vcmo  vcmo 0 dc 0.91
+Vcmo  vcmo 0 dc 0.76
 Bcm   cmfb 0 V = v(vdd) / 2 * (1 + tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcmo))))
 
 .control
@@ -32,23 +32,33 @@ Bcm   cmfb 0 V = v(vdd) / 2 * (1 + tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcmo
 set servo = vid
 let loop_open = 0
 
-set pfets = ( tail pairn pairp pcasn pcasp sourcen sourcep taildiode sourcediode pcasdiode ncasfeed )
-set nfets = ( sinkn sinkp ncasn ncasp ref mirrortail mirrorsource mirrorpcas ncasdiode )
+set pfets = ( tail pairn pairp pcasn pcasp sourcen sourcep taildiode sourcediode pcasdiode ncasfeed replicafeed )
+set nfets = ( sinkn sinkp sinkcontroln sinkcontrolp ncasn ncasp ref mirrortail mirrorsource mirrorpcas ncasdiode replicafixed replicacontrol )
 foreach name $pfets $nfets
   let m_{$name} = vector(4) * 0
 end
 
 * port values of the sizing result (ports.vx_range)
 let vx_ends = vector(2)
-let vx_ends[0] = 0.19
-let vx_ends[1] = -0.01
+let vx_ends[0] = 0.2
+let vx_ends[1] = 0
 let targets = vector(2) * 0.6 - 0.3
+let cmfb_at = vector(2) * 0
+let cmref_at = vector(2) * 0
+let control_cgg_ff = 0
+
+* points 0 to 3 at the swing ends, 4 and 5 at each V_X end with the output at zero
 let k = 0
-while k < 4
-  let vx_index = floor(k / 2)
-  let side = k - 2 * vx_index
-  alter vx dc = vx_ends[vx_index]
-  alter vtgt dc = targets[side]
+while k < 6
+  if k < 4
+    let vx_index = floor(k / 2)
+    let side = k - 2 * vx_index
+    alter vx dc = vx_ends[vx_index]
+    alter vtgt dc = targets[side]
+  else
+    alter vx dc = vx_ends[k - 4]
+    alter vtgt dc = 0
+  end
   op
 
   * loop check
@@ -77,11 +87,21 @@ while k < 4
     let loop_open = 1
   end
 
-  foreach name $pfets
-    let m_{$name}[k] = abs(@m.xdut.x{$name}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.x{$name}.msky130_fd_pr__pfet_01v8[vdsat])
+  if k < 4
+    foreach name $pfets
+      let m_{$name}[k] = abs(@m.xdut.x{$name}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.x{$name}.msky130_fd_pr__pfet_01v8[vdsat])
+    end
+    foreach name $nfets
+      let m_{$name}[k] = abs(@m.xdut.x{$name}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x{$name}.msky130_fd_pr__nfet_01v8[vdsat])
+    end
+  else
+    let cmfb_at[k - 4] = vecmax(v(cmfb))
+    let cmref_at[k - 4] = vecmax(v(cmref))
   end
-  foreach name $nfets
-    let m_{$name}[k] = abs(@m.xdut.x{$name}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x{$name}.msky130_fd_pr__nfet_01v8[vdsat])
+
+  * gate capacitance on the control node, top of V_X, output at zero
+  if k = 4
+    let control_cgg_ff = (abs(@m.xdut.xsinkcontroln.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xdut.xsinkcontrolp.msky130_fd_pr__nfet_01v8[cgg])) * 1e15
   end
   let k = k + 1
 end
@@ -96,8 +116,21 @@ foreach name $pfets $nfets
     echo margin_{$name}_mv = $&margin
   end
 end
+let cmfb_top_v = cmfb_at[0]
+let cmfb_bottom_v = cmfb_at[1]
+let cmref_top_v = cmref_at[0]
+let cmref_bottom_v = cmref_at[1]
+let cm_error_top_mv = (cmfb_at[0] - cmref_at[0]) * 1e3
+let cm_error_bottom_mv = (cmfb_at[1] - cmref_at[1]) * 1e3
 if loop_open = 0
   echo margin_least_mv = $&least
+  echo cmfb_top_v = $&cmfb_top_v
+  echo cmref_top_v = $&cmref_top_v
+  echo cm_error_top_mv = $&cm_error_top_mv
+  echo cmfb_bottom_v = $&cmfb_bottom_v
+  echo cmref_bottom_v = $&cmref_bottom_v
+  echo cm_error_bottom_mv = $&cm_error_bottom_mv
+  echo control_cgg_ff = $&control_cgg_ff
 end
 .endc
 .end

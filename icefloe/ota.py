@@ -16,26 +16,40 @@ from icefloe import mismatch
 # are narrow and long and may carry a multiple of the reference, so that
 # their gate voltage exceeds the cascode's by the drain voltage of the device
 # below it.
+#
+# Each sink is split into a long fixed part on cmref and a controlled part on
+# the common-mode control node cmfb. cmref is the gate of a diode-connected
+# replica of both parts, scaled down in width and fed a scaled copy of the
+# sink current from vbp1, so the loop settles with cmfb near cmref.
 
 # gate net of each role
-GATES = {"tail": "vbp0", "pair": "input", "sink": "cmfb", "ncas": "vbn2", "pcas": "vbp2",
-         "source": "vbp1", "ref": "vbn1", "mirror_tail": "vbn1", "mirror_source": "vbn1",
-         "mirror_pcas": "vbn1", "tail_diode": "vbp0", "source_diode": "vbp1",
-         "pcas_diode": "vbp2", "ncas_feed": "vbp1", "ncas_diode": "vbn2"}
+GATES = {"tail": "vbp0", "pair": "input", "sink": "cmref", "sink_control": "cmfb",
+         "ncas": "vbn2", "pcas": "vbp2", "source": "vbp1", "ref": "vbn1",
+         "mirror_tail": "vbn1", "mirror_source": "vbn1", "mirror_pcas": "vbn1",
+         "tail_diode": "vbp0", "source_diode": "vbp1", "pcas_diode": "vbp2", "ncas_feed": "vbp1",
+         "ncas_diode": "vbn2", "replica_fixed": "cmref", "replica_control": "cmref",
+         "replica_feed": "vbp1"}
 
 # the input pair sits in its own well, tied to its common source; every
 # other body is on its rail
 SOURCE_BODY = ("pair",)
 
 # instance counts of each role
-COUNTS = {"tail": 1, "pair": 2, "sink": 2, "ncas": 2, "pcas": 2, "source": 2,
+COUNTS = {"tail": 1, "pair": 2, "sink": 2, "sink_control": 2, "ncas": 2, "pcas": 2, "source": 2,
           "ref": 1, "mirror_tail": 1, "mirror_source": 1, "mirror_pcas": 1,
-          "tail_diode": 1, "source_diode": 1, "pcas_diode": 1, "ncas_feed": 1, "ncas_diode": 1}
-TYPES = {"tail": "pfet", "pair": "pfet", "sink": "nfet", "ncas": "nfet", "pcas": "pfet",
-         "source": "pfet", "ref": "nfet", "mirror_tail": "nfet", "mirror_source": "nfet",
-         "mirror_pcas": "nfet", "tail_diode": "pfet", "source_diode": "pfet",
-         "pcas_diode": "pfet", "ncas_feed": "pfet", "ncas_diode": "nfet"}
-DIODES = ("ref", "tail_diode", "source_diode", "pcas_diode", "ncas_diode")
+          "tail_diode": 1, "source_diode": 1, "pcas_diode": 1, "ncas_feed": 1, "ncas_diode": 1,
+          "replica_fixed": 1, "replica_control": 1, "replica_feed": 1}
+TYPES = {"tail": "pfet", "pair": "pfet", "sink": "nfet", "sink_control": "nfet", "ncas": "nfet",
+         "pcas": "pfet", "source": "pfet", "ref": "nfet", "mirror_tail": "nfet",
+         "mirror_source": "nfet", "mirror_pcas": "nfet", "tail_diode": "pfet",
+         "source_diode": "pfet", "pcas_diode": "pfet", "ncas_feed": "pfet", "ncas_diode": "nfet",
+         "replica_fixed": "nfet", "replica_control": "nfet", "replica_feed": "pfet"}
+DIODES = ("ref", "tail_diode", "source_diode", "pcas_diode", "ncas_diode", "replica_fixed",
+          "replica_control")
+
+# the two halves of each sink, and the roles of the common-mode reference
+SINK_PARTS = ("sink", "sink_control")
+REPLICA = ("replica_fixed", "replica_control", "replica_feed")
 
 
 def body(role):
@@ -43,6 +57,9 @@ def body(role):
     if role in SOURCE_BODY:
         return "source"
     return "vdd" if TYPES[role] == "pfet" else "vss"
+
+# matched pairs whose threshold mismatch reaches the input
+OFFSET_ROLES = ("pair", "source", "sink", "sink_control")
 
 # threshold and overdrive signs of the four corners of the tolerance box
 BOX_SIGNS = ((+1, +1), (+1, -1), (-1, +1), (-1, -1))
@@ -127,8 +144,13 @@ def drain_voltages(vgs, vdd, vx, vout):
         "mirror_pcas":   vdd - vgs["pcas_diode"],
         "ncas_feed":  vdd - vgs["ncas_diode"],
     }
+    if "sink_control" in vgs:
+        vds["sink_control"] = fold
+    if "replica_feed" in vgs:
+        vds["replica_feed"] = vdd - vgs["replica_fixed"]
     for role in DIODES:
-        vds[role] = vgs[role]
+        if role in vgs:
+            vds[role] = vgs[role]
     return vds
 
 
@@ -180,9 +202,10 @@ def sigma_vt(device, w, l):
 # ==================================================================
 def output_conductance(points):
     """Conductance of one output: the cascoded sink and pair below, the cascoded source above."""
-    pair, sink, ncas = points["pair"], points["sink"], points["ncas"]
+    pair, ncas = points["pair"], points["ncas"]
     pcas, source = points["pcas"], points["source"]
-    down = ncas["gds"] * (sink["gds"] + pair["gds"]) / (ncas["gm"] + ncas["gmb"])
+    sink = sum(points[role]["gds"] for role in SINK_PARTS if role in points)
+    down = ncas["gds"] * (sink + pair["gds"]) / (ncas["gm"] + ncas["gmb"])
     up = pcas["gds"] * source["gds"] / (pcas["gm"] + pcas["gmb"])
     return down + up
 
@@ -199,7 +222,9 @@ def offset_sigma(devices, points, nfet, pfet):
     gm_pair = points["pair"]["gm"]
     total = 0.0
     parts = {}
-    for role in ("pair", "source", "sink"):
+    for role in OFFSET_ROLES:
+        if role not in devices:
+            continue
         device = devices[role]
         name = pfet if device.dev == "pfet" else nfet
         sigma_pair = math.sqrt(2.0) * sigma_vt(name, device.w, device.l)

@@ -8,7 +8,7 @@ from icefloe import ota
 from icefloe.cells import DEVICE_LIMITS, KIT, CellError, on_grid, read_text
 
 CELL = "ota"
-PORTS = ("inp", "inn", "outp", "outn", "cmfb", "ibias", "vdd", "vss")
+PORTS = ("inp", "inn", "outp", "outn", "cmfb", "cmref", "ibias", "vdd", "vss")
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
 # the reference diode's gate and drain are the ibias port
@@ -20,6 +20,7 @@ INSTANCES = {
     "tail":          [("XTAIL",          "tail",  "vdd")],
     "pair":          [("XPAIRN",         "foldn", "tail"),  ("XPAIRP",   "foldp", "tail")],
     "sink":          [("XSINKN",         "foldn", "vss"),   ("XSINKP",   "foldp", "vss")],
+    "sink_control":  [("XSINKCONTROLN",  "foldn", "vss"),   ("XSINKCONTROLP", "foldp", "vss")],
     "ncas":          [("XNCASN",         "outn",  "foldn"), ("XNCASP",   "outp",  "foldp")],
     "pcas":          [("XPCASN",         "outn",  "srcn"),  ("XPCASP",   "outp",  "srcp")],
     "source":        [("XSOURCEN",       "srcn",  "vdd"),   ("XSOURCEP", "srcp",  "vdd")],
@@ -32,16 +33,20 @@ INSTANCES = {
     "pcas_diode":    [("XPCASDIODE",     "vbp2",  "vdd")],
     "ncas_feed":     [("XNCASFEED",      "vbn2",  "vdd")],
     "ncas_diode":    [("XNCASDIODE",     "vbn2",  "vss")],
+    "replica_fixed":   [("XREPLICAFIXED",   "cmref", "vss")],
+    "replica_control": [("XREPLICACONTROL", "cmref", "vss")],
+    "replica_feed":    [("XREPLICAFEED",    "cmref", "vdd")],
 }
 
 # comment lines of the netlist, each over the roles it heads
 GROUPS = (
     ("input pair and tail",          ("tail", "pair")),
-    ("folding sinks and cascodes",   ("sink", "ncas")),
+    ("folding sinks and cascodes",   ("sink", "sink_control", "ncas")),
     ("output sources and cascodes",  ("source", "pcas")),
     ("bias from ibias",              ("ref", "mirror_tail", "tail_diode", "mirror_source",
                                       "source_diode", "mirror_pcas", "pcas_diode",
                                       "ncas_feed", "ncas_diode")),
+    ("common-mode reference",        ("replica_feed", "replica_fixed", "replica_control")),
 )
 
 KEYS = ("type", "count", "gate", "body", "w", "l", "wf", "fingers", "current_ua")

@@ -28,6 +28,8 @@ ROLES = {name[1:].lower(): role for role, rows in otacell.INSTANCES.items()
 FIGURE_LINE = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (\w+=.*)$")
 SPREAD = re.compile(r"^(\S+?)\.\.(\S+)\(sigma (\S+)\)$")
 NO_FIGURE = "no line 'name = number' was printed"
+# signoff sim cuts a long figure line; the rest stands in the run's log
+MORE = re.compile(r",? and (\d+) more$")
 
 
 def _value(text):
@@ -57,11 +59,33 @@ def simulate(bench, *options):
         if not match or match.group(1) != bench:
             continue
         row = figures.setdefault(match.group(2), {})
-        for pair in match.group(3).split(", "):
+        text = match.group(3)
+        more = MORE.search(text)
+        pairs = MORE.sub("", text).split(", ")
+        if more:
+            # the last pair before the cut may itself be cut, so it is read again
+            pairs = pairs[:-1]
+        for pair in pairs:
             name, value = pair.split("=", 1)
             row[name] = _value(value)
+        if more:
+            logged = _logged(bench, match.group(2))
+            assert set(row) <= set(logged), (row, logged)
+            assert len(logged) - len(row) >= int(more.group(1)), (line, logged)
+            row.update(logged)
     assert figures, f"signoff sim printed no figure of {bench}:\n{done.stdout}"
     return figures
+
+
+def _logged(bench, corner):
+    """Every figure a run's log holds, for a corner run once by signoff sim."""
+    folder = ROOT / "build" / "signoff" / f"cp_integrator.sim.{bench}" / "spec" / bench
+    runs = [path for path in folder.iterdir()
+            if path.name == corner or path.name.startswith(f"{corner}_")]
+    assert len(runs) == 1, (corner, runs)
+    text = (runs[0] / "run.log").read_text()
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = (\S+)$", text, flags=re.MULTILINE)}
 
 
 @pytest.fixture(scope="module")
@@ -155,9 +179,10 @@ def _echoed(output):
 def test_dc_gain_picks_in_both_orders(tmp_path, dc_gain_tt):
     # the same deck with the V_X ends swapped must give the same least and greatest
     deck = (BENCHES / "dc_gain.sp").read_text()
-    swapped = (deck.replace("let vx_ends[0] = 0.19", "let vx_ends[0] = SWAP")
-                   .replace("let vx_ends[1] = -0.01", "let vx_ends[1] = 0.19")
-                   .replace("let vx_ends[0] = SWAP", "let vx_ends[0] = -0.01"))
+    top, bottom = (f"{value:g}" for value in _sizing()["ports"]["vx_range"])
+    swapped = (deck.replace(f"let vx_ends[0] = {top}\n", "let vx_ends[0] = SWAP\n")
+                   .replace(f"let vx_ends[1] = {bottom}\n", f"let vx_ends[1] = {top}\n")
+                   .replace("let vx_ends[0] = SWAP\n", f"let vx_ends[0] = {bottom}\n"))
     assert swapped != deck
     figures = _kit_run(swapped, tmp_path / "swapped", "tt", 1.8, 27)
     reference = dc_gain_tt
@@ -412,3 +437,38 @@ def test_short_servo_bound_prints_no_figure(open_loops):
     assert reached, said
     assert float(reached.group(2)) == float(SHORT_BOUND)
     assert float(reached.group(1)) >= 0.9 * float(SHORT_BOUND)
+
+
+# ==================================================================
+# Common-mode reference against the sizing
+# ==================================================================
+@pytest.fixture(scope="module")
+def common_mode_tt():
+    return simulate("ota_op", "--corner", "tt")["tt"]
+
+
+def _predicted_point(condition, vx):
+    points = _sizing()["common_mode"]["points"]
+    found = [row for row in points if row["condition"] == condition
+             and abs(row["vx"] - vx) < 1e-9]
+    assert len(found) == 1, (condition, vx)
+    return found[0]
+
+
+def test_common_mode_error_against_sizing_at_tt(common_mode_tt):
+    # the bench loop holds the output common mode at vcmo, so cmfb - cmref is the
+    # error the SC-CMFB would leave; both V_X ends against the prediction
+    top, bottom = _sizing()["ports"]["vx_range"]
+    for end, vx in (("top", top), ("bottom", bottom)):
+        predicted = _predicted_point("tt", vx)
+        simulated = common_mode_tt[f"cm_error_{end}_mv"]
+        assert abs(simulated - predicted["error_mv"]) < 3.0, (end, simulated, predicted)
+        assert common_mode_tt[f"cmref_{end}_v"] == pytest.approx(predicted["cmref"], abs=0.02)
+        assert common_mode_tt[f"cmfb_{end}_v"] - common_mode_tt[f"cmref_{end}_v"] == \
+            pytest.approx(simulated * 1e-3, abs=1e-6)
+
+
+def test_control_node_gates_against_sizing_at_tt(common_mode_tt):
+    predicted = _sizing()["common_mode"]["corners"]["tt"]["control_gates_pf"] * 1e3
+    simulated = common_mode_tt["control_cgg_ff"]
+    assert simulated == pytest.approx(predicted, rel=0.10), (simulated, predicted)

@@ -106,8 +106,16 @@ def test_wiring():
     assert rows["XPAIRP"]["gate"] == "inn"
     assert rows["XPAIRN"]["body"] == rows["XPAIRP"]["body"] == tail
 
-    # sinks and reference
-    assert rows["XSINKN"]["gate"] == rows["XSINKP"]["gate"] == "cmfb"
+    # split sinks, their replica and the reference
+    assert rows["XSINKN"]["gate"] == rows["XSINKP"]["gate"] == "cmref"
+    assert rows["XSINKCONTROLN"]["gate"] == rows["XSINKCONTROLP"]["gate"] == "cmfb"
+    assert rows["XSINKN"]["drain"] == rows["XSINKCONTROLN"]["drain"] == rows["XPAIRN"]["drain"]
+    assert rows["XSINKP"]["drain"] == rows["XSINKCONTROLP"]["drain"] == rows["XPAIRP"]["drain"]
+    for name in ("XREPLICAFIXED", "XREPLICACONTROL"):
+        assert rows[name]["drain"] == rows[name]["gate"] == "cmref"
+        assert rows[name]["source"] == "vss"
+    assert rows["XREPLICAFEED"]["drain"] == "cmref"
+    assert rows["XREPLICAFEED"]["gate"] == rows["XSOURCEDIODE"]["gate"]
     assert rows["XREF"]["drain"] == rows["XREF"]["gate"] == "ibias"
 
     # no floating net
@@ -124,8 +132,7 @@ def test_wiring():
 # Project sizing result
 # ==================================================================
 def test_project_sizing_renders():
-    if not (ROOT / PROJECT_SIZING).exists():
-        pytest.skip(f"{PROJECT_SIZING} is not built, run icefloe size first")
+    assert (ROOT / PROJECT_SIZING).exists(), f"{PROJECT_SIZING} is missing: make builds it"
     data = otacell.read_sizing(ROOT / PROJECT_SIZING)
     text = netlist.render_ota(data, str(PROJECT_SIZING))
     assert str(PROJECT_SIZING) in text.splitlines()[1]
@@ -174,7 +181,7 @@ REFUSED = [
     ("wrong_count",    {"ota.devices.pair.count": 3},
      "ota.devices.pair.count: 3, the OTA cell needs 2"),
     ("wrong_gate",     {"ota.devices.sink.gate": "vbn1"},
-     "ota.devices.sink.gate: 'vbn1', the OTA cell needs 'cmfb'"),
+     "ota.devices.sink.gate: 'vbn1', the OTA cell needs 'cmref'"),
     ("wrong_body",     {"ota.devices.pair.body": "vdd"},
      "ota.devices.pair.body: 'vdd', the OTA cell needs 'source'"),
     ("wrong_model",    {"devices.nfet": "sky130_fd_pr__nfet_01v8_lvt"},

@@ -21,16 +21,6 @@ TABLES = ROOT / "build" / "tables"
 REPORT = ROOT / "design" / "cp_integrator.sizing.md"
 
 
-@pytest.fixture(scope="module")
-def sized():
-    spec = load_spec(SPEC)
-    tables = load_tables(TABLES, spec)
-    _, cells = load_cells(ROOT / "specs" / "cells.toml")
-    unit = cells["mim_unit"]
-    result = sizing.size(spec, tables, unit)
-    return spec, tables, unit, result
-
-
 # ==================================================================
 # Current
 # ==================================================================
@@ -406,16 +396,26 @@ def test_dc_gain_prediction_is_the_least(sized):
                                                    abs=1e-9)
 
 
-def test_output_swing_past_the_cascodes_is_refused(sized):
-    spec, tables, _, result = sized
-    typical = sizing.typical_points(tables, spec, result["devices"])
-    _, _, out_low, out_high = sizing.box_ranges(spec, typical)
-    room = out_high - out_low
-    fits = replace(spec, output_swing=room - 2e-3)
-    assert sizing.output_common_mode(fits, typical) > 0.0
-    too_wide = replace(spec, output_swing=room + 2e-3)
-    with pytest.raises(sizing.SizingError, match="output swing"):
-        sizing.output_common_mode(too_wide, typical)
+def test_output_window_with_the_common_mode_error(sized):
+    # both swing ends with the predicted error, 2 mV inside and 2 mV past each cascode edge
+    _, _, _, result = sized
+    plan = result["common_mode"]
+    low, high = plan["out_range"]
+    down, up, residual = plan["down"], plan["up"], plan["residual"]
+    swing = 0.15
+    for vcmo, fails in ((low + swing + down + residual + 2e-3, None),
+                        (low + swing + down + residual - 2e-3, "below the NMOS cascode edge"),
+                        (high - swing - up - residual - 2e-3, None),
+                        (high - swing - up - residual + 2e-3, "above the PMOS cascode edge")):
+        rows = sizing.commonmode.window_rows(vcmo, swing, down, up, residual, low, high)
+        if fails is None:
+            sizing.commonmode.refuse_window(rows)
+        else:
+            with pytest.raises(sizing.SizingError, match=f"output window: .*{fails}"):
+                sizing.commonmode.refuse_window(rows)
+    # the chosen vcmo keeps both ends inside
+    sizing.commonmode.refuse_window(plan["window"])
+    assert plan["vcmo"] >= plan["window_vcmo"]
 
 
 def test_next_stage_charge_by_hand(sized):

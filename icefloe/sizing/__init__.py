@@ -4,8 +4,8 @@
 from icefloe.integrator import IntegratorError
 from icefloe.ota import OtaError
 from icefloe.tables import TableError
-from icefloe.sizing import (checks, conventional, corners, devices, flow, method, network, noise,
-                            reduction, switches, windows)
+from icefloe.sizing import (checks, commonmode, conventional, corners, devices, flow, method,
+                            network, noise, reduction, switches, windows)
 # every constant of the method, as before the split
 from icefloe.sizing.method import *
 from icefloe.sizing.reduction import reduce_corners
@@ -15,14 +15,15 @@ from icefloe.sizing.switches import Switch, switch_junction, switch_resistance, 
 from icefloe.sizing.windows import (Window, common_mode_x, inside, refuse_outside, solve_headroom,
                                     window_checks, window_margin, window_refusal)
 from icefloe.sizing.devices import (biased_points, box_check, box_ranges, build_devices,
-                                    corner_points, typical_points, whole_multiple)
+                                    corner_points, tail_multiple, typical_points, whole_multiple)
 from icefloe.sizing.noise import drain_noise, flicker_inband, ota_noise, thermal_inband
 from icefloe.sizing.network import (Network, network, next_stage_charge, required_current,
                                     settling_prediction, signal_capacitance)
-from icefloe.sizing.flow import State, overdrive, size_once
+from icefloe.sizing.flow import State, common_mode_plan, overdrive, size_once, split_sinks
+from icefloe.sizing.commonmode import Cmfb, SinkSplit, offset_refusal, offset_worst
 from icefloe.sizing.conventional import size_conventional
-from icefloe.sizing.checks import (corner_margins, dc_gain_least, output_common_mode, predictions,
-                                   saturation_rows, supply_current)
+from icefloe.sizing.checks import (corner_margins, dc_gain_least, predictions, saturation_rows,
+                                   supply_current)
 
 # ==================================================================
 # Entry
@@ -39,14 +40,19 @@ def _size(spec, tables, unit):
     options = {}
     for cs2_bottom in (True, False):
         log = []
-        state, devices, currents = size_once(tables, spec, unit, cs2_bottom, log)
-        options[cs2_bottom] = (state, devices, currents, log)
+        state, devices, currents, plan = size_once(tables, spec, unit, cs2_bottom, log)
+        options[cs2_bottom] = (state, devices, currents, log, plan)
     cs2_bottom = min(options, key=lambda key: (options[key][0].tail, options[key][0].cs_half,
                                                not key))
-    state, devices, currents, log = options[cs2_bottom]
+    state, devices, currents, log, plan = options[cs2_bottom]
+
+    sigma, where = offset_worst(tables, spec, devices, signoff_corners(spec))
+    reason = offset_refusal(sigma, where, state.split)
+    if reason:
+        raise SizingError(reason)
 
     typical = typical_points(tables, spec, devices)
-    vcmo = output_common_mode(spec, typical)
+    vcmo = state.vcmo
     rows = saturation_rows(tables, spec, state, devices, vcmo)
     failing = [row for row in rows if row["margin"] < 0.0]
     if failing:
@@ -71,5 +77,5 @@ def _size(spec, tables, unit):
         "vcmo": vcmo, "floor": floor, "x_range": (x_low, x_high), "out_range": (out_low, out_high),
         "windows": windows, "saturation": rows,
         "conventional": {"tail": conv_tail, "currents": conv_currents, "units": conv_units},
-        "predictions": predicted, "supply": supply_current(devices),
+        "predictions": predicted, "supply": supply_current(devices), "common_mode": plan,
     }

@@ -5,8 +5,8 @@ import math
 
 from icefloe import integrator, ota
 from icefloe.sizing.method import SizingError
-from icefloe.sizing.corners import Corner, signoff_corners
-from icefloe.sizing.devices import (biased_points, box_check, box_ranges, corner_points,
+from icefloe.sizing.corners import signoff_corners
+from icefloe.sizing.devices import (box_check, corner_points, gain_least, process_points,
                                     typical_points)
 from icefloe.sizing.noise import flicker_inband, ota_noise, thermal_inband
 from icefloe.sizing.network import required_current, settling_prediction, signal_capacitance
@@ -22,18 +22,15 @@ def saturation_rows(tables, spec, state, devices, vcmo):
     out_ends = (vcmo - swing, vcmo + swing)
     typical = typical_points(tables, spec, devices)
     rows = box_check(spec, typical, vx_ends, out_ends)
-    for process in spec.corners:
-        for temp in (spec.temp_min, spec.temp_nominal, spec.temp_max):
-            corner = Corner(process, f"{process} at {temp:g} C", spec.supply_min, temp, "nominal")
-            points = corner_points(tables, corner, devices)
-            vgs = {role: point["vgs"] for role, point in points.items()}
-            saturation = {role: point["vdsat"] for role, point in points.items()}
-            for vx in vx_ends:
-                for vout in out_ends:
-                    for role, margin in ota.margins(vgs, saturation, spec.supply_min, vx,
-                                                    vout).items():
-                        rows.append({"corner": process, "temp": temp, "vx": vx, "vout": vout,
-                                     "role": role, "margin": margin})
+    for corner, points in process_points(tables, spec, devices):
+        vgs = {role: point["vgs"] for role, point in points.items()}
+        saturation = {role: point["vdsat"] for role, point in points.items()}
+        for vx in vx_ends:
+            for vout in out_ends:
+                for role, margin in ota.margins(vgs, saturation, spec.supply_min, vx,
+                                                vout).items():
+                    rows.append({"corner": corner.process, "temp": corner.temp, "vx": vx,
+                                 "vout": vout, "role": role, "margin": margin})
     return rows
 
 
@@ -53,26 +50,9 @@ def corner_margins(spec, state, rows):
     return least
 
 
-def output_common_mode(spec, typical):
-    _, _, low, high = box_ranges(spec, typical)
-    swing = spec.output_swing / 2.0
-    if high - low < 2.0 * swing:
-        raise SizingError(f"output swing: the cascodes stay saturated only from {low:.3f} to "
-                          f"{high:.3f} V in the tolerance box, less than +/-{swing:.3f} V")
-    return round(0.5 * (low + high), 2)
-
-
 def dc_gain_least(tables, spec, corner, state, devices, vcmo):
     """Least DC gain over both ends of V_X and the output at zero and at both swing ends."""
-    swing = spec.output_swing / 2.0
-    gains = []
-    for vx in _vx_ends(spec, state):
-        for offset in (0.0, swing):
-            side_a = biased_points(tables, corner, devices, vx, vcmo + offset)
-            side_b = side_a if offset == 0.0 else biased_points(tables, corner, devices, vx,
-                                                                vcmo - offset)
-            gains.append(ota.dc_gain(side_a, side_b))
-    return min(gains)
+    return gain_least(tables, spec, corner, devices, _vx_ends(spec, state), vcmo)
 
 
 def predictions(tables, spec, unit, state, devices, cs2_bottom, vcmo):
@@ -114,7 +94,9 @@ def predictions(tables, spec, unit, state, devices, cs2_bottom, vcmo):
 
 
 def supply_current(devices):
-    """DC current from vdd: tail, both top sources and the pfet bias branches."""
+    """DC current from vdd: tail, both top sources, the pfet bias branches and the
+    replica's feed."""
     return (devices["tail"].current + 2.0 * devices["source"].current
             + sum(devices[role].current for role in ("tail_diode", "source_diode",
-                                                      "pcas_diode", "ncas_feed")))
+                                                      "pcas_diode", "ncas_feed", "replica_feed")
+                  if role in devices))

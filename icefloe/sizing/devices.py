@@ -7,6 +7,8 @@ from dataclasses import replace
 from icefloe import ota
 from icefloe.ota import Device
 from icefloe.tables import TableError
+from icefloe.sizing.commonmode import split_devices
+from icefloe.sizing.corners import Corner
 from icefloe.sizing.method import (BIAS_CURRENT, BIAS_TOP, DIODE_LENGTHS, DIODE_MAX_MULTIPLE,
                                    FINGER_WIDTHS, PAIR_DENSITY, PAIR_WF, PFET_MIN_L, ROLE_TARGETS,
                                    SAT_MARGIN, SOURCE_SHARE, SizingError, VDS_FLOOR, VSB_TOP)
@@ -64,10 +66,17 @@ def _cascode_diode(tables, spec, role, cascode, drop, vsb):
                       f"raises the cascode gate by {drop:.3f} V")
 
 
-def build_devices(tables, spec, tail_current, pair_l, lengths):
-    """Every OTA device for a tail current, pair length and load lengths."""
+def tail_multiple(current):
+    """Tail current in reference units, rounded up to an even count, so that the half
+    each sink carries is a whole multiple and the replica's feed can copy it exactly."""
+    return 2 * max(1, math.ceil(current / (2.0 * BIAS_CURRENT) - 1e-9))
+
+
+def build_devices(tables, spec, tail_current, pair_l, lengths, split=None):
+    """Every OTA device for a tail current, pair length and load lengths; with a split,
+    each sink is split and the replica and its feed are added."""
     devices = {}
-    multiple = whole_multiple(tail_current)
+    multiple = tail_multiple(tail_current)
     tail_current = multiple * BIAS_CURRENT
     source_current = whole_multiple(SOURCE_SHARE * tail_current) * BIAS_CURRENT
     sink_current = source_current + tail_current / 2.0
@@ -108,12 +117,16 @@ def build_devices(tables, spec, tail_current, pair_l, lengths):
     for role in ("mirror_tail", "mirror_source"):
         devices[role] = Device(role, l, wf, fingers, BIAS_CURRENT, vds=0.3)
 
+    if split is not None:
+        devices = split_devices(devices, split)
+
     # cascode gate diodes: each raises its gate by the saturation voltage
     # of the device below the cascode, plus the margin
-    sink = _typical(tables, spec, devices["sink"])
+    sink = max(_typical(tables, spec, devices[role])["vdsat"] for role in ota.SINK_PARTS
+               if role in devices)
     source = _typical(tables, spec, devices["source"])
     box_high = 1.0 + spec.tol_overdrive
-    fold = sink["vdsat"] * box_high + SAT_MARGIN
+    fold = sink * box_high + SAT_MARGIN
     source_drop = source["vdsat"] * box_high + SAT_MARGIN
     devices["ncas"].vsb = min(0.6, fold)
     devices["pcas"].vsb = min(0.6, source_drop)
@@ -164,6 +177,19 @@ def biased_points(tables, corner, devices, vx, vout, passes=2):
     return points
 
 
+def gain_least(tables, spec, corner, devices, vx_ends, vcmo):
+    """Least DC gain over both ends of V_X and the output at zero and at both swing ends."""
+    swing = spec.output_swing / 2.0
+    gains = []
+    for vx in vx_ends:
+        for offset in (0.0, swing):
+            side_a = biased_points(tables, corner, devices, vx, vcmo + offset)
+            side_b = side_a if offset == 0.0 else biased_points(tables, corner, devices, vx,
+                                                                vcmo - offset)
+            gains.append(ota.dc_gain(side_a, side_b))
+    return min(gains)
+
+
 def box_check(spec, typical, vx_ends, out_ends):
     """Saturation margins at the four corners of the tolerance box at the lowest supply."""
     rows = []
@@ -189,3 +215,25 @@ def box_ranges(spec, typical):
         low, high = ota.output_range(vgs, saturation, spec.supply_min)
         out_low, out_high = max(out_low, low), min(out_high, high)
     return x_low, x_high, out_low, out_high
+
+
+def process_points(tables, spec, devices):
+    """Operating points at every process and temperature at the lowest supply."""
+    rows = []
+    for process in spec.corners:
+        for temp in (spec.temp_min, spec.temp_nominal, spec.temp_max):
+            corner = Corner(process, f"{process} at {temp:g} C", spec.supply_min, temp, "nominal")
+            rows.append((corner, corner_points(tables, corner, devices)))
+    return rows
+
+
+def output_window(tables, spec, devices):
+    """Output range in which both cascodes stay saturated, common to the tolerance box
+    and to every process and temperature at the lowest supply."""
+    _, _, low, high = box_ranges(spec, typical_points(tables, spec, devices))
+    for _, points in process_points(tables, spec, devices):
+        vgs = {role: point["vgs"] for role, point in points.items()}
+        saturation = {role: point["vdsat"] for role, point in points.items()}
+        edge_low, edge_high = ota.output_range(vgs, saturation, spec.supply_min)
+        low, high = max(low, edge_low), min(high, edge_high)
+    return low, high

@@ -5,18 +5,26 @@ import math
 from dataclasses import dataclass, replace
 
 from icefloe import integrator, ota
-from icefloe.sizing.method import (BIAS_CURRENT, COEFFICIENT_BUDGET, FLICKER_SHARE, ITERATIONS,
-                                   LOAD_LENGTHS, NOISE_SHARE, OFFSET_SHARES, OFFSET_TARGET,
-                                   PAIR_L_GROWTH, PAIR_L_MAX, PAIR_L_STEP, PFET_MIN_L,
-                                   SWITCH_MAX_FINGERS, SWITCH_SHARE, SizingError)
+from icefloe.sizing.method import (BIAS_CURRENT, CMFB_MAX_UNITS, CMFB_UNITS, COEFFICIENT_BUDGET,
+                                   DC_GAIN_TARGET,
+                                   FLICKER_SHARE, ITERATIONS, LOAD_LENGTHS, NOISE_SHARE,
+                                   OFFSET_SHARES, OFFSET_TARGET, PAIR_L_GROWTH, PAIR_L_MAX,
+                                   PAIR_L_STEP, PFET_MIN_L, SWITCH_MAX_FINGERS, SWITCH_SHARE,
+                                   VCMO_STEP, SizingError)
 from icefloe.sizing.reduction import reduce_corners
-from icefloe.sizing.corners import Corner, signoff_corners, unit_capacitance
+from icefloe.sizing.corners import (Corner, integration_time, signoff_corners,
+                                    unit_capacitance)
 from icefloe.sizing.switches import Switch, window_floor
 from icefloe.sizing.windows import common_mode_x, solve_headroom
-from icefloe.sizing.devices import (whole_multiple, box_ranges, build_devices, corner_points,
-                                    typical_points)
+from icefloe.sizing.devices import (box_ranges, build_devices, corner_points, gain_least,
+                                    output_window, tail_multiple, typical_points)
 from icefloe.sizing.noise import flicker_inband, ota_noise, thermal_inband
 from icefloe.sizing.network import network, required_current, signal_capacitance
+from icefloe.sizing.commonmode import (Cmfb, SinkSplit, choose_split, cmfb_load, control_node,
+                                       error_span, injected_charge, lowest_vcmo, pair_tau_check,
+                                       predict_errors, refuse_window, sense_divider,
+                                       settle_in_cycles, size_switch, switch_ranges,
+                                       time_constants, window_rows)
 
 # ==================================================================
 # Sizing flow
@@ -31,6 +39,9 @@ class State:
     ci:       int
     vref_cm:  float
     vcmi:     float
+    cmfb:     Cmfb = Cmfb(CMFB_UNITS // 2, CMFB_UNITS // 2)
+    split:    SinkSplit = None
+    vcmo:     float = 0.7
 
 
 def _flicker_referral(kind):
@@ -55,8 +66,9 @@ def _networks(kind, tables, spec, corner, state, unit, devices, points, cs2_bott
     out_junction = points["ncas"]["cjd"] + points["pcas"]["cjd"]
     if units is None:
         units = {"cs_half": state.cs_half, "ci": state.ci}
+    cmfb = cmfb_load(state.cmfb, unit_capacitance(unit, corner.cap), tables, corner, state.vcmo)
     return network(kind, tables, spec, corner, units, unit, state.switch, cs2_bottom, cx_gate,
-                   out_junction, vx, state.vref_cm)
+                   out_junction, vx, state.vref_cm, cmfb)
 
 
 def overdrive(device, point):
@@ -66,7 +78,7 @@ def overdrive(device, point):
 
 def _pair_and_loads(tables, corner, devices):
     return {role: ota.operating_point(tables, corner.process, corner.temp, devices[role])
-            for role in ("pair", "source", "sink")}
+            for role in ota.OFFSET_ROLES if role in devices}
 
 
 def _offset_parts(tables, spec, devices, corners):
@@ -117,6 +129,151 @@ def _ci_units(spec, cs_half, epsilon_1):
     return units, error
 
 
+def _settled(state):
+    return (state.tail, state.pair_l, dict(state.lengths), state.switch, state.cs_half,
+            state.ci, state.vref_cm, state.vcmi, state.cmfb, state.split, state.vcmo)
+
+
+def split_sinks(tables, spec, devices, state, unit_cap, corners):
+    """The split of the sink and the fewest SC-CMFB units, equal for Cc and Cr, whose
+    sensing capacitors keep the sense divider."""
+    def build(split):
+        return build_devices(tables, spec, state.tail, state.pair_l, state.lengths, split)
+
+    units = state.cmfb.cc_units
+    while True:
+        trial = Cmfb(units, units, state.cmfb.switches)
+        try:
+            return choose_split(tables, spec, devices, trial, unit_cap, corners,
+                                build), trial
+        except SizingError:
+            if units >= CMFB_MAX_UNITS:
+                raise
+        units += 1
+
+
+# roles whose operating points set the DC gain and the nodes it is taken at
+GAIN_ROLES = ("pair", "tail", "tail_diode", "source", "source_diode", "sink", "sink_control",
+              "ncas", "ncas_diode", "pcas", "pcas_diode")
+
+# results of the slow lookups, kept for the repeated states of the last iterations
+_memo = {}
+
+
+def _devices_key(devices):
+    return tuple((role, device.l, device.wf, device.fingers, round(device.current, 15))
+                 for role, device in sorted(devices.items()))
+
+
+def _remembered(name, key, compute):
+    key = (name, key)
+    if key not in _memo:
+        if len(_memo) > 4096:
+            _memo.clear()
+        _memo[key] = compute()
+    return _memo[key]
+
+
+def gain_at(tables, spec, state, devices, corners, vcmo):
+    """Least predicted DC gain at each corner, dB."""
+    parts = {role: devices[role] for role in GAIN_ROLES if role in devices}
+    vx_ends = _vx_ends(spec, state)
+
+    def compute():
+        return {corner.name: 20.0 * math.log10(gain_least(tables, spec, corner, parts, vx_ends,
+                                                          vcmo))
+                for corner in corners}
+    return _remembered("gain", (id(tables), _devices_key(parts), vx_ends, vcmo,
+                                tuple(corners)), compute)
+
+
+def lowest_gain_vcmo(tables, spec, state, devices, corners, first, last):
+    """Lowest vcmo on the VCMO_STEP grid from first to last at which the predicted DC
+    gain reaches DC_GAIN_TARGET at every corner, and those gains. The gain is not
+    monotonic in vcmo (each cascode loses it near its own edge), so the grid is
+    walked up from first."""
+    steps = round((last - first) / VCMO_STEP)
+    best = None
+    for step in range(steps + 1):
+        vcmo = round(first + step * VCMO_STEP, 6)
+        gains = gain_at(tables, spec, state, devices, corners, vcmo)
+        if min(gains.values()) >= DC_GAIN_TARGET:
+            return vcmo, gains
+        if best is None or min(gains.values()) > min(best[1].values()):
+            best = (vcmo, gains)
+    worst = min(best[1], key=best[1].get)
+    raise SizingError(f"dc gain: at best {best[1][worst]:.1f} dB at {worst} (vcmo "
+                      f"{best[0]:.3f} V), below {DC_GAIN_TARGET:g} dB at every vcmo from "
+                      f"{first:.3f} to {last:.3f} V that the output window allows")
+
+
+def common_mode_plan(tables, spec, state, unit, devices, corners, cs2_bottom):
+    """vcmo, the SC-CMFB switches and every common-mode figure of one sized state."""
+    swing = spec.output_swing / 2.0
+    out_low, out_high = output_window(tables, spec, devices)
+    rows = _remembered("errors", (id(tables), _devices_key(devices), _vx_ends(spec, state)),
+                       lambda: predict_errors(tables, spec, devices, _vx_ends(spec, state)))
+    down, up = error_span(rows)
+    phase = integration_time(spec)
+
+    # residual of the largest kick of a cycle at the end of phase 1
+    figures, residual = {}, 0.0
+    for corner in corners:
+        points = corner_points(tables, corner, devices)
+        net = _networks("cp", tables, spec, corner, state, unit, devices, points, cs2_bottom)
+        cap = unit_capacitance(unit, corner.cap)
+        node = control_node(tables, corner, devices, points, state.cmfb, cap)
+        divider = sense_divider(state.cmfb, cap, node)
+        tau_cm, tau_diff = time_constants(net.cload, net.beta, points["pair"]["gm"],
+                                          points["sink_control"]["gm"], divider)
+        kick = (injected_charge(tables, corner, state.cmfb.switch("output"), state.vcmo)
+                + injected_charge(tables, corner, state.switch, state.vcmo)) / net.cload
+        left = kick * math.exp(-phase / tau_cm)
+        residual = max(residual, left)
+        figures[corner.name] = {"control_node_pf": node * 1e12,
+                                "control_gates_pf": 2.0 * points["sink_control"]["cgg"] * 1e12,
+                                "divider": divider,
+                                "cm_tau_ns": tau_cm * 1e9, "diff_tau_ns": tau_diff * 1e9,
+                                "kick_mv": kick * 1e3, "residual_mv": left * 1e3}
+
+    # lowest vcmo of the window, raised until the DC gain holds at every corner,
+    # because the NMOS cascode at the low swing end loses gain near its edge
+    first = lowest_vcmo(out_low, swing, down, residual)
+    last = math.floor((out_high - swing - up - residual) / VCMO_STEP + 1e-9) * VCMO_STEP
+    vcmo, gains = lowest_gain_vcmo(tables, spec, state, devices, corners, first,
+                                   max(first, round(last, 6)))
+    window = window_rows(vcmo, swing, down, up, residual, out_low, out_high)
+    refuse_window(window)
+
+    # switches from their peak on-resistance over each node's range
+    refresh = state.cmfb.cr_units * max(unit_capacitance(unit, cap) for cap in ("low", "nominal",
+                                                                                "high"))
+    switches, peaks = [], {}
+    for kind, (low, high) in switch_ranges(spec, vcmo, rows, down, up, residual).items():
+        switch, resistance, where, node = size_switch(tables, spec, low, high, refresh)
+        switches.append((kind, switch))
+        peaks[kind] = {"fingers": switch.fingers, "wn": switch.wn, "wp": switch.wp,
+                       "range": [low, high], "peak_ohm": resistance, "peak_at": where,
+                       "peak_node": node, "tau_ns": resistance * refresh * 1e9}
+    cmfb = Cmfb(state.cmfb.cc_units, state.cmfb.cr_units, tuple(switches))
+    pairs = {"phase 2": ("vcmo", "reference"), "phase 1": ("output", "control")}
+    taus = {}
+    for name, (first, second) in pairs.items():
+        tau, holds = pair_tau_check(peaks[first]["peak_ohm"], peaks[second]["peak_ohm"],
+                                    refresh, phase)
+        if not holds:
+            raise SizingError(f"cmfb switches: the {name} pair charges Cr with {tau * 1e9:.2f} ns, "
+                              f"more than a tenth of the {phase * 1e9:.1f} ns phase")
+        taus[name] = tau * 1e9
+
+    initial = max(abs(row["error"]) + 3.0 * row["sigma"] for row in rows)
+    return {"vcmo": vcmo, "cmfb": cmfb, "rows": rows, "gains_db": gains,
+            "window_vcmo": lowest_vcmo(out_low, swing, down, residual), "down": down, "up": up,
+            "residual": residual, "out_range": (out_low, out_high), "window": window,
+            "switches": peaks, "pair_tau_ns": taus, "corners": figures,
+            "settle_in": settle_in_cycles(cmfb.rho, initial), "initial_error": initial}
+
+
 def size_once(tables, spec, unit, cs2_bottom, log):
     """Fixed-point sizing of the CP integrator for one orientation of Cs2."""
     corners = signoff_corners(spec)
@@ -127,9 +284,9 @@ def size_once(tables, spec, unit, cs2_bottom, log):
     tt = corners[[corner.process for corner in corners].index("tt")] \
         if "tt" in spec.corners else corners[0]
 
+    splitting = False
     for iteration in range(ITERATIONS):
-        before = (state.tail, state.pair_l, dict(state.lengths), state.switch, state.cs_half,
-                  state.ci, state.vref_cm, state.vcmi)
+        before = _settled(state)
         devices = build_devices(tables, spec, state.tail, state.pair_l, state.lengths)
 
         # loads: longer until their offset parts fit their shares
@@ -169,6 +326,22 @@ def size_once(tables, spec, unit, cs2_bottom, log):
         if flicker >= budget:
             raise SizingError(f"noise: the 1/f part {flicker * 1e6:.3g} uV leaves nothing of "
                               f"{budget * 1e6:.3g} uV for the sampled noise")
+
+        # Sinks split for the common-mode loop, with their replica. The split is
+        # chosen only once the whole-sink design has settled, because the early
+        # iterations' short loads cannot meet its offset and gain.
+        if splitting:
+            state.split, state.cmfb = split_sinks(tables, spec, devices, state,
+                                                  unit_capacitance(unit), corners)
+            devices = build_devices(tables, spec, state.tail, state.pair_l, state.lengths,
+                                    state.split)
+
+            # the controlled part adds its own 1/f noise to what the sampled noise may use
+            flicker, _ = _flicker(tables, spec, devices, hot)
+            if flicker >= budget:
+                raise SizingError(f"noise: the 1/f part {flicker * 1e6:.3g} uV with the split "
+                                  f"sink leaves nothing of {budget * 1e6:.3g} uV for the "
+                                  f"sampled noise")
 
         # sampling capacitor from the rest of the budget at the hottest corners
         thermal_limit = math.sqrt(max(0.0, budget ** 2 - flicker ** 2))
@@ -213,7 +386,7 @@ def size_once(tables, spec, unit, cs2_bottom, log):
             currents[corner.name] = split.current
             ratios[corner.name] = tau_switch * net.beta * state.tail / (net.cload * vov)
         _, required = reduce_corners(currents)
-        state.tail = whole_multiple(required) * BIAS_CURRENT
+        state.tail = tail_multiple(required) * BIAS_CURRENT
         if max(ratios.values()) > SWITCH_SHARE:
             state.switch = Switch(state.switch.fingers + 1)
             if state.switch.fingers > SWITCH_MAX_FINGERS:
@@ -221,11 +394,18 @@ def size_once(tables, spec, unit, cs2_bottom, log):
                                   f"{SWITCH_MAX_FINGERS} fingers keeps the switch pole below "
                                   f"{SWITCH_SHARE:g} of the OTA's")
 
-        after = (state.tail, state.pair_l, dict(state.lengths), state.switch, state.cs_half,
-                 state.ci, state.vref_cm, state.vcmi)
+        # output common mode and the SC-CMFB switches
+        if splitting:
+            plan = common_mode_plan(tables, spec, state, unit, devices, corners, cs2_bottom)
+            state.vcmo, state.cmfb = plan["vcmo"], plan["cmfb"]
+
+        after = _settled(state)
         log.append({"iteration": iteration, "tail_ua": state.tail * 1e6, "pair_l": state.pair_l,
                     "cs_half": state.cs_half, "ci": state.ci,
-                    "switch_fingers": state.switch.fingers})
+                    "switch_fingers": state.switch.fingers, "vcmo": state.vcmo,
+                    "cmfb_units": [state.cmfb.cc_units, state.cmfb.cr_units]})
         if after == before:
-            return state, devices, currents
+            if splitting:
+                return state, devices, currents, plan
+            splitting = True
     raise SizingError(f"sizing does not settle in {ITERATIONS} iterations")

@@ -81,8 +81,29 @@ MIM_WIDEN   = 0.15             # um
 MIM_BOTTOM = 0.07
 MIM_TOP    = MIM_BOTTOM / 4.0
 
-# SC-CMFB sensing and refresh capacitors, units per side, on the outputs in phase 1
+# SC-CMFB sensing and refresh capacitors, units per side at the start of the search
 CMFB_UNITS = 2
+CMFB_MAX_UNITS = 8
+
+# split sinks: the controlled part carries at most this share of the sink,
+# the replica's mismatch moves the output common mode by at most this sigma,
+# and the sensing capacitors keep at least this share of the control node
+CONTROL_MAX_FINGERS = 16
+CONTROL_MAX_SHARE   = 0.75
+REPLICA_SIGMA       = 1.0e-3   # V
+SENSE_DIVIDER       = 0.5
+
+# least predicted DC gain the split sinks may leave, the 60 dB row with 6 dB
+# for the gap between the table model and the simulated gain
+DC_GAIN_TARGET = 66.0          # dB
+
+# each SC-CMFB switch charges its capacitor within this share of the phase,
+# so a pair in series stays within a tenth
+CMFB_SWITCH_SHARE = 0.05
+
+# settle-in of the refresh from the predicted initial error, and the vcmo grid
+SETTLE_IN_TOLERANCE = 0.1e-3   # V
+VCMO_STEP           = 0.005    # V
 
 # transmission gates: nfet and pfet fingers of these widths, at L = 0.15 um
 SWITCH_WF   = {"nfet": 2.0, "pfet": 4.0}

@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 from icefloe import integrator
-from icefloe.sizing.method import CMFB_UNITS, MIM_BOTTOM, MIM_TOP, SETTLE_MARGIN
+from icefloe.sizing.method import MIM_BOTTOM, MIM_TOP, SETTLE_MARGIN
 from icefloe.sizing.corners import integration_time, unit_capacitance
 from icefloe.sizing.switches import switch_junction, switch_resistance
 
@@ -27,7 +27,7 @@ class Network:
 
 
 def network(kind, tables, spec, corner, units, unit, switch, cs2_bottom_at_series, cx_gate,
-            out_junction, vx, vref_cm):
+            out_junction, vx, vref_cm, cmfb):
     """C_L, beta and the phase-1 switch path of one integrator at one corner."""
     cap = unit_capacitance(unit, corner.cap)
     cs = 2 * units["cs_half"] * cap if kind == "cp" else units["cs"] * cap
@@ -61,7 +61,7 @@ def network(kind, tables, spec, corner, units, unit, switch, cs2_bottom_at_serie
     # outputs: next-stage load, CMFB, Ci bottom plate, load and CMFB switches, OTA drains
     parts = {
         "next stage":      spec.load_capacitance,
-        "cmfb":            CMFB_UNITS * cap * (1.0 + MIM_BOTTOM),
+        "cmfb":            cmfb,
         "ci bottom plate": MIM_BOTTOM * ci,
         "switches":        2.0 * switch_junction(tables, corner, switch, 0.8),
         "ota drains":      out_junction,

@@ -15,7 +15,9 @@ def _noise_vds(device):
 def drain_noise(tables, corner_process, temp, devices, points, freq):
     """Drain-current noise density of pair, source and sink, A2/Hz each."""
     densities = {}
-    for role in ("pair", "source", "sink"):
+    for role in ("pair", "source", "sink", "sink_control"):
+        if role not in devices:
+            continue
         device = devices[role]
         densities[role] = device.w * tables.noise_density(
             corner_process, device.dev, temp, device.l, device.wf, points[role]["vgs"],
