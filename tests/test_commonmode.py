@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import pytest
 
-from icefloe import ota
+from icefloe import ota, sizing
 from icefloe.ota import Device
 from icefloe.sizing import commonmode, method
 from icefloe.sizing.method import SizingError
@@ -102,7 +102,7 @@ def test_small_controlled_part_alone_breaks_the_offset(sized):
     devices = commonmode.split_devices(dict(result["devices"], sink=Device(
         "sink", result["devices"]["sink"].l, result["devices"]["sink"].wf, 1,
         split.fixed_current + split.control_current)), split)
-    corner = next(corner for corner in commonmode.signoff_corners(spec) if corner.name == "tt")
+    corner = next(corner for corner in sizing.signoff_corners(spec) if corner.name == "tt")
     sigma, where = commonmode.offset_worst(tables, spec, devices, [corner])
     points = {role: ota.operating_point(tables, "tt", spec.temp_nominal, devices[role])
               for role in ota.OFFSET_ROLES}
@@ -114,7 +114,7 @@ def test_small_controlled_part_alone_breaks_the_offset(sized):
 
 def test_offset_worst_in_both_orders(sized):
     spec, tables, _, result = sized
-    corners = commonmode.signoff_corners(spec)
+    corners = sizing.signoff_corners(spec)
     forward = commonmode.offset_worst(tables, spec, result["devices"], corners)
     backward = commonmode.offset_worst(tables, spec, result["devices"], corners[::-1])
     singles = [commonmode.offset_worst(tables, spec, result["devices"], [corner])[0]
@@ -131,7 +131,7 @@ def test_error_rows_cover_corners_crossings_and_box(sized):
     spec, _, _, result = sized
     rows = result["common_mode"]["rows"]
     names = {row["condition"] for row in rows}
-    assert {corner.name for corner in commonmode.signoff_corners(spec)} <= names
+    assert {corner.name for corner in sizing.signoff_corners(spec)} <= names
     assert "ss at 1.62 V, -40 C" in names and "ff at 1.62 V, 125 C" in names
     assert sum(name.startswith("box ") for name in names) == 4
     assert len(rows) == 2 * len(names)
@@ -180,18 +180,18 @@ def test_switch_sized_from_its_peak(sized):
     spec, tables, unit, result = sized
     for kind, row in result["common_mode"]["switches"].items():
         low, high = row["range"]
-        switch = commonmode.Switch(row["fingers"])
+        switch = sizing.Switch(row["fingers"])
         peak, _, _ = commonmode.peak_resistance(tables, spec, switch, low, high)
         assert peak == pytest.approx(row["peak_ohm"], rel=1e-12)
         # every node of the range at every condition stays at or below the peak
         for corner in commonmode.switch_conditions(spec):
             for node in (low, 0.5 * (low + high), high):
-                value = commonmode.switch_resistance(tables, corner, switch, node)
+                value = sizing.switch_resistance(tables, corner, switch, node)
                 assert value <= peak * (1 + 1e-12), (kind, corner.name, node)
-        limit = method.CMFB_SWITCH_SHARE * commonmode.integration_time(spec)
+        limit = method.CMFB_SWITCH_SHARE * sizing.integration_time(spec)
         assert row["tau_ns"] * 1e-9 <= limit
         if row["fingers"] > 1:
-            smaller = commonmode.Switch(row["fingers"] - 1)
+            smaller = sizing.Switch(row["fingers"] - 1)
             worse, _, _ = commonmode.peak_resistance(tables, spec, smaller, low, high)
             assert worse * row["tau_ns"] / row["peak_ohm"] * 1e-9 > limit
 
@@ -228,7 +228,7 @@ def test_sense_divider_of_the_choice(sized):
     # counting both controlled gates and the top plates; the corners are recorded
     spec, tables, unit, result = sized
     state = result["state"]
-    cap = commonmode.unit_capacitance(unit)
+    cap = sizing.unit_capacitance(unit)
     point = ota.operating_point(tables, "tt", spec.temp_nominal, result["devices"]["sink_control"])
     node = 2.0 * point["cgg"] + 2.0 * (state.cmfb.cc_units + state.cmfb.cr_units) * cap \
         * method.MIM_TOP

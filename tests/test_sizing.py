@@ -5,15 +5,11 @@ import math
 import re
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from icefloe import behaviour, ota, sizing, sizingreport
-from icefloe.cells import load_cells
-from icefloe.spec import load_spec
-from icefloe.tables import load_tables
 
 ROOT   = Path(__file__).resolve().parent.parent
 SPEC   = ROOT / "specs" / "cp_integrator.toml"

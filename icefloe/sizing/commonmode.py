@@ -12,7 +12,7 @@ from icefloe.sizing.method import (BIAS_CURRENT, CMFB_MAX_UNITS, CMFB_SWITCH_SHA
                                    LOAD_LENGTHS, MIM_BOTTOM, MIM_TOP, OFFSET_TARGET,
                                    REPLICA_SIGMA, SENSE_DIVIDER, SETTLE_IN_TOLERANCE,
                                    SWITCH_MAX_FINGERS, VCMO_STEP, WINDOW_TOLERANCE, SizingError)
-from icefloe.sizing.corners import Corner, integration_time, signoff_corners, unit_capacitance
+from icefloe.sizing.corners import Corner, integration_time, signoff_corners
 from icefloe.sizing.switches import Switch, switch_junction, switch_resistance
 
 # gate-voltage search range of every solve, V
