@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from icefloe import ota
 from icefloe.ota import Device
 from icefloe.tables import TableError
-from icefloe.sizing.method import (BIAS_CURRENT, CMFB_MAX_UNITS, CMFB_SWITCH_SHARE,
+from icefloe.sizing.method import (BIAS_CURRENT, CMFB_SWITCH_SHARE,
                                    CONTROL_MAX_FINGERS, CONTROL_MAX_SHARE, FINGER_WIDTHS,
                                    LOAD_LENGTHS, MIM_BOTTOM, MIM_TOP, OFFSET_TARGET,
                                    REPLICA_SIGMA, SENSE_DIVIDER, SETTLE_IN_TOLERANCE,
@@ -23,9 +23,6 @@ SOLVE_STEPS = 40
 # design drain voltage of the sink parts and of the replica, as build_devices uses
 SINK_VDS    = 0.3
 REPLICA_VDS = 0.8
-
-# the four switches of each side's refresh capacitor
-SWITCH_KINDS = ("output", "vcmo", "control", "reference")
 
 
 @dataclass(frozen=True)
@@ -265,7 +262,7 @@ def _density(tables, temp, l, wf, vgs):
     return tables.value("tt", "nfet", "id_w", temp, l, wf, vgs, SINK_VDS)
 
 
-def _replicas(spec, devices, fixed, control, gm_ratio, unit):
+def _replicas(spec, fixed, control, gm_ratio, unit):
     """Exact replica scalings of a split, each with its feed fingers and sigma, largest first."""
     need = fixed.current + control.current
     found = []
@@ -343,7 +340,7 @@ def candidates(tables, spec, devices, cmfb, unit_cap):
                     continue
                 ratio = fixed_point["gm"] / control_point["gm"]
                 for scale, replica_fixed, replica_control, feed, sigma in _replicas(
-                        spec, devices, fixed, control, ratio, unit):
+                        spec, fixed, control, ratio, unit):
                     if not replica_within(sigma):
                         continue
                     split = SinkSplit(l, wf, fingers, fixed_fingers, replica_fixed,
@@ -563,9 +560,3 @@ def cmfb_load(cmfb, unit_cap, tables, corner, vcmo):
     plates = (cmfb.cc_units + cmfb.cr_units) * unit_cap * (1.0 + MIM_BOTTOM)
     return plates + 2.0 * switch_junction(tables, corner, cmfb.switch("output"), vcmo)
 
-
-def units_from(cmfb):
-    if cmfb.cc_units > CMFB_MAX_UNITS or cmfb.cr_units > CMFB_MAX_UNITS:
-        raise SizingError(f"common mode: no SC-CMFB up to {CMFB_MAX_UNITS} units a capacitor "
-                          f"meets the sense divider")
-    return cmfb
