@@ -29,10 +29,15 @@ The following parts are built in this release:
   ``design/cp_integrator.sizing.md``, its tests and the two planted faults of
   the sizing (see the datasheet of the sizing),
 * the schematic of the folded-cascode OTA, written from the sizing result,
-  and its dc_gain, offset, ota_ac and ota_op testbenches, run on the
-  schematic at five corners (see the datasheet of the OTA).
+  with each sink split into a fixed part on ``cmref`` and a controlled part
+  on ``cmfb`` and the replica that makes ``cmref``, and its dc_gain, offset,
+  ota_ac and ota_op testbenches, run on the schematic at five corners (see
+  the datasheet of the OTA),
+* the sizing of the common-mode path: vcmo, Cc, Cr, the four SC-CMFB
+  switches and the predicted output common-mode error (see the datasheet of
+  the sizing).
 
-The OTA layout, the capacitor array, the SC-CMFB, the block layout, the
+The OTA layout, the capacitor array, the SC-CMFB cell, the block layout, the
 integrator benches, the other planted faults and the hand-over views are not
 built yet. A test or run that belongs to one of them is marked "planned".
 
@@ -211,7 +216,7 @@ release.
      - in place
    * - DR-2
      - dc_gain testbench at both ends of the V_X range (dc_gain/schematic,
-       72.96 dB least at sf_1v62_m40c)
+       66.38 dB least at fs_1v98_125c)
      - in place on the schematic
    * - DR-2
      - V_X printed at the end of each integrator bench
@@ -244,14 +249,14 @@ release.
      - planned
    * - DR-6
      - offset row, 40 samples at five corners (offset_sigma/schematic,
-       1.51 to 1.54 mV)
+       1.58 to 1.62 mV)
      - in place on the schematic; extracted cell planned
    * - DR-6
-     - offset σ as a sizing constraint at every corner, 1.40 mV predicted at
-       worst (``make size``)
+     - offset σ as a sizing constraint at every corner, with the controlled
+       sink parts counted, 1.49 mV predicted at worst (``make size``)
      - in place
    * - DR-6
-     - Pelgrom prediction beside the sampled σ at tt, ratio 1.10 against a
+     - Pelgrom prediction beside the sampled σ at tt, ratio 1.08 against a
        bound of 0.5 to 2 (``test_offset_sigma_against_pelgrom_at_tt``)
      - in place on the schematic
    * - DR-7
@@ -272,7 +277,7 @@ release.
      - in place
    * - DR-8
      - sizing at the 125 °C tables: the pair at 100 nA/µm with gm/ID and Vov
-       read per corner (14.4 S/A and 139 mV at ss_1v62_125c in the sizing
+       read per corner (14.2 S/A and 141 mV at ss_1v62_125c in the sizing
        report), and the 1/f and Cs tests at 125 °C
      - in place
    * - DR-9
@@ -416,7 +421,7 @@ release.
      - planned (pending row release:case:full_scale_reference)
    * - C-4
      - dc_gain at zero and at both ends of the ±0.3 V swing, least of six
-       points (dc_gain/schematic, 72.96 dB least at sf_1v62_m40c)
+       points (dc_gain/schematic, 66.38 dB least at fs_1v98_125c)
      - in place on the schematic
    * - C-4
      - saturation at both swing ends, in the sizing over the tolerance box
@@ -427,11 +432,11 @@ release.
      - settling ending at each swing end with the switched next-stage load
      - planned (pending row release:case:output_swing)
    * - R2-1
-     - headroom solve of V_ref,cm and vcmi (0.25 V and 0.17 V in the sizing
-       report, V_X from 0.19 V to −0.01 V)
+     - headroom solve of V_ref,cm and vcmi (0.250 V and 0.175 V in the
+       sizing report, V_X from 0.200 V to 0.000 V)
      - in place
    * - R2-1
-     - window floor from the switch junction at 125 °C (−0.068 V in the
+     - window floor from the switch junction at 125 °C (−0.049 V in the
        sizing report) and the 1 mV tolerance
        (``test_window_tolerance_of_one_millivolt``)
      - in place
@@ -459,9 +464,277 @@ release.
      - settling bench with the switched next-stage load
      - planned (pending row release:case:output_swing)
 
-The solve puts V_X,max at 0.19 V rather than the 0.15 V that the plan
-estimated. The OTA input range in the tolerance box at 1.62 V reaches 0.25 V,
-so the PMOS tail stays saturated there, and the ota_op testbench gives the
-tail 230 to 592 mV of margin at the top of V_X over the five corners (see the
-datasheet of the OTA). The reference pins sit at 0.05 V and 0.45 V, so the rule of the
-first reading that fixed V_ref,cm at 0.30 V is replaced by the solve.
+The solve puts V_X,max at 0.20 V rather than the 0.15 V that the plan
+estimated. The OTA input range in the tolerance box at 1.62 V reaches
+0.246 V, so the PMOS tail stays saturated there, and the ota_op testbench at
+1.62 V gives the tail 217 to 578 mV of margin over the five corners (see the
+datasheet of the OTA). The reference pins sit at 0.05 V and 0.45 V, so the
+rule of the first reading that fixed V_ref,cm at 0.30 V is replaced by the
+solve.
+
+
+3. Cases from the third review
+==============================
+
+Design review of the architecture, Section 3, set the sized OTA against the
+integrator it goes into. It used short ngspice probes of the kit (operating
+points at five corners, a clocked Φ1 deck with the OTA, the drawn
+transmission gate at its node voltages), a folded-cascode OTA of another
+project run through the dc_gain method beside an AC analysis, and the device
+tables against direct operating points between grid lengths, and it found
+R3-1 to R3-5. The review of the change that followed probed an example split
+of the sink (fixed part 41/8 µm, controlled part 3.37/0.5 µm, replica
+1/0.5 µm at 1 µA) and found R3-6 to R3-9. The plan was changed for each one
+(the architecture of icefloe-sizer, Sections 3.1, 3.2, 4.1 and 6). Table 5
+gives each case and its fix.
+
+.. list-table:: Table 5. Cases from the third review and their fixes
+   :header-rows: 1
+   :widths: 7 9 44 40
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+   * - R3-1
+     - high
+     - Each 20/8 µm sink has 0.90 to 0.96 pF of gate capacitance, so the
+       control node carries 1.8 to 1.9 pF against 0.2 to 0.4 pF of CMFB
+       capacitance, a sense divider of 0.10 to 0.18. With the OTA and a
+       1.37 pF Φ1 load a common-mode kick decayed with 62 ns at tt and 75 ns
+       at ss_1v62_125c, against 19 ns for the differential loop, and 6 to 9 %
+       of it was left at the end of the 191 ns phase. Every OTA testbench
+       closes the loop with an ideal element, so none of them showed it.
+     - Each sink is split into a fixed part on a replica bias and a
+       controlled part on the control node, and the sizing counts every gate
+       on the control node. The common-mode time constant is recorded
+       (R3-8). Cc and Cr count in C_L.
+   * - R3-2
+     - high
+     - The loop settles at vcmo + V(control) − V(reference). The sinks need
+       0.754 to 0.796 V on the control node over the five corners, and the
+       cell offered only vbn1 (0.48 to 0.62 V) and vbn2 (0.97 to 1.14 V). A
+       refresh against vbn1 puts the output common mode near 1.2 V, past the
+       top of the window with the +0.15 V swing, and one against vbn2 puts it
+       0.2 to 0.36 V low.
+     - A replica bias is brought out as the OTA port ``cmref``, and the
+       sizing predicts the output common-mode error from it at the corners,
+       the crossings and the tolerance box. Its first form, a copy of the
+       controlled part alone, did not track (R3-6).
+   * - R3-3
+     - high
+     - vcmo = 0.91 V lay in the transmission-gate dead band. The drawn gate
+       measured 205 kΩ at 0.91 V (peak 248 kΩ) at sf_1v62_m40c and a 455 kΩ
+       peak at ss, 1.62 V, −40 °C, which gives 20 to 45 ns with one 99 fF
+       unit against the plan's 19.5 ns. At the cold crossing with the output
+       at a swing end the refresh capacitor still drew about 4.5 nA at the
+       end of Φ1, about 0.1 % of output error, twice the settling row. The
+       sizing had counted these switches as 5 fF of junction only.
+     - vcmo is the lowest value that the output window allows, raised only
+       as far as the DC gain needs. Every switch at the outputs, at vcmo and
+       at the control node is sized from its peak on-resistance over its
+       node's range at every corner and at the cold crossing, and its
+       junctions count in C_L.
+   * - R3-4
+     - medium
+     - On the other project's OTA the dc_gain method agreed with an AC
+       analysis of the same point within 0.01 dB and with the stated 53.7 dB
+       within 0.3 dB. With the output common mode set to an unreachable
+       1.5 V the control node railed, the output common mode sat at 1.41 V,
+       the servo input went to 168 mV and the output missed its target by
+       24 mV, and the method still printed 7.7 to 31 dB without a flag. The
+       deck's AC check runs inside the same loops, so it cannot catch a wrong
+       operating point.
+     - Each OTA testbench prints no figure when the output common mode
+       misses vcmo by more than 1 mV, the control node is within 50 mV of a
+       rail, the servo input reaches 90 % of its bound, or the output misses
+       its target by more than 1 mV.
+   * - R3-5
+     - medium
+     - At L = 0.6 µm, between the 0.5 and 0.75 µm grid lengths, and VSG
+       0.93 V at tt and 27 °C, the table's ID/W of pfet_01v8 lay 15 to 16 %
+       above a direct operating point, and 7 to 13 % at 125 °C. At
+       L = 3 µm it lay 8 to 10 % above, and nfet_01v8 was off by up to
+       4.5 %. gm/ID agreed within 1 % and grid points agreed exactly. The
+       sizing used grid lengths only, so no figure of the OTA was affected.
+     - The drain current is interpolated in log between grid lengths and
+       gate voltages, and the sizing keeps grid lengths or checks an
+       off-grid device against a direct operating point.
+   * - R3-6
+     - high
+     - In the example the long fixed part on ``cmref`` and the short replica
+       drift apart over the corners. The output common-mode error was
+       −8.4 mV at fs_1v98_125c, +18.1 mV at sf_1v62_m40c and +44.5 mV at ff
+       and 125 °C. At ss, 1.62 V, −40 °C the fixed part alone drew 16.67 µA
+       against the 16.5 µA needed, so the loop could not close. With vcmo
+       1 mV above the window edge the low swing end at fs_1v98_125c lay
+       7.4 mV outside.
+     - The replica is a scaled copy of the whole sink, both parts with their
+       gates tied, fed a scaled copy of the sink current. vcmo sits at the
+       window edge plus the worst predicted error over the corners, the
+       crossings and 3σ.
+   * - R3-7
+     - high
+     - The output common-mode error is −ΔVT(replica)·(1 + gm_f/gm_c), which is
+       3.2·ΔVT in the example. A 1/0.5 µm replica has a σ(VT) of 4.8 mV, so
+       σ_CM is about 15 mV, and a fixed 5 mV loop check would void about 75 %
+       of the 40 coefficient samples.
+     - The replica's W·L keeps its part of σ_CM at or below 1 mV. The
+       integrator benches' common-mode check allows four times the predicted
+       σ plus 2 mV.
+   * - R3-8
+     - high
+     - The example's controlled part adds
+       √2·(3.4/√1.69)·(73.7/131) = 2.1 mV at the input, so σ is about 2.5 mV
+       against the 2 mV row and the 1.7 mV target. The split still missed
+       the time-constant bound (21 ns against 19 ns), and a larger gm_c to
+       meet it worsens the offset.
+     - The controlled part, Cc and Cr are sized together under the offset
+       target and the output window, with the common-mode residual at the
+       end of Φ1 after the largest disturbance of a cycle counted. The time
+       constant is recorded, not bounded.
+   * - R3-9
+     - high
+     - The control node touches only capacitors, gates and open switches.
+       ngspice leaves it at VDD/2 (0.81 to 0.99 V over the corners), where
+       the example's controlled part draws 17 to 113 µA against 4 µA and the
+       outputs start near ground. A charge error of about 0.9 V on Cc needs
+       8 cycles to reach 5 mV at ρ = 0.5 and 18 at ρ = 0.75, against benches
+       of 9 and 12 cycles.
+     - The integrator benches set initial conditions on the control node,
+       both outputs and V_X at the predicted values, and run the settle-in
+       cycles that the sizing prints before they measure.
+
+Table 6 gives the test or run that covers each case and its status in this
+release. The figures are those of commit ad7dbca (see the datasheets of the
+sizing and of the OTA).
+
+.. list-table:: Table 6. Coverage of the cases from the third review
+   :header-rows: 1
+   :widths: 8 67 25
+
+   * - ID
+     - Test or run
+     - Status
+   * - R3-1
+     - sense divider of the chosen split at least 0.5 at tt, with both
+       controlled gates and the top plates of Cc and Cr
+       (``test_commonmode.py``, ``test_sense_divider_of_the_choice``)
+     - in place
+   * - R3-1
+     - gate capacitance of both controlled parts from the ota_op testbench
+       against the sizing at tt within 10 %, 368.7 fF against 368.8 fF
+       (``test_ota_benches.py``,
+       ``test_control_node_gates_against_sizing_at_tt``)
+     - in place on the schematic
+   * - R3-1
+     - cm_step bench on the integrator at five corners, recorded
+     - planned
+   * - R3-1
+     - settling row with the block's own SC-CMFB
+     - planned (pending row cp_integrator:spec:settling_error)
+   * - R3-2
+     - V(cmfb) − V(cmref) from the ota_op testbench against the sizing at
+       both V_X ends at tt within 3 mV, and V(cmref) within 20 mV
+       (``test_ota_benches.py``,
+       ``test_common_mode_error_against_sizing_at_tt``)
+     - in place on the schematic
+   * - R3-2
+     - both swing ends with the predicted error, 2 mV inside and 2 mV past
+       each cascode edge, and the chosen vcmo inside the window
+       (``test_sizing.py``, ``test_output_window_with_the_common_mode_error``)
+     - in place
+   * - R3-2
+     - V_X and the output common mode printed by every integrator bench and
+       held within 5 mV of the prediction
+     - planned
+   * - R3-3
+     - vcmo of 0.760 V, the window's lowest 0.720 V raised until the
+       predicted gain reaches 66 dB at every corner (``make size``)
+     - in place
+   * - R3-3
+     - each SC-CMFB switch against its peak on-resistance at every corner and
+       the cold crossing, within 5 % of the phase, with one finger fewer past
+       it (``test_commonmode.py``, ``test_switch_sized_from_its_peak``), and
+       the pair in series 1 % inside and outside a tenth of the phase
+       (``test_switch_pair_time_constant_edge``)
+     - in place
+   * - R3-3
+     - settling row at sf_1v62_m40c
+     - planned (pending row cp_integrator:spec:settling_error)
+   * - R3-3
+     - slow-and-cold crossing run (ss, 1.62 V, −40 °C)
+     - planned (pending row release:run:crossings)
+   * - R3-4
+     - copies of all four OTA decks with vcmo at 2.2 V print no figure and
+       one loop-open line (``test_ota_benches.py``,
+       ``test_common_mode_out_of_reach_prints_no_figure``), the dc_gain and
+       offset_sigma rows then fail
+       (``test_common_mode_out_of_reach_fails_the_row``), a copy of ota_op
+       with a servo bound of 10 µV prints no figure
+       (``test_short_servo_bound_prints_no_figure``), and every deck checks
+       every operating point with one text
+       (``test_loop_check_is_one_text_in_every_deck``)
+     - in place
+   * - R3-4
+     - the committed decks, with every loop closed, print every figure
+       (``test_committed_decks_print_every_figure``)
+     - in place
+   * - R3-5
+     - 20 off-grid points of nfet_01v8 and pfet_01v8 at 27 and 125 °C against
+       direct operating points, ID/W within 2 % and gm/ID within 1 %
+       (``test_table_points.py``, ``test_off_grid_current``,
+       ``test_off_grid_gm_id``)
+     - in place, with 6 points that miss 2 % in ID/W (2.1 to 3.9 %) and one
+       that misses 1 % in gm/ID (1.3 %) as strict xfails (pending row
+       release:case:table_off_grid_length)
+   * - R3-6
+     - a fixed part of four times its fingers, which alone draws more than
+       the sink needs, refused because the loop cannot close
+       (``test_commonmode.py``,
+       ``test_fixed_part_alone_past_the_need_is_refused``)
+     - in place
+   * - R3-6
+     - error rows at the five corners, both crossings and the four box
+       corners, at both V_X ends
+       (``test_error_rows_cover_corners_crossings_and_box``)
+     - in place
+   * - R3-6
+     - output common mode printed by every integrator bench against the
+       prediction
+     - planned
+   * - R3-7
+     - replica σ bound at 0.998, 1.000 and 1.002 mV
+       (``test_commonmode.py``, ``test_replica_sigma_bound``), and the
+       replica's σ by hand (``test_replica_sigma_by_hand``), 0.93 mV in the
+       sizing report
+     - in place
+   * - R3-7
+     - coefficient row, 40 samples at five corners, none void
+     - planned (pending row cp_integrator:spec:coefficient)
+   * - R3-8
+     - offset target edge at 1.698 and 1.702 mV with the controlled part
+       named (``test_commonmode.py``, ``test_offset_target_edge``), and one
+       1/0.5 µm controlled finger alone past the target
+       (``test_small_controlled_part_alone_breaks_the_offset``)
+     - in place
+   * - R3-8
+     - offset row with the split sinks, 40 samples at five corners
+       (offset_sigma/schematic, 1.58 to 1.62 mV)
+     - in place on the schematic; extracted cell planned
+   * - R3-9
+     - settle-in cycles by hand, 7 at ρ = 0.5 from 9 mV, 6 from 6.4 mV, 16 at
+       ρ = 0.75 and none from 0.05 mV (``test_commonmode.py``,
+       ``test_settle_in_cycles_by_hand``), 7 cycles in the sizing report
+     - in place
+   * - R3-9
+     - initial conditions and settle-in cycles in the integrator benches,
+       with a copy started without them that must print no figure
+     - planned
+
+The sizing covers its side of R3-1 to R3-3 and R3-6 to R3-9, and the OTA
+testbenches give R3-1, R3-2 and R3-8 their first simulated figures. The
+tables still interpolate gm_w linearly between grid lengths, where it runs
+high, and every length that the sizing uses is a grid length. Every case
+that needs the SC-CMFB in a circuit waits for the integrator, because the
+OTA testbenches close the common-mode loop with an ideal element.

@@ -7,10 +7,14 @@ PMOS input pair, as in A Low-Power Delta-Sigma Modulator Using a Charge-Pump
 Integrator, Section VI.B (the charge-pump paper below). A PMOS tail feeds the
 pair, whose drains fold into NMOS sinks. NMOS cascodes carry the folded
 current up to the outputs, and PMOS cascodes over PMOS current sources load
-them from vdd. The gates of both sinks are the port ``cmfb``, which the
-SC-CMFB drives in the integrator and a testbench loop drives here. The cell
-makes every bias voltage from the 1 µA that enters ``ibias``. No resistor,
-ideal source or controlled source is part of the cell.
+them from vdd. Each sink is split into a long fixed part, whose gate is the
+port ``cmref``, and a shorter controlled part, whose gate is the port
+``cmfb``. The SC-CMFB drives ``cmfb`` in the integrator, and a testbench loop
+drives it here. ``cmref`` is made inside the cell by a diode-connected
+replica of both sink parts, so the common-mode loop settles with ``cmfb``
+near ``cmref`` at every corner. The cell makes every bias voltage from the
+1 µA that enters ``ibias``. No resistor, ideal source or controlled source
+is part of the cell.
 
 ``icefloe netlist --sizing build/size/cp_integrator.json`` writes the
 schematic ``build/netlist/ota.spice`` from the template
@@ -18,16 +22,17 @@ schematic ``build/netlist/ota.spice`` from the template
 from the sizing result, and the command refuses a result with a missing
 device, a garbled or off-grid size, a size below the kit's minimum, a width
 that is not its finger count times its finger width, or any kit but sky130.
-The layout is not drawn yet, so every figure on this page is taken on the
-schematic.
+The layout is not drawn yet, so every simulated figure on this page is taken
+on the schematic.
 
-The sizes and predictions below come from ``make size`` on commit c8a1b55.
-The signoff figures come from ``signoff run signoff/cp_integrator.toml`` on
-the same commit, which simulates the schematic (the items dc_gain/schematic
-and offset_sigma/schematic, and the recorded rows ota_supply_dc,
-ota_loop_ugf and ota_phase_margin). The saturation margins come from
-``signoff sim signoff/cp_integrator.toml ota_op --schematic --at vdd=1.62``
-on that commit.
+The sizes and predictions below are those of the sizing of commit ad7dbca
+(``make size``), as the CP integrator sizing report and
+``build/size/cp_integrator.json`` hold them. The simulated figures come from
+``signoff sim signoff/cp_integrator.toml BENCH --schematic`` on the same
+commit, one bench at a time: dc_gain, offset with ``--samples 40``, ota_ac,
+and ota_op once at each corner's own supply and once with ``--at vdd=1.62``.
+signoff sim prints the first figures of an ota_op corner and cuts the rest of
+its line. The rest were read from the run log of each corner.
 
 
 1. Circuit
@@ -50,10 +55,14 @@ The cell has the ports below, in the order of its subcircuit line.
      - differential input, common mode V_X
    * - outp, outn
      - out
-     - differential output; inp rising drives outp up
+     - differential output, inp rising drives outp up
    * - cmfb
      - in
-     - gate of both NMOS sinks, driven by the common-mode loop
+     - gate of both controlled sink parts, driven by the common-mode loop
+   * - cmref
+     - out
+     - gate and drain of the sink replica, the reference bias of the SC-CMFB
+       and the gate of both fixed sink parts
    * - ibias
      - in
      - 1 µA reference current, sunk by a diode-connected nfet
@@ -65,9 +74,12 @@ The cell has the ports below, in the order of its subcircuit line.
 -----------
 
 Each role is one kit device of the given finger count, and the roles of
-count 2 are placed once a side. Table 2 lists them as sized.
+count 2 are placed once a side. Table 2 lists them as sized (the CP
+integrator sizing report, Section 4). The currents are the design currents
+at tt, and the split of each sink between its parts is the one the tables
+give at tt.
 
-.. list-table:: Table 2. Devices (make size, commit c8a1b55)
+.. list-table:: Table 2. Devices (make size, commit ad7dbca)
    :header-rows: 1
    :widths: 18 8 8 14 10 10 32
 
@@ -81,44 +93,51 @@ count 2 are placed once a side. Table 2 lists them as sized.
    * - tail
      - pfet
      - 1
-     - 90/1
-     - 45
-     - 15
+     - 96/1
+     - 48
+     - 16
      - vbp0
    * - pair
      - pfet
      - 2
      - 80/0.75
      - 20
-     - 7.5
+     - 8
      - inp, inn (body at the tail node)
    * - sink
      - nfet
      - 2
-     - 20/8
-     - 5
-     - 16.5
+     - 8/8
+     - 2
+     - 6.32
+     - cmref
+   * - sink_control
+     - nfet
+     - 2
+     - 8/4
+     - 2
+     - 11.68
      - cmfb
    * - ncas
      - nfet
      - 2
      - 12/2
      - 3
-     - 9
+     - 10
      - vbn2
    * - pcas
      - pfet
      - 2
-     - 60/0.5
-     - 15
-     - 9
+     - 68/0.5
+     - 17
+     - 10
      - vbp2
    * - source
      - pfet
      - 2
-     - 45/2
-     - 45
-     - 9
+     - 50/2
+     - 50
+     - 10
      - vbp1
    * - ref
      - nfet
@@ -176,12 +195,54 @@ count 2 are placed once a side. Table 2 lists them as sized.
      - 1
      - 3
      - vbn2 (diode)
+   * - replica_fixed
+     - nfet
+     - 1
+     - 4/8
+     - 1
+     - 3.16
+     - cmref (diode)
+   * - replica_control
+     - nfet
+     - 1
+     - 4/4
+     - 1
+     - 5.84
+     - cmref (diode)
+   * - replica_feed
+     - pfet
+     - 1
+     - 45/2
+     - 45
+     - 9
+     - vbp1
 
 The cascode gates come from narrow diodes at three times the branch current.
 vbn2 sets the folding nodes at VGS(ncas_diode) − VGS(ncas), and vbp2 sets the
 source drains at vdd − VSG(pcas_diode) + VSG(pcas). The sizing predicts the
-drain voltages from this structure, so the saturation margins of Section 3.3
+drain voltages from this structure, so the saturation margins of Section 3.4
 are predicted and simulated on the same bias.
+
+1.3 Common-mode reference
+-------------------------
+
+Each sink carries the source current and half the tail, 18 µA at the design
+point. Its fixed part (8/8 µm) has its gate on ``cmref`` and its controlled
+part (8/4 µm) has its gate on ``cmfb``. The replica holds one finger of each
+part, exactly half of a sink, with gates and drains tied to ``cmref``. Its
+feed is a pfet on vbp1 of 45 fingers of the vbp1 diode's geometry, so it
+carries 9 µA, half the sink's design current. The tail is an even multiple
+of the reference current, so that the sink current is a whole number of
+microamperes and the feed, a whole number of fingers, carries exactly half
+of it.
+
+With the output common mode at vcmo, the SC-CMFB refreshes its capacitors
+between vcmo and ``cmref``, so the output common mode settles at
+vcmo + V(cmfb) − V(cmref). The difference V(cmfb) − V(cmref) is therefore the
+output common-mode error of the loop. It is zero when the sink carries what
+the replica predicts, and it moves with the currents that the mirrors
+actually deliver and with mismatch. Section 3.5 gives its prediction beside
+simulation.
 
 
 2. Testbenches
@@ -190,11 +251,26 @@ are predicted and simulated on the same bias.
 The four decks in ``benches/`` drive the inputs at inp = V_X + vid/2 and
 inn = V_X − vid/2 and feed both supplies from the corner's vdd, with ibias
 from its own supply so that the supply current is the OTA's alone. A loop on
-``cmfb`` holds the output common mode at vcmo = 0.91 V within 0.3 mV, and a
-servo sets vid until the differential output reaches its target. Both loops
-are bounded by tanh, because an unbounded common-mode source let the first
-operating point settle with cmfb at several hundred volts. V_X, vcmo and the
-swing are the sizing result's, and a test holds the decks' values equal to it.
+``cmfb`` holds the output common mode at vcmo = 0.76 V, and a servo sets vid
+until the differential output reaches its target. Both loops are bounded by
+tanh, because an unbounded common-mode source let the first operating point
+settle with cmfb at several hundred volts. V_X, vcmo, the swing, C_L and β
+are the sizing result's, and a test holds the decks' values equal to it.
+
+Every operating point of every deck is checked before a figure is printed.
+The deck prints no figure, and one line that begins with "loop open", when
+one of its points fails any of these checks:
+
+* the output common mode misses vcmo by more than 1 mV,
+* cmfb lies within 50 mV of a rail,
+* the servo input reaches 90 % of its bound, or
+* the differential output misses its target by more than 1 mV.
+
+A missing figure fails the dc_gain and offset_sigma rows. ota_ac feeds only
+the recorded rows ota_loop_ugf and ota_phase_margin, and ota_op feeds no row,
+so ``signoff run`` does not fail on their missing figures. The pytest suite
+checks that each committed deck prints every figure
+(``test_committed_decks_print_every_figure``).
 
 .. list-table:: Table 3. Testbenches
    :header-rows: 1
@@ -204,7 +280,7 @@ swing are the sizing result's, and a test holds the decks' values equal to it.
      - Method
      - Figures
    * - dc_gain
-     - V_X at 0.19 V and −0.01 V, the ends of the sizing's range, and the
+     - V_X at 0.20 V and 0.00 V, the ends of the sizing's range, and the
        differential output at −0.3, 0 and +0.3 V (case C-4). The gain at each
        of the six points is the slope between two servo points 10 mV either
        side of the target, in one ngspice control loop. The supply current is
@@ -213,207 +289,490 @@ swing are the sizing result's, and a test holds the decks' values equal to it.
      - ``gain_db`` (least of six), the six gains, ``supply_ua`` (greater
        end), both ends, ``ac_gain_db``
    * - offset
-     - V_X at 0.09 V, the middle of the range, output servoed to zero. The
+     - V_X at 0.10 V, the middle of the range, output servoed to zero. The
        offset is the input that the servo needed, with its sign turned. The
        offset_sigma row runs it with 40 fixed-seed samples at each corner.
      - ``vos_mv``, and the servo's residual ``vod_mv``
    * - ota_ac
      - V_X at the top of the range, output at zero, each output loaded by the
-       integration-phase load of the sizing at tt (C_L = 1.409 pF). An AC
+       integration-phase load of the sizing at tt (C_L = 1.513 pF). An AC
        analysis gives the open-loop gain A = vod/vid, and the loop gain is
-       β·A with the sizing's β at tt (0.706).
+       β·A with the sizing's β at tt (0.709).
      - ``ugf_mhz`` of A, ``loop_ugf_mhz`` and ``phase_margin_deg`` of β·A
    * - ota_op
      - V_X at both ends of the range, output at each end of the ±0.3 V swing.
        Each device's figure is the least of its four VDS − Vdsat margins.
-       The probes name the schematic's instances, so this deck is run with
+       Two more points at both V_X ends with the output at zero give
+       V(cmfb), V(cmref) and their difference, and the gate capacitance of
+       both controlled parts at the top of V_X. The probes name the
+       schematic's instances, so this deck is run with
        ``signoff sim --schematic`` and no row uses it.
-     - ``margin_INSTANCE_mv``, ``margin_least_mv``
+     - ``margin_INSTANCE_mv``, ``margin_least_mv``, ``cmfb_top_v``,
+       ``cmref_top_v``, ``cm_error_top_mv`` and the same at the bottom,
+       ``control_cgg_ff``
 
 
 3. Figures
 ==========
 
-3.1 Predictions beside signoff
-------------------------------
+3.1 Predictions beside simulation
+---------------------------------
 
-Table 4 sets the tool's predictions beside the figures that signoff measured
-on the schematic. The predicted DC gain is the least of the same six points,
-from the device tables at the drain voltages of the bias structure. The
-predicted offset σ is Pelgrom's law over every device, each weighted by its
-gm relative to the pair. The predicted supply current is the sum of the
-design currents of the tail, both sources and the four pfet bias branches.
+Table 4 sets the tool's predictions beside the figures that the testbenches
+measured on the schematic. The predicted DC gain is the least of the same six
+points, from the device tables at the drain voltages of the bias structure.
+The predicted offset σ is Pelgrom's law over the pair, the sources and both
+sink parts, each weighted by its gm relative to the pair.
 
-.. list-table:: Table 4. OTA figures at the five corners, schematic
+.. list-table:: Table 4. DC gain and offset at the five corners, schematic (commit ad7dbca)
    :header-rows: 1
-   :widths: 20 10 10 10 10 10 15 15
+   :widths: 24 19 19 19 19
 
    * - Corner
      - Gain, predicted (dB)
-     - Gain, signoff (dB)
+     - Gain, dc_gain (dB)
      - σ(Vos), predicted (mV)
      - σ(Vos), 40 samples (mV)
-     - Supply, predicted (µA)
-     - Supply at V_X 0.19 V (µA)
-     - Supply at V_X −0.01 V (µA)
    * - tt
-     - 73.5
-     - 74.6
-     - 1.40
-     - 1.54
-     - 41.0
-     - 42.29
-     - 42.40
+     - 72.0
+     - 72.94
+     - 1.49
+     - 1.62
    * - ss_1v62_125c
-     - 72.3
-     - 73.4
-     - 1.39
-     - 1.54
-     - 41.0
-     - 42.59
-     - 42.70
+     - 66.1
+     - 66.78
+     - 1.48
+     - 1.61
    * - ff_1v98_m40c
-     - 72.8
-     - 74.1
-     - 1.39
-     - 1.51
-     - 41.0
-     - 42.56
-     - 42.67
+     - 71.3
+     - 72.92
+     - 1.48
+     - 1.58
    * - sf_1v62_m40c
-     - 72.7
-     - 73.0
-     - 1.37
-     - 1.53
-     - 41.0
-     - 39.31
-     - 39.49
+     - 71.7
+     - 72.20
+     - 1.46
+     - 1.60
    * - fs_1v98_125c
-     - 72.9
-     - 74.2
-     - 1.40
-     - 1.53
-     - 41.0
-     - 44.74
-     - 44.82
+     - 66.9
+     - 66.38
+     - 1.49
+     - 1.60
 
 Every corner meets the 60 dB gain row and the 2 mV offset row on the
-schematic. The least gain lies at an end of the swing at every corner, 0.1 to
-1.5 dB below the gain at zero output. The predicted gain is 0.3 to 1.3 dB
-below the simulated one. The supply current exceeds the design sum by up to
-9 % (fs_1v98_125c) and falls below it at sf_1v62_m40c. The mirrors sit at a
-larger VDS than the reference diode, and the prediction leaves that out. The 60 µA limit of the
-integrator's supply row is measured on its own clocked testbench later.
+schematic. The least gain lies at an end of the swing at every corner. At
+ss_1v62_125c and fs_1v98_125c it lies 5.3 and 5.8 dB below the gain at zero
+output (72.06 and 72.19 dB), because the NMOS cascode of the lower output
+keeps only 57 to 60 mV of margin there at 125 °C. The prediction lies 0.5 to
+1.7 dB below the simulation at four corners and 0.5 dB above it at
+fs_1v98_125c. The sizing raises vcmo until every predicted gain reaches
+66 dB, which leaves 6 dB for that gap (Section 3.5).
 
-The 40 seeds are the same at every corner, so the five sampled σ share their
-draws and differ by only 2 %. They are not five independent estimates.
+The sampled σ lies 7 to 10 % above the prediction at every corner, which is
+within the ±11 % that 40 samples carry. The 40 seeds are the same at every
+corner, so the five sampled σ share their draws and are not five
+independent estimates.
 
-3.2 Cross-checks
+3.2 Supply current
+------------------
+
+Table 5 gives the DC current from vdd before and after the split of the
+sinks. The prediction is the sum of the design currents of the tail, both
+sources, the four pfet bias branches and, after the split, the replica's
+feed. The figures before the split are those of this datasheet for commit
+c8a1b55, from ``signoff run`` on that commit (greater V_X end). The figures
+after are from the dc_gain testbench at each V_X end with the output at zero.
+
+.. list-table:: Table 5. Supply current before and after the split, schematic
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Before, predicted (µA)
+     - Before, simulated (µA)
+     - After, predicted (µA)
+     - After, at V_X 0.20 V (µA)
+     - After, at V_X 0.00 V (µA)
+   * - tt
+     - 41.0
+     - 42.40
+     - 53.0
+     - 54.79
+     - 54.91
+   * - ss_1v62_125c
+     - 41.0
+     - 42.70
+     - 53.0
+     - 55.14
+     - 55.26
+   * - ff_1v98_m40c
+     - 41.0
+     - 42.67
+     - 53.0
+     - 55.18
+     - 55.30
+   * - sf_1v62_m40c
+     - 41.0
+     - 39.49
+     - 53.0
+     - 51.06
+     - 51.26
+   * - fs_1v98_125c
+     - 41.0
+     - 44.82
+     - 53.0
+     - 57.86
+     - 57.95
+
+The design sum rose from 41 to 53 µA by design. The replica's feed adds 9 µA,
+the tail grew from 15 to 16 µA, an even multiple of the reference, and each
+source grew with it from 9 to 10 µA. The simulated current exceeds the design
+sum by up to 9 % (fs_1v98_125c) and falls below it at sf_1v62_m40c, because
+the mirrors sit at a larger VDS than the reference diode, which the prediction
+leaves out. The worst, 57.95 µA at fs_1v98_125c, lies 3.4 % below the 60 µA
+limit of the integrator's supply row. That row is measured on the integrator's
+own clocked testbench, which is not built yet.
+
+3.3 Cross-checks
 ----------------
 
-Three figures that signoff reports are checked by a second simulation or a
-hand calculation in ``tests/test_ota_benches.py``, each run on the schematic.
+Five figures of the testbenches are held against a second simulation or
+the sizing by tests in ``tests/test_ota_benches.py``, each run on the
+schematic at tt. Table 6 gives the figures of the runs of this page with the
+bound that each test applies.
 
-.. list-table:: Table 5. Cross-checks at tt
+.. list-table:: Table 6. Cross-checks at tt
    :header-rows: 1
-   :widths: 30 25 25 20
+   :widths: 34 22 22 22
 
    * - Check
-     - First figure
+     - Simulated
      - Second figure
      - Bound
    * - DC gain of the servo against the AC gain at the same operating point
-       (V_X 0.19 V, output at zero)
-     - 74.976 dB
-     - 74.976 dB
+       (V_X 0.20 V, output at zero)
+     - 73.814 dB
+     - 73.815 dB
      - within 1 dB
    * - Offset σ of 40 samples against the Pelgrom prediction
-     - 1.542 mV
-     - 1.399 mV (ratio 1.10)
+     - 1.617 mV
+     - 1.494 mV (ratio 1.08)
      - ratio 0.5 to 2
    * - Loop unity-gain frequency against β·gm/(2π·C_L) from the sizing
-       (Section 3.4)
-     - 10.36 MHz
-     - 10.45 MHz
+       (Section 3.6)
+     - 10.29 MHz
+     - 10.41 MHz
+     - within 10 %
+   * - V(cmfb) − V(cmref) at V_X 0.20 V and 0.00 V against the sizing's
+       points
+     - 1.23 mV, 1.81 mV
+     - 0.70 mV, 1.27 mV
+     - within 3 mV, V(cmref) within 20 mV
+   * - Gate capacitance of both controlled parts against the sizing
+     - 368.7 fF
+     - 368.8 fF
      - within 10 %
 
-The sampled σ lies 10 % above the prediction, which is within the ±11 % that
-40 samples carry. The same ratio holds at the other corners (1.09 to 1.11).
-
-3.3 Saturation
+3.4 Saturation
 --------------
 
-Table 6 gives the least VDS − Vdsat of each main role at 1.62 V, both ends
+Table 7 gives the least VDS − Vdsat of each main role at 1.62 V, both ends
 of V_X and both swing ends, as the sizing predicts it (``corner_margins_mv`` of
 the sizing result, at each corner's process and temperature) and as the
-ota_op testbench simulates it. Both numbers are in mV, predicted first.
+ota_op testbench simulates it with ``--at vdd=1.62``. Both numbers are in mV,
+predicted first.
 
-.. list-table:: Table 6. Least saturation margin at 1.62 V (mV, predicted / simulated)
+.. list-table:: Table 7. Least saturation margin at 1.62 V (mV, predicted / simulated)
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 16 12 12 12 12 12 12 12
 
    * - Corner
      - tail
      - pair
      - sink
+     - sink_control
      - ncas
      - pcas
      - source
    * - tt
-     - 386 / 386
-     - 578 / 577
-     - 95 / 95
-     - 342 / 343
-     - 293 / 300
-     - 84 / 78
+     - 372 / 373
+     - 596 / 597
+     - 93 / 93
+     - 101 / 99
+     - 193 / 194
+     - 443 / 448
+     - 85 / 80
    * - ss_1v62_125c
-     - 536 / 531
-     - 287 / 300
-     - 136 / 122
-     - 201 / 209
-     - 219 / 233
-     - 118 / 101
+     - 521 / 516
+     - 307 / 321
+     - 134 / 121
+     - 149 / 132
+     - 53 / 60
+     - 368 / 381
+     - 120 / 104
    * - ff_1v98_m40c
-     - 286 / 289
-     - 779 / 770
-     - 64 / 75
-     - 443 / 438
-     - 350 / 351
-     - 58 / 59
+     - 273 / 277
+     - 796 / 787
+     - 63 / 72
+     - 67 / 77
+     - 294 / 289
+     - 499 / 500
+     - 58 / 61
    * - sf_1v62_m40c
-     - 224 / 230
-     - 831 / 820
-     - 72 / 80
-     - 434 / 429
-     - 343 / 345
-     - 62 / 61
+     - 211 / 217
+     - 848 / 838
+     - 70 / 78
+     - 75 / 82
+     - 285 / 280
+     - 492 / 494
+     - 63 / 63
    * - fs_1v98_125c
-     - 599 / 592
-     - 239 / 254
-     - 124 / 112
-     - 216 / 223
-     - 227 / 240
-     - 114 / 99
+     - 584 / 577
+     - 260 / 275
+     - 122 / 111
+     - 136 / 122
+     - 68 / 74
+     - 376 / 388
+     - 115 / 101
 
 Every device is saturated in simulation where the sizing calls it saturated,
-at every corner, and the bias devices keep at least 260 mV in simulation. The
-largest gap between prediction and simulation over all 20 instances is 17 mV
-(the sources at ss_1v62_125c, where the prediction is the higher). The test fails on a device in triode or on a gap
-of 25 mV or more. The pair has its least margin at the bottom of V_X and the
-tail at the top.
+at every corner. The bias devices keep at least 260 mV in simulation, the
+replica's two diodes at least 488 mV and its feed at least 713 mV. The
+largest gap between prediction and simulation over all 25 instances is
+17.4 mV (the controlled sink parts at ss_1v62_125c, where the prediction is
+the higher). The test fails on a device in triode or on a gap of 25 mV or
+more. The least margin of all is the NMOS cascode's at the low swing end at
+ss_1v62_125c.
 
+3.5 Common-mode path
+--------------------
 
-3.4 Loop bandwidth
+The sizing chose the common-mode path of Table 8 (the CP integrator sizing
+report, Section 6). The method is described in the datasheet of the sizing,
+Section 2.
+
+.. list-table:: Table 8. Common-mode path as sized
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - output common mode vcmo
+     - 0.760 V
+   * - lowest vcmo of the output window
+     - 0.720 V
+   * - output window (NMOS to PMOS cascode edge)
+     - 0.557 to 1.278 V
+   * - predicted error, downward and upward, 3σ included
+     - 7.84 mV and 8.97 mV
+   * - residual of one cycle's switch charge at the end of Φ1
+     - 0.039 mV
+   * - σ of the error from mismatch, over every condition
+     - 2.25 to 2.29 mV
+   * - part of that σ from the replica
+     - 0.93 mV
+   * - fixed part, each side
+     - 8/8 µm, 2 fingers, 6.32 µA at tt
+   * - controlled part, each side
+     - 8/4 µm, 2 fingers, 11.68 µA at tt
+   * - replica
+     - 4/8 µm and 4/4 µm, one finger each, half of a sink
+   * - replica feed
+     - 45/2 µm pfet on vbp1, 9 µA
+   * - Cc and Cr, each side
+     - 1 unit each (99.4 fF)
+   * - ρ = Cc/(Cc + Cr)
+     - 0.50
+   * - settle-in cycles to 0.1 mV from 8.97 mV
+     - 7
+   * - SC-CMFB load on each output at tt (both plates and switch junctions)
+     - 0.243 pF
+
+Table 9 gives the four SC-CMFB switches, each a transmission gate of nfet
+2 µm and pfet 4 µm fingers at L = 0.15 µm. Each is sized from its peak
+on-resistance over its node's range at every corner and at ss, 1.62 V,
+−40 °C, so that its time constant on Cr (at the high capacitor corner) stays
+within 5 % of the 191.3 ns phase (9.57 ns). Two switches in series charge Cr
+in 12.39 ns in Φ2 and 18.34 ns in Φ1, within a tenth of the phase
+(19.13 ns).
+
+.. list-table:: Table 9. SC-CMFB switches (make size, commit ad7dbca)
+   :header-rows: 1
+   :widths: 14 10 16 20 14 14 12
+
+   * - Switch
+     - Fingers
+     - nfet / pfet W (µm)
+     - Node range (V)
+     - Peak (kΩ)
+     - Peak at
+     - τ on Cr (ns)
+   * - output
+     - 6
+     - 12 / 24
+     - 0.602 to 0.919
+     - 83.0
+     - ss, 1.62 V, −40 °C
+     - 9.19
+   * - vcmo
+     - 1
+     - 2 / 4
+     - 0.760
+     - 28.7
+     - ss, 1.62 V, −40 °C
+     - 3.18
+   * - control
+     - 6
+     - 12 / 24
+     - 0.559 to 0.958
+     - 82.5
+     - ss, 1.62 V, −40 °C
+     - 9.15
+   * - reference
+     - 6
+     - 12 / 24
+     - 0.566 to 0.950
+     - 83.2
+     - ss, 1.62 V, −40 °C
+     - 9.22
+
+The SC-CMFB is not built yet, so the testbenches hold the output common mode
+at vcmo with their ideal loop, and V(cmfb) − V(cmref) at the point that loop
+finds is the error that the SC-CMFB would leave. Table 10 sets the sizing's
+prediction beside the ota_op testbench at each corner's own supply, at both
+V_X ends with the output at zero. The prediction is the point of the sizing
+result (``common_mode.points``) at the same corner and V_X end.
+
+.. list-table:: Table 10. Control voltage and output common-mode error (predicted / simulated)
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - V(cmref) (V)
+     - V(cmfb) at V_X 0.20 V (V)
+     - Error at V_X 0.20 V (mV)
+     - V(cmfb) at V_X 0.00 V (V)
+     - Error at V_X 0.00 V (mV)
+     - Error 3σ, predicted (mV)
+   * - tt
+     - 0.7654 / 0.7651
+     - 0.7661 / 0.7663
+     - 0.70 / 1.23
+     - 0.7667 / 0.7669
+     - 1.27 / 1.81
+     - 6.74
+   * - ss_1v62_125c
+     - 0.7601 / 0.7606
+     - 0.7609 / 0.7614
+     - 0.85 / 0.83
+     - 0.7616 / 0.7621
+     - 1.54 / 1.52
+     - 6.82
+   * - ff_1v98_m40c
+     - 0.7690 / 0.7679
+     - 0.7698 / 0.7700
+     - 0.86 / 2.04
+     - 0.7703 / 0.7704
+     - 1.32 / 2.53
+     - 6.81
+   * - sf_1v62_m40c
+     - 0.7477 / 0.7499
+     - 0.7476 / 0.7520
+     - −0.13 / 2.09
+     - 0.7484 / 0.7528
+     - 0.68 / 2.94
+     - 6.79
+   * - fs_1v98_125c
+     - 0.7799 / 0.7775
+     - 0.7815 / 0.7780
+     - 1.59 / 0.58
+     - 0.7820 / 0.7785
+     - 2.10 / 1.08
+     - 6.87
+
+V(cmref) lies within 2.5 mV of its prediction at every corner. The simulated
+error lies between 1.0 mV below (fs_1v98_125c) and 2.3 mV above
+(sf_1v62_m40c) the prediction, well inside the predicted 3σ, and its largest
+value, 2.94 mV, is far below the 8.97 mV upward span that the window keeps.
+The error is larger at the bottom of V_X at every corner, by 0.5 to 0.9 mV,
+because the tail current grows with its VSD there. The ota_op run with
+``--at vdd=1.62`` puts the tt, ff and fs points at another supply than the
+sizing's points, so it is not compared with them. It gives V(cmref) of
+0.7606, 0.7592 and 0.7691 V and errors of 0.41 to 2.31 mV there, and the
+same figures as Table 10 at ss_1v62_125c and sf_1v62_m40c, whose own supply
+is 1.62 V. The sizing also predicts the error at ss, 1.62 V, −40 °C,
+ff, 1.62 V, 125 °C and the four corners of the tolerance box (−1.11 to
++1.86 mV), which no testbench runs.
+
+Table 11 gives the predicted capacitance of the control node and the time
+constants of Φ1. The control node carries the gates of both controlled parts,
+the top plates of Cc and Cr and the junctions of the control-side switches.
+The gate capacitance is simulated by ota_op at the top of V_X with the output
+at zero. The sense divider is the share of the node that the sensing
+capacitors hold. The time constants are recorded and not bounded.
+
+.. list-table:: Table 11. Control node and time constants of Φ1
+   :header-rows: 1
+   :widths: 18 14 20 14 17 17
+
+   * - Corner
+     - Control node, predicted (pF)
+     - Controlled gates, predicted / simulated (fF)
+     - Sense divider
+     - Common-mode τ (ns)
+     - Differential τ (ns)
+   * - tt
+     - 0.406
+     - 368.8 / 368.7
+     - 0.495
+     - 30.0
+     - 15.3
+   * - ss_1v62_125c
+     - 0.414
+     - 371.9 / 357.0
+     - 0.517
+     - 38.7
+     - 19.8
+   * - ff_1v98_m40c
+     - 0.403
+     - 371.0 / 383.2
+     - 0.468
+     - 24.5
+     - 11.8
+   * - sf_1v62_m40c
+     - 0.409
+     - 371.2 / 382.5
+     - 0.520
+     - 25.6
+     - 13.0
+   * - fs_1v98_125c
+     - 0.408
+     - 371.3 / 357.8
+     - 0.464
+     - 37.0
+     - 17.3
+
+The choice of the split held the sense divider at 0.5 or more at tt,
+counting the gates and the top plates alone. The control-side switches,
+sized afterwards, add their junctions and bring it to 0.495 at tt. The
+simulated gate capacitance lies within 0.1 % of the prediction at tt and
+within 4 % at the other corners. The first OTA, with whole 20/8 µm sinks on
+``cmfb``, put 1.8 to 1.9 pF on the control node (Design review of the
+architecture, Section 3). The split brings that to about 0.41 pF, and the
+common-mode time constant to at most 38.7 ns, which leaves 0.7 % of a
+common-mode kick at the end of the phase.
+
+3.6 Loop bandwidth
 ------------------
 
-Table 7 gives the unity-gain frequency of the loop gain β·A and its phase
+Table 12 gives the unity-gain frequency of the loop gain β·A and its phase
 margin under the integration-phase load, from the ota_ac testbench (rows
 ota_loop_ugf and ota_phase_margin, recorded without a bound). The hand value
 is β·gm/(2π·C_L), with gm of one pair device from the sizing's gm/ID at the
-corner and half the 15 µA tail. The testbench keeps the load and β of tt at
+corner and half the 16 µA tail. The testbench keeps the load and β of tt at
 every corner, so the hand value does too.
 
-.. list-table:: Table 7. Loop bandwidth and phase margin, schematic
+.. list-table:: Table 12. Loop bandwidth and phase margin, schematic (commit ad7dbca)
    :header-rows: 1
    :widths: 25 20 20 20 15
 
@@ -423,37 +782,38 @@ every corner, so the hand value does too.
      - Loop unity gain, simulated (MHz)
      - Phase margin (°)
    * - tt
-     - 131.0
-     - 10.45
-     - 10.36
-     - 83.4
+     - 139.5
+     - 10.41
+     - 10.29
+     - 84.3
    * - ss_1v62_125c
-     - 107.7
-     - 8.58
-     - 8.63
-     - 84.1
+     - 113.8
+     - 8.48
+     - 8.54
+     - 84.8
    * - ff_1v98_m40c
-     - 163.3
-     - 13.02
-     - 13.06
-     - 82.1
+     - 172.1
+     - 12.84
+     - 12.96
+     - 83.4
    * - sf_1v62_m40c
-     - 165.7
-     - 13.21
-     - 12.02
-     - 82.3
+     - 176.6
+     - 13.17
+     - 11.93
+     - 83.5
    * - fs_1v98_125c
-     - 107.6
-     - 8.58
-     - 9.08
-     - 84.0
+     - 114.8
+     - 8.56
+     - 8.99
+     - 84.7
 
 The simulated loop bandwidth lies within 10 % of the hand value at every
-corner, and ``test_loop_bandwidth_against_hand_at_tt`` holds it there at tt,
-so the gm that the sizing's settling prediction rests on is the gm of the
-drawn schematic. With 82 to 84° of phase margin the loop settles as the
-single pole that the settling prediction assumes. The phase margin leaves out
-the switch pole, which the settling prediction adds on its own.
+corner, 9.4 % below it at sf_1v62_m40c, and
+``test_loop_bandwidth_against_hand_at_tt`` holds it there at tt. The gm that
+the sizing's settling prediction rests on is therefore the gm of the
+schematic. With 83 to 85° of phase margin the loop settles as the single
+pole that the settling prediction assumes. The phase margin leaves out the
+switch pole, which the settling prediction adds on its own.
 
 
 4. Not run and limits
@@ -461,14 +821,21 @@ the switch pole, which the settling prediction adds on its own.
 
 * Every figure here is taken on the schematic. The extracted cell waits for
   the layout, and its rows stand in ``signoff/pending``.
-* The ota_op testbench runs at the nominal threshold of each corner. The
-  tolerance box, which moves VT and VGS − VT, is the sizing's own check and is
-  not simulated.
+* The SC-CMFB is sized but not built, and no integrator exists yet. The loop
+  on ``cmfb`` in every testbench is an ideal bench element, so the SC-CMFB's
+  own error, its switch charge and its loading of the outputs are not part of
+  these figures. The cm_step testbench, the settle-in of 7 cycles and the
+  common-mode and differential time constants are not simulated.
+* The supply row of 60 µA is measured by the integrator's clocked supply
+  testbench, which is not built yet.
+* The testbenches run at the five corners at their nominal thresholds. The
+  crossings (ss at 1.62 V and −40 °C, ff at 1.62 V and 125 °C) and the
+  tolerance box enter only the sizing's prediction of the output common-mode
+  error and of the saturation margins. The third crossing, passives against
+  transistors, moves no DC error and is not evaluated separately.
 * The offset testbench runs at one operating point, the middle of V_X. The
   offset at the ends of V_X is not simulated.
 * The loop bandwidth is taken with a grounded capacitor for the
   integration-phase load and a fixed β. The switched network, the slew rate
   and the settling itself are measured by the integrator's settling
   testbench.
-* The cmfb loop of the testbenches is a bench element, so the SC-CMFB's own
-  error and its loading of the outputs are not part of these figures.
