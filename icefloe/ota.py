@@ -47,9 +47,8 @@ TYPES = {"tail": "pfet", "pair": "pfet", "sink": "nfet", "sink_control": "nfet",
 DIODES = ("ref", "tail_diode", "source_diode", "pcas_diode", "ncas_diode", "replica_fixed",
           "replica_control")
 
-# the two halves of each sink, and the roles of the common-mode reference
+# the two halves of each sink
 SINK_PARTS = ("sink", "sink_control")
-REPLICA = ("replica_fixed", "replica_control", "replica_feed")
 
 
 def body(role):

@@ -4,7 +4,7 @@
 import math
 from dataclasses import dataclass
 
-from icefloe import ota
+from icefloe import integrator, ota
 from icefloe.ota import Device
 from icefloe.tables import TableError
 from icefloe.sizing.method import (BIAS_CURRENT, CMFB_SWITCH_SHARE,
@@ -133,13 +133,7 @@ def _solve(function, target, what):
     if function(high) < target:
         raise SizingError(f"common mode: {what} cannot reach {target * 1e6:.3f} uA below "
                           f"{high:g} V")
-    for _ in range(SOLVE_STEPS):
-        middle = 0.5 * (low + high)
-        if function(middle) < target:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return integrator.boundary(low, high, lambda gate: function(gate) < target, SOLVE_STEPS)
 
 
 def _diode(tables, spec, condition, device, target):
@@ -387,16 +381,22 @@ def offset_refusal(sigma, where, split):
             f"past the {OFFSET_TARGET * 1e3:.2f} mV target")
 
 
-def offset_worst(tables, spec, devices, corners):
-    """Greatest offset sigma over the corners, every OTA device counted, and its corner."""
-    worst = None
+def offset_over(tables, spec, devices, corners):
+    """Greatest offset sigma over the corners, every OTA device counted, with each
+    role's part and the corner; the first corner wins a tie."""
+    candidates = []
     for corner in corners:
         points = {role: ota.operating_point(tables, corner.process, corner.temp, devices[role])
-                  for role in ("pair", "source", "sink", "sink_control")}
-        sigma, _ = ota.offset_sigma(devices, points, spec.nfet, spec.pfet)
-        if worst is None or sigma > worst[0]:
-            worst = (sigma, corner.name)
-    return worst
+                  for role in ota.OFFSET_ROLES if role in devices}
+        sigma, parts = ota.offset_sigma(devices, points, spec.nfet, spec.pfet)
+        candidates.append((sigma, parts, corner))
+    return max(candidates, key=lambda candidate: candidate[0])
+
+
+def offset_worst(tables, spec, devices, corners):
+    """Greatest offset sigma over the corners and the name of its corner."""
+    sigma, _, corner = offset_over(tables, spec, devices, corners)
+    return sigma, corner.name
 
 
 # ==================================================================

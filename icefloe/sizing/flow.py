@@ -6,11 +6,10 @@ from dataclasses import dataclass, replace
 
 from icefloe import integrator, ota
 from icefloe.sizing.method import (BIAS_CURRENT, CMFB_MAX_UNITS, CMFB_UNITS, COEFFICIENT_BUDGET,
-                                   DC_GAIN_TARGET,
-                                   FLICKER_SHARE, ITERATIONS, LOAD_LENGTHS, NOISE_SHARE,
-                                   OFFSET_SHARES, OFFSET_TARGET, PAIR_L_GROWTH, PAIR_L_MAX,
-                                   PAIR_L_STEP, PFET_MIN_L, SWITCH_MAX_FINGERS, SWITCH_SHARE,
-                                   VCMO_STEP, SizingError)
+                                   DC_GAIN_TARGET, FLICKER_SHARE, ITERATIONS, LOAD_LENGTHS,
+                                   NOISE_SHARE, OFFSET_SHARES, OFFSET_TARGET, PAIR_L_GROWTH,
+                                   PAIR_L_MAX, PAIR_L_STEP, PFET_MIN_L, SWITCH_MAX_FINGERS,
+                                   SWITCH_SHARE, VCMO_STEP, SizingError)
 from icefloe.sizing.reduction import reduce_corners
 from icefloe.sizing.corners import (Corner, integration_time, signoff_corners,
                                     unit_capacitance)
@@ -21,8 +20,8 @@ from icefloe.sizing.devices import (box_ranges, build_devices, corner_points, ga
 from icefloe.sizing.noise import flicker_inband, ota_noise, thermal_inband
 from icefloe.sizing.network import network, required_current, signal_capacitance
 from icefloe.sizing.commonmode import (Cmfb, SinkSplit, choose_split, cmfb_load, control_node,
-                                       error_span, injected_charge, lowest_vcmo, pair_tau_check,
-                                       predict_errors, refuse_window, sense_divider,
+                                       error_span, injected_charge, lowest_vcmo, offset_over,
+                                       pair_tau_check, predict_errors, refuse_window, sense_divider,
                                        settle_in_cycles, size_switch, switch_ranges,
                                        time_constants, window_rows)
 
@@ -83,12 +82,7 @@ def _pair_and_loads(tables, corner, devices):
 
 def _offset_parts(tables, spec, devices, corners):
     """Worst offset sigma over the corners, with each role's part at that corner."""
-    candidates = []
-    for corner in corners:
-        points = _pair_and_loads(tables, corner, devices)
-        sigma, parts = ota.offset_sigma(devices, points, spec.nfet, spec.pfet)
-        candidates.append((sigma, parts, corner))
-    return max(candidates, key=lambda candidate: candidate[0])
+    return offset_over(tables, spec, devices, corners)
 
 
 def _flicker(tables, spec, devices, corners, kind="cp"):
