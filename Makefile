@@ -21,7 +21,7 @@ REPORT  := design/cp_integrator.sizing.md
 SIZE_SOURCES := $(SPEC) $(CELLS) $(wildcard icefloe/sizing/*.py) \
                 $(addprefix icefloe/, integrator.py ota.py sizingreport.py tables.py mismatch.py)
 
-.PHONY: all setup netlists layout tables figures point-cost size views signoff test clean
+.PHONY: all setup netlists layout wiring tables figures point-cost size views signoff test clean
 
 all: tables $(SIZE) signoff
 
@@ -42,8 +42,13 @@ setup: $(BIN)/.installed
 netlists: setup $(SIZE)
 	$(BIN)/icefloe netlist --cells $(CELLS) --sizing $(SIZE) --out build/netlist $(LEAVES) ota
 
-layout: setup
-	$(BIN)/python -m layout --cells $(CELLS) --out build/gds $(LEAVES)
+layout: setup $(SIZE)
+	$(BIN)/python -m layout --cells $(CELLS) --sizing $(SIZE) --out build/gds $(LEAVES) ota
+
+# wiring capacitance of the two halves of the OTA, from its extraction
+wiring: layout
+	signoff extract $(CONFIG) ota
+	$(BIN)/python -m layout.wiring build/extracted/ota.spice --pair outp outn --pair inp inn
 
 $(TABLES)/.built: $(BIN)/.installed $(TABLE_SOURCES)
 	$(BIN)/icefloe characterise --spec $(SPEC) --out $(TABLES)
@@ -79,6 +84,7 @@ signoff: netlists layout
 
 test: netlists layout tables $(SIZE)
 	$(BIN)/python -m pytest -q
+	$(MAKE) --no-print-directory wiring
 	signoff run $(CONFIG)
 
 clean:

@@ -5,28 +5,35 @@ import argparse
 import sys
 from pathlib import Path
 
+from icefloe import otacell
 from icefloe.cells import CellError, load_cells
-from layout import mim_unit, tgate
+from layout import mim_unit, ota, tgate
 from layout.gdsout import write_gds
 
-GENERATORS = {"tgate": tgate, "mim_unit": mim_unit}
+GENERATORS = {"tgate": tgate, "mim_unit": mim_unit, "ota": ota}
+SIZED = ("ota",)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m layout")
     parser.add_argument("cell", nargs="*", help="cells to draw (default: all)")
     parser.add_argument("--cells", default="specs/cells.toml")
+    parser.add_argument("--sizing", default="build/size/cp_integrator.json")
     parser.add_argument("--out", default="build/gds")
     args = parser.parse_args(argv)
-    try:
-        _, cells = load_cells(args.cells)
-    except CellError as err:
-        print(f"layout: error: {err}", file=sys.stderr)
-        return 1
-    for name in args.cell or sorted(GENERATORS):
+    names = args.cell or sorted(GENERATORS)
+    for name in names:
         if name not in GENERATORS:
             print(f"layout: error: no generator for {name!r}", file=sys.stderr)
             return 1
+    try:
+        _, cells = load_cells(args.cells)
+        if any(name in SIZED for name in names):
+            cells["ota"] = otacell.check_sizing(otacell.read_sizing(args.sizing))
+    except CellError as err:
+        print(f"layout: error: {err}", file=sys.stderr)
+        return 1
+    for name in names:
         design = GENERATORS[name].generate(cells[name])
         path = Path(args.out) / f"{name}.gds"
         path.parent.mkdir(parents=True, exist_ok=True)

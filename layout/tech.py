@@ -71,6 +71,10 @@ RULES = {
     "via1_m2_encl_end":     85,
     "implant_encl":        125,
     "nwell_pdiff_encl":    180,
+    "via2":                200,
+    "via2_m2_encl":         40,
+    "via2_m2_encl_end":     85,
+    "via2_m3_encl":         65,
     "via3":                200,
     "via3_space":          200,
     "capm_via3_encl":      140,
@@ -145,5 +149,39 @@ def routing_grid_m1m2(x_pitch, y_tracks, via):
         viamap=CMA(elements=np.array([[via] * count], dtype=object), dtype=object),
         xcolor=CM([None], dtype=object),
         ycolor=CM([None] * count, dtype=object),
+        primary_grid="horizontal",
+    )
+
+
+def routing_grid_m2m3(xs, ys, via):
+    """Horizontal met2 on given rows and vertical met3 on given columns.
+
+    xs and ys are absolute positions, each sorted and inside one period
+    that is larger than the cell, so every wire is addressed by index.
+    """
+    x_period = int(xs[-1]) + 1000
+    y_period = int(ys[-1]) + 1000
+    vgrid = OneDimGrid(name="m3_x", scope=[0, x_period], elements=list(xs))
+    hgrid = OneDimGrid(name="m2_y", scope=[0, y_period], elements=list(ys))
+    m3_width = RULES["via2"] + 2 * RULES["via2_m3_encl"]
+    m2_width = 280
+    m2_end = RULES["via2"] // 2 + RULES["via2_m2_encl_end"]
+    m3_end = RULES["via2"] // 2 + RULES["via2_m3_encl"]
+    columns, rows = len(xs), len(ys)
+    return RoutingGrid(
+        name="route_m2m3",
+        vgrid=vgrid,
+        hgrid=hgrid,
+        vwidth=CM([m3_width] * columns),
+        hwidth=CM([m2_width] * rows),
+        vextension=CM([m3_end] * columns),
+        hextension=CM([m2_end] * rows),
+        vlayer=CM([["met3", "drawing"]] * columns, dtype=object),
+        hlayer=CM([["met2", "drawing"]] * rows, dtype=object),
+        pin_vlayer=CM([["met3", "pin"]] * columns, dtype=object),
+        pin_hlayer=CM([["met2", "pin"]] * rows, dtype=object),
+        viamap=CMA(elements=np.array([[via] * rows] * columns, dtype=object), dtype=object),
+        xcolor=CM([None] * columns, dtype=object),
+        ycolor=CM([None] * rows, dtype=object),
         primary_grid="horizontal",
     )

@@ -248,6 +248,17 @@ def via1(params=None):
     return shapes
 
 
+def via2(params=None):
+    shapes = Shapes()
+    half = R["via2"] // 2
+    shapes.add("via2", -half, -half, half, half)
+    shapes.add("met2", -half - R["via2_m2_encl_end"], -half - R["via2_m2_encl"],
+               half + R["via2_m2_encl_end"], half + R["via2_m2_encl"])
+    shapes.add("met3", -half - R["via2_m3_encl"], -half - R["via2_m3_encl"],
+               half + R["via2_m3_encl"], half + R["via2_m3_encl"])
+    return shapes
+
+
 # ==================================================================
 # MIM unit
 # ==================================================================
@@ -275,4 +286,5 @@ def mim(params):
 
 MOS = make_template("mos", mos)
 VIA1 = make_template("via1", via1)
+VIA2 = make_template("via2", via2)
 MIM = make_template("mim", mim)

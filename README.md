@@ -8,9 +8,10 @@ tool's own device tables of nfet_01v8 and pfet_01v8 at five process corners,
 the sizing core, which sizes the CP integrator and the conventional one from
 the specification and the tables, the schematic of the folded-cascode OTA
 written from the sizing result with its dc_gain, offset, ota_ac and ota_op
-testbenches, the laygo2 technology for SKY130 and the first two drawn cells,
-the transmission gate `tgate` and the MIM unit capacitor `mim_unit`, each
-through DRC, LVS and extraction.
+testbenches, the laygo2 technology for SKY130 and three drawn cells, the
+transmission gate `tgate`, the MIM unit capacitor `mim_unit` and the OTA,
+each through DRC, LVS and extraction. The OTA's dc_gain and offset_sigma
+rows are held to its extracted netlist at the five corners.
 
 The sizing core is the package `icefloe/sizing`, with one module for each
 section of the method. The OTA has the ports
@@ -41,10 +42,13 @@ test holds equal to a fresh sizing. `.venv/bin/icefloe table1` recomputes
 Table I of the charge-pump paper and prints the paper's values beside it.
 `make netlists` writes the schematics of the leaf cells and of the OTA,
 whose sizes `icefloe netlist --sizing build/size/cp_integrator.json` takes
-from the sizing result. Until the OTA is drawn, signoff holds its dc_gain and
-offset_sigma rows to the schematic, and
-`signoff sim signoff/cp_integrator.toml BENCH --schematic` runs one bench
-(dc_gain, offset, ota_ac or ota_op) while designing. Two more targets serve
+from the sizing result, and `make layout` draws the leaf cells and the OTA
+from the same result. `signoff sim signoff/cp_integrator.toml BENCH` runs
+one bench (dc_gain, offset or ota_ac) on the extracted OTA while designing,
+and `--schematic` runs it on the schematic, which ota_op needs because its
+probes name the schematic's instances. `make wiring` extracts the OTA and
+compares the wiring capacitance of outp with outn and of inp with inn, and
+fails where a pair differs by 5 % or more. Two more targets serve
 the datasheet and run outside CI: `make figures` redraws the plots of
 `doc/characterisation.rst` from the tables, and `make point-cost` times a
 batch corner against one ngspice process per bias point. CI runs `.ci/run`,
@@ -76,15 +80,27 @@ PyYAML and matplotlib without declaring them, so the project names them.
 
 Cells are drawn by Python generators in `layout/` with laygo2. The project
 defines its own SKY130 technology for laygo2 in `layout/tech.py` (layers,
-rule values, the placement grid and the met1/met2 routing grid) and its own
-parametric templates in `layout/templates.py`: a MOS finger row for
-nfet_01v8 and pfet_01v8 with fingers, end dummies and a body tap, the via1
-stack, and the cap_mim_m3_1 unit. laygo2's own primitive templates have a
-fixed W and L and are not used.
+rule values, the placement grid and the met1/met2 and met2/met3 routing
+grids) and its own parametric templates in `layout/templates.py`: a MOS
+finger row for nfet_01v8 and pfet_01v8 with fingers, end dummies and a body
+tap, the via1 and via2 stacks, and the cap_mim_m3_1 unit. laygo2's own
+primitive templates have a fixed W and L and are not used. The OTA is built
+from the row template of `layout/rows.py`, which holds several islands of
+fingers over one tap with their met2 tracks, and `layout/ota.py` places its
+rows on the placement grid and routes the met2 tracks to met3 trunks on the
+met2/met3 routing grid. Its datasheet gives the floorplan.
 
 One part is not done by laygo2. Its GDS exporter depends on gdspy, so
 `layout/gdsout.py` writes every design with klayout.db as one flat cell,
-with a pin shape and a label for each port.
+with a pin shape and a label for each port. No shape of a cell is drawn
+with klayout.db.
+
+Three scripts read the GDS and the extracted netlist with klayout.db or as
+text. `python -m layout.checks.centroid GDS` finds the fingers of the input
+pair and checks their common centroid and the end dummies of each row,
+`python -m layout.picture GDS PNG` draws a floorplan with its ports and a
+scale bar, and `python -m layout.wiring NETLIST --pair A B` sums the wiring
+capacitance of each net of a Magic extraction.
 
 ## 4. Repository
 
