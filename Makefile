@@ -56,9 +56,10 @@ $(TABLES)/.built: $(BIN)/.installed $(TABLE_SOURCES)
 
 tables: $(TABLES)/.built
 
-# figures of doc/characterisation.rst, committed
-figures: tables
+# figures of doc/characterisation.rst and doc/ota.rst, committed
+figures: tables layout
 	$(BIN)/icefloe plots --spec $(SPEC) --tables $(TABLES) --out doc/figures
+	$(BIN)/python -m layout.picture build/gds/ota.gds doc/figures/ota_floorplan.png --width 1400
 
 # batch against one process a point, outside CI
 point-cost: setup

@@ -22,17 +22,22 @@ schematic ``build/netlist/ota.spice`` from the template
 from the sizing result, and the command refuses a result with a missing
 device, a garbled or off-grid size, a size below the kit's minimum, a width
 that is not its finger count times its finger width, or any kit but sky130.
-The layout is not drawn yet, so every simulated figure on this page is taken
-on the schematic.
+``make layout`` draws the cell from the same result (Section 4), and
+signoff holds the dc_gain and offset_sigma rows to its extracted netlist.
 
 The sizes and predictions below are those of the sizing of commit ad7dbca
 (``make size``), as the CP integrator sizing report and
-``build/size/cp_integrator.json`` hold them. The simulated figures come from
-``signoff sim signoff/cp_integrator.toml BENCH --schematic`` on the same
-commit, one bench at a time: dc_gain, offset with ``--samples 40``, ota_ac,
-and ota_op once at each corner's own supply and once with ``--at vdd=1.62``.
-signoff sim prints the first figures of an ota_op corner and cuts the rest of
-its line. The rest were read from the run log of each corner.
+``build/size/cp_integrator.json`` hold them. The sizing of commit e68ec8a gives
+the same result. The schematic figures come from
+``signoff sim signoff/cp_integrator.toml BENCH --schematic``, one bench at a
+time: dc_gain, offset with ``--samples 40``, ota_ac, and ota_op once at each
+corner's own supply and once with ``--at vdd=1.62``. They were taken on
+commit ad7dbca, and the dc_gain, offset and ota_ac runs repeated on commit
+e68ec8a gave the same figures to the digits printed. signoff sim prints the first
+figures of an ota_op corner and cuts the rest of its line. The rest were read
+from the run log of each corner. The extracted figures are those of
+``signoff run`` in ``make test`` on commit e68ec8a, which simulates the benches
+on Magic's extraction of the drawn cell.
 
 
 1. Circuit
@@ -319,45 +324,57 @@ checks that each committed deck prints every figure
 ---------------------------------
 
 Table 4 sets the tool's predictions beside the figures that the testbenches
-measured on the schematic. The predicted DC gain is the least of the same six
+measured on the schematic and on the extracted cell. The predicted DC gain is the least of the same six
 points, from the device tables at the drain voltages of the bias structure.
 The predicted offset σ is Pelgrom's law over the pair, the sources and both
 sink parts, each weighted by its gm relative to the pair.
 
-.. list-table:: Table 4. DC gain and offset at the five corners, schematic (commit ad7dbca)
+.. list-table:: Table 4. DC gain and offset at the five corners, schematic (commit ad7dbca) and extracted (commit e68ec8a)
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 16 14 14 14 14 14 14
 
    * - Corner
      - Gain, predicted (dB)
-     - Gain, dc_gain (dB)
+     - Gain, schematic (dB)
+     - Gain, extracted (dB)
      - σ(Vos), predicted (mV)
-     - σ(Vos), 40 samples (mV)
+     - σ(Vos), schematic, 40 samples (mV)
+     - σ(Vos), extracted, 40 samples (mV)
    * - tt
      - 72.0
      - 72.94
+     - 72.93
      - 1.49
      - 1.62
+     - 1.52
    * - ss_1v62_125c
      - 66.1
      - 66.78
+     - 66.92
      - 1.48
      - 1.61
+     - 1.52
    * - ff_1v98_m40c
      - 71.3
      - 72.92
+     - 73.03
      - 1.48
      - 1.58
+     - 1.49
    * - sf_1v62_m40c
      - 71.7
      - 72.20
+     - 72.31
      - 1.46
      - 1.60
+     - 1.51
    * - fs_1v98_125c
      - 66.9
      - 66.38
+     - 66.03
      - 1.49
      - 1.60
+     - 1.51
 
 Every corner meets the 60 dB gain row and the 2 mV offset row on the
 schematic. The least gain lies at an end of the swing at every corner. At
@@ -373,6 +390,17 @@ within the ±11 % that 40 samples carry. The 40 seeds are the same at every
 corner, so the five sampled σ share their draws and are not five
 independent estimates.
 
+The extracted cell meets both rows at every corner. Its least gain is
+66.03 dB at fs_1v98_125c, 6.03 dB above the row, and its greatest σ is
+1.52 mV at ss_1v62_125c, 0.48 mV inside the row. The extracted gain lies
+within 0.35 dB of the schematic's at every corner. The extracted σ lies 5 to
+6 % below the schematic's. The extraction holds every finger as a device of
+its own, so the same seeds draw a different set of device deviations, and
+the two columns differ within the spread of 40 samples. Without mismatch the
+extracted offset is 18 nV at tt and 4.1 µV at ss_1v62_125c
+(``signoff sim signoff/cp_integrator.toml offset --samples 0`` on commit e68ec8a),
+so the layout adds no systematic offset of note.
+
 3.2 Supply current
 ------------------
 
@@ -381,11 +409,12 @@ sinks. The prediction is the sum of the design currents of the tail, both
 sources, the four pfet bias branches and, after the split, the replica's
 feed. The figures before the split are those of this datasheet for commit
 c8a1b55, from ``signoff run`` on that commit (greater V_X end). The figures
-after are from the dc_gain testbench at each V_X end with the output at zero.
+after are from the dc_gain testbench at each V_X end with the output at zero,
+on the schematic and, at the greater end, on the extracted cell.
 
-.. list-table:: Table 5. Supply current before and after the split, schematic
+.. list-table:: Table 5. Supply current before and after the split, schematic, and extracted (commit e68ec8a)
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 16 14 14 14 14 14 14
 
    * - Corner
      - Before, predicted (µA)
@@ -393,11 +422,13 @@ after are from the dc_gain testbench at each V_X end with the output at zero.
      - After, predicted (µA)
      - After, at V_X 0.20 V (µA)
      - After, at V_X 0.00 V (µA)
+     - After, extracted (µA)
    * - tt
      - 41.0
      - 42.40
      - 53.0
      - 54.79
+     - 54.91
      - 54.91
    * - ss_1v62_125c
      - 41.0
@@ -405,33 +436,40 @@ after are from the dc_gain testbench at each V_X end with the output at zero.
      - 53.0
      - 55.14
      - 55.26
+     - 54.95
    * - ff_1v98_m40c
      - 41.0
      - 42.67
      - 53.0
      - 55.18
      - 55.30
+     - 55.76
    * - sf_1v62_m40c
      - 41.0
      - 39.49
      - 53.0
      - 51.06
      - 51.26
+     - 50.12
    * - fs_1v98_125c
      - 41.0
      - 44.82
      - 53.0
      - 57.86
      - 57.95
+     - 58.78
 
 The design sum rose from 41 to 53 µA by design. The replica's feed adds 9 µA,
 the tail grew from 15 to 16 µA, an even multiple of the reference, and each
 source grew with it from 9 to 10 µA. The simulated current exceeds the design
 sum by up to 9 % (fs_1v98_125c) and falls below it at sf_1v62_m40c, because
 the mirrors sit at a larger VDS than the reference diode, which the prediction
-leaves out. The worst, 57.95 µA at fs_1v98_125c, lies 3.4 % below the 60 µA
-limit of the integrator's supply row. That row is measured on the integrator's
-own clocked testbench, which is not built yet.
+leaves out. The worst on the schematic, 57.95 µA at fs_1v98_125c, lies 3.4 %
+below the 60 µA limit of the integrator's supply row. The extracted cell draws
+the same at tt, 2.2 % less at sf_1v62_m40c and 1.4 % more at fs_1v98_125c,
+58.78 µA and 2.0 % below the limit. The cause of that difference was not
+traced. The row is measured
+on the integrator's own clocked testbench, which is not built yet.
 
 3.3 Cross-checks
 ----------------
@@ -772,42 +810,54 @@ is β·gm/(2π·C_L), with gm of one pair device from the sizing's gm/ID at the
 corner and half the 16 µA tail. The testbench keeps the load and β of tt at
 every corner, so the hand value does too.
 
-.. list-table:: Table 12. Loop bandwidth and phase margin, schematic (commit ad7dbca)
+.. list-table:: Table 12. Loop bandwidth and phase margin, schematic (commit ad7dbca) and extracted (commit e68ec8a)
    :header-rows: 1
-   :widths: 25 20 20 20 15
+   :widths: 16 14 14 14 14 14 14
 
    * - Corner
      - gm of the pair (µS)
      - β·gm/(2π·C_L) (MHz)
-     - Loop unity gain, simulated (MHz)
-     - Phase margin (°)
+     - Loop unity gain, schematic (MHz)
+     - Phase margin, schematic (°)
+     - Loop unity gain, extracted (MHz)
+     - Phase margin, extracted (°)
    * - tt
      - 139.5
      - 10.41
      - 10.29
      - 84.3
+     - 9.85
+     - 79.8
    * - ss_1v62_125c
      - 113.8
      - 8.48
      - 8.54
      - 84.8
+     - 8.10
+     - 80.2
    * - ff_1v98_m40c
      - 172.1
      - 12.84
      - 12.96
      - 83.4
+     - 12.53
+     - 78.6
    * - sf_1v62_m40c
      - 176.6
      - 13.17
      - 11.93
      - 83.5
+     - 11.10
+     - 79.0
    * - fs_1v98_125c
      - 114.8
      - 8.56
      - 8.99
      - 84.7
+     - 8.75
+     - 80.0
 
-The simulated loop bandwidth lies within 10 % of the hand value at every
+The schematic's loop bandwidth lies within 10 % of the hand value at every
 corner, 9.4 % below it at sf_1v62_m40c, and
 ``test_loop_bandwidth_against_hand_at_tt`` holds it there at tt. The gm that
 the sizing's settling prediction rests on is therefore the gm of the
@@ -815,12 +865,158 @@ schematic. With 83 to 85° of phase margin the loop settles as the single
 pole that the settling prediction assumes. The phase margin leaves out the
 switch pole, which the settling prediction adds on its own.
 
+The extracted cell loses 3 to 7 % of loop bandwidth (9.85 MHz at tt, 4.3 %
+below the schematic) and 4.5 to 4.8° of phase margin to its wiring, which
+loads the outputs and the folding nodes. Its 78.6 to 80.2° of margin still
+leave a single dominant pole.
 
-4. Not run and limits
+
+4. Layout
+=========
+
+4.1 Floorplan
+-------------
+
+``make layout`` draws the OTA with ``python -m layout`` from the sizing
+result that the schematic is written from, so the two hold the same devices.
+The cell is a stack of 20 rows of fingers, each over its own body tap, between
+two channels of vertical met3 trunks. Every source and drain column runs down
+on met1 to a horizontal met2 track of its net, and every gate strap up to a
+gate track. Each track is carried on met2 to its net's trunk, the left half
+of the signal path (inp, foldn, srcn, outn) to the left channel and the
+right half to the right channel, at the same distance from the rows. The
+vdd strap lies left of the left channel and the vss strap right of the
+right one, and the rail of each row runs out to its strap on met1.
+
+Figure 1 shows the floorplan, drawn from ``build/gds/ota.gds`` by
+``python -m layout.picture`` on commit e68ec8a. The cell measures
+63.440 × 87.915 µm, 5577.3 µm² (``ota.area_um2`` of ``signoff run`` on the
+same commit).
+
+.. figure:: figures/ota_floorplan.png
+   :width: 90 %
+
+   Figure 1. OTA floorplan (python -m layout.picture, commit e68ec8a)
+
+Table 13 lists the rows from the bottom up. Each island of fingers has a
+shorted dummy at both ends except the two diodes of one finger, which sit
+between the islands of their rows. Devices in one island share its dummies.
+
+.. list-table:: Table 13. Rows of the OTA layout, bottom up
+   :header-rows: 1
+   :widths: 16 12 44 28
+
+   * - Row
+     - Body
+     - Devices, arrangement
+     - Finger W × L (µm)
+   * - bias0, bias1
+     - vss
+     - XREF, XMIRRORTAIL, XMIRRORSOURCE and XMIRRORPCAS interdigitated over two rows, 66 fingers
+     - 1 × 1
+   * - replica
+     - vss
+     - XREPLICAFIXED, XREPLICACONTROL, XNCASDIODE, one finger each
+     - 4 × 8, 4 × 4, 1 × 8
+   * - sink
+     - vss
+     - XSINKN and XSINKP, N P P N
+     - 4 × 8
+   * - control
+     - vss
+     - XSINKCONTROLN and XSINKCONTROLP, N P P N
+     - 4 × 4
+   * - cascode
+     - vss
+     - XNCASN left, XNCASP right, three fingers each
+     - 4 × 2
+   * - pair0, pair1
+     - tail
+     - XPAIRN (A) and XPAIRP (B) as a cross-quad, ten fingers a side in each row, A B B A A B … in pair0 and the mirror order in pair1
+     - 4 × 0.75
+   * - tail0, tail1
+     - vdd
+     - XTAIL and XTAILDIODE interdigitated, 51 fingers
+     - 2 × 1
+   * - pcas
+     - vdd
+     - XPCASN left, XPCASDIODE, XPCASP right, 17 fingers each side
+     - 4 × 0.5, 1 × 0.75
+   * - source0 to source8
+     - vdd
+     - XSOURCEN and XSOURCEP with XREPLICAFEED, XNCASFEED and XSOURCEDIODE interdigitated over nine rows, 165 fingers
+     - 1 × 2
+
+The input pair sits in its own nwell on the tail net, between the nwell of
+the PMOS rows above and the NMOS rows below. ``python -m layout.checks.centroid``
+finds the pair's fingers by their gate nets and reads the centroid of each
+side at 32.120, 39.790 µm for inp and for inn, equal to the 5 nm grid, with
+a dummy at both ends of both rows. ``tests/test_ota_layout.py`` holds the
+drawn cell to that, and ``tests/test_centroid.py`` fails the check on small
+layouts that it draws with the order broken or a dummy left out.
+
+4.2 Wiring of the two halves
+----------------------------
+
+Where the two halves of a pair lie in separate islands of one row (the
+cascode and pcas rows), they share one met2 track that is cut in the middle,
+each half running out from its own end. Where the halves are interdigitated,
+they take two tracks, and rows alternate the order of the two. The two pair
+rows give inp the lower gate track in pair0 and inn the lower one in pair1.
+
+Table 14 gives the wiring capacitance of each net, the sum of every
+extracted capacitance that names it, from ``make wiring`` on commit e68ec8a
+(Magic's extraction by ``signoff extract``, read by ``python -m
+layout.wiring``). The sum over all nets, each capacitance counted once, is
+1316.6 fF, which is the ``ota.wiring_fF`` of ``signoff run``.
+
+.. list-table:: Table 14. Wiring capacitance of the two halves, extracted (commit e68ec8a)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Pair
+     - Left half (fF)
+     - Right half (fF)
+     - Difference (%)
+   * - outn, outp
+     - 26.77
+     - 25.68
+     - 4.1
+   * - inp, inn
+     - 37.53
+     - 37.97
+     - 1.2
+   * - foldn, foldp
+     - 76.05
+     - 67.91
+     - 10.7
+   * - srcn, srcp
+     - 150.11
+     - 147.85
+     - 1.5
+
+The outputs and the inputs meet the 5 % that ``make wiring`` holds them to,
+the outputs with 0.9 points to spare. The folding nodes differ by 10.7 %.
+They are not held to a bound. Their extra 8 fF on foldn is mostly coupling
+to cmref and vss, which the sink and control rows give foldn and foldp in
+unequal shares. The fold nodes set the non-dominant pole, which the ota_ac
+figures of Table 12 include.
+
+4.3 Sign-off of the cell
+------------------------
+
+``signoff run`` on commit e68ec8a finds no violation in the OTA on KLayout's
+and Magic's SKY130 decks, and its LVS matches 25 devices and 9 ports with
+their sizes. The extraction holds 420 devices, 46 of them shorted dummies, and
+1316.6 fF of wiring capacitance without resistors.
+
+
+5. Not run and limits
 =====================
 
-* Every figure here is taken on the schematic. The extracted cell waits for
-  the layout, and its rows stand in ``signoff/pending``.
+* The extraction holds wiring capacitance only, without wire resistance.
+  The ota_op testbench runs on the schematic only, so the saturation margins
+  of Section 3.4 are not taken on the extracted cell.
 * The SC-CMFB is sized but not built, and no integrator exists yet. The loop
   on ``cmfb`` in every testbench is an ideal bench element, so the SC-CMFB's
   own error, its switch charge and its loading of the outputs are not part of

@@ -50,7 +50,8 @@ probes name the schematic's instances. `make wiring` extracts the OTA and
 compares the wiring capacitance of outp with outn and of inp with inn, and
 fails where a pair differs by 5 % or more. Two more targets serve
 the datasheet and run outside CI: `make figures` redraws the plots of
-`doc/characterisation.rst` from the tables, and `make point-cost` times a
+`doc/characterisation.rst` from the tables and the OTA floorplan of
+`doc/ota.rst` from its GDS, and `make point-cost` times a
 batch corner against one ngspice process per bias point. CI runs `.ci/run`,
 which installs the Debian packages it needs, calls `make test` and prints the
 open items of `signoff/pending`.
