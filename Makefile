@@ -40,7 +40,7 @@ setup: $(BIN)/.installed
 # Flow steps
 # ==================================================================
 netlists: setup $(SIZE)
-	$(BIN)/icefloe netlist --cells $(CELLS) --sizing $(SIZE) --out build/netlist $(LEAVES) ota
+	$(BIN)/icefloe netlist --cells $(CELLS) --sizing $(SIZE) --out build/netlist $(LEAVES) ota cap_array cmfb cp_integrator
 
 layout: setup $(SIZE)
 	$(BIN)/python -m layout --cells $(CELLS) --sizing $(SIZE) --out build/gds $(LEAVES) ota

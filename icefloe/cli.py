@@ -13,16 +13,22 @@ from icefloe.cells import CellError, load_cells
 # Commands
 # ==================================================================
 def _netlist(args):
-    from icefloe import otacell
+    from icefloe import integratorcell, otacell
 
     kit, cells = load_cells(args.cells)
-    names = args.cell or sorted(cells) + ([otacell.CELL] if args.sizing else [])
-    texts = {}
+    sized = (otacell.CELL, *integratorcell.CELLS)
+    names = args.cell or sorted(cells) + (list(sized) if args.sizing else [])
+    texts, data = {}, None
     for name in names:
-        if name == otacell.CELL:
+        if name in sized:
             if not args.sizing:
-                raise CellError(f"{name}: the OTA is drawn from a sizing result, give --sizing")
-            texts[name] = netlist.render_ota(otacell.read_sizing(args.sizing), args.sizing)
+                raise CellError(f"{name}: the cell is drawn from a sizing result, give --sizing")
+            if data is None:
+                data = otacell.read_sizing(args.sizing)
+            if name == otacell.CELL:
+                texts[name] = netlist.render_ota(data, args.sizing)
+            else:
+                texts[name] = netlist.render_integrator(name, data, cells, args.sizing)
         elif name in cells:
             texts[name] = netlist.render(name, cells[name], kit)
         else:
@@ -135,7 +141,8 @@ def main(argv=None):
     sub = commands.add_parser("netlist", help="write the schematic netlists of the cells")
     sub.add_argument("cell", nargs="*", help="cells to write (default: all)")
     sub.add_argument("--cells", default="specs/cells.toml")
-    sub.add_argument("--sizing", default=None, help="sizing result that the OTA is drawn from")
+    sub.add_argument("--sizing", default=None,
+                     help="sizing result that the OTA and the block are drawn from")
     sub.add_argument("--out", default="build/netlist")
     sub.set_defaults(run=_netlist)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from icefloe import otacell
+from icefloe import integratorcell, otacell
 from icefloe.cells import CellError, check_cell, end_dummy_nets
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -44,6 +44,16 @@ def render_ota(data, sizing):
     return template.render(cell=otacell.CELL, ports=otacell.PORTS, groups=otacell.GROUPS,
                            rows=otacell.instances(devices), generator=GENERATOR,
                            template=f"icefloe/templates/{name}", sizing=sizing)
+
+
+def render_integrator(cell, data, cells, sizing):
+    """Return one cell of the CP integrator's schematic from a sizing result."""
+    found = integratorcell.context(cell, data, cells)
+    name = f"{cell}.sp.j2"
+    template = _environment.get_template(name)
+    return template.render(cell=cell, ports=found["ports"], groups=found["groups"],
+                           generator=GENERATOR, template=f"icefloe/templates/{name}",
+                           sizing=sizing)
 
 
 def write_text(text, path):

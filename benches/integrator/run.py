@@ -1,0 +1,321 @@
+# ------------------------------------------------------------------
+# run.py  clocked testbenches of the CP integrator
+# ------------------------------------------------------------------
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import jinja2
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from icefloe import clocked                       # noqa: E402
+from icefloe.clocked import BenchError            # noqa: E402
+from icefloe.spec import load_spec                # noqa: E402
+
+HERE          = Path(__file__).resolve().parent
+SIZING        = ROOT / "build" / "size" / "cp_integrator.json"
+SPEC          = ROOT / "specs" / "cp_integrator.toml"
+LOAD          = HERE / "next_stage.sp"
+RUN_LIMIT     = 600                   # s, one ngspice run
+STEP_LIMIT    = 20e-9                 # s, largest time step
+CM_STEP_LIMIT = 5e-9                  # s, largest time step of the common-mode step
+LATE          = 100e-9                # s, after the normal end of phase 1, a recorded point
+TURN_RAMP     = 0.5e-9                # s, reference turn-over in phase 2
+SUPPLY_CYCLES = 4                     # cycles of normal operation averaged
+KICK_CHARGE   = 15e-15                # C, into each output
+KICK_DELAY    = 1e-9                  # s, after phase 1 rises, 50 % points
+KICK_WIDTH    = 1e-9                  # s
+KICK_EDGE     = 0.1e-9                # s, 0 to 100 %
+KICK_READ     = 1e-9                  # s, kick read after the pulse
+DECAY_START   = 5e-9                  # s, first decay point after the pulse
+DECAY_SPAN    = 30e-9                 # s, second decay point after the first
+
+_templates = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE),
+                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+# ==================================================================
+# Set-up
+# ==================================================================
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def simulate(deck_text, folder, name):
+    """Run one deck in ngspice batch mode and return its output."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=RUN_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {RUN_LIMIT} s") from None
+    output = done.stdout + done.stderr
+    (Path(folder) / f"{name}.out").write_text(output)
+    if done.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {done.returncode}")
+    for marker in ("Error", "error:", "doAnalyses", "Timestep too small"):
+        if marker in output:
+            raise BenchError(f"{name}: ngspice reported '{marker}'")
+    return output
+
+
+# ==================================================================
+# Settling
+# ==================================================================
+def settling_run(env, spec, sizing, case):
+    period = 1.0 / spec.sampling_rate
+    ports = sizing["ports"]
+    cycles = sizing["common_mode"]["settle_in_cycles"] + 1
+    hold = clocked.HOLD_PERIODS * period
+    point = clocked.predicted(sizing, spec, env["SIGNOFF_CORNER"], case.input_cm)
+    vref_cm = ports["vref_cm"]
+    zero, step = case.zero_input(spec), case.step_input(spec)
+    last = clocked.phase_intervals(cycles, period)["phi2"][cycles - 1][0]
+    t_held = clocked.end_of_phase1(cycles, period, hold)
+    text = _templates.get_template("settling.sp.j2").render(
+        case=case, corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+        netlist=env["SIGNOFF_NETLIST"], load=LOAD, ibias=ports["ibias_ua"] * 1e-6,
+        vcmi=ports["vcmi"], vcmo=sizing["common_mode"]["vcmo"],
+        vrefp=vref_cm + case.sign * spec.reference, vrefn=vref_cm - case.sign * spec.reference,
+        vinp=(case.input_cm + zero / 2.0, case.input_cm + step / 2.0),
+        vinn=(case.input_cm - zero / 2.0, case.input_cm - step / 2.0),
+        t_step=last - clocked.NON_OVERLAP - clocked.EDGE - 0.25e-9,
+        clocks=clocked.clock_sources(cycles, period, float(env["SIGNOFF_VDD"]), hold),
+        ic={"vx": point.vx, "cmfb": point.cmfb, "vocm": point.vocm,
+            "outp": point.vocm + case.start / 2.0, "outn": point.vocm - case.start / 2.0},
+        t_start=clocked.end_of_phase1(cycles, period, cycle=cycles - 2),
+        t_normal=clocked.end_of_phase1(cycles, period),
+        t_late=clocked.end_of_phase1(cycles, period) + LATE, t_held=t_held, t_stop=t_held + 2e-9,
+        t_max=STEP_LIMIT)
+    output = simulate(text, env["SIGNOFF_DIR"], case.name)
+    values = clocked.figures(output, ("out_start", "out_normal", "out_late", "out_held",
+                                      "vx_end", "vocm_end"))
+    return values, clocked.loop_check(point, values["vx_end"], values["vocm_end"])
+
+
+def hold_time(spec):
+    return clocked.HOLD_PERIODS / spec.sampling_rate
+
+
+def settling(env):
+    spec = load_spec(SPEC)
+    sizing = clocked.read_sizing(SIZING)
+    cases = clocked.settling_cases(spec)
+    errors, open_loops = {}, []
+    for case in cases:
+        values, misses = settling_run(env, spec, sizing, case)
+        print(f"{case.name}_vx_v = {values['vx_end']:.6g}")
+        print(f"{case.name}_vocm_v = {values['vocm_end']:.6g}")
+        if misses:
+            open_loops += [f"{case.name}: {miss}" for miss in misses]
+            continue
+        error = clocked.settling_error(values["out_normal"], values["out_held"],
+                                       values["out_start"])
+        errors[case.name] = error
+        print(f"{case.name}_step_mv = {(values['out_held'] - values['out_start']) * 1e3:.6g}")
+        print(f"{case.name}_error_pct = {error:.6g}")
+
+        # what the held output still does after the loop has settled
+        late = clocked.settling_error(values["out_normal"], values["out_late"],
+                                      values["out_start"])
+        drift = (values["out_held"] - values["out_late"]) / (hold_time(spec) - LATE)
+        print(f"{case.name}_late_pct = {late:.6g}")
+        print(f"{case.name}_drift_uv_per_us = {drift:.6g}")
+    if open_loops:
+        for line in open_loops:
+            print(f"loop open: {line}")
+        return
+    worst, value = clocked.worst_case(errors, [case.name for case in cases])
+    print(f"worst case: {worst}")
+    print(f"error_pct = {value:.6g}")
+
+
+# ==================================================================
+# Supply
+# ==================================================================
+def pwl_text(points):
+    return " ".join(f"{time * 1e9:.4f}n {value:.6g}" for time, value in points)
+
+
+def end_name(input_cm):
+    return f"cm{round(input_cm * 100):03d}"
+
+
+def turned_reference(spec, vref_cm, cycles, period):
+    """vrefp and vrefn with the sign +1 in the first cycle and turned over in the
+    middle of every later phase 2."""
+    phase2 = clocked.phase_intervals(cycles, period)["phi2"]
+    plus = [(0.0, vref_cm + spec.reference)]
+    minus = [(0.0, vref_cm - spec.reference)]
+    for cycle in range(1, cycles):
+        sign = 1 if cycle % 2 == 0 else -1
+        middle = sum(phase2[cycle]) / 2.0
+        for points, side in ((plus, 1), (minus, -1)):
+            points.append((middle, points[-1][1]))
+            points.append((middle + TURN_RAMP, vref_cm + side * sign * spec.reference))
+    return plus, minus
+
+
+def supply_run(env, spec, sizing, input_cm):
+    period = 1.0 / spec.sampling_rate
+    ports = sizing["ports"]
+    settle = sizing["common_mode"]["settle_in_cycles"]
+    cycles = settle + SUPPLY_CYCLES
+    point = clocked.predicted(sizing, spec, env["SIGNOFF_CORNER"], input_cm)
+    vrefp, vrefn = turned_reference(spec, ports["vref_cm"], cycles, period)
+    t_end = clocked.end_of_phase1(cycles, period)
+
+    # The first cycle steps the output down by coefficient times reference and the
+    # next one back up, so the output starts half a step above zero.
+    start = spec.coefficient * spec.reference / 2.0
+    text = _templates.get_template("supply.sp.j2").render(
+        name=end_name(input_cm), corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+        netlist=env["SIGNOFF_NETLIST"], load=LOAD, ibias=ports["ibias_ua"] * 1e-6,
+        vcmi=ports["vcmi"], vcmo=sizing["common_mode"]["vcmo"], input_cm=input_cm,
+        vrefp=pwl_text(vrefp), vrefn=pwl_text(vrefn),
+        clocks=clocked.clock_sources(cycles, period, float(env["SIGNOFF_VDD"])),
+        ic={"vx": point.vx, "cmfb": point.cmfb, "vocm": point.vocm,
+            "outp": point.vocm + start / 2.0, "outn": point.vocm - start / 2.0},
+        t_from=clocked.end_of_phase1(cycles, period, cycle=settle - 1), t_end=t_end,
+        t_stop=t_end + 2e-9, t_max=STEP_LIMIT)
+    output = simulate(text, env["SIGNOFF_DIR"], f"supply_{end_name(input_cm)}")
+    values = clocked.figures(output, ("supply_ua", "out_end", "vx_end", "vocm_end"))
+    return values, clocked.loop_check(point, values["vx_end"], values["vocm_end"])
+
+
+def supply(env):
+    spec = load_spec(SPEC)
+    sizing = clocked.read_sizing(SIZING)
+    names = [end_name(input_cm) for input_cm in clocked.input_ends(spec)]
+    currents, open_loops = {}, []
+    for name, input_cm in zip(names, clocked.input_ends(spec)):
+        values, misses = supply_run(env, spec, sizing, input_cm)
+        print(f"{name}_vx_v = {values['vx_end']:.6g}")
+        print(f"{name}_vocm_v = {values['vocm_end']:.6g}")
+        if misses:
+            open_loops += [f"{name}: {miss}" for miss in misses]
+            continue
+        currents[name] = values["supply_ua"]
+        print(f"{name}_supply_ua = {values['supply_ua']:.6g}")
+    if open_loops:
+        for line in open_loops:
+            print(f"loop open: {line}")
+        return
+    greater, value = clocked.greatest(currents, names)
+    print(f"greater end: {greater}")
+    print(f"ota_ua = {value:.6g}")
+
+
+# ==================================================================
+# Common-mode step
+# ==================================================================
+def kick_points(rise, charge, times):
+    """Current pulse of a charge from KICK_DELAY after rise, zero at every given time."""
+    start = rise + KICK_DELAY
+    end = start + KICK_WIDTH
+    level = charge / KICK_WIDTH
+    points = [(0.0, 0.0), (start - KICK_EDGE / 2.0, 0.0), (start + KICK_EDGE / 2.0, level),
+              (end - KICK_EDGE / 2.0, level), (end + KICK_EDGE / 2.0, 0.0)]
+    points += [(time, 0.0) for time in sorted(times)]
+    return points
+
+
+# Take the 5 ns step here, at some 20 % more time: at 20 ns the residual of
+# 15 uV at tt came out 6 uV low, where runs at 5 ns and at reltol 1e-6 agree
+# to 0.2 uV.
+def cm_step_run(env, spec, sizing, input_cm, charge, label):
+    period = 1.0 / spec.sampling_rate
+    ports = sizing["ports"]
+    cycles = sizing["common_mode"]["settle_in_cycles"] + 1
+    point = clocked.predicted(sizing, spec, env["SIGNOFF_CORNER"], input_cm)
+    case = clocked.Case(f"{end_name(input_cm)}_{label}", input_cm, 1, 0.0)
+    vref_cm, zero = ports["vref_cm"], case.zero_input(spec)
+    rise = clocked.phase_intervals(cycles, period)["phi1"][cycles - 1][0]
+    pulse_end = rise + KICK_DELAY + KICK_WIDTH
+    times = {"t_kick": pulse_end + KICK_READ, "t_first": pulse_end + DECAY_START,
+             "t_second": pulse_end + DECAY_START + DECAY_SPAN,
+             "t_end": clocked.end_of_phase1(cycles, period)}
+    text = _templates.get_template("cm_step.sp.j2").render(
+        name=case.name, charge=charge, corner=env["SIGNOFF_CORNER"],
+        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], load=LOAD,
+        ibias=ports["ibias_ua"] * 1e-6, vcmi=ports["vcmi"],
+        vcmo=sizing["common_mode"]["vcmo"],
+        vrefp=vref_cm + case.reference(spec), vrefn=vref_cm - case.reference(spec),
+        vinp=input_cm + zero / 2.0, vinn=input_cm - zero / 2.0,
+        kick=pwl_text(kick_points(rise, charge, times.values())),
+        clocks=clocked.clock_sources(cycles, period, float(env["SIGNOFF_VDD"])),
+        ic={"vx": point.vx, "cmfb": point.cmfb, "vocm": point.vocm},
+        t_stop=times["t_end"] + 2e-9, t_max=CM_STEP_LIMIT, **times)
+    output = simulate(text, env["SIGNOFF_DIR"], case.name)
+    values = clocked.figures(output, ("vocm_kick", "vocm_first", "vocm_second", "vocm_end",
+                                      "vx_end"))
+    return case.name, values, clocked.loop_check(point, values["vx_end"], values["vocm_end"])
+
+
+def cm_step(env):
+    spec = load_spec(SPEC)
+    sizing = clocked.read_sizing(SIZING)
+    runs, open_loops = [], []
+    for charge, label in ((0.0, "plain"), (KICK_CHARGE, "kick")):
+        name, values, misses = cm_step_run(env, spec, sizing, spec.input_cm_min, charge,
+                                           label)
+        print(f"{name}_vx_v = {values['vx_end']:.6g}")
+        print(f"{name}_vocm_v = {values['vocm_end']:.6g}")
+        open_loops += [f"{name}: {miss}" for miss in misses]
+        runs.append(values)
+    if open_loops:
+        for line in open_loops:
+            print(f"loop open: {line}")
+        return
+
+    # kick and its decay
+    plain, kicked = runs
+    kick, residual, first, second = (kicked[name] - plain[name] for name in
+                                     ("vocm_kick", "vocm_end", "vocm_first", "vocm_second"))
+    if abs(kick) < 1e-6:
+        raise BenchError(f"kick of {kick * 1e3:.4g} mV is too small to judge")
+    print(f"kick_mv = {kick * 1e3:.6g}")
+    print(f"residual_pct = {100.0 * residual / kick:.6g}")
+    try:
+        print(f"tau_ns = {clocked.decay_time(first, second, DECAY_SPAN) * 1e9:.6g}")
+    except BenchError as err:
+        print(f"no tau_ns: {err}")
+
+    # sizing's prediction
+    predicted = sizing["common_mode"]["corners"][env["SIGNOFF_CORNER"]]
+    print(f"predicted_tau_ns = {predicted['cm_tau_ns']:.6g}")
+    print(f"predicted_residual_pct = "
+          f"{100.0 * predicted['residual_mv'] / predicted['kick_mv']:.6g}")
+
+
+# ==================================================================
+# Command line
+# ==================================================================
+BENCHES = {"settling": settling, "supply": supply, "cm_step": cm_step}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/integrator/run.py")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](environment())
+    except (BenchError, OSError, KeyError) as err:
+        print(f"{args.bench}: error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

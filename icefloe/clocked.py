@@ -1,0 +1,290 @@
+# ------------------------------------------------------------------
+# clocked.py  clocks, cases and figures of the integrator benches
+# ------------------------------------------------------------------
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from icefloe.sizing.method import NON_OVERLAP
+
+ADVANCE = 1e-9          # advanced phases open this much before their phase
+EDGE    = 0.2e-9        # clock rise and fall time, 0 to 100 %
+HOLD_PERIODS = 20       # phase 1 of the reference run is held this long
+LEAD    = NON_OVERLAP + EDGE
+CHECK_SIGMAS = 4.0      # loop check: predicted sigma of the common-mode error
+CHECK_FLOOR  = 2e-3     # loop check: and this much more, V
+DECAY_FLOOR  = 0.01     # decay: least second difference, share of the first
+
+PHASES = ("phi1", "phi1a", "phi2", "phi2a")
+
+
+class BenchError(ValueError):
+    pass
+
+
+# ==================================================================
+# Clocks
+# ==================================================================
+def phase_intervals(cycles, period, hold=0.0):
+    """High intervals (50 % points) of every phase; each cycle samples in phase 2
+    and integrates in phase 1. A hold stretches the last phase 1 to that length.
+
+    The schedule starts one gap early, so that phase 2 is already high at the
+    operating point and every sampling plate has a DC path there.
+    """
+    if cycles < 1:
+        raise BenchError(f"clock: {cycles} cycles, needs at least one")
+    half = period / 2.0
+    intervals = {name: [] for name in PHASES}
+    for cycle in range(cycles):
+        start = cycle * period - LEAD
+        two = (start + NON_OVERLAP, start + half - NON_OVERLAP)
+        one_end = start + period - NON_OVERLAP
+        if hold and cycle == cycles - 1:
+            one_end = start + half + NON_OVERLAP + hold
+        one = (start + half + NON_OVERLAP, one_end)
+        intervals["phi2"].append(two)
+        intervals["phi2a"].append((two[0], two[1] - ADVANCE))
+        intervals["phi1"].append(one)
+        intervals["phi1a"].append((one[0], one[1] - ADVANCE))
+    return intervals
+
+
+def pwl_points(intervals, high):
+    """(time, volts) of a 0-to-high pulse train, each edge centred on its 50 % point."""
+    first = intervals[0][0] - EDGE / 2.0
+    points = [(0.0, high if first <= 0.0 else 0.0)]
+    for rise, fall in intervals:
+        for centre, before, after in ((rise, 0.0, high), (fall, high, 0.0)):
+            for time, value in ((centre - EDGE / 2.0, before), (centre + EDGE / 2.0, after)):
+                if time > points[-1][0]:
+                    points.append((time, value))
+    return points
+
+
+def end_of_phase1(cycles, period, hold=0.0, cycle=None):
+    """Time just before the advanced phase 1 of a cycle opens (the last by default)."""
+    intervals = phase_intervals(cycles, period, hold)["phi1a"]
+    return intervals[cycles - 1 if cycle is None else cycle][1] - EDGE
+
+
+def clock_sources(cycles, period, high, hold=0.0):
+    """PWL sources of the four phases and their complements."""
+    lines = []
+    for name, intervals in phase_intervals(cycles, period, hold).items():
+        for suffix, invert in (("", False), ("b", True)):
+            points = pwl_points(intervals, high)
+            if invert:
+                points = [(time, high - value) for time, value in points]
+            text = " ".join(f"{time * 1e9:.4f}n {value:.4g}" for time, value in points)
+            lines.append(f"V{name}{suffix} {name}{suffix} 0 pwl({text})")
+    return "\n".join(lines) + "\n"
+
+
+def read_pwl(text):
+    """Points of every PWL source in a deck, by node name."""
+    found = {}
+    for match in re.finditer(r"^V\w+ (\w+) 0 pwl\(([^)]*)\)", text, flags=re.MULTILINE):
+        values = match.group(2).split()
+        if len(values) % 2:
+            raise BenchError(f"source of {match.group(1)}: odd count of PWL values")
+        points = []
+        for time, value in zip(values[::2], values[1::2]):
+            points.append((_number(time), float(value)))
+        found[match.group(1)] = points
+    return found
+
+
+def crossings(points, level):
+    """Times where a PWL waveform crosses a level, with +1 rising or -1 falling."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            time = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            found.append((time, 1 if v1 > v0 else -1))
+    return found
+
+
+def _number(text):
+    scale = {"n": 1e-9, "u": 1e-6, "p": 1e-12, "m": 1e-3}
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+# ==================================================================
+# Sizing values
+# ==================================================================
+@dataclass
+class Predicted:
+    vx:     float
+    vocm:   float
+    cmfb:   float
+    sigma:  float
+
+    @property
+    def tolerance(self):
+        return CHECK_SIGMAS * self.sigma + CHECK_FLOOR
+
+
+def read_sizing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no sizing result")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        raise BenchError(f"{path}: not valid JSON ({err})") from err
+
+
+def _key(data, *keys):
+    value = data
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise BenchError(f"sizing result: no {'.'.join(keys)}")
+        value = value[key]
+    return value
+
+
+def input_ends(spec):
+    return (spec.input_cm_min, spec.input_cm_max)
+
+
+def predicted(sizing, spec, corner, input_cm):
+    """V_X, output common mode and control node that the sizing predicts."""
+    ports = _key(sizing, "ports")
+    vx = _key(ports, "vref_cm") + 2.0 * (_key(ports, "vcmi") - input_cm)
+    vcmo = _key(sizing, "common_mode", "vcmo")
+    points = [point for point in _key(sizing, "common_mode", "points")
+              if point.get("condition") == corner]
+    if not points:
+        raise BenchError(f"sizing result: no common-mode point at {corner}")
+    point = min(points, key=lambda row: abs(row["vx"] - vx))
+    if abs(point["vx"] - vx) > 1e-6:
+        raise BenchError(f"sizing result: no common-mode point at {corner} and V_X {vx:.3f} V")
+    return Predicted(vx=vx, vocm=vcmo + point["error_mv"] * 1e-3, cmfb=point["cmfb"],
+                     sigma=point["sigma_mv"] * 1e-3)
+
+
+def loop_check(prediction, vx, vocm):
+    """Reasons the run did not reach its predicted point; empty when it did."""
+    misses = []
+    for name, value, target in (("V_X", vx, prediction.vx),
+                                ("output common mode", vocm, prediction.vocm)):
+        if not math.isfinite(value):
+            misses.append(f"{name} is not a number")
+        elif abs(value - target) > prediction.tolerance:
+            misses.append(f"{name} {value:.4f} V misses {target:.4f} V by "
+                          f"{abs(value - target) * 1e3:.1f} mV (allowed "
+                          f"{prediction.tolerance * 1e3:.1f} mV)")
+    return misses
+
+
+# ==================================================================
+# Settling cases
+# ==================================================================
+@dataclass
+class Case:
+    name:      str
+    input_cm:  float
+    sign:      int          # reference sign: +1 drives vrefp high
+    start:     float        # differential output at the start of the step, V
+
+    def reference(self, spec):
+        return self.sign * spec.reference
+
+    def zero_input(self, spec):
+        """Differential input that moves no charge against this reference."""
+        return self.reference(spec)
+
+    def step_input(self, spec):
+        return self.reference(spec) - self.sign * spec.largest_step
+
+    def step(self, spec):
+        return -self.sign * spec.coefficient * spec.largest_step
+
+
+def settling_cases(spec):
+    """Both input common-mode ends, both reference signs, and the output starting at
+    zero, at the swing end that the step leaves and where it ends at the other."""
+    cases = []
+    swing = spec.output_swing
+    for input_cm in input_ends(spec):
+        for sign in (1, -1):
+            step = -sign * spec.coefficient * spec.largest_step
+            starts = (("zero", 0.0),
+                      ("from_end", math.copysign(swing, -step)),
+                      ("to_end", math.copysign(swing, step) - step))
+            for label, start in starts:
+                ref = "pos" if sign > 0 else "neg"
+                cases.append(Case(f"cm{round(input_cm * 100):03d}_{ref}_{label}", input_cm,
+                                  sign, start))
+    return cases
+
+
+def worst_case(values, names):
+    """Name and value of the greatest error; every case must have a value."""
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise BenchError(f"no number for {', '.join(bad)}")
+    name = max(names, key=lambda item: (values[item], item))
+    return name, values[name]
+
+
+def greatest(values, names):
+    """Name and value of the greatest figure; every name must have a value."""
+    return worst_case(values, names)
+
+
+def settling_error(normal, held, start):
+    """Settling error in % of the step, from the end values of both runs."""
+    step = held - start
+    if abs(step) < 1e-6:
+        raise BenchError(f"step of {step * 1e3:.3f} mV is too small to judge")
+    return 100.0 * abs(normal - held) / abs(step)
+
+
+# ==================================================================
+# Common-mode step
+# ==================================================================
+def decay_time(first, second, span):
+    """Time constant of an exponential that falls from first to second in span."""
+    if not (math.isfinite(first) and math.isfinite(second)):
+        raise BenchError("decay: a difference is not a number")
+    if first * second <= 0.0:
+        raise BenchError(f"decay: {first * 1e3:.4g} mV and {second * 1e3:.4g} mV "
+                         "do not have the same sign")
+    if abs(second) <= DECAY_FLOOR * abs(first):
+        raise BenchError(f"decay: {second * 1e3:.4g} mV is not above "
+                         f"{DECAY_FLOOR:.0%} of {first * 1e3:.4g} mV")
+    if abs(second) >= abs(first):
+        raise BenchError(f"decay: {first * 1e3:.4g} mV does not fall, "
+                         f"{second * 1e3:.4g} mV after {span * 1e9:.4g} ns")
+    return span / math.log(first / second)
+
+
+# ==================================================================
+# ngspice output
+# ==================================================================
+FIGURE = re.compile(r"^(\w+) = (\S+)$", flags=re.MULTILINE)
+
+
+def figures(text, names):
+    """Values printed as 'name = number'; every name must be there exactly once."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name in found:
+            raise BenchError(f"{name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{name} = {value}: not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"not printed: {', '.join(missing)}")
+    return found

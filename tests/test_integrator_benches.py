@@ -1,0 +1,121 @@
+# ------------------------------------------------------------------
+# test_integrator_benches.py  clocked integrator benches and their figures
+# ------------------------------------------------------------------
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from icefloe import clocked
+from icefloe.clocked import BenchError
+from icefloe.spec import load_spec
+from test_ota_benches import simulate
+
+ROOT = Path(__file__).parents[1]
+SIZING = ROOT / "build" / "size" / "cp_integrator.json"
+BLOCK = ROOT / "build" / "netlist" / "cp_integrator.spice"
+SPEC = ROOT / "specs" / "cp_integrator.toml"
+RUN = ROOT / "benches" / "integrator" / "run.py"
+
+
+def _run_module():
+    loader = importlib.util.spec_from_file_location("integrator_run", RUN)
+    module = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(module)
+    return module
+
+
+def _block_figures(bench):
+    assert BLOCK.is_file(), f"{BLOCK} is missing: make netlists builds it"
+    return simulate(bench, "--corner", "tt")["tt"]
+
+
+@pytest.fixture(scope="module")
+def supply_tt():
+    return _block_figures("supply")
+
+
+@pytest.fixture(scope="module")
+def cm_step_tt():
+    return _block_figures("cm_step")
+
+
+@pytest.fixture(scope="module")
+def dc_gain_tt():
+    return simulate("dc_gain", "--corner", "tt")["tt"]
+
+
+# ==================================================================
+# Figure functions
+# ==================================================================
+def test_greatest_in_both_orders():
+    names = ["cm020", "cm030"]
+    assert clocked.greatest({"cm020": 54.8, "cm030": 54.9}, names) == ("cm030", 54.9)
+    assert clocked.greatest({"cm020": 54.9, "cm030": 54.8}, names) == ("cm020", 54.9)
+    assert clocked.greatest({"cm020": 54.8, "cm030": 54.9}, names[::-1]) == ("cm030", 54.9)
+
+
+def test_greatest_needs_every_name():
+    with pytest.raises(BenchError, match="cm030"):
+        clocked.greatest({"cm020": 54.8}, ["cm020", "cm030"])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_decay_time_of_an_exponential(sign):
+    tau, span = 24e-9, 30e-9
+    first = sign * 11e-3 * math.exp(-5e-9 / tau)
+    second = first * math.exp(-span / tau)
+    assert clocked.decay_time(first, second, span) == pytest.approx(tau, rel=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [
+    (11e-3, -3e-3),         # sign change
+    (11e-3, 0.0),
+    (11e-3, 0.1e-3),        # below 1 % of the first
+    (11e-3, 12e-3),         # no decay
+])
+def test_decay_time_refuses(first, second):
+    with pytest.raises(BenchError, match="decay"):
+        clocked.decay_time(first, second, 30e-9)
+
+
+# ==================================================================
+# Reference drive of the supply bench
+# ==================================================================
+def test_reference_turns_over_outside_phase_1():
+    run = _run_module()
+    spec = load_spec(SPEC)
+    period, cycles, vref_cm = 1.0 / spec.sampling_rate, 11, 0.25
+    plus, minus = run.turned_reference(spec, vref_cm, cycles, period)
+    phase1 = clocked.phase_intervals(cycles, period)["phi1"]
+    margin = clocked.EDGE / 2.0
+
+    # no change while phase 1 is high
+    for points in (plus, minus):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if v0 != v1:
+                assert all(t1 < rise - margin or t0 > fall + margin
+                           for rise, fall in phase1), (t0, t1)
+
+    # sign +1, -1, +1, ... in phase 1
+    for cycle, (rise, fall) in enumerate(phase1):
+        sign = 1 if cycle % 2 == 0 else -1
+        for points, side in ((plus, 1), (minus, -1)):
+            for time in (rise, fall):
+                value = next(v for t, v in reversed(points) if t <= time)
+                assert value == pytest.approx(vref_cm + side * sign * spec.reference)
+
+
+# ==================================================================
+# Cross-checks at tt
+# ==================================================================
+def test_supply_against_dc_gain_at_tt(supply_tt, dc_gain_tt):
+    assert supply_tt["ota_ua"] == pytest.approx(dc_gain_tt["supply_ua"], rel=0.05)
+
+
+def test_cm_step_tau_against_sizing_at_tt(cm_step_tt):
+    predicted = json.loads(SIZING.read_text())["common_mode"]["corners"]["tt"]["cm_tau_ns"]
+    assert cm_step_tt["predicted_tau_ns"] == pytest.approx(predicted, rel=1e-4)
+    assert predicted / 1.5 <= cm_step_tt["tau_ns"] <= predicted * 1.5, cm_step_tt

@@ -11,7 +11,10 @@ written from the sizing result with its dc_gain, offset, ota_ac and ota_op
 testbenches, the laygo2 technology for SKY130 and three drawn cells, the
 transmission gate `tgate`, the MIM unit capacitor `mim_unit` and the OTA,
 each through DRC, LVS and extraction. The OTA's dc_gain and offset_sigma
-rows are held to its extracted netlist at the five corners.
+rows are held to its extracted netlist at the five corners. The schematic
+of the whole CP integrator, with its SC-CMFB cell and capacitor array, is
+written from the same result, and its clocked settling, supply and cm_step
+testbenches run on it at the five corners.
 
 The sizing core is the package `icefloe/sizing`, with one module for each
 section of the method. The OTA has the ports
@@ -40,13 +43,18 @@ code change. `make size` sizes the integrator, prints the sizing report and
 writes it to `design/cp_integrator.sizing.md`, which is committed and which a
 test holds equal to a fresh sizing. `.venv/bin/icefloe table1` recomputes
 Table I of the charge-pump paper and prints the paper's values beside it.
-`make netlists` writes the schematics of the leaf cells and of the OTA,
-whose sizes `icefloe netlist --sizing build/size/cp_integrator.json` takes
+`make netlists` writes the schematics of the leaf cells, the OTA and the
+integrator (`cap_array`, `cmfb` and the block `cp_integrator`), whose sizes
+and unit counts `icefloe netlist --sizing build/size/cp_integrator.json` takes
 from the sizing result, and `make layout` draws the leaf cells and the OTA
 from the same result. `signoff sim signoff/cp_integrator.toml BENCH` runs
 one bench (dc_gain, offset or ota_ac) on the extracted OTA while designing,
 and `--schematic` runs it on the schematic, which ota_op needs because its
-probes name the schematic's instances. `make wiring` extracts the OTA and
+probes name the schematic's instances. The integrator's benches settling,
+supply and cm_step are signoff command benches, `benches/integrator/run.py`,
+which write one ngspice deck a case from the templates beside it, with the
+clocks of `icefloe/clocked.py` and the next-stage load of
+`benches/integrator/next_stage.sp`. `make wiring` extracts the OTA and
 compares the wiring capacitance of outp with outn and of inp with inn, and
 fails where a pair differs by 5 % or more. Two more targets serve
 the datasheet and run outside CI: `make figures` redraws the plots of
