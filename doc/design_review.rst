@@ -37,9 +37,13 @@ The following parts are built in this release:
   switches and the predicted output common-mode error (see the datasheet of
   the sizing).
 
-The OTA layout, the capacitor array, the SC-CMFB cell, the block layout, the
-integrator benches, the other planted faults and the hand-over views are not
-built yet. A test or run that belongs to one of them is marked "planned".
+This release adds the OTA layout with its extracted rows, the schematic of
+the whole integrator with its SC-CMFB cell and capacitor array, and its
+settling, supply and cm_step testbenches (see the datasheets of the OTA and
+of the integrator). The layouts of the capacitor array, the SC-CMFB cell and
+the block, the coefficient and noise testbenches, the other planted faults
+and the hand-over views are not built yet. A test or run that belongs to one
+of them is marked "planned".
 
 
 1. Findings
@@ -191,7 +195,8 @@ release.
      - in place
    * - DR-1
      - settling and coefficient rows at sf_1v62_m40c
-     - planned
+     - settling in place on the schematic, 0.0958 % against 0.05 % (pending
+       row cp_integrator:spec:settling_error/schematic); coefficient planned
    * - DR-1
      - slow-and-cold crossing run (ss, 1.62 V, −40 °C) outside CI
      - planned
@@ -220,7 +225,7 @@ release.
      - in place on the schematic
    * - DR-2
      - V_X printed at the end of each integrator bench
-     - planned
+     - in place on the schematic (settling, supply, cm_step)
    * - DR-3
      - coefficient row, 40 samples at five corners
      - planned
@@ -248,9 +253,9 @@ release.
      - noise row
      - planned
    * - DR-6
-     - offset row, 40 samples at five corners (offset_sigma/schematic,
-       1.58 to 1.62 mV)
-     - in place on the schematic; extracted cell planned
+     - offset row, 40 samples at five corners (offset_sigma on the extracted
+       OTA, 1.49 to 1.52 mV; schematic 1.58 to 1.62 mV)
+     - in place
    * - DR-6
      - offset σ as a sizing constraint at every corner, with the controlled
        sink parts counted, 1.49 mV predicted at worst (``make size``)
@@ -261,7 +266,8 @@ release.
      - in place on the schematic
    * - DR-7
      - settling row at five corners
-     - planned
+     - in place on the schematic, met at tt and ss_1v62_125c and missed at
+       the other three (pending row cp_integrator:spec:settling_error/schematic)
    * - DR-7
      - sizing tests that C_L holds every output part and that N' starts from
        Vov/β (``test_load_counts_every_part``,
@@ -269,7 +275,8 @@ release.
      - in place
    * - DR-7
      - predicted beside extracted settling error in the datasheet
-     - planned
+     - schematic beside the prediction in the integrator datasheet; extracted
+       block planned
    * - DR-8
      - device tables at 125 °C, with gm/ID read at a fixed ID/W (pfet_01v8 at
        100 nA/µm and L = 1 µm gives 13.9 S/A at 125 °C against 16.9 S/A at
@@ -408,7 +415,8 @@ release.
    * - C-1
      - settling, coefficient, supply and noise benches at both input
        common-mode ends from their equilibrium V_X
-     - planned (pending row release:case:fixed_reference_cm)
+     - settling and supply in place on the schematic; coefficient and noise
+       planned (pending row release:case:fixed_reference_cm)
    * - C-2
      - noise bench with the held operating point and its consistency test
      - planned (pending row release:case:noise_operating_point)
@@ -418,7 +426,7 @@ release.
      - in place
    * - C-3
      - settling bench at both full-scale reference values
-     - planned (pending row release:case:full_scale_reference)
+     - in place on the schematic
    * - C-4
      - dc_gain at zero and at both ends of the ±0.3 V swing, least of six
        points (dc_gain/schematic, 66.38 dB least at fs_1v98_125c)
@@ -430,7 +438,7 @@ release.
      - in place
    * - C-4
      - settling ending at each swing end with the switched next-stage load
-     - planned (pending row release:case:output_swing)
+     - in place on the schematic
    * - R2-1
      - headroom solve of V_ref,cm and vcmi (0.250 V and 0.175 V in the
        sizing report, V_X from 0.200 V to 0.000 V)
@@ -462,7 +470,7 @@ release.
      - in place
    * - R2-3
      - settling bench with the switched next-stage load
-     - planned (pending row release:case:output_swing)
+     - in place on the schematic
 
 The solve puts V_X,max at 0.20 V rather than the 0.15 V that the plan
 estimated. The OTA input range in the tolerance box at 1.62 V reaches
@@ -628,11 +636,14 @@ sizing and of the OTA).
        ``test_control_node_gates_against_sizing_at_tt``)
      - in place on the schematic
    * - R3-1
-     - cm_step bench on the integrator at five corners, recorded
-     - planned
+     - cm_step bench on the integrator at five corners, recorded (τ of 20.3
+       to 30.7 ns, 0.79 to 0.83 of the prediction,
+       ``test_cm_step_tau_against_sizing_at_tt``)
+     - in place on the schematic
    * - R3-1
      - settling row with the block's own SC-CMFB
-     - planned (pending row cp_integrator:spec:settling_error)
+     - in place on the schematic, unmet (pending row
+       cp_integrator:spec:settling_error/schematic)
    * - R3-2
      - V(cmfb) − V(cmref) from the ota_op testbench against the sizing at
        both V_X ends at tt within 3 mV, and V(cmref) within 20 mV
@@ -647,7 +658,9 @@ sizing and of the OTA).
    * - R3-2
      - V_X and the output common mode printed by every integrator bench and
        held within 5 mV of the prediction
-     - planned
+     - in place on the schematic, held within four times the predicted σ
+       plus 2 mV (11.0 to 11.2 mV); V_X misses it at the 0.30 V end at
+       ff_1v98_m40c and fs_1v98_125c (pending rows of settling and supply)
    * - R3-3
      - vcmo of 0.760 V, the window's lowest 0.720 V raised until the
        predicted gain reaches 66 dB at every corner (``make size``)
@@ -661,7 +674,8 @@ sizing and of the OTA).
      - in place
    * - R3-3
      - settling row at sf_1v62_m40c
-     - planned (pending row cp_integrator:spec:settling_error)
+     - in place on the schematic, 0.0958 % against 0.05 % (pending row
+       cp_integrator:spec:settling_error/schematic)
    * - R3-3
      - slow-and-cold crossing run (ss, 1.62 V, −40 °C)
      - planned (pending row release:run:crossings)
@@ -702,7 +716,7 @@ sizing and of the OTA).
    * - R3-6
      - output common mode printed by every integrator bench against the
        prediction
-     - planned
+     - in place on the schematic
    * - R3-7
      - replica σ bound at 0.998, 1.000 and 1.002 mV
        (``test_commonmode.py``, ``test_replica_sigma_bound``), and the
@@ -720,8 +734,8 @@ sizing and of the OTA).
      - in place
    * - R3-8
      - offset row with the split sinks, 40 samples at five corners
-       (offset_sigma/schematic, 1.58 to 1.62 mV)
-     - in place on the schematic; extracted cell planned
+       (offset_sigma on the extracted OTA, 1.49 to 1.52 mV)
+     - in place
    * - R3-9
      - settle-in cycles by hand, 7 at ρ = 0.5 from 9 mV, 6 from 6.4 mV, 16 at
        ρ = 0.75 and none from 0.05 mV (``test_commonmode.py``,
@@ -730,7 +744,8 @@ sizing and of the OTA).
    * - R3-9
      - initial conditions and settle-in cycles in the integrator benches,
        with a copy started without them that must print no figure
-     - planned
+     - initial conditions and settle-in cycles in place on the schematic; the
+       copy without them is not written
 
 The sizing covers its side of R3-1 to R3-3 and R3-6 to R3-9, and the OTA
 testbenches give R3-1, R3-2 and R3-8 their first simulated figures. The

@@ -1,7 +1,11 @@
 # ------------------------------------------------------------------
-# standin.py  small specification stand-in for table tests
+# standin.py  stand-ins shared by the tests
 # ------------------------------------------------------------------
+import copy
 from dataclasses import dataclass
+
+# a value that mutated() deletes
+DROP = object()
 
 
 @dataclass
@@ -16,3 +20,18 @@ class Spec:
     pfet:           str   = "sky130_fd_pr__pfet_01v8"
     corners:        tuple = ("tt", "ss")
     path:           str   = "stand-in spec"
+
+
+def mutated(data, changes):
+    """A copy of a sizing result with dotted keys set, or deleted where DROP."""
+    data = copy.deepcopy(data)
+    for where, value in changes.items():
+        *parents, key = where.split(".")
+        table = data
+        for parent in parents:
+            table = table[parent]
+        if value is DROP:
+            del table[key]
+        else:
+            table[key] = value
+    return data

@@ -10,6 +10,7 @@ from collections import Counter
 from pathlib import Path
 
 import pytest
+from standin import DROP, mutated
 
 from icefloe import integratorcell, netlist, otacell, spice
 from icefloe.cells import CellError, load_cells
@@ -20,7 +21,6 @@ SIZING = Path("build") / "size" / "cp_integrator.json"
 CELLS = ROOT / "specs" / "cells.toml"
 SPEC = ROOT / "specs" / "cp_integrator.toml"
 ICEFLOE = Path(sys.executable).with_name("icefloe")
-DROP = object()
 
 PORTS = {
     "cap_array":     "a1p s1p s2p x2p xp voutp a1n s1n s2n x2n xn voutn",
@@ -168,17 +168,7 @@ REFUSED = [
 
 
 def _mutated(changes):
-    data = copy.deepcopy(_sizing())
-    for where, value in changes.items():
-        *parents, key = where.split(".")
-        table = data
-        for parent in parents:
-            table = table[parent]
-        if value is DROP:
-            del table[key]
-        else:
-            table[key] = value
-    return data
+    return mutated(_sizing(), changes)
 
 
 @pytest.mark.parametrize("case, changes, words", REFUSED, ids=[case for case, *_ in REFUSED])

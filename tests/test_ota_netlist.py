@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # test_ota_netlist.py  OTA netlist drawn from a sizing result
 # ------------------------------------------------------------------
-import copy
 import json
 import math
 import re
@@ -11,6 +10,7 @@ from collections import Counter
 from pathlib import Path
 
 import pytest
+from standin import DROP, mutated
 
 from icefloe import netlist, otacell
 from icefloe.cells import CellError
@@ -19,7 +19,6 @@ ROOT = Path(__file__).parents[1]
 CASE = Path("tests") / "cases" / "ota" / "sizing.json"
 PROJECT_SIZING = Path("build") / "size" / "cp_integrator.json"
 ICEFLOE = Path(sys.executable).with_name("icefloe")
-DROP = object()
 
 # roles of the instance names
 ROLES = {name: role for role, placed in otacell.INSTANCES.items() for name, *_ in placed}
@@ -30,17 +29,7 @@ def _case():
 
 
 def _mutated(changes):
-    data = copy.deepcopy(_case())
-    for where, value in changes.items():
-        *parents, key = where.split(".")
-        table = data
-        for parent in parents:
-            table = table[parent]
-        if value is DROP:
-            del table[key]
-        else:
-            table[key] = value
-    return data
+    return mutated(_case(), changes)
 
 
 def _instances(text):
