@@ -744,8 +744,10 @@ sizing and of the OTA).
    * - R3-9
      - initial conditions and settle-in cycles in the integrator benches,
        with a copy started without them that must print no figure
-     - initial conditions and settle-in cycles in place on the schematic; the
-       copy without them is not written
+     - in place on the schematic: a copy of the settling testbench without
+       the initial conditions and with one cycle before the measured one ends
+       with V_X at 0.83 V and prints no figure
+       (``test_bench_without_its_start_prints_no_figure``)
 
 The sizing covers its side of R3-1 to R3-3 and R3-6 to R3-9, and the OTA
 testbenches give R3-1, R3-2 and R3-8 their first simulated figures. The

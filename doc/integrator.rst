@@ -188,7 +188,11 @@ next-stage plates at the sizing's predicted values. V_X is V_ref,cm +
 cycle it measures. At the end of the measured Φ1 the bench reads V_X and the
 output common mode, and prints no figure (one "loop open" line in its place)
 when either lies further from the prediction than four times the predicted
-σ of the output common-mode error plus 2 mV, 10.98 mV at tt.
+σ of the output common-mode error plus 2 mV, 10.98 mV at tt. A copy of the
+settling testbench started without the initial conditions and with one cycle
+before the measured one ends with V_X at 0.83 V and the output common mode
+at 0.33 V, and prints no figure
+(``test_bench_without_its_start_prints_no_figure``).
 
 2.3 Settling
 ------------

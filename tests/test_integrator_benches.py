@@ -4,6 +4,8 @@
 import importlib.util
 import json
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -119,3 +121,46 @@ def test_cm_step_tau_against_sizing_at_tt(cm_step_tt):
     predicted = json.loads(SIZING.read_text())["common_mode"]["corners"]["tt"]["cm_tau_ns"]
     assert cm_step_tt["predicted_tau_ns"] == pytest.approx(predicted, rel=1e-4)
     assert predicted / 1.5 <= cm_step_tt["tau_ns"] <= predicted * 1.5, cm_step_tt
+
+
+# ==================================================================
+# Start of the integrator benches
+# ==================================================================
+NO_START = ROOT / "tests" / "cases" / "benches" / "no_start.patch"
+
+
+def test_bench_without_its_start_prints_no_figure(tmp_path):
+    # a copy of the settling bench with the planted patch, run by signoff at tt
+    copy = tmp_path / "tree"
+    (copy / "benches").mkdir(parents=True)
+    shutil.copytree(ROOT / "benches" / "integrator", copy / "benches" / "integrator")
+    for part in ("build/size/cp_integrator.json", "specs/cp_integrator.toml"):
+        (copy / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / part, copy / part)
+    done = subprocess.run(["patch", "-p1", "-i", str(NO_START)], cwd=copy,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    config = tmp_path / "no_start.toml"
+    config.write_text(f'''include = "signoff/cp_integrator.limits.toml"
+
+[library]
+cells     = ["cp_integrator", "cap_array", "cmfb", "ota", "tgate", "mim_unit"]
+layout    = ""
+schematic = "build/netlist/{{cell}}.spice"
+
+[[bench]]
+name    = "settling"
+command = ".venv/bin/python {copy}/benches/integrator/run.py settling"
+cell    = "cp_integrator"
+''')
+    done = subprocess.run(["signoff", "sim", str(config), "settling", "--schematic",
+                           "--corner", "tt"], cwd=ROOT, capture_output=True, text=True)
+    # the row gets no value, which signoff sim reports with exit 1, and no crash
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "no line 'error_pct = number' was printed" in done.stdout, done.stdout
+    assert "exited with" not in done.stdout
+    log = next((ROOT / "build" / "signoff").glob("no_start.sim.settling/spec/settling/tt*/command.log"))
+    text = log.read_text()
+    assert "loop open: cm020_pos_zero" in text, text
+    assert "error_pct =" not in text
