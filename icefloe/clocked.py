@@ -152,6 +152,11 @@ def input_ends(spec):
     return (spec.input_cm_min, spec.input_cm_max)
 
 
+def end_name(input_cm):
+    """Name of an input common-mode end in the printed figures, e.g. cm020."""
+    return f"cm{round(input_cm * 100):03d}"
+
+
 def predicted(sizing, spec, corner, input_cm):
     """V_X, output common mode and control node that the sizing predicts."""
     ports = _key(sizing, "ports")
@@ -219,7 +224,7 @@ def settling_cases(spec):
                       ("to_end", math.copysign(swing, step) - step))
             for label, start in starts:
                 ref = "pos" if sign > 0 else "neg"
-                cases.append(Case(f"cm{round(input_cm * 100):03d}_{ref}_{label}", input_cm,
+                cases.append(Case(f"{end_name(input_cm)}_{ref}_{label}", input_cm,
                                   sign, start))
     return cases
 

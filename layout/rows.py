@@ -18,7 +18,6 @@ M2_SPACE = 140
 VIA1_M2_END = R["via1"] // 2 + R["via1_m2_encl_end"]
 NPC_SPACE = 270
 RAIL_HALF = HALF + R["m1_mcon_encl"]
-SUPPLIES = ("vdd", "vss")
 
 
 class RowError(ValueError):
@@ -88,8 +87,8 @@ def _via1(shapes, x, y, flat=False):
     shapes.add("met1", x - half - side, y - half - end, x + half + side, y + half + end)
 
 
-def _island(shapes, island, x0, params, tap_y1):
-    kind, body = params["kind"], params["body"]
+def _island(shapes, island, x0, params):
+    body = params["body"]
     w, l, dummies = island["w"], island["l"], island["dummies"]
     fingers = island["fingers"]
     nets = columns_of(fingers, dummies)
@@ -219,7 +218,7 @@ def row(params):
     # islands, centred in the row
     x = snap((width - used) // 2)
     for island, span in zip(islands, spans):
-        _island(shapes, island, x, state, tap_y1)
+        _island(shapes, island, x, state)
         x += span + ISLAND_GAP
 
     # implants of the diffusion and of the tap

@@ -148,10 +148,6 @@ def pwl_text(points):
     return " ".join(f"{time * 1e9:.4f}n {value:.6g}" for time, value in points)
 
 
-def end_name(input_cm):
-    return f"cm{round(input_cm * 100):03d}"
-
-
 def turned_reference(spec, vref_cm, cycles, period):
     """vrefp and vrefn with the sign +1 in the first cycle and turned over in the
     middle of every later phase 2."""
@@ -180,7 +176,7 @@ def supply_run(env, spec, sizing, input_cm):
     # next one back up, so the output starts half a step above zero.
     start = spec.coefficient * spec.reference / 2.0
     text = _templates.get_template("supply.sp.j2").render(
-        name=end_name(input_cm), corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+        name=clocked.end_name(input_cm), corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
         netlist=env["SIGNOFF_NETLIST"], load=LOAD, ibias=ports["ibias_ua"] * 1e-6,
         vcmi=ports["vcmi"], vcmo=sizing["common_mode"]["vcmo"], input_cm=input_cm,
         vrefp=pwl_text(vrefp), vrefn=pwl_text(vrefn),
@@ -189,7 +185,7 @@ def supply_run(env, spec, sizing, input_cm):
             "outp": point.vocm + start / 2.0, "outn": point.vocm - start / 2.0},
         t_from=clocked.end_of_phase1(cycles, period, cycle=settle - 1), t_end=t_end,
         t_stop=t_end + 2e-9, t_max=STEP_LIMIT)
-    output = simulate(text, env["SIGNOFF_DIR"], f"supply_{end_name(input_cm)}")
+    output = simulate(text, env["SIGNOFF_DIR"], f"supply_{clocked.end_name(input_cm)}")
     values = clocked.figures(output, ("supply_ua", "out_end", "vx_end", "vocm_end"))
     return values, clocked.loop_check(point, values["vx_end"], values["vocm_end"])
 
@@ -197,7 +193,7 @@ def supply_run(env, spec, sizing, input_cm):
 def supply(env):
     spec = load_spec(SPEC)
     sizing = clocked.read_sizing(SIZING)
-    names = [end_name(input_cm) for input_cm in clocked.input_ends(spec)]
+    names = [clocked.end_name(input_cm) for input_cm in clocked.input_ends(spec)]
     currents, open_loops = {}, []
     for name, input_cm in zip(names, clocked.input_ends(spec)):
         values, misses = supply_run(env, spec, sizing, input_cm)
@@ -239,7 +235,7 @@ def cm_step_run(env, spec, sizing, input_cm, charge, label):
     ports = sizing["ports"]
     cycles = sizing["common_mode"]["settle_in_cycles"] + 1
     point = clocked.predicted(sizing, spec, env["SIGNOFF_CORNER"], input_cm)
-    case = clocked.Case(f"{end_name(input_cm)}_{label}", input_cm, 1, 0.0)
+    case = clocked.Case(f"{clocked.end_name(input_cm)}_{label}", input_cm, 1, 0.0)
     vref_cm, zero = ports["vref_cm"], case.zero_input(spec)
     rise = clocked.phase_intervals(cycles, period)["phi1"][cycles - 1][0]
     pulse_end = rise + KICK_DELAY + KICK_WIDTH
