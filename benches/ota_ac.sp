@@ -29,8 +29,8 @@ Vcmo  vcmo 0 dc 0.76
 Bcm   cmfb 0 V = v(vdd) / 2 * (1 + tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcmo))))
 
 * integration-phase load of the sizing at tt (predictions.tt.load_pf)
-Cloadp outp 0 1.513p
-Cloadn outn 0 1.513p
+Cloadp outp 0 1.534p
+Cloadn outn 0 1.534p
 
 .control
 * A loop left open still yields numbers, so every operating point is
@@ -39,7 +39,7 @@ set servo = vids
 let loop_open = 0
 
 * feedback factor of the sizing at tt (predictions.tt.beta)
-let beta = 0.7089
+let beta = 0.7098
 
 * operating point that the ac analysis solves again
 op

@@ -8,9 +8,10 @@ the first drawn cells of the CP integrator. Both are generated from
 ``icefloe netlist`` and the GDS written by ``python -m layout``. Both pass
 the kit's DRC, Magic and Netgen LVS and Magic extraction in ``signoff run``.
 
-The figures on this page come from two runs on the commit that adds it:
-``signoff run signoff/cp_integrator.toml`` (signoff 1.6c, extracted
-netlists, five corners) and ``pytest -s tests/test_mim_unit.py``.
+The figures on this page come from ``signoff run
+signoff/cp_integrator.toml`` (signoff 1.6c, extracted netlists, five
+corners), ``signoff sim`` of the bench ``tgate_ron`` at each corner and
+``pytest -s tests/test_mim_unit.py``.
 
 
 1. Transmission gate
@@ -20,46 +21,50 @@ netlists, five corners) and ``pytest -s tests/test_mim_unit.py``.
 ----------
 
 The gate is an nfet_01v8 and a pfet_01v8 in parallel, each split into
-fingers with one end dummy at each side. The pmos row is mirrored above the
-nmos row, so the source and drain columns of both rows line up and are
-joined by met1. Port ``a`` is strapped on met2 across the nmos row and port
-``b`` across the pmos row. The gate straps face each other between the rows
-and end in met1 pads at the left edge. Each row has its own body tap, a
-ptap tied to ``vss`` below the nmos and an ntap tied to ``vdd`` above the
-pmos.
+fingers. The pmos row is mirrored above the nmos row, so the source and
+drain columns of both rows line up and are joined by met1. Port ``a`` is
+strapped on met2 across the nmos row and port ``b`` across the pmos row.
+The gate straps face each other between the rows and end in met1 pads at
+the left edge. Each row has its own body tap, a ptap tied to ``vss`` below
+the nmos and an ntap tied to ``vdd`` above the pmos.
 
-An end dummy has its gate tied to the body tap, so it is off, and both of
-its diffusions on the net of the column beside it. It is shorted, and it
-stands in the schematic with the same connections so that the schematic
-carries its junction capacitance.
+A switch this small needs no end dummies, and the cell has none. A pfet
+dummy is held off with its gate at ``vdd``, and there it leaks gate-induced
+drain current, about 3 pA a finger at 1.98 V with the node near 0 V, into
+the floating nodes of the switched-capacitor network. In the integrator's
+held-phase bench that leakage was half of the output drift. End dummies
+would also be four of the six devices of every gate and triple its
+simulation time. The cell is two devices, ``XMN`` and ``XMP``, in the
+schematic and in the layout.
 
 The ports are listed in the following table.
 
 =======  ==========  ==================================================
 Port     Layer       Description
 =======  ==========  ==================================================
-a        met2        switch terminal, on the side of the end dummies
-b        met2        switch terminal
+a        met2        switch terminal, strapped over the nmos row
+b        met2        switch terminal, strapped over the pmos row
 en       met1        nmos gate, high to close the switch
 enb      met1        pmos gate, low to close the switch
 vdd      met1        ntap of the pmos row
 vss      met1        ptap of the nmos row
 =======  ==========  ==================================================
 
-The sizes are those of the plan's first gate.
+The sizes are those of the plan's first gate, and are listed in the
+following table.
 
-=================  ======  ======  =======  =====================
-Device             W (µm)  L (µm)  Fingers  End dummies
-=================  ======  ======  =======  =====================
-nfet_01v8          2.0     0.15    2        2, each W = 1.0 µm
-pfet_01v8          4.0     0.15    2        2, each W = 2.0 µm
-=================  ======  ======  =======  =====================
+=================  ======  ======  =======
+Device             W (µm)  L (µm)  Fingers
+=================  ======  ======  =======
+nfet_01v8          2.0     0.15    2
+pfet_01v8          4.0     0.15    2
+=================  ======  ======  =======
 
 1.2 Figures
 -----------
 
-The cell measures 2.54 µm by 6.785 µm (17.23 µm²), and extraction adds
-5.24 fF of wiring capacitance. The on-resistance is taken on the extracted
+The cell measures 1.68 µm by 6.785 µm (11.40 µm²), and extraction adds
+4.12 fF of wiring capacitance. The on-resistance is taken on the extracted
 netlist with the gate on, 1 mV across it, and the node voltage swept over
 0.1 V to 0.5 V, the window in which the integrator holds its switched
 nodes. At every corner its largest value in the window lies at 0.5 V.

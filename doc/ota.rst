@@ -300,9 +300,9 @@ checks that each committed deck prints every figure
      - ``vos_mv``, and the servo's residual ``vod_mv``
    * - ota_ac
      - V_X at the top of the range, output at zero, each output loaded by the
-       integration-phase load of the sizing at tt (C_L = 1.513 pF). An AC
+       integration-phase load of the sizing at tt (C_L = 1.534 pF). An AC
        analysis gives the open-loop gain A = vod/vid, and the loop gain is
-       β·A with the sizing's β at tt (0.709).
+       β·A with the sizing's β at tt (0.710).
      - ``ugf_mhz`` of A, ``loop_ugf_mhz`` and ``phase_margin_deg`` of β·A
    * - ota_op
      - V_X at both ends of the range, output at each end of the ±0.3 V swing.
@@ -856,6 +856,11 @@ every corner, so the hand value does too.
      - 84.7
      - 8.75
      - 80.0
+
+Table 12 was made with the load of the sizing of those commits, C_L =
+1.513 pF and β = 0.709. The sizing now counts the next stage's larger load
+switches in C_L (1.534 pF, β = 0.710 at tt), so the testbench runs 1.4 %
+more load and about 1.4 % less loop bandwidth. The table was not rerun.
 
 The schematic's loop bandwidth lies within 10 % of the hand value at every
 corner, 9.4 % below it at sf_1v62_m40c, and

@@ -148,6 +148,18 @@ def _key(data, *keys):
     return value
 
 
+def next_stage_counts(sizing):
+    """tgate units of the next stage's load and reset switches."""
+    counts = {}
+    for kind in ("load", "reset"):
+        value = _key(sizing, "common_mode", "next_stage", kind, "fingers")
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise BenchError(f"sizing result: common_mode.next_stage.{kind}.fingers is "
+                             f"{value!r}, expected a whole number of at least 1")
+        counts[kind] = value
+    return counts
+
+
 def input_ends(spec):
     return (spec.input_cm_min, spec.input_cm_max)
 
@@ -157,19 +169,35 @@ def end_name(input_cm):
     return f"cm{round(input_cm * 100):03d}"
 
 
+def predicted_x(sizing, corner, input_cm):
+    """V_X of the sizing's charge balance at a corner and input common mode."""
+    rows = [row for row in _key(sizing, "x_balance")
+            if isinstance(row, dict) and row.get("condition") == corner
+            and isinstance(row.get("input_cm"), (int, float))
+            and abs(row["input_cm"] - input_cm) <= 1e-9]
+    if len(rows) != 1:
+        raise BenchError(f"sizing result: {len(rows)} x_balance rows at {corner} and input "
+                         f"common mode {input_cm:.3f} V, expected one")
+    value = rows[0].get("vx")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"sizing result: x_balance at {corner}, {input_cm:.3f} V has no V_X")
+    return value
+
+
 def predicted(sizing, spec, corner, input_cm):
     """V_X, output common mode and control node that the sizing predicts."""
     ports = _key(sizing, "ports")
-    vx = _key(ports, "vref_cm") + 2.0 * (_key(ports, "vcmi") - input_cm)
+    ideal = _key(ports, "vref_cm") + 2.0 * (_key(ports, "vcmi") - input_cm)
     vcmo = _key(sizing, "common_mode", "vcmo")
     points = [point for point in _key(sizing, "common_mode", "points")
               if point.get("condition") == corner]
     if not points:
         raise BenchError(f"sizing result: no common-mode point at {corner}")
-    point = min(points, key=lambda row: abs(row["vx"] - vx))
-    if abs(point["vx"] - vx) > 1e-6:
-        raise BenchError(f"sizing result: no common-mode point at {corner} and V_X {vx:.3f} V")
-    return Predicted(vx=vx, vocm=vcmo + point["error_mv"] * 1e-3, cmfb=point["cmfb"],
+    point = min(points, key=lambda row: abs(row["vx"] - ideal))
+    if abs(point["vx"] - ideal) > 1e-6:
+        raise BenchError(f"sizing result: no common-mode point at {corner} and V_X {ideal:.3f} V")
+    return Predicted(vx=predicted_x(sizing, corner, input_cm),
+                     vocm=vcmo + point["error_mv"] * 1e-3, cmfb=point["cmfb"],
                      sigma=point["sigma_mv"] * 1e-3)
 
 

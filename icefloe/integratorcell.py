@@ -49,13 +49,13 @@ CMFB_SWITCHES = (
      "rb{s}", "vcmo",   "phi2"),
 )
 SIGNAL_SWITCHES = (
-    ("input to Cs1",             "XSIN{S}1", "switch", "vin{s}",  "a1{s}", "phi2"),
-    ("reference to Cs1",         "XSREF{S}", "switch", "vref{s}", "a1{s}", "phi1"),
-    ("common mode of Cs1",       "XSCM1{S}", "switch", "vcmi",    "s1{s}", "phi2a"),
-    ("series Cs1 to Cs2",        "XSSER{S}", "switch", "s1{s}",   "s2{s}", "phi1"),
-    ("input to Cs2",             "XSIN{S}2", "switch", "vin{s}",  "s2{s}", "phi2"),
-    ("common mode of Cs2",       "XSCM2{S}", "switch", "vcmi",    "x2{s}", "phi2a"),
-    ("virtual ground",           "XSX{S}",   "switch", "x2{s}",   "x{s}",  "phi1a"),
+    ("input to Cs1",             "XSIN{S}1", "sampling_switch", "vin{s}",  "a1{s}", "phi2"),
+    ("reference to Cs1",         "XSREF{S}", "switch",          "vref{s}", "a1{s}", "phi1"),
+    ("common mode of Cs1",       "XSCM1{S}", "sampling_switch", "vcmi",    "s1{s}", "phi2a"),
+    ("series Cs1 to Cs2",        "XSSER{S}", "switch",          "s1{s}",   "s2{s}", "phi1"),
+    ("input to Cs2",             "XSIN{S}2", "sampling_switch", "vin{s}",  "s2{s}", "phi2"),
+    ("common mode of Cs2",       "XSCM2{S}", "sampling_switch", "vcmi",    "x2{s}", "phi2a"),
+    ("virtual ground",           "XSX{S}",   "switch",          "x2{s}",   "x{s}",  "phi1a"),
 )
 
 # The p side's virtual ground xp is the OTA's inn, so that Cip from inn to
@@ -70,7 +70,8 @@ BLOCKS = (
 
 COUNTS   = ("capacitors.cs_half_units", "capacitors.ci_units",
             "common_mode.cc_units", "common_mode.cr_units")
-SWITCHES = ("switch", "common_mode.switches.output", "common_mode.switches.vcmo",
+SWITCHES = ("switch", "sampling_switch", "common_mode.switches.output",
+            "common_mode.switches.vcmo",
             "common_mode.switches.control", "common_mode.switches.reference")
 
 

@@ -40,6 +40,7 @@ def _common_mode(result):
         "replica_sigma_mv": max(row["replica_sigma"] for row in rows) * 1e3,
         "output_window": list(plan["out_range"]),
         "switches": plan["switches"], "pair_tau_ns": plan["pair_tau_ns"],
+        "next_stage": plan["next_stage"],
         "corners": plan["corners"],
         "points": [{"condition": row["condition"], "vx": round(row["vx"], 9),
                     "cmref": row["cmref"], "cmfb": row["cmfb"], "error_mv": row["error"] * 1e3,
@@ -75,6 +76,7 @@ def to_json(result, spec, unit):
         },
         "switch": {"wn": state.switch.wn, "wp": state.switch.wp, "l": 0.15,
                    "fingers": state.switch.fingers},
+        "sampling_switch": dict(result["sampling"], l=0.15),
         "ota": {
             "tail_ua": state.tail * 1e6,
             "supply_ua": result["supply"] * 1e6,
@@ -96,6 +98,10 @@ def to_json(result, spec, unit):
             for name, roles in sizing.corner_margins(spec, result["state"],
                                                      result["saturation"]).items()},
         "common_mode": _common_mode(result),
+        "x_balance": [{"condition": row["condition"], "input_cm": row["input_cm"],
+                       "vx_ideal": round(row["vx_ideal"], 9), "vx": row["vx"],
+                       "junction_mv": row["junction_mv"], "charge_mv": row["charge_mv"]}
+                      for row in result["x_balance"]],
         "iterations": result["log"],
     }
 
@@ -117,6 +123,7 @@ def _worst(predictions, key, pick=max):
 def to_markdown(data, spec):
     """The sizing report, every figure from the JSON data."""
     ports, caps, otadata = data["ports"], data["capacitors"], data["ota"]
+    sampling = data["sampling_switch"]
     predictions = data["predictions"]
     conv = data["conventional"]
     cp_required = max(data["currents_ua"].values())
@@ -186,8 +193,17 @@ def to_markdown(data, spec):
             ["conventional Ci per side", conv["ci_units"]],
         ]),
         "",
-        f"Every signal switch is a transmission gate of nfet {data['switch']['wn']:g} um and "
-        f"pfet {data['switch']['wp']:g} um at L = 0.15 um.",
+        f"Every phase-1 switch (reference, series and virtual ground) is a transmission gate "
+        f"of nfet {data['switch']['wn']:g} um and pfet {data['switch']['wp']:g} um at "
+        f"L = 0.15 um, sized so that its pole stays well above the OTA's. The phase-2 switches "
+        f"(input and vcmi) are {sampling['fingers']} tgate "
+        f"{'unit' if sampling['fingers'] == 1 else 'units'} of nfet {sampling['wn']:g} um "
+        f"and pfet {sampling['wp']:g} um, the fewest whose peak on-resistance over the input "
+        f"range ({sampling['peak_ohm'] / 1e3:.2f} kohm at {sampling['peak_at']}) and at vcmi "
+        f"({sampling['vcmi_ohm'] / 1e3:.2f} kohm) settle half of Cs in "
+        f"{sampling['tau_ns']:.2f} ns against {sampling['limit_ns']:.2f} ns. They are kept "
+        f"small because their off-state leakage, mostly gate-induced drain leakage of the pfet, "
+        f"moves the floating series node in phase 1.",
         "",
         "## 4. OTA devices",
         "",
@@ -285,6 +301,10 @@ def _common_mode_section(data, spec):
                     f"{row['range'][0]:.3f} to {row['range'][1]:.3f}",
                     f"{row['peak_ohm'] / 1e3:.1f}", row["peak_at"], f"{row['tau_ns']:.2f}"]
                    for kind, row in cm["switches"].items()]
+    next_rows = [[kind, row["fingers"], f"{row['wn']:g}", f"{row['wp']:g}",
+                  f"{row['range'][0]:.3f} to {row['range'][1]:.3f}",
+                  f"{row['peak_ohm'] / 1e3:.1f}", row["peak_at"], f"{row['tau_ns']:.2f}"]
+                 for kind, row in cm["next_stage"].items()]
     fixed, control = devices["sink"], devices["sink_control"]
     return [
         "## 6. Common-mode path",
@@ -336,5 +356,24 @@ def _common_mode_section(data, spec):
         "",
         f"In series the phase-2 pair charges Cr in {cm['pair_tau_ns']['phase 2']:.2f} ns and "
         f"the phase-1 pair in {cm['pair_tau_ns']['phase 1']:.2f} ns.",
+        "",
+        "V_X is set by the charge balance of the cycle. The ideal value holds for bare "
+        "capacitors. The switch junctions on the sampling plate and the series node, and the "
+        "charge the virtual-ground, series and phase-2 switches leave behind, move it as "
+        "below (schematic, without the MIM plate parasitics that the drawn array adds). The "
+        "testbenches start from this value and check that they end near it.",
+        "",
+        _table(["Corner", "input CM (V)", "ideal V_X (V)", "junctions (mV)", "switch charge (mV)",
+                "predicted V_X (V)"],
+               [[row["condition"], f"{row['input_cm']:.3f}", f"{row['vx_ideal']:.4f}",
+                 f"{row['junction_mv']:+.2f}", f"{row['charge_mv']:+.2f}", f"{row['vx']:.4f}"]
+                for row in data["x_balance"]]),
+        "",
+        "The testbenches' next stage is sized by the same rule, within a tenth of the phase: "
+        "each load switch charges its 0.4 pF plate from the output, and the reset switch "
+        "the two plates in series.",
+        "",
+        _table(["Switch", "Fingers", "nfet W (um)", "pfet W (um)", "node range (V)",
+                "peak (kohm)", "peak at", "tau (ns)"], next_rows),
         "",
     ]

@@ -122,7 +122,8 @@ def mcon_row(shapes, y_center, x0, x1):
 # ==================================================================
 # Local frame: diffusion from y = 0 to y = w, gate strap above it and
 # the body tap below it. A pmos is placed mirrored (MX), so its strap
-# faces the nmos. Dummies sit at both ends, gate tied to the tap.
+# faces the nmos. End dummies, when asked for, sit at both ends with
+# their gates tied to the tap.
 def mos_columns(params):
     """Centres of the source and drain columns of a finger row."""
     pitch = gate_pitch(params["l"])

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 from pathlib import Path
 
+import jinja2
 import pytest
 
 from icefloe import clocked
@@ -213,14 +214,46 @@ def test_loop_check_just_inside_and_just_past():
 
 def test_prediction_comes_from_the_sizing(spec):
     sizing = clocked.read_sizing(ROOT / "build" / "size" / "cp_integrator.json")
-    ports = sizing["ports"]
-    for input_cm, vx in zip((spec.input_cm_min, spec.input_cm_max), ports["vx_range"]):
+    rows = {(row["condition"], row["input_cm"]): row for row in sizing["x_balance"]}
+    for input_cm, ideal in zip((spec.input_cm_min, spec.input_cm_max),
+                               sizing["ports"]["vx_range"]):
         point = clocked.predicted(sizing, spec, "tt", input_cm)
-        assert point.vx == pytest.approx(vx)
+        row = rows[("tt", input_cm)]
+        assert point.vx == pytest.approx(row["vx"])
+        assert row["vx_ideal"] == pytest.approx(ideal)
+        assert point.vx - ideal == pytest.approx((row["junction_mv"] + row["charge_mv"]) * 1e-3)
     with pytest.raises(BenchError, match="no common-mode point at nokit"):
         clocked.predicted(sizing, spec, "nokit", spec.input_cm_min)
     with pytest.raises(BenchError, match="no common-mode point at tt and V_X"):
         clocked.predicted(sizing, spec, "tt", 0.25)
+
+
+def _without_x(sizing, corner, change):
+    rows = []
+    for row in sizing["x_balance"]:
+        if row["condition"] == corner:
+            row = change(dict(row))
+            if row is None:
+                continue
+        rows.append(row)
+    return dict(sizing, x_balance=rows)
+
+
+def test_missing_or_garbled_balance_fails(spec):
+    sizing = clocked.read_sizing(ROOT / "build" / "size" / "cp_integrator.json")
+    with pytest.raises(BenchError, match="no x_balance"):
+        clocked.predicted({key: value for key, value in sizing.items() if key != "x_balance"},
+                          spec, "tt", spec.input_cm_min)
+    with pytest.raises(BenchError, match="0 x_balance rows at tt"):
+        clocked.predicted(_without_x(sizing, "tt", lambda row: None), spec, "tt",
+                          spec.input_cm_min)
+    with pytest.raises(BenchError, match="has no V_X"):
+        clocked.predicted(_without_x(sizing, "tt", lambda row: dict(row, vx="0.2O")), spec,
+                          "tt", spec.input_cm_min)
+    doubled = dict(sizing, x_balance=sizing["x_balance"] + sizing["x_balance"][:1])
+    first = sizing["x_balance"][0]
+    with pytest.raises(BenchError, match="2 x_balance rows"):
+        clocked.predicted(doubled, spec, first["condition"], first["input_cm"])
 
 
 def test_missing_sizing_fails(tmp_path):
@@ -234,15 +267,38 @@ def test_missing_sizing_fails(tmp_path):
 # ==================================================================
 # Next-stage load
 # ==================================================================
+def _next_stage(counts, capacitance):
+    templates = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "benches" / "integrator"),
+                                   undefined=jinja2.StrictUndefined)
+    return templates.get_template("next_stage.sp.j2").render(capacitance=capacitance, **counts)
+
+
 def test_next_stage_load_is_the_specification(spec):
-    text = (ROOT / "benches" / "integrator" / "next_stage.sp").read_text()
     sizing = clocked.read_sizing(ROOT / "build" / "size" / "cp_integrator.json")
+    counts = clocked.next_stage_counts(sizing)
+    assert counts == {kind: sizing["common_mode"]["next_stage"][kind]["fingers"]
+                      for kind in ("load", "reset")}
+    text = _next_stage(counts, spec.load_capacitance)
     caps = [line.split() for line in text.splitlines() if line.startswith("C")]
     assert [cap[2] for cap in caps] == ["vcmi", "vcmi"]
     assert [clocked._number(cap[3].rstrip("pF") + "p") for cap in caps] == pytest.approx(
         [spec.load_capacitance] * 2)
     switches = [line.split() for line in text.splitlines() if line.startswith("XS")]
-    for role in ("XSLOADP", "XSLOADN", "XSRESET"):
+    for role, kind in (("XSLOADP", "load"), ("XSLOADN", "load"), ("XSRESET", "reset")):
         units = [fields for fields in switches if fields[0].startswith(role + "_")]
-        assert len(units) == sizing["switch"]["fingers"]
+        assert len(units) == counts[kind]
         assert all(fields[-1] == "tgate" for fields in units)
+
+
+def test_next_stage_counts_refuse_a_missing_or_garbled_count():
+    sizing = clocked.read_sizing(ROOT / "build" / "size" / "cp_integrator.json")
+    common = sizing["common_mode"]
+    stage = common["next_stage"]
+    missing = dict(sizing, common_mode=dict(common, next_stage={"load": stage["load"]}))
+    with pytest.raises(BenchError, match="no common_mode.next_stage.reset.fingers"):
+        clocked.next_stage_counts(missing)
+    for bad in (0, 2.5, "11", True):
+        garbled = dict(sizing, common_mode=dict(common, next_stage=dict(
+            stage, load=dict(stage["load"], fingers=bad))))
+        with pytest.raises(BenchError, match="next_stage.load.fingers is"):
+            clocked.next_stage_counts(garbled)

@@ -70,7 +70,7 @@ def _roles(text):
 def test_counts_follow_the_sizing():
     data = _sizing()
     caps, common = data["capacitors"], data["common_mode"]
-    signal = data["switch"]["fingers"]
+    signal, sampling = data["switch"]["fingers"], data["sampling_switch"]["fingers"]
     cmfb = {role: row["fingers"] for role, row in common["switches"].items()}
 
     expected = {"cap_array": {}, "cmfb": {}, "cp_integrator": {"Xcaps": 1, "Xota": 1, "Xcmfb": 1}}
@@ -84,8 +84,10 @@ def test_counts_follow_the_sizing():
                              f"XSCONTROL{side}":    cmfb["control"],
                              f"XSREFERENCE{side}":  cmfb["reference"],
                              f"XSVCMO{side}":       cmfb["vcmo"]}
-        for role in ("XSIN{}1", "XSREF{}", "XSCM1{}", "XSSER{}", "XSIN{}2", "XSCM2{}", "XSX{}"):
+        for role in ("XSREF{}", "XSSER{}", "XSX{}"):
             expected["cp_integrator"][role.format(side)] = signal
+        for role in ("XSIN{}1", "XSCM1{}", "XSIN{}2", "XSCM2{}"):
+            expected["cp_integrator"][role.format(side)] = sampling
     for cell, roles in expected.items():
         assert _roles(_render(cell)) == roles, cell
 

@@ -81,10 +81,12 @@ def test_labels_match_schematic_ports(cell, tmp_path):
         assert covered(layout, top, metal, "pin", point), f"{name} has no pin shape"
 
 
-def test_tgate_outline(tmp_path):
+@pytest.mark.parametrize("cells_file", [ROOT / "specs" / "cells.toml", CASES / "odd_fingers.toml"],
+                         ids=["project", "odd_fingers"])
+def test_tgate_outline(cells_file, tmp_path):
     # width: gate pad (0.39) + finger row + nwell (0.18); height: ptap with
     # implant, nmos row, gate straps, pmos row, ntap with nwell
-    layout, params, _ = build("tgate", tmp_path)
+    layout, params, _ = build("tgate", tmp_path, cells_file)
     pitch = 0.43
     row = 2 * 0.125 + (params["fingers"] + 2 * params["dummies"]) * pitch
     width = 0.39 + row + 0.18
@@ -116,11 +118,12 @@ def strap_columns(layout):
     return [sorted(point.x for point in vias if point.y == row) for row in rows]
 
 
-@pytest.mark.parametrize("case, a_columns, b_columns", [
-    ("good",        [0, 1, 3, 4], [2]),
-    ("odd_fingers", [0, 1, 3],    [2, 4, 5]),
+@pytest.mark.parametrize("case, a_columns, b_columns, dummies", [
+    ("good",        [0, 2],       [1],       []),
+    ("odd_fingers", [0, 1, 3],    [2, 4, 5], ["XMND1 a vss a vss", "XMPD1 a vdd a vdd",
+                                              "XMND2 b vss b vss", "XMPD2 b vdd b vdd"]),
 ])
-def test_columns_follow_the_fingers(case, a_columns, b_columns, tmp_path):
+def test_columns_follow_the_fingers(case, a_columns, b_columns, dummies, tmp_path):
     # an end dummy takes the net of the column beside it, so it is shorted
     layout, params, kit = build("tgate", tmp_path, CASES / f"{case}.toml")
     pitch = 150 + 280
@@ -129,9 +132,9 @@ def test_columns_follow_the_fingers(case, a_columns, b_columns, tmp_path):
     assert [(x - first) // pitch for x in a_vias] == a_columns
     assert [(x - first) // pitch for x in b_vias] == b_columns
     text = netlist.render("tgate", params, kit)
-    right = "a" if params["fingers"] % 2 == 0 else "b"
-    assert f"XMND2 {right} vss {right} vss" in text
-    assert f"XMPD2 {right} vdd {right} vdd" in text
+    found = [" ".join(line.split()[:5]) for line in text.splitlines()
+             if line.startswith(("XMND", "XMPD"))]
+    assert found == dummies
 
 
 # ==================================================================

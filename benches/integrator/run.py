@@ -19,7 +19,6 @@ from icefloe.spec import load_spec                # noqa: E402
 HERE          = Path(__file__).resolve().parent
 SIZING        = ROOT / "build" / "size" / "cp_integrator.json"
 SPEC          = ROOT / "specs" / "cp_integrator.toml"
-LOAD          = HERE / "next_stage.sp"
 RUN_LIMIT     = 600                   # s, one ngspice run
 STEP_LIMIT    = 20e-9                 # s, largest time step
 CM_STEP_LIMIT = 5e-9                  # s, largest time step of the common-mode step
@@ -48,6 +47,15 @@ def environment():
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} not set")
     return {name: os.environ[name] for name in names}
+
+
+def next_stage(env, spec, sizing):
+    """Next-stage load with the sizing's switch counts, written into the run folder."""
+    text = _templates.get_template("next_stage.sp.j2").render(
+        capacitance=spec.load_capacitance, **clocked.next_stage_counts(sizing))
+    path = Path(env["SIGNOFF_DIR"]) / "next_stage.sp"
+    path.write_text(text)
+    return path
 
 
 def simulate(deck_text, folder, name):
@@ -85,7 +93,8 @@ def settling_run(env, spec, sizing, case):
     t_held = clocked.end_of_phase1(cycles, period, hold)
     text = _templates.get_template("settling.sp.j2").render(
         case=case, corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
-        netlist=env["SIGNOFF_NETLIST"], load=LOAD, ibias=ports["ibias_ua"] * 1e-6,
+        netlist=env["SIGNOFF_NETLIST"], load=next_stage(env, spec, sizing),
+        ibias=ports["ibias_ua"] * 1e-6,
         vcmi=ports["vcmi"], vcmo=sizing["common_mode"]["vcmo"],
         vrefp=vref_cm + case.sign * spec.reference, vrefn=vref_cm - case.sign * spec.reference,
         vinp=(case.input_cm + zero / 2.0, case.input_cm + step / 2.0),
@@ -177,7 +186,8 @@ def supply_run(env, spec, sizing, input_cm):
     start = spec.coefficient * spec.reference / 2.0
     text = _templates.get_template("supply.sp.j2").render(
         name=clocked.end_name(input_cm), corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
-        netlist=env["SIGNOFF_NETLIST"], load=LOAD, ibias=ports["ibias_ua"] * 1e-6,
+        netlist=env["SIGNOFF_NETLIST"], load=next_stage(env, spec, sizing),
+        ibias=ports["ibias_ua"] * 1e-6,
         vcmi=ports["vcmi"], vcmo=sizing["common_mode"]["vcmo"], input_cm=input_cm,
         vrefp=pwl_text(vrefp), vrefn=pwl_text(vrefn),
         clocks=clocked.clock_sources(cycles, period, float(env["SIGNOFF_VDD"])),
@@ -244,7 +254,8 @@ def cm_step_run(env, spec, sizing, input_cm, charge, label):
              "t_end": clocked.end_of_phase1(cycles, period)}
     text = _templates.get_template("cm_step.sp.j2").render(
         name=case.name, charge=charge, corner=env["SIGNOFF_CORNER"],
-        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], load=LOAD,
+        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+        load=next_stage(env, spec, sizing),
         ibias=ports["ibias_ua"] * 1e-6, vcmi=ports["vcmi"],
         vcmo=sizing["common_mode"]["vcmo"],
         vrefp=vref_cm + case.reference(spec), vrefn=vref_cm - case.reference(spec),

@@ -4,8 +4,8 @@
 from icefloe.integrator import IntegratorError
 from icefloe.ota import OtaError
 from icefloe.tables import TableError
-from icefloe.sizing import (checks, commonmode, conventional, corners, devices, flow, method,
-                            network, noise, reduction, switches, windows)
+from icefloe.sizing import (balance, checks, commonmode, conventional, corners, devices, flow,
+                            method, network, noise, reduction, switches, windows)
 # every constant of the method, as before the split
 from icefloe.sizing.method import *
 from icefloe.sizing.reduction import reduce_corners
@@ -67,6 +67,13 @@ def _size(spec, tables, unit):
     predicted = predictions(tables, spec, unit, state, devices, cs2_bottom, vcmo)
     floor = window_floor(tables, spec, state.switch, 2 * state.cs_half * unit_capacitance(unit))
     x_low, x_high, out_low, out_high = box_ranges(spec, typical)
+    half = state.cs_half * max(unit_capacitance(unit, cap) for cap in ("low", "nominal", "high"))
+    _, sampling = commonmode.size_sampling_switch(tables, spec, half, state.vcmi)
+    x_points = [balance.x_balance(tables, spec, corner, state.switch, state.sampling,
+                                  state.cs_half * unit_capacitance(unit, corner.cap),
+                                  state.vref_cm, state.vcmi, input_cm)
+                for corner in signoff_corners(spec)
+                for input_cm in (spec.input_cm_min, spec.input_cm_max)]
     windows = window_checks(spec, state.vref_cm, state.vcmi, floor, x_low, x_high)
     refuse_outside(windows)
     return {
@@ -78,4 +85,5 @@ def _size(spec, tables, unit):
         "windows": windows, "saturation": rows,
         "conventional": {"tail": conv_tail, "currents": conv_currents, "units": conv_units},
         "predictions": predicted, "supply": supply_current(devices), "common_mode": plan,
+        "sampling": sampling, "x_balance": x_points,
     }

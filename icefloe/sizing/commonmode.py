@@ -9,9 +9,10 @@ from icefloe.ota import Device
 from icefloe.tables import TableError
 from icefloe.sizing.method import (BIAS_CURRENT, CMFB_SWITCH_SHARE,
                                    CONTROL_MAX_FINGERS, CONTROL_MAX_SHARE, FINGER_WIDTHS,
-                                   LOAD_LENGTHS, MIM_BOTTOM, MIM_TOP, OFFSET_TARGET,
-                                   REPLICA_SIGMA, SENSE_DIVIDER, SETTLE_IN_TOLERANCE,
-                                   SWITCH_MAX_FINGERS, VCMO_STEP, WINDOW_TOLERANCE, SizingError)
+                                   LOAD_LENGTHS, MIM_BOTTOM, MIM_TOP, NEXT_STAGE_SHARE,
+                                   OFFSET_TARGET, REPLICA_SIGMA, SAMPLING_FINENESS,
+                                   SENSE_DIVIDER, SETTLE_IN_TOLERANCE, SWITCH_MAX_FINGERS,
+                                   VCMO_STEP, WINDOW_TOLERANCE, SizingError)
 from icefloe.sizing.corners import Corner, integration_time, signoff_corners
 from icefloe.sizing.switches import Switch, switch_junction, switch_resistance
 
@@ -488,18 +489,58 @@ def peak_resistance(tables, spec, switch, low, high):
     return worst
 
 
-def size_switch(tables, spec, low, high, capacitor):
+def size_switch(tables, spec, low, high, capacitor, share=CMFB_SWITCH_SHARE,
+                what="cmfb switches"):
     """Fewest fingers whose peak on-resistance times the capacitor stays within
-    CMFB_SWITCH_SHARE of the phase."""
-    limit = CMFB_SWITCH_SHARE * integration_time(spec)
+    the given share of the phase."""
+    limit = share * integration_time(spec)
     for fingers in range(1, SWITCH_MAX_FINGERS + 1):
         switch = Switch(fingers)
         resistance, where, node = peak_resistance(tables, spec, switch, low, high)
         if resistance * capacitor <= limit:
             return switch, resistance, where, node
-    raise SizingError(f"cmfb switches: no transmission gate up to {SWITCH_MAX_FINGERS} fingers "
+    raise SizingError(f"{what}: no transmission gate up to {SWITCH_MAX_FINGERS} fingers "
                       f"charges {capacitor * 1e15:.0f} fF within {limit * 1e9:.2f} ns over "
                       f"{low:.3f} to {high:.3f} V")
+
+
+def input_range(spec):
+    """Input pin voltages of full-scale input at both common-mode ends."""
+    return (spec.input_cm_min - spec.reference / 2.0, spec.input_cm_max + spec.reference / 2.0)
+
+
+def size_sampling_switch(tables, spec, capacitor, vcmi):
+    """Fewest fingers of the phase-2 switches whose input and vcmi halves, in
+    series with half the sampling capacitor, settle it to SAMPLING_FINENESS
+    times finer than the settling row within the phase."""
+    limit = integration_time(spec) / math.log(SAMPLING_FINENESS / spec.settling_error)
+    low, high = input_range(spec)
+    for fingers in range(1, SWITCH_MAX_FINGERS + 1):
+        switch = Switch(fingers)
+        pin, pin_where, pin_node = peak_resistance(tables, spec, switch, low, high)
+        common, _, _ = peak_resistance(tables, spec, switch, vcmi, vcmi)
+        tau = (pin + common) * capacitor
+        if tau <= limit:
+            return switch, {"fingers": fingers, "wn": switch.wn, "wp": switch.wp,
+                            "range": [low, high], "peak_ohm": pin, "peak_at": pin_where,
+                            "peak_node": pin_node, "vcmi_ohm": common, "tau_ns": tau * 1e9,
+                            "limit_ns": limit * 1e9}
+    raise SizingError(f"sampling switches: no transmission gate up to {SWITCH_MAX_FINGERS} "
+                      f"fingers settles {capacitor * 1e15:.0f} fF within {limit * 1e9:.2f} ns")
+
+
+def size_next_stage(tables, spec, low, high):
+    """Load and reset switches of the next stage over the output range: each load
+    switch charges its plate, and the reset switch the two plates in series."""
+    rows = {}
+    for kind, capacitor in (("load", spec.load_capacitance),
+                            ("reset", spec.load_capacitance / 2.0)):
+        switch, resistance, where, node = size_switch(tables, spec, low, high, capacitor,
+                                                      NEXT_STAGE_SHARE, "next-stage switches")
+        rows[kind] = {"fingers": switch.fingers, "wn": switch.wn, "wp": switch.wp,
+                      "range": [low, high], "peak_ohm": resistance, "peak_at": where,
+                      "peak_node": node, "tau_ns": resistance * capacitor * 1e9}
+    return rows
 
 
 def switch_ranges(spec, vcmo, rows, down, up, residual):

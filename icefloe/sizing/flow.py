@@ -22,7 +22,8 @@ from icefloe.sizing.network import network, required_current, signal_capacitance
 from icefloe.sizing.commonmode import (Cmfb, SinkSplit, choose_split, cmfb_load, control_node,
                                        error_span, injected_charge, lowest_vcmo, offset_over,
                                        pair_tau_check, predict_errors, refuse_window, sense_divider,
-                                       settle_in_cycles, size_switch, switch_ranges,
+                                       settle_in_cycles, size_next_stage,
+                                       size_sampling_switch, size_switch, switch_ranges,
                                        time_constants, window_rows)
 
 # ==================================================================
@@ -41,6 +42,8 @@ class State:
     cmfb:     Cmfb = Cmfb(CMFB_UNITS // 2, CMFB_UNITS // 2)
     split:    SinkSplit = None
     vcmo:     float = 0.7
+    sampling: Switch = Switch(1)
+    load_switch: Switch = Switch(1)
 
 
 def _flicker_referral(kind):
@@ -67,7 +70,7 @@ def _networks(kind, tables, spec, corner, state, unit, devices, points, cs2_bott
         units = {"cs_half": state.cs_half, "ci": state.ci}
     cmfb = cmfb_load(state.cmfb, unit_capacitance(unit, corner.cap), tables, corner, state.vcmo)
     return network(kind, tables, spec, corner, units, unit, state.switch, cs2_bottom, cx_gate,
-                   out_junction, vx, state.vref_cm, cmfb)
+                   out_junction, vx, state.vref_cm, cmfb, state.sampling, state.load_switch)
 
 
 def overdrive(device, point):
@@ -125,7 +128,8 @@ def _ci_units(spec, cs_half, epsilon_1):
 
 def _settled(state):
     return (state.tail, state.pair_l, dict(state.lengths), state.switch, state.cs_half,
-            state.ci, state.vref_cm, state.vcmi, state.cmfb, state.split, state.vcmo)
+            state.ci, state.vref_cm, state.vcmi, state.cmfb, state.split, state.vcmo,
+            state.sampling, state.load_switch)
 
 
 def split_sinks(tables, spec, devices, state, unit_cap, corners):
@@ -260,8 +264,12 @@ def common_mode_plan(tables, spec, state, unit, devices, corners, cs2_bottom):
                               f"more than a tenth of the {phase * 1e9:.1f} ns phase")
         taus[name] = tau * 1e9
 
+    output_low, output_high = switch_ranges(spec, vcmo, rows, down, up, residual)["output"]
+    next_stage = size_next_stage(tables, spec, output_low, output_high)
+
     initial = max(abs(row["error"]) + 3.0 * row["sigma"] for row in rows)
     return {"vcmo": vcmo, "cmfb": cmfb, "rows": rows, "gains_db": gains,
+            "next_stage": next_stage,
             "window_vcmo": lowest_vcmo(out_low, swing, down, residual), "down": down, "up": up,
             "residual": residual, "out_range": (out_low, out_high), "window": window,
             "switches": peaks, "pair_tau_ns": taus, "corners": figures,
@@ -369,6 +377,9 @@ def size_once(tables, spec, unit, cs2_bottom, log):
         floor = window_floor(tables, spec, state.switch,
                              2 * state.cs_half * unit_capacitance(unit))
         state.vref_cm, state.vcmi, _ = solve_headroom(spec, floor, x_low, x_high)
+        half = state.cs_half * max(unit_capacitance(unit, cap) for cap in ("low", "nominal",
+                                                                            "high"))
+        state.sampling, _ = size_sampling_switch(tables, spec, half, state.vcmi)
 
         # current at every corner, then the switches against the OTA pole
         currents, ratios = {}, {}
@@ -392,6 +403,7 @@ def size_once(tables, spec, unit, cs2_bottom, log):
         if splitting:
             plan = common_mode_plan(tables, spec, state, unit, devices, corners, cs2_bottom)
             state.vcmo, state.cmfb = plan["vcmo"], plan["cmfb"]
+            state.load_switch = Switch(plan["next_stage"]["load"]["fingers"])
 
         after = _settled(state)
         log.append({"iteration": iteration, "tail_ua": state.tail * 1e6, "pair_l": state.pair_l,

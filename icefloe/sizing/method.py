@@ -101,6 +101,15 @@ DC_GAIN_TARGET = 66.0          # dB
 # so a pair in series stays within a tenth
 CMFB_SWITCH_SHARE = 0.05
 
+# the next stage's load and reset switches charge their plates within a tenth
+# of the phase, from their peak on-resistance over the output range
+NEXT_STAGE_SHARE = 0.10
+
+# phase-2 switches settle the sampled charge ten times finer than the
+# settling row; they are kept small because their off-state leakage moves
+# the floating series node in phase 1
+SAMPLING_FINENESS = 10.0
+
 # settle-in of the refresh from the predicted initial error, and the vcmo grid
 SETTLE_IN_TOLERANCE = 0.1e-3   # V
 VCMO_STEP           = 0.005    # V

@@ -27,24 +27,33 @@ class Network:
 
 
 def network(kind, tables, spec, corner, units, unit, switch, cs2_bottom_at_series, cx_gate,
-            out_junction, vx, vref_cm, cmfb):
-    """C_L, beta and the phase-1 switch path of one integrator at one corner."""
+            out_junction, vx, vref_cm, cmfb, sampling=None, load_switch=None):
+    """C_L, beta and the phase-1 switch path of one integrator at one corner.
+
+    switch is the size of the phase-1 switches, sampling that of the phase-2
+    switches and load_switch that of the next stage's switch on each output;
+    both default to switch.
+    """
+    sampling = sampling or switch
+    load_switch = load_switch or switch
     cap = unit_capacitance(unit, corner.cap)
     cs = 2 * units["cs_half"] * cap if kind == "cp" else units["cs"] * cap
     ci = units["ci"] * cap
     pin = vref_cm + spec.reference
     # at V_X: the X switch's two terminals and the vcmi switch of the sampling plate
-    x_junction = 3.0 * switch_junction(tables, corner, switch, vx)
+    x_junction = (2.0 * switch_junction(tables, corner, switch, vx)
+                  + switch_junction(tables, corner, sampling, vx))
 
     # virtual ground: pair gate, Ci top plate, the sampling plate and its switch
     if kind == "cp":
         facing_x = MIM_TOP if cs2_bottom_at_series else MIM_BOTTOM
         facing_series = MIM_BOTTOM if cs2_bottom_at_series else MIM_TOP
         series_node = 0.5 * (pin + vx)
-        # each half of the series node holds two switch terminals
-        cp_top = MIM_TOP * cs / 2.0 + 2.0 * switch_junction(tables, corner, switch, series_node)
-        cp_bottom = facing_series * cs / 2.0 + 2.0 * switch_junction(tables, corner, switch,
-                                                                     series_node)
+        # each half of the series node holds the series switch and a phase-2 switch
+        terminals = (switch_junction(tables, corner, switch, series_node)
+                     + switch_junction(tables, corner, sampling, series_node))
+        cp_top = MIM_TOP * cs / 2.0 + terminals
+        cp_bottom = facing_series * cs / 2.0 + terminals
         plate_x = facing_x * cs / 2.0
         resistance = (switch_resistance(tables, corner, switch, pin)
                       + switch_resistance(tables, corner, switch, series_node)
@@ -63,7 +72,8 @@ def network(kind, tables, spec, corner, units, unit, switch, cs2_bottom_at_serie
         "next stage":      spec.load_capacitance,
         "cmfb":            cmfb,
         "ci bottom plate": MIM_BOTTOM * ci,
-        "switches":        2.0 * switch_junction(tables, corner, switch, 0.8),
+        "switches":        (switch_junction(tables, corner, load_switch, 0.8)
+                            + switch_junction(tables, corner, switch, 0.8)),
         "ota drains":      out_junction,
     }
     outside = sum(parts.values())

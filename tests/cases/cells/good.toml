@@ -7,7 +7,7 @@ ln      = 0.15
 wp      = 4.0
 lp      = 0.15
 fingers = 2
-dummies = 1
+dummies = 0
 
 [mim_unit]
 w = 6.9

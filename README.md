@@ -54,7 +54,8 @@ probes name the schematic's instances. The integrator's benches settling,
 supply and cm_step are signoff command benches, `benches/integrator/run.py`,
 which write one ngspice deck a case from the templates beside it, with the
 clocks of `icefloe/clocked.py` and the next-stage load of
-`benches/integrator/next_stage.sp`. `make wiring` extracts the OTA and
+`benches/integrator/next_stage.sp.j2`, whose switch counts come from the
+sizing result. `make wiring` extracts the OTA and
 compares the wiring capacitance of outp with outn and of inp with inn, and
 fails where a pair differs by 5 % or more. Two more targets serve
 the datasheet and run outside CI: `make figures` redraws the plots of

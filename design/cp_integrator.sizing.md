@@ -8,9 +8,9 @@ The sizing chose the following currents. Both integrators use the same sampling 
 
 | Figure | CP | Conventional |
 |---|---|---|
-| greatest corner requirement (uA) | 15.75 | 35.49 |
+| greatest corner requirement (uA) | 15.95 | 35.75 |
 | tail current I_SS (uA) | 16 | 36 |
-| ratio CP/conventional of the requirements | 0.444 |  |
+| ratio CP/conventional of the requirements | 0.446 |  |
 | ratio CP/conventional of the tail currents | 0.444 |  |
 
 The corner that sets the CP current is ss_1v62_125c. The OTA draws 53.0 uA from vdd at its design point, counting the tail, both top current sources, the pfet bias branches and the feed of the common-mode replica.
@@ -33,7 +33,7 @@ The headroom solve chose the reference and sampling common modes below.
 
 ## 3. Capacitors and switches
 
-The unit is one cap_mim_m3_1 of 6.9 um by 6.9 um, 99.4 fF at the nominal corner. The plate of Cs2 that faces the series node is its bottom plate, which needed the smaller current (the other orientation needed 18 uA with 13 units a half).
+The unit is one cap_mim_m3_1 of 6.9 um by 6.9 um, 99.4 fF at the nominal corner. The plate of Cs2 that faces the series node is its bottom plate, which needed the smaller current (the other orientation needed 18 uA with 12 units a half).
 
 | Capacitor | Units |
 |---|---|
@@ -44,7 +44,7 @@ The unit is one cap_mim_m3_1 of 6.9 um by 6.9 um, 99.4 fF at the nominal corner.
 | conventional Cs per side | 24 |
 | conventional Ci per side | 48 |
 
-Every signal switch is a transmission gate of nfet 4 um and pfet 8 um at L = 0.15 um.
+Every phase-1 switch (reference, series and virtual ground) is a transmission gate of nfet 4 um and pfet 8 um at L = 0.15 um, sized so that its pole stays well above the OTA's. The phase-2 switches (input and vcmi) are 1 tgate unit of nfet 2 um and pfet 4 um, the fewest whose peak on-resistance over the input range (1.09 kohm at ss_1v62_125c) and at vcmi (0.76 kohm) settle half of Cs in 2.47 ns against 19.32 ns. They are kept small because their off-state leakage, mostly gate-induced drain leakage of the pfet, moves the floating series node in phase 1.
 
 ## 4. OTA devices
 
@@ -80,21 +80,21 @@ The predicted figures at each sign-off corner are listed below. Settling error, 
 
 | Corner | gm/ID | Vov (mV) | beta | C_L (pF) | N' | switch tau (ns) | required (uA) | slewing fraction | settling error (%) | DC gain (dB) | k/0.5 | offset sigma (mV) | noise (uVrms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 17.4 | 115 | 0.709 | 1.513 | 8.87 | 0.48 | 12.00 | 0.052 | 0.0013 | 72.0 | 1.0042 | 1.49 | 13.6 |
-| ss_1v62_125c | 14.2 | 141 | 0.718 | 1.620 | 9.06 | 0.98 | 15.75 | 0.040 | 0.0261 | 66.1 | 1.0038 | 1.48 | 14.5 |
-| ff_1v98_m40c | 21.5 | 93 | 0.698 | 1.412 | 8.68 | 0.26 | 9.30 | 0.081 | 0.0000 | 71.3 | 1.0044 | 1.48 | 12.9 |
-| sf_1v62_m40c | 22.1 | 91 | 0.711 | 1.628 | 8.63 | 0.51 | 10.28 | 0.087 | 0.0002 | 71.7 | 1.0048 | 1.46 | 11.6 |
-| fs_1v98_125c | 14.3 | 139 | 0.706 | 1.404 | 9.07 | 0.49 | 13.81 | 0.045 | 0.0067 | 66.9 | 1.0033 | 1.49 | 15.9 |
+| tt | 17.4 | 115 | 0.710 | 1.534 | 8.87 | 0.48 | 12.14 | 0.052 | 0.0016 | 72.0 | 1.0052 | 1.49 | 13.6 |
+| ss_1v62_125c | 14.2 | 141 | 0.718 | 1.644 | 9.06 | 0.98 | 15.95 | 0.039 | 0.0294 | 66.1 | 1.0048 | 1.48 | 14.4 |
+| ff_1v98_m40c | 21.5 | 93 | 0.699 | 1.430 | 8.67 | 0.26 | 9.39 | 0.080 | 0.0000 | 71.3 | 1.0053 | 1.48 | 12.9 |
+| sf_1v62_m40c | 22.1 | 91 | 0.711 | 1.648 | 8.63 | 0.51 | 10.38 | 0.086 | 0.0002 | 71.7 | 1.0056 | 1.46 | 11.6 |
+| fs_1v98_125c | 14.3 | 139 | 0.707 | 1.425 | 9.07 | 0.49 | 13.99 | 0.045 | 0.0077 | 66.9 | 1.0045 | 1.49 | 15.8 |
 
 The noise splits into the sampled thermal part and the 1/f part of the OTA.
 
 | Corner | thermal (uVrms) | 1/f (uVrms) | epsilon1 | epsilon2 |
 |---|---|---|---|---|
-| tt | 11.63 | 7.11 | 0.0373 | 0.0497 |
-| ss_1v62_125c | 12.46 | 7.32 | 0.0374 | 0.0499 |
-| ff_1v98_m40c | 11.11 | 6.63 | 0.0371 | 0.0493 |
-| sf_1v62_m40c | 9.74 | 6.32 | 0.0367 | 0.0485 |
-| fs_1v98_125c | 14.03 | 7.39 | 0.0379 | 0.0510 |
+| tt | 11.55 | 7.11 | 0.0364 | 0.0477 |
+| ss_1v62_125c | 12.38 | 7.32 | 0.0364 | 0.0479 |
+| ff_1v98_m40c | 11.04 | 6.63 | 0.0362 | 0.0475 |
+| sf_1v62_m40c | 9.68 | 6.32 | 0.0359 | 0.0469 |
+| fs_1v98_125c | 13.94 | 7.39 | 0.0369 | 0.0487 |
 
 The phase-1 load of each output holds, besides the feedback network, these parts (pF, typical corner). The wiring is not counted before extraction.
 
@@ -103,7 +103,7 @@ The phase-1 load of each output holds, besides the feedback network, these parts
 | next stage | 0.4000 |
 | cmfb | 0.2429 |
 | ci bottom plate | 0.1600 |
-| switches | 0.0101 |
+| switches | 0.0327 |
 | ota drains | 0.0348 |
 
 ## 6. Common-mode path
@@ -116,11 +116,11 @@ The table below gives, at each sign-off corner, V(cmref), the control voltage th
 
 | Corner | V(cmref) (V) | V(cmfb) (V) | error (mV) | 3 sigma (mV) | control node (pF) | sense divider | tau CM (ns) | tau diff (ns) | DC gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.7654 | 0.7667 | +1.27 | 6.74 | 0.406 | 0.495 | 30.0 | 15.3 | 72.0 |
-| ss_1v62_125c | 0.7601 | 0.7616 | +1.54 | 6.82 | 0.414 | 0.517 | 38.7 | 19.8 | 66.1 |
-| ff_1v98_m40c | 0.7690 | 0.7703 | +1.32 | 6.81 | 0.403 | 0.468 | 24.5 | 11.8 | 71.3 |
-| sf_1v62_m40c | 0.7477 | 0.7484 | +0.68 | 6.79 | 0.409 | 0.520 | 25.6 | 13.0 | 71.7 |
-| fs_1v98_125c | 0.7799 | 0.7820 | +2.10 | 6.87 | 0.408 | 0.464 | 37.0 | 17.3 | 66.9 |
+| tt | 0.7654 | 0.7667 | +1.27 | 6.74 | 0.406 | 0.495 | 30.4 | 15.5 | 72.0 |
+| ss_1v62_125c | 0.7601 | 0.7616 | +1.54 | 6.82 | 0.414 | 0.517 | 39.3 | 20.1 | 66.1 |
+| ff_1v98_m40c | 0.7690 | 0.7703 | +1.32 | 6.81 | 0.403 | 0.468 | 24.9 | 11.9 | 71.3 |
+| sf_1v62_m40c | 0.7477 | 0.7484 | +0.68 | 6.79 | 0.409 | 0.520 | 25.9 | 13.1 | 71.7 |
+| fs_1v98_125c | 0.7799 | 0.7820 | +2.10 | 6.87 | 0.408 | 0.464 | 37.6 | 17.6 | 66.9 |
 
 The crossings of the corner table and the corners of the tolerance box (tt table at 27 C and 1.62 V) give these errors.
 
@@ -133,7 +133,7 @@ The crossings of the corner table and the corners of the tolerance box (tt table
 | box threshold -1, overdrive +1 | 0.6608 | 0.6626 | +1.79 | 6.74 |
 | box threshold -1, overdrive -1 | 0.5657 | 0.5668 | +1.13 | 6.74 |
 
-The output window is 0.557 to 1.278 V. With the error at most 7.84 mV down and 8.97 mV up (3 sigma included) and a residual of 0.039 mV from the switch charge of one cycle, the lowest vcmo of the window is 0.720 V. vcmo is 0.760 V, the lowest value at which the predicted DC gain holds 66 dB at every corner.
+The output window is 0.557 to 1.278 V. With the error at most 7.84 mV down and 8.97 mV up (3 sigma included) and a residual of 0.041 mV from the switch charge of one cycle, the lowest vcmo of the window is 0.720 V. vcmo is 0.760 V, the lowest value at which the predicted DC gain holds 66 dB at every corner.
 
 Each SC-CMFB switch is a transmission gate of the fingers below, sized from its peak on-resistance over its node's range at every sign-off corner and at the slow-and-cold crossing, with its time constant on Cr.
 
@@ -145,6 +145,28 @@ Each SC-CMFB switch is a transmission gate of the fingers below, sized from its 
 | reference | 6 | 12 | 24 | 0.566 to 0.950 | 83.2 | ss at 1.62 V, -40 C | 9.22 |
 
 In series the phase-2 pair charges Cr in 12.39 ns and the phase-1 pair in 18.34 ns.
+
+V_X is set by the charge balance of the cycle. The ideal value holds for bare capacitors. The switch junctions on the sampling plate and the series node, and the charge the virtual-ground, series and phase-2 switches leave behind, move it as below (schematic, without the MIM plate parasitics that the drawn array adds). The testbenches start from this value and check that they end near it.
+
+| Corner | input CM (V) | ideal V_X (V) | junctions (mV) | switch charge (mV) | predicted V_X (V) |
+|---|---|---|---|---|---|
+| tt | 0.200 | 0.2000 | -0.79 | +2.46 | 0.2017 |
+| tt | 0.300 | 0.0000 | +3.68 | +3.53 | 0.0072 |
+| ss_1v62_125c | 0.200 | 0.2000 | -0.81 | +1.81 | 0.2010 |
+| ss_1v62_125c | 0.300 | 0.0000 | +3.80 | +2.85 | 0.0066 |
+| ff_1v98_m40c | 0.200 | 0.2000 | -0.75 | +3.26 | 0.2025 |
+| ff_1v98_m40c | 0.300 | 0.0000 | +3.52 | +4.42 | 0.0079 |
+| sf_1v62_m40c | 0.200 | 0.2000 | -0.67 | +1.79 | 0.2011 |
+| sf_1v62_m40c | 0.300 | 0.0000 | +3.10 | +2.74 | 0.0058 |
+| fs_1v98_125c | 0.200 | 0.2000 | -0.93 | +3.17 | 0.2022 |
+| fs_1v98_125c | 0.300 | 0.0000 | +4.38 | +4.60 | 0.0090 |
+
+The testbenches' next stage is sized by the same rule, within a tenth of the phase: each load switch charges its 0.4 pF plate from the output, and the reset switch the two plates in series.
+
+| Switch | Fingers | nfet W (um) | pfet W (um) | node range (V) | peak (kohm) | peak at | tau (ns) |
+|---|---|---|---|---|---|---|---|
+| load | 11 | 22 | 44 | 0.602 to 0.919 | 45.2 | ss at 1.62 V, -40 C | 18.10 |
+| reset | 6 | 12 | 24 | 0.602 to 0.919 | 83.0 | ss at 1.62 V, -40 C | 16.59 |
 
 ## 7. Table I of the charge-pump paper
 
