@@ -10,8 +10,9 @@ the kit's DRC, Magic and Netgen LVS and Magic extraction in ``signoff run``.
 
 The figures on this page come from ``signoff run
 signoff/cp_integrator.toml`` (signoff 1.6c, extracted netlists, five
-corners), ``signoff sim`` of the bench ``tgate_ron`` at each corner and
-``pytest -s tests/test_mim_unit.py``.
+corners) in CI on commit 20aae29, ``signoff sim`` of the bench
+``tgate_ron`` at each corner on the same cell, and ``pytest -s
+tests/test_mim_unit.py``.
 
 
 1. Transmission gate

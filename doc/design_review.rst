@@ -195,8 +195,9 @@ release.
      - in place
    * - DR-1
      - settling and coefficient rows at sf_1v62_m40c
-     - settling in place on the schematic, 0.0958 % against 0.05 % (pending
-       row cp_integrator:spec:settling_error/schematic); coefficient planned
+     - settling met on the schematic, 0.0090 % at sf_1v62_m40c with the
+       next stage's switches sized from their peak on-resistance (commit
+       20aae29); coefficient planned
    * - DR-1
      - slow-and-cold crossing run (ss, 1.62 V, −40 °C) outside CI
      - planned
@@ -224,8 +225,11 @@ release.
        66.38 dB least at fs_1v98_125c)
      - in place on the schematic
    * - DR-2
-     - V_X printed at the end of each integrator bench
-     - in place on the schematic (settling, supply, cm_step)
+     - V_X printed at the end of each integrator bench and held to the
+       sizing's charge balance with switch junctions and switch charge
+       (``icefloe/sizing/balance.py``, ``test_balance.py``)
+     - in place on the schematic (settling, supply, cm_step); every run
+       within the loop check, 9.6 mV of 11.1 mV at worst
    * - DR-3
      - coefficient row, 40 samples at five corners
      - planned
@@ -266,8 +270,8 @@ release.
      - in place on the schematic
    * - DR-7
      - settling row at five corners
-     - in place on the schematic, met at tt and ss_1v62_125c and missed at
-       the other three (pending row cp_integrator:spec:settling_error/schematic)
+     - met on the schematic at every corner, 0.0414 % at worst at
+       fs_1v98_125c (commit 20aae29)
    * - DR-7
      - sizing tests that C_L holds every output part and that N' starts from
        Vov/β (``test_load_counts_every_part``,

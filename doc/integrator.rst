@@ -21,10 +21,10 @@ sky130, and names the key. The block is not drawn yet, so every figure on
 this page is taken on the schematic of the block and of every cell in it,
 the OTA included.
 
-The unit counts and sizes below are those of the sizing of commit 3fb8f3a
+The unit counts and sizes below are those of the sizing of commit 20aae29
 (``make size``). The simulated figures come from ``signoff run`` in
-``make test`` on a clean clone of the same commit, which runs each testbench
-at the five corners. ``signoff sim signoff/cp_integrator.toml BENCH
+``make test`` on a clean clone of the same commit (``.ci/run``, empty HOME,
+8 cores), which runs each testbench at the five corners. ``signoff sim signoff/cp_integrator.toml BENCH
 --schematic`` runs one of them while designing.
 
 
@@ -75,55 +75,72 @@ Table 1 lists the ports of ``cp_integrator`` in the order of the subcircuit.
 --------------------
 
 Table 2 gives the switches of the p side. The n side is the same with
-vinn, vrefn and its own nodes. Each switch is two ``tgate`` units in
-parallel, the size that the sizing gives every signal switch (nfet 4 µm and
-pfet 8 µm at L = 0.15 µm). The virtual ground xp of the p side is the OTA's
-inn, and Ci of the p side joins it to voutp, so that voutp − voutn rises
-by k·(vin − vref/2) each cycle, where vin and vref are the differential
-input and reference pin voltages.
+vinn, vrefn and its own nodes. The Φ1 switches (reference, series and
+virtual ground) are two ``tgate`` units in parallel (nfet 4 µm and pfet
+8 µm at L = 0.15 µm), which keeps their pole well above the OTA's. The Φ2
+switches (input and vcmi) are one unit each. The sizing takes the fewest
+units whose peak on-resistance over the input range settles half of Cs ten
+times finer than the settling row within the phase, and one unit does it
+in 2.5 ns against 19.3 ns. They are kept small because in a held Φ1 the
+series node floats between their off terminals, and their off-state
+leakage, mostly gate-induced drain leakage of the pfet held at vdd, moves
+it (Section 3.1). The virtual ground xp of the p side is the OTA's inn, and
+Ci of the p side joins it to voutp, so that voutp − voutn rises by
+k·(vin − vref/2) each cycle, where vin and vref are the differential input
+and reference pin voltages.
 
 .. list-table:: Table 2. Signal switches of one side
    :header-rows: 1
-   :widths: 18 32 15 35
+   :widths: 18 30 10 10 32
 
    * - Instance
      - Between
      - Phase
+     - Units
      - Role
    * - XSINP1
      - vinp, a1p (Cs1 bottom plate)
      - Φ2
+     - 1
      - samples the input on Cs1
    * - XSREFP
      - vrefp, a1p
      - Φ1
+     - 2
      - applies the reference to the series string
    * - XSCM1P
      - vcmi, s1p (Cs1 top plate)
      - Φ2a
+     - 1
      - bottom-plate sampling of Cs1
    * - XSSERP
      - s1p, s2p
      - Φ1
+     - 2
      - joins Cs1 and Cs2 in series
    * - XSINP2
      - vinp, s2p (Cs2 bottom plate)
      - Φ2
+     - 1
      - samples the input on Cs2
    * - XSCM2P
      - vcmi, x2p (Cs2 top plate)
      - Φ2a
+     - 1
      - bottom-plate sampling of Cs2
    * - XSXP
      - x2p, xp (virtual ground)
      - Φ1a
+     - 2
      - charge transfer into Ci
 
-The bottom plate of Cs2 faces the series node, as the sizing chose, and the
-bottom plate of Ci faces the output. Table 3 gives the unit counts of the
-cells, each unit a ``mim_unit`` of 6.9 × 6.9 µm (99.4 fF at tt).
+Each ``tgate`` unit is an nfet of 2 µm and a pfet of 4 µm, two fingers
+each, without end dummies (cell datasheet). The bottom plate of Cs2 faces
+the series node, as the sizing chose, and the bottom plate of Ci faces the
+output. Table 3 gives the unit counts of the cells, each unit a
+``mim_unit`` of 6.9 × 6.9 µm (99.4 fF at tt).
 
-.. list-table:: Table 3. Capacitors and switches (make size, commit 3fb8f3a)
+.. list-table:: Table 3. Capacitors and switches (make size, commit 20aae29)
    :header-rows: 1
    :widths: 30 20 50
 
@@ -136,8 +153,11 @@ cells, each unit a ``mim_unit`` of 6.9 × 6.9 µm (99.4 fF at tt).
    * - Ci, each side
      - 23 units
      - cap_array
-   * - signal switches
-     - 14 switches of 2 units
+   * - Φ1 switches
+     - 6 switches of 2 units
+     - cp_integrator
+   * - Φ2 switches
+     - 8 switches of 1 unit
      - cp_integrator
    * - Cc and Cr, each side
      - 1 unit each
@@ -172,9 +192,15 @@ the rendered waveforms back and checks the non-overlap, the advanced edges
 and the complements.
 
 The next stage is the common-mode-insensitive stage of the architecture,
-``benches/integrator/next_stage.sp``: 0.4 pF a side with its far plate at
-vcmi, near plates shorted to each other in Φ2 and switched onto the outputs
-in Φ1, each switch two ``tgate`` units. The reference drive is V_ref,cm ±
+``benches/integrator/next_stage.sp.j2``: 0.4 pF a side with its far plate
+at vcmi, near plates shorted to each other in Φ2 and switched onto the
+outputs in Φ1. The outputs sit in the transmission gate's dead band, so
+the sizing sizes these switches as it sizes the SC-CMFB's, from the peak
+on-resistance over the output range at every corner and at the slow-and-cold
+crossing, here within a tenth of the phase. Each load switch is 11 units
+(18.1 ns on 0.4 pF at its 45 kΩ peak at ss, 1.62 V, −40 °C) and the reset
+switch 6 units (the two plates in series). The testbench writes the file
+with these counts into each run folder. The reference drive is V_ref,cm ±
 0.2 V, with V_ref,cm = 0.25 V and vcmi = 0.175 V from the sizing.
 
 2.2 Start and loop check
@@ -182,17 +208,31 @@ in Φ1, each switch two ``tgate`` units. The reference drive is V_ref,cm ±
 
 The control node floats at the operating point, so each run starts with
 initial conditions on both virtual grounds, both outputs, vcmfb and the
-next-stage plates at the sizing's predicted values. V_X is V_ref,cm +
-2·(vcmi − vin,cm), 0.200 V at an input common mode of 0.20 V and 0.000 V at
-0.30 V. The run then takes the sizing's seven settle-in cycles before the
-cycle it measures. At the end of the measured Φ1 the bench reads V_X and the
-output common mode, and prints no figure (one "loop open" line in its place)
-when either lies further from the prediction than four times the predicted
-σ of the output common-mode error plus 2 mV, 10.98 mV at tt. A copy of the
-settling testbench started without the initial conditions and with one cycle
-before the measured one ends with V_X at 0.83 V and the output common mode
-at 0.33 V, and prints no figure
-(``test_bench_without_its_start_prints_no_figure``).
+next-stage plates at the sizing's predicted values. The run then takes the
+sizing's seven settle-in cycles before the cycle it measures. At the end of
+the measured Φ1 the bench reads V_X and the output common mode, and prints
+no figure (one "loop open" line in its place) when either lies further from
+the prediction than four times the predicted σ of the output common-mode
+error plus 2 mV, 11.0 to 11.2 mV. A copy of the settling testbench started
+without the initial conditions and with one cycle before the measured one
+prints no figure (``test_bench_without_its_start_prints_no_figure``).
+
+The predicted V_X is the sizing's charge balance of the cycle
+(``icefloe/sizing/balance.py``). With bare capacitors it is V_ref,cm +
+2·(vcmi − vin,cm), 0.200 V at an input common mode of 0.20 V and 0.000 V
+at 0.30 V. Two parts move it. The junctions of the switches on the
+sampling plate and on the series node carry charge between their Φ2 and Φ1
+voltages. The virtual-ground and series switches close over floating nodes
+and leave half of their gates' charge behind on the sampling plate, and the
+Φ2 switches leave half of theirs as they open. The gate charge is the
+integral of cgs + cgd of the device tables over the gate's swing. The model
+takes the mean of the two sides at full-scale reference, because the OTA
+holds both virtual grounds at one V_X. It leaves out the MIM plate
+parasitics, which the schematic's cap_mim_m3_1 does not carry and the drawn
+array will add. ``tests/test_balance.py`` holds the closed form to a
+cycle-by-cycle charge model of the same network and to a hand value of the
+switch charge.
+
 
 2.3 Settling
 ------------
@@ -237,11 +277,10 @@ and 35 ns after the pulse.
 3.1 Settling
 ------------
 
-Table 5 gives the error of every case at every corner, from ``signoff
-run`` in ``make test`` on a clean clone of commit 3fb8f3a. Where a case
-printed no figure, its V_X missed the loop check (Section 3.3).
+Table 4 gives the error of every case at every corner, from ``signoff
+run`` in ``make test`` on a clean clone of commit 20aae29.
 
-.. list-table:: Table 5. Settling error of each case (%), schematic (commit 3fb8f3a)
+.. list-table:: Table 4. Settling error of each case (%), schematic (commit 20aae29)
    :header-rows: 1
    :widths: 25 15 15 15 15 15
 
@@ -252,85 +291,85 @@ printed no figure, its V_X missed the loop check (Section 3.3).
      - sf_1v62_m40c
      - fs_1v98_125c
    * - cm020_pos_zero
-     - 0.0281
-     - 0.0232
-     - 0.0745
-     - 0.0150
-     - 0.0694
+     - 0.0090
+     - 0.0142
+     - 0.0201
+     - 0.0053
+     - 0.0212
    * - cm020_pos_from_end
-     - 0.0272
-     - 0.0181
-     - 0.0740
-     - 0.0116
-     - 0.0676
+     - 0.0090
+     - 0.0090
+     - 0.0206
+     - 0.0051
+     - 0.0194
    * - cm020_pos_to_end
-     - 0.0285
-     - 0.0311
-     - 0.0740
-     - 0.0880
-     - 0.0728
+     - 0.0103
+     - 0.0219
+     - 0.0206
+     - 0.0077
+     - 0.0245
    * - cm020_neg_zero
-     - 0.0280
-     - 0.0234
-     - 0.0746
-     - 0.0149
-     - 0.0695
+     - 0.0090
+     - 0.0140
+     - 0.0204
+     - 0.0053
+     - 0.0212
    * - cm020_neg_from_end
-     - 0.0272
+     - 0.0090
+     - 0.0090
+     - 0.0193
+     - 0.0051
      - 0.0181
-     - 0.0740
-     - 0.0116
-     - 0.0676
    * - cm020_neg_to_end
-     - 0.0285
-     - 0.0311
-     - 0.0753
-     - 0.0945
-     - 0.0715
+     - 0.0103
+     - 0.0219
+     - 0.0206
+     - 0.0077
+     - 0.0245
    * - cm030_pos_zero
-     - 0.0407
-     - 0.0363
-     - no figure
-     - 0.0186
-     - no figure
+     - 0.0121
+     - 0.0198
+     - 0.0308
+     - 0.0061
+     - 0.0388
    * - cm030_pos_from_end
-     - 0.0402
-     - 0.0311
-     - no figure
+     - 0.0116
      - 0.0155
-     - no figure
+     - 0.0310
+     - 0.0064
+     - 0.0362
    * - cm030_pos_to_end
-     - 0.0415
-     - 0.0441
-     - no figure
-     - 0.0894
-     - no figure
+     - 0.0129
+     - 0.0284
+     - 0.0310
+     - 0.0090
+     - 0.0414
    * - cm030_neg_zero
-     - 0.0408
-     - 0.0364
-     - no figure
-     - 0.0186
-     - no figure
+     - 0.0122
+     - 0.0198
+     - 0.0308
+     - 0.0061
+     - 0.0386
    * - cm030_neg_from_end
-     - 0.0402
-     - 0.0311
-     - no figure
-     - 0.0155
-     - no figure
+     - 0.0116
+     - 0.0142
+     - 0.0310
+     - 0.0064
+     - 0.0362
    * - cm030_neg_to_end
-     - 0.0415
-     - 0.0428
-     - no figure
-     - 0.0958
-     - no figure
+     - 0.0129
+     - 0.0271
+     - 0.0310
+     - 0.0090
+     - 0.0414
 
-Table 6 sets the worst case of each corner beside the sizing's prediction,
+Table 5 sets the worst case of each corner beside the sizing's prediction,
 with the two recorded figures that tell the error apart. The late figure is
 the change of the output from the normal end of Φ1 to 100 ns later, which
 shows how far the loop had still to settle. The drift is the slope of the
 held output over the rest of its 20 T.
 
-.. list-table:: Table 6. Settling error against the prediction, schematic (commit 3fb8f3a)
+.. list-table:: Table 5. Settling error against the prediction, schematic (commit 20aae29)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -341,72 +380,76 @@ held output over the rest of its 20 T.
      - Drift of the held output, greatest (µV/µs)
      - Step (mV)
    * - tt
+     - 0.0016
+     - 0.0129
      - 0.0013
-     - 0.0415
-     - 0.0013
-     - 4.02
-     - 77.1 to 77.2
+     - 1.19
+     - 77.5 to 77.6
    * - ss_1v62_125c
-     - 0.0261
-     - 0.0441
-     - 0.0155
-     - 2.85
-     - 77.2 to 77.3
+     - 0.0294
+     - 0.0284
+     - 0.0168
+     - 1.17
+     - 77.6 to 77.7
    * - ff_1v98_m40c
      - 0.0000
-     - no figure (0.0753 over the 0.20 V end)
+     - 0.0310
      - 0.0013
-     - 7.39
-     - 77.0 to 77.1
+     - 3.11
+     - 77.5 to 77.6
    * - sf_1v62_m40c
      - 0.0002
-     - 0.0958
-     - 0.0997
-     - 1.84
-     - 77.2 to 77.3
+     - 0.0090
+     - 0.0026
+     - 0.65
+     - 77.5 to 77.7
    * - fs_1v98_125c
-     - 0.0067
-     - no figure (0.0728 over the 0.20 V end)
-     - 0.0039
-     - 6.87
-     - 76.9 to 77.0
+     - 0.0077
+     - 0.0414
+     - 0.0052
+     - 3.68
+     - 77.4 to 77.5
 
-The row of 0.05 % is met at tt and ss_1v62_125c and missed at the other
-three corners, for two different reasons.
+The row of 0.05 % is met at every corner. The worst case is 0.0414 % at
+fs_1v98_125c, 0.009 % inside the limit. Except at ss_1v62_125c the loop
+has settled long before the end of Φ1 (late figure at most 0.005 %), and
+most of the figure is the drift of the held reference over its 20 T: 3.68
+µV/µs over 7.7 µs is 0.037 % of the step at fs_1v98_125c. The drift is the
+off-state leakage of the switches at the series nodes, mostly gate-induced
+drain leakage of their pfets with the gate at vdd and the node near 0 V. It
+grows with the supply and differs between the sides because their series
+nodes sit at different voltages. Over one phase of normal operation it is
+below 0.002 % of the step.
 
-At ff_1v98_m40c and fs_1v98_125c, and for most of the figure at tt, the
-loop has settled long before the end of Φ1: the late figure is at most
-0.004 %. The error is the drift of the held reference. Once settled, the
-held output moves steadily by 1.8 to 7.4 µV/µs, and a probe of the ff case
-found the series nodes of the two sides drifting apart at the same time. The
-drift grows with the supply (1.84 and 2.85 µV/µs at 1.62 V, 4.02 at 1.8 V,
-6.87 and 7.39 at 1.98 V) and not with temperature, which points at leakage
-of the switches that are off at the series nodes during Φ1. Over the 20 T of
-the hold it reaches 0.07 % of the step, while over one phase of normal
-operation it is below 0.002 %. A run with ngspice's gmin lowered from 1e-12
-to 1e-15 cut the drift by only 20 %, so it is not the simulator's shunt.
+On the schematic of commit 3fb8f3a the row was missed at three corners.
+Three changes of this release closed it:
 
-At sf_1v62_m40c the cases whose step ends at a swing end (to_end) settle
-slowly. Their late figure equals their error, 0.088 to 0.100 %, so the
-loop itself has not settled at the end of Φ1 there. The other cases of that
-corner stay below 0.019 %. The sizing predicts 0.0002 % at sf_1v62_m40c,
-which leaves out whatever slows the loop at the swing end at −40 °C and
-1.62 V. It was not traced further.
+* The ``tgate`` lost its end dummies. Two of its four dummies were pfets
+  with the gate at vdd on terminal a, and at ff_1v98_m40c they made about
+  half of the drift. With the fewer Φ2 units below, their removal also cut
+  the settling row from 971 to 288 core-seconds.
+* The Φ2 switches became one unit each (Section 1.2), which halved the
+  remaining leakage at the series node.
+* The next stage's switches were two units, 227 kΩ at their peak at
+  sf_1v62_m40c, so the 0.4 pF plates charged with a time constant of about
+  50 ns and the to_end cases there ended 0.09 to 0.10 % short. They are now
+  sized from their peak on-resistance (Section 2.1), and the late figure at
+  sf_1v62_m40c fell from 0.0997 % to 0.0026 %.
 
-Every step is 76.9 to 77.3 mV against the 75 mV of k = 0.5. The sizing
+Every step is 77.4 to 77.7 mV against the 75 mV of k = 0.5. The sizing
 makes Ci 23 units rather than the 24 of Cs/(2k), to offset the plate
 parasitics of the drawn array (ε1 and ε2 of the charge-pump paper, Section
-IV.A), and predicts k/0.5 of 1.003 to 1.005 with them. The kit's
-cap_mim_m3_1 model holds only the capacitance between its plates, so the
-schematic has no plate parasitic and its steps are about 3 % larger. The
-coefficient testbench measures k.
+IV.A), and predicts k/0.5 of 1.005 with them. The kit's cap_mim_m3_1 model
+holds only the capacitance between its plates, so the schematic has no plate
+parasitic and its steps are about 3 % larger. The coefficient testbench
+measures k.
 
 3.2 Supply current
 ------------------
 
-Table 7 gives the supply figures, from the same run.
+Table 6 gives the supply figures, from the same run.
 
-.. list-table:: Table 7. Supply current, schematic (commit 3fb8f3a)
+.. list-table:: Table 6. Supply current, schematic (commit 20aae29)
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -427,45 +470,145 @@ Table 7 gives the supply figures, from the same run.
      - 55.26
    * - ff_1v98_m40c
      - 53.0
-     - 55.16
-     - no figure
+     - 55.15
+     - 55.27
      - 55.30
    * - sf_1v62_m40c
      - 53.0
-     - 51.04
+     - 51.03
      - 51.24
      - 51.26
    * - fs_1v98_125c
      - 53.0
      - 57.85
-     - no figure
+     - 57.94
      - 57.95
 
-At each V_X end that printed a figure the clocked current lies within
-0.3 % of the OTA's DC supply of the dc_gain testbench at the same end (54.79
-and 55.18 µA at the 0.20 V end at tt and ff_1v98_m40c, for example), and
-``test_supply_against_dc_gain_at_tt`` holds the two within 5 % at tt. The
-switches draw no mean current of note from vdd. The row of 60 µA is met at
-the three corners with a figure. The DC figures are those of the OTA
-datasheet, Table 5, on the schematic.
+The row of 60 µA is met at every corner, with 57.94 µA at fs_1v98_125c. At
+each corner the clocked current lies within 0.2 % of the OTA's DC supply of
+the dc_gain testbench at the 0.30 V end (the figures of the OTA datasheet,
+Table 5, on the schematic), and ``test_supply_against_dc_gain_at_tt`` holds
+the two within 5 % at tt. The switches draw no mean current of note from
+vdd.
 
 3.3 V_X and the output common mode
 ----------------------------------
 
-Every run ends with V_X above the charge-balance value: by 1.9 to 8.0 mV at
-the 0.20 V input end and by 7.8 to 15.1 mV at the 0.30 V end, with the
-largest offsets at the 1.98 V corners. The output common mode ends 2.5 to
-6.7 mV above vcmo. The loop check allows 11.0 to 11.2 mV, so the runs of
-the 0.30 V end at ff_1v98_m40c and fs_1v98_125c print no figure. The sizing's
-V_X is the ideal charge balance, without the plate parasitics of the series
-node and without the channel charge of the switches at the sampling plates,
-and the offset grows with the supply as that charge does. A first-order
-estimate of both effects, with the plate parasitics of the drawn array, was
-worked and did not match the simulated offsets, and the schematic carries
-no plate parasitic at all, so the sizing's prediction is unchanged. The
-extracted block will add the plate parasitics, which move V_X again. Seven settle-in cycles
-take V_X 73 % of the way (0.83 of the error is left each cycle) from its
-initial condition, so the settled offset is about 1.4 times the printed one.
+Table 7 sets the V_X that each run of the settling testbench ends with
+beside the sizing's prediction and its two parts, from the same run. The
+last column is the greatest distance of the twelve cases from the
+prediction against what the loop check allows.
+
+.. list-table:: Table 7. V_X against the sizing's charge balance, schematic (commit 20aae29)
+   :header-rows: 1
+   :widths: 16 10 10 12 12 12 16 12
+
+   * - Corner
+     - Input CM (V)
+     - Ideal (mV)
+     - Junctions (mV)
+     - Switch charge (mV)
+     - Predicted (mV)
+     - Settling runs (mV)
+     - Distance (mV)
+   * - tt
+     - 0.20
+     - 200.0
+     - -0.79
+     - +2.46
+     - 201.67
+     - 206.82 to 207.03
+     - 5.4 of 11.0
+   * - tt
+     - 0.30
+     - 0.0
+     - +3.68
+     - +3.53
+     - 7.21
+     - 11.06 to 11.24
+     - 4.0 of 11.0
+   * - ss_1v62_125c
+     - 0.20
+     - 200.0
+     - -0.81
+     - +1.81
+     - 201.00
+     - 203.78 to 203.81
+     - 2.8 of 11.1
+   * - ss_1v62_125c
+     - 0.30
+     - 0.0
+     - +3.80
+     - +2.85
+     - 6.65
+     - 7.71 to 7.78
+     - 1.1 of 11.1
+   * - ff_1v98_m40c
+     - 0.20
+     - 200.0
+     - -0.75
+     - +3.26
+     - 202.51
+     - 211.49 to 212.10
+     - 9.6 of 11.1
+   * - ff_1v98_m40c
+     - 0.30
+     - 0.0
+     - +3.52
+     - +4.42
+     - 7.94
+     - 16.10 to 16.69
+     - 8.8 of 11.1
+   * - sf_1v62_m40c
+     - 0.20
+     - 200.0
+     - -0.67
+     - +1.79
+     - 201.12
+     - 204.79 to 205.07
+     - 3.9 of 11.1
+   * - sf_1v62_m40c
+     - 0.30
+     - 0.0
+     - +3.10
+     - +2.74
+     - 5.84
+     - 8.49 to 8.84
+     - 3.0 of 11.1
+   * - fs_1v98_125c
+     - 0.20
+     - 200.0
+     - -0.93
+     - +3.17
+     - 202.24
+     - 207.82 to 207.89
+     - 5.6 of 11.2
+   * - fs_1v98_125c
+     - 0.30
+     - 0.0
+     - +4.38
+     - +4.60
+     - 8.98
+     - 12.85 to 12.92
+     - 3.9 of 11.2
+
+Every run passes the loop check. The closest is ff_1v98_m40c, 9.6 mV from
+the prediction against 11.1 mV. Two parts make up the distance. A probe of
+the zero cases with 40 cycles of normal operation instead of 7 (the netlists
+of commit 20aae29, run outside CI) ended with V_X 0.2 to 4.5 mV above the
+prediction, so the model leaves out 0.2 to 4.5 mV. The largest misses are
+at the 1.98 V corners, where the gate-induced leakage of the off pfets is
+largest, which points at that leakage. The model has no leakage term. The
+rest is the start of the run. It begins inside a Φ2 with the outputs at
+their Φ1 common mode, while in Φ2 the switch charge of the SC-CMFB's
+control switches lifts the output common mode by about 80 mV (a probe of
+one cycle at ff_1v98_m40c, outside CI). V_X follows it and returns at about
+0.85 of the error a cycle, so after seven cycles it is still about 5 mV
+above its settled value there.
+
+The output common mode ends 1.5 to 7.7 mV above the prediction, 7.7 mV at
+ff_1v98_m40c. The sizing's prediction of the output common-mode error
+leaves out the charge of the SC-CMFB switches as well.
 
 3.4 Common-mode step
 --------------------
@@ -473,7 +616,7 @@ initial condition, so the settled offset is about 1.4 times the printed one.
 Table 8 gives the cm_step figures beside the sizing's prediction, from the
 same run.
 
-.. list-table:: Table 8. Common-mode step, schematic (commit 3fb8f3a)
+.. list-table:: Table 8. Common-mode step, schematic (commit 20aae29)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -484,52 +627,62 @@ same run.
      - Residual, simulated (%)
      - Residual, predicted (%)
    * - tt
-     - 12.95
-     - 24.6
-     - 30.0
-     - 0.113
-     - 0.170
+     - 12.71
+     - 22.8
+     - 30.4
+     - 0.075
+     - 0.185
    * - ss_1v62_125c
-     - 12.27
-     - 30.7
-     - 38.7
-     - 0.338
-     - 0.712
+     - 11.92
+     - 28.5
+     - 39.3
+     - 0.236
+     - 0.765
    * - ff_1v98_m40c
-     - 14.03
-     - 20.3
-     - 24.5
-     - 0.038
-     - 0.041
+     - 13.73
+     - 18.8
+     - 24.9
+     - 0.024
+     - 0.045
    * - sf_1v62_m40c
-     - 13.95
-     - 21.1
-     - 25.6
-     - 0.046
-     - 0.056
+     - 12.05
+     - 18.9
+     - 25.9
+     - 0.032
+     - 0.062
    * - fs_1v98_125c
-     - 13.79
-     - 30.5
-     - 37.0
-     - 0.361
-     - 0.571
+     - 13.24
+     - 29.0
+     - 37.6
+     - 0.274
+     - 0.616
 
-The simulated common-mode time constant is 0.79 to 0.83 times the
+The simulated common-mode time constant is 0.73 to 0.77 times the
 prediction at every corner, and ``test_cm_step_tau_against_sizing_at_tt``
 holds it within a factor of 1.5 at tt. The prediction is therefore
 conservative, and the residual lies below it at every corner.
+
+3.5 Cost
+--------
+
+The run folders of the same CI run give the simulation time of each row,
+one ngspice at a time for each corner. The settling row took 288
+core-seconds (53 to 63 a corner), its rerun under the fault tail_halved
+292, the supply row 65 and cm_step 46. CI on a clean clone of commit
+20aae29 took 860 s on 8 cores.
 
 
 4. Planted fault
 ================
 
 The fault tail_halved (``tests/faults/tail_halved.patch``) halves the tail's
-finger count where the sizing result is handed to the netlist and the layout,
-and signoff's [[fault]] entry expects the settling row to fail. With the
-tail halved, every case at every corner prints no figure, because the output
-common mode ends 53 to 88 mV below the prediction. The settling row fails on
-the clean schematic as well, so signoff cannot count the fault as caught,
-and ``cp_integrator:faults:tail_halved`` stands in ``signoff/pending``.
+finger count where the sizing result is handed to the netlist and the
+layout, and signoff's [[fault]] entry expects the settling row to fail.
+signoff reports it caught by the item settling_error/schematic. With the
+tail halved every case at every corner prints no figure, because the output
+common mode ends 38 to 74 mV below the prediction and the loop check opens.
+The fault is therefore caught through the common-mode path before the
+settling error itself is read.
 
 
 5. Not run and limits
@@ -537,12 +690,21 @@ and ``cp_integrator:faults:tail_halved`` stands in ``signoff/pending``.
 
 * Every figure is taken on the schematic of the block. The capacitor array,
   the SC-CMFB cell and the block are not drawn, and the rows on the
-  extracted block stand in ``signoff/pending``.
-* The slewing fraction that the sizing prints (0.052 at tt) is not compared
-  with a slewing time read from the settling testbench's output slope. That
-  cross-check is not written.
+  extracted block stand in ``signoff/pending``. The V_X prediction leaves
+  out the plate parasitics that the drawn array adds, and it must take them
+  before the testbenches run on the extracted block.
+* The slewing fraction that the sizing prints (0.052 at tt, 9.8 ns of
+  T_INT) is compared with the time the settling testbench's output holds
+  within 10 % of its peak slope at tt, read from a copy of the testbench
+  that writes its output (``test_slewing_fraction_against_the_settling_bench_at_tt``).
+  The output holds it for 2.75 ns, 0.28 of the prediction, so the 30 %
+  cross-check misses. It stands as a strict xfail, a listed miss. The
+  output opens Φ1 with a jump of about 78 mV against the step and then
+  falls at up to 9.9 mV/ns, a slope that decays from its peak rather than
+  holding, so the split of the sizing into slewing and linear settling does
+  not describe the schematic's start of Φ1.
 * The settling error of a step that ends at the swing end it starts from is
   not run, because its input would lie outside the full scale (Section 2.3).
-* The sizing's V_X leaves out the offset of Section 3.3, which voids the
-  settling and supply figures of the 0.30 V end at the two 1.98 V corners.
+* The V_X model leaves out switch leakage (Section 3.3), and the loop check
+  keeps 1.5 mV to spare at ff_1v98_m40c.
 * The crossings of the corner table are not run on the integrator.

@@ -312,7 +312,47 @@ of 82.5 to 83.2 kΩ at ss, 1.62 V, −40 °C, and one finger for the vcmo
 switch. The pairs charge Cr in 12.39 ns and 18.34 ns. The junctions of the
 output-side switch count in C_L.
 
-2.5 Recorded figures
+2.5 Phase-2 and next-stage switches
+-----------------------------------
+
+These figures are those of the sizing of commit 20aae29. The Φ2 switches
+(input and vcmi of both sampling capacitors) have their own size, the
+fewest units whose peak on-resistance over the input pins' range (0.1 V to
+0.4 V) plus that at vcmi, times half of Cs at the high capacitor corner,
+stays within T_INT/ln(10/ε), so that the sampled charge settles ten times
+finer than the settling row. One unit gives 2.47 ns against 19.3 ns. The
+Φ2 switches are kept at that size because in a held Φ1 the series node
+floats between their off terminals, and their gate-induced leakage moves
+it. Their junctions count at the series node and the sampling plate.
+
+The testbenches' next stage is sized by the rule of Section 2.4 over the
+output range, within a tenth of the phase as the architecture asks of the
+switches at the outputs: 11 units for each load switch on 0.4 pF (18.1 ns
+at its 45.2 kΩ peak at ss, 1.62 V, −40 °C) and 6 for the reset switch, which
+charges the two plates in series. The load switch's junctions count in C_L.
+
+2.6 V_X from the charge balance
+-------------------------------
+
+The OTA input common mode is set by the charge balance of the cycle, V_ref,cm
++ 2·(vcmi − vin,cm) with bare capacitors. ``icefloe/sizing/balance.py``
+adds two parts at every sign-off corner and both input common-mode ends:
+
+* the junctions of the switches on the sampling plate and the series node,
+  each taken at the middle of the swing between its Φ2 and Φ1 voltage,
+* the gate charge of the switches, the integral of cgs + cgd from the tables
+  over the gate's swing. The virtual-ground and series switches close over
+  floating nodes and leave half of it behind, on the sampling plate and the
+  series node. The Φ2 switches leave half of theirs as they open.
+
+The OTA holds both sides at one V_X, so the prediction is the mean of the two
+sides at full-scale reference. In this run the junctions move V_X by −0.9 to
+−0.7 mV at the 0.20 V end and by +3.1 to +4.4 mV at the 0.30 V end, and the
+switch charge by +1.8 to +4.6 mV. The MIM plate parasitics are left out,
+because the schematic's cap_mim_m3_1 has none. The integrator datasheet sets
+the prediction beside the testbenches' V_X.
+
+2.7 Recorded figures
 --------------------
 
 The sizing prints these figures at every corner without a bound:
@@ -473,6 +513,13 @@ Table 4 lists the tests of the sizing and the planted faults that guard them.
    * - ``test_fingers.py``
      - a pfet of nf = 5 and nf = 45 fingers against one finger in ngspice
        with the kit's set-up, which must scale exactly
+   * - ``test_balance.py``
+     - the V_X balance with bare capacitors against the ideal formula, with
+       junctions and gate charge against a cycle-by-cycle charge model of the
+       same network and against a hand value of the switch charge, the gate
+       charge by hand, a missing table quantity refused, the Φ2 switch just
+       inside and just past its limit and at its worst node at either end of
+       the range, and the next stage's reset switch on half the load
 
 The two faults of the sizing are patches in ``tests/faults`` that signoff
 plants in a copy of the project. The corner reduction switched from maximum to

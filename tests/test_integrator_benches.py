@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_integrator_benches.py  clocked integrator benches and their figures
 # ------------------------------------------------------------------
+import bisect
 import importlib.util
 import json
 import math
@@ -164,3 +165,99 @@ cell    = "cp_integrator"
     text = log.read_text()
     assert "loop open: cm020_pos_zero" in text, text
     assert "error_pct =" not in text
+
+
+# ==================================================================
+# Slewing time against the sizing at tt
+# ==================================================================
+SLOPE_SHARE = 0.9              # slewing while the slope holds this share of its peak
+
+
+SLOPE_STEP  = 0.25e-9            # s, grid the output is read on
+
+
+def slewing_time(points, start, end):
+    """Time the output's slope in the direction of its step stays within
+    SLOPE_SHARE of its peak between start and end, from (time, volts) points.
+    A kick against the step, such as the switch charge at the phase edge, is
+    left out by the direction."""
+    inside = [point for point in points if start <= point[0] <= end]
+    if len(inside) < 3:
+        raise BenchError("slewing: fewer than three output points in phase 1")
+    times = [time for time, _ in points]
+
+    def value(time):
+        index = min(max(bisect.bisect_right(times, time) - 1, 0), len(points) - 2)
+        (t0, v0), (t1, v1) = points[index], points[index + 1]
+        return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+
+    direction = math.copysign(1.0, value(end) - value(start))
+    steps = int((end - start) / SLOPE_STEP)
+    slopes = [(start + (k + 0.5) * SLOPE_STEP,
+               direction * (value(start + (k + 1) * SLOPE_STEP) - value(start + k * SLOPE_STEP))
+               / SLOPE_STEP) for k in range(steps)]
+    peak = max(slope for _, slope in slopes)
+    fast = [time for time, slope in slopes if slope >= SLOPE_SHARE * peak]
+    return fast[-1] - fast[0] + SLOPE_STEP
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_slewing_time_of_a_ramp(sign):
+    # 1 ns flat, a kick against the step, 9 ns of ramp, then an exponential tail
+    ramp = [(0.0, 0.0), (1e-9, 0.0), (1.2e-9, -sign * 0.05)]
+    ramp += [(1.2e-9 + k * 1e-9, sign * (0.01 * k - 0.05)) for k in range(1, 10)]
+    ramp += [(10.2e-9 + k * 1e-9, sign * (0.04 + 0.005 * (1 - 0.5 ** k))) for k in range(1, 30)]
+    assert slewing_time(ramp, 0.0, 40e-9) == pytest.approx(9e-9, abs=0.3e-9)
+    with pytest.raises(BenchError, match="fewer than three"):
+        slewing_time(ramp[:2], 0.0, 40e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the settling bench's output at tt holds "
+                   "its peak slope for 2.75 ns against the 9.8 ns of the sizing's slewing "
+                   "fraction")
+def test_slewing_fraction_against_the_settling_bench_at_tt(tmp_path):
+    # a copy of the settling bench, first case only, that also writes its output
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "benches" / "integrator", copy / "benches" / "integrator")
+    for part in ("build/size/cp_integrator.json", "specs/cp_integrator.toml"):
+        (copy / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / part, copy / part)
+    run = copy / "benches" / "integrator" / "run.py"
+    run.write_text(run.read_text().replace("    for case in cases:\n",
+                                           "    for case in cases[:1]:\n"))
+    deck = copy / "benches" / "integrator" / "settling.sp.j2"
+    text = deck.read_text().replace('{{ "%.0f" | format(t_max * 1e9) }}n', "0.5n")
+    deck.write_text(text.replace("let out_start",
+                                 "wrdata slew.txt v(voutp)-v(voutn)\nlet out_start", 1))
+
+    config = tmp_path / "slew.toml"
+    config.write_text(f'''include = "signoff/cp_integrator.limits.toml"
+
+[library]
+cells     = ["cp_integrator", "cap_array", "cmfb", "ota", "tgate", "mim_unit"]
+layout    = ""
+schematic = "build/netlist/{{cell}}.spice"
+
+[[bench]]
+name    = "settling"
+command = ".venv/bin/python {copy}/benches/integrator/run.py settling"
+cell    = "cp_integrator"
+''')
+    done = subprocess.run(["signoff", "sim", str(config), "settling", "--schematic",
+                           "--corner", "tt"], cwd=ROOT, capture_output=True, text=True)
+    # one case leaves the worst-case pick without the others, so the run ends in
+    # an error after the first deck has written its output
+    folder = next((ROOT / "build" / "signoff").glob("slew.sim.settling/spec/settling/tt*"))
+    assert (folder / "slew.txt").is_file(), done.stdout + done.stderr
+    points = [tuple(map(float, line.split()[:2]))
+              for line in (folder / "slew.txt").read_text().splitlines() if line.strip()]
+
+    spec = load_spec(SPEC)
+    sizing = json.loads(SIZING.read_text())
+    period = 1.0 / spec.sampling_rate
+    cycles = sizing["common_mode"]["settle_in_cycles"] + 1
+    start = clocked.phase_intervals(cycles, period)["phi1"][cycles - 1][0]
+    end = clocked.end_of_phase1(cycles, period)
+    measured = slewing_time(points, start, end)
+    predicted = sizing["predictions"]["tt"]["slewing_fraction"] * (end - start)
+    assert measured == pytest.approx(predicted, rel=0.3), (measured, predicted)
