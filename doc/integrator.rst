@@ -271,6 +271,30 @@ fraction of the kick, and the time constant comes from the difference 5 ns
 and 35 ns after the pulse.
 
 
+2.5 Coefficient and pole
+------------------------
+
+The coefficient testbench (``benches/integrator/run.py coefficient``, row
+coefficient) runs at each input common-mode end with the reference at its
+common mode, so that only the input moves charge. After the settle-in cycles
+with zero input it applies +120 mV of differential input for three cycles
+and then −120 mV for three more, in one run. The output moves by
+3·(k·vin + d) and then by 3·(−k·vin + d), where d is the drift a cycle of
+the OTA offset, so k is the difference over 2·3·vin and the offset
+cancels. The figure is k/0.5 of the end further from 1, and the row takes
+it with 40 fixed-seed mismatch samples at each corner and judges the mean
+± 3σ against 0.95 to 1.05. k needs about 0.1 %, so this testbench runs at
+reltol 3e-4, which keeps k within 0.02 % of a run at 1e-4 at tt.
+
+The pole testbench (``benches/integrator/run.py pole``) feeds no row and
+runs only for a cross-check. At the 0.20 V end it holds the output at
++0.2 V with zero input for ten cycles, carries it to about −0.2 V in four
+cycles, and holds it there for ten more. A leak of (1 − p) of the output a
+cycle moves the two levels in opposite directions and a constant drift moves
+them alike, so 1 − p is the difference of the two moves over ten times the
+difference of the levels.
+
+
 3. Figures
 ==========
 

@@ -212,6 +212,22 @@ the tail, each current error turned into a control voltage by gm of the
 controlled part. The offsets of the fixed parts are weighted by
 gm_fixed/gm_control.
 
+The bias chains add to it. The tail diode and its nfet mirror move the tail
+current, and half of that lands in each sink. The source diode and its mirror
+move vbp1, so both sources and the replica's feed, and since the feed's part
+takes back the sources', they leave minus half the tail current's worth.
+Each of the four therefore counts as its relative current error times
+I_tail/2, turned into a control voltage by gm of the controlled part. The
+shared reference diode moves both mirrors alike and cancels. In the sizing
+of commit 20aae29 these terms were missing, and the σ was 2.25 mV at tt. A
+sensitivity run at tt (each OTA device's threshold moved by 10 mV in a
+coefficient testbench, outside CI) gave 6.1 mV, with the tail diode
+(3.7 mV), the source diode (2.6 mV) and the two mirrors (2.3 and 2.2 mV)
+on top, and the coefficient testbench's 40 samples at tt gave 5.4 mV. With
+the bias chains the σ is 5.0 mV at tt (5.0 to 5.1 mV at the corners). It
+enters the output window, the settle-in (8 cycles from 17.5 mV) and the
+testbenches' loop check.
+
 The conditions are the five sign-off corners, the crossings ss at 1.62 V and
 −40 °C and ff at 1.62 V and 125 °C, and the four corners of the tolerance box
 (Section 1.4) at 1.62 V. The third crossing, passives against transistors,

@@ -285,6 +285,32 @@ def settling_error(normal, held, start):
 # ==================================================================
 # Common-mode step
 # ==================================================================
+def coefficient_ratio(up, down, vin, cycles, coefficient):
+    """k over its target from the output moved by +vin over some cycles (up) and
+    by -vin over as many (down); a constant drift per cycle, such as the OTA
+    offset's, cancels in the difference."""
+    for name, value in (("up", up), ("down", down), ("vin", vin)):
+        if not math.isfinite(value):
+            raise BenchError(f"coefficient: {name} is not a number")
+    if vin <= 0.0 or cycles < 1 or coefficient <= 0.0:
+        raise BenchError(f"coefficient: input {vin!r}, {cycles!r} cycles and k "
+                         f"{coefficient!r} must be positive")
+    return (up - down) / (2.0 * cycles * vin) / coefficient
+
+
+def worse_end(ratios, names):
+    """(name, ratio) of the end whose ratio lies furthest from 1; every name must
+    have a finite ratio."""
+    missing = [name for name in names if name not in ratios]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    for name in names:
+        if not math.isfinite(ratios[name]):
+            raise BenchError(f"{name}: ratio is not a number")
+    worst = max(names, key=lambda name: abs(ratios[name] - 1.0))
+    return worst, ratios[worst]
+
+
 def decay_time(first, second, span):
     """Time constant of an exponential that falls from first to second in span."""
     if not (math.isfinite(first) and math.isfinite(second)):

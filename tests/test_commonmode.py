@@ -60,7 +60,8 @@ def test_replica_sigma_by_hand(sized):
     spec, tables, _, result = sized
     devices = result["devices"]
     points = {role: ota.operating_point(tables, "tt", spec.temp_nominal, devices[role])
-              for role in ("sink", "sink_control", "replica_feed", "source", "tail")}
+              for role in ("sink", "sink_control", "replica_feed", "source", "tail",
+                           "mirror_tail", "mirror_source")}
     ratio = points["sink"]["gm"] / points["sink_control"]["gm"]
     fixed = ota.sigma_vt(spec.nfet, devices["replica_fixed"].w, devices["replica_fixed"].l)
     control = ota.sigma_vt(spec.nfet, devices["replica_control"].w, devices["replica_control"].l)
@@ -68,6 +69,32 @@ def test_replica_sigma_by_hand(sized):
     assert replica == pytest.approx(math.sqrt((ratio * fixed) ** 2 + control ** 2), rel=1e-12)
     assert replica <= method.REPLICA_SIGMA
     assert total > replica
+
+
+def test_bias_chain_by_hand(sized):
+    # each bias diode or mirror moves the sinks' need by its relative current
+    # error times half the tail current
+    spec, tables, _, result = sized
+    devices = result["devices"]
+    points = {role: ota.operating_point(tables, "tt", spec.temp_nominal, devices[role])
+              for role in ("sink", "sink_control", "replica_feed", "source", "tail",
+                           "mirror_tail", "mirror_source")}
+    gm_control = points["sink_control"]["gm"]
+    half_tail = devices["tail"].current / 2.0
+    expected = 0.0
+    for role, follower in (("tail_diode", "tail"), ("mirror_tail", "mirror_tail"),
+                           ("source_diode", "source"), ("mirror_source", "mirror_source")):
+        device = devices[role]
+        name = spec.nfet if device.dev == "nfet" else spec.pfet
+        relative = (points[follower]["gm"] / devices[follower].current
+                    * ota.sigma_vt(name, device.w, device.l))
+        expected += (relative * half_tail / gm_control) ** 2
+    assert commonmode.bias_chain(spec, devices, points) == pytest.approx(expected, rel=1e-12)
+    # 4.4 mV at tt in this design, past the 2.2 mV of every other part together
+    assert math.sqrt(expected) > 3e-3
+    without = {role: point for role, point in points.items() if role != "mirror_tail"}
+    with pytest.raises(commonmode.SizingError, match="mirror_tail"):
+        commonmode.bias_chain(spec, devices, without)
 
 
 # ==================================================================

@@ -5,6 +5,7 @@ import bisect
 import importlib.util
 import json
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -261,3 +262,192 @@ cell    = "cp_integrator"
     measured = slewing_time(points, start, end)
     predicted = sizing["predictions"]["tt"]["slewing_fraction"] * (end - start)
     assert measured == pytest.approx(predicted, rel=0.3), (measured, predicted)
+
+
+# ==================================================================
+# Coefficient
+# ==================================================================
+def test_coefficient_ratio_by_hand():
+    # 3 cycles of k vin each way with an offset drift of 0.4 mV a cycle
+    k, vin, drift = 0.52, 0.12, 0.4e-3
+    up, down = 3 * (k * vin + drift), 3 * (-k * vin + drift)
+    assert clocked.coefficient_ratio(up, down, vin, 3, 0.5) == pytest.approx(k / 0.5)
+    # the drift of either sign cancels
+    up, down = 3 * (k * vin - drift), 3 * (-k * vin - drift)
+    assert clocked.coefficient_ratio(up, down, vin, 3, 0.5) == pytest.approx(k / 0.5)
+    # an output that moves against its input gives a negative ratio
+    assert clocked.coefficient_ratio(-up, -down, vin, 3, 0.5) == pytest.approx(-k / 0.5)
+
+
+@pytest.mark.parametrize("bad", [dict(vin=0.0), dict(cycles=0), dict(up=math.nan)])
+def test_coefficient_ratio_refuses(bad):
+    args = dict(up=0.18, down=-0.18, vin=0.12, cycles=3, coefficient=0.5) | bad
+    with pytest.raises(BenchError):
+        clocked.coefficient_ratio(**args)
+
+
+@pytest.mark.parametrize("order", [("cm020", "cm030"), ("cm030", "cm020")])
+def test_worse_end_in_both_orders(order):
+    assert clocked.worse_end({"cm020": 1.02, "cm030": 0.97}, list(order)) == ("cm030", 0.97)
+    assert clocked.worse_end({"cm020": 0.99, "cm030": 1.04}, list(order)) == ("cm030", 1.04)
+    assert clocked.worse_end({"cm020": 1.045, "cm030": 0.96}, list(order)) == ("cm020", 1.045)
+
+
+def test_worse_end_needs_every_end():
+    with pytest.raises(BenchError, match="no value for cm030"):
+        clocked.worse_end({"cm020": 1.0}, ["cm020", "cm030"])
+    with pytest.raises(BenchError, match="not a number"):
+        clocked.worse_end({"cm020": 1.0, "cm030": math.nan}, ["cm020", "cm030"])
+
+
+def _coefficient_outputs(records):
+    """A stand-in simulate that prints one record of figures a run name."""
+    def simulate(text, folder, name):
+        return "\n".join(f"{key} = {value}" for key, value in records[name].items()) + "\n"
+    return simulate
+
+
+def _record(start, up, down, vx, vocm):
+    return {"out_start": start, "out_turn": start + up, "out_end": start + up + down,
+            "vx_end": vx, "vocm_end": vocm}
+
+
+def _coefficient_env(tmp_path):
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+            "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_coefficient_bench_from_a_standin_record(tmp_path, capsys, monkeypatch, swap):
+    run = _run_module()
+    spec = load_spec(SPEC)
+    sizing = json.loads(SIZING.read_text())
+    ends = {name: clocked.predicted(sizing, spec, "tt", cm)
+            for name, cm in (("cm020", spec.input_cm_min), ("cm030", spec.input_cm_max))}
+    ratios = {"cm020": 1.02, "cm030": 0.975}
+    if swap:
+        ratios = {"cm020": 0.975, "cm030": 1.02}
+    records = {}
+    for name, point in ends.items():
+        step = ratios[name] * 0.5 * run.COEFFICIENT_INPUT * run.COEFFICIENT_CYCLES
+        records[f"coefficient_{name}"] = _record(-0.003, step + 1e-3, -step + 1e-3,
+                                                 point.vx, point.vocm)
+    monkeypatch.setattr(run, "simulate", _coefficient_outputs(records))
+    run.coefficient(_coefficient_env(tmp_path))
+    printed = clocked.figures(capsys.readouterr().out, ("k_ratio", "cm020_k_ratio",
+                                                        "cm030_k_ratio"))
+    assert printed["cm020_k_ratio"] == pytest.approx(ratios["cm020"], rel=1e-5)
+    assert printed["cm030_k_ratio"] == pytest.approx(ratios["cm030"], rel=1e-5)
+    assert printed["k_ratio"] == pytest.approx(0.975, rel=1e-5)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "open"])
+def test_coefficient_bench_voids_a_bad_record(tmp_path, capsys, monkeypatch, damage):
+    run = _run_module()
+    spec = load_spec(SPEC)
+    sizing = json.loads(SIZING.read_text())
+    records = {}
+    for name, cm in (("cm020", spec.input_cm_min), ("cm030", spec.input_cm_max)):
+        point = clocked.predicted(sizing, spec, "tt", cm)
+        records[f"coefficient_{name}"] = _record(0.0, 0.09, -0.09, point.vx, point.vocm)
+    damaged = records["coefficient_cm030"]
+    if damage == "missing":
+        del damaged["out_turn"]
+    elif damage == "garbled":
+        damaged["out_turn"] = "0.0g9"
+    else:
+        damaged["vocm_end"] += 0.05
+    monkeypatch.setattr(run, "simulate", _coefficient_outputs(records))
+    if damage == "open":
+        run.coefficient(_coefficient_env(tmp_path))
+        out = capsys.readouterr().out
+        assert "loop open: cm030" in out and "k_ratio =" not in out.replace("_k_ratio =", "")
+    else:
+        with pytest.raises(BenchError):
+            run.coefficient(_coefficient_env(tmp_path))
+
+
+# ==================================================================
+# Coefficient cross-checks at tt
+# ==================================================================
+@pytest.fixture(scope="module")
+def coefficient_tt():
+    return simulate("coefficient", "--corner", "tt", "--samples", "0")["tt"]
+
+
+def test_coefficient_against_the_netlists_capacitors(coefficient_tt):
+    # Cs/(2 Ci) from the unit counts of the rendered array; the schematic's
+    # units have no plate parasitic, so only the switch junctions stand between
+    text = (ROOT / "build" / "netlist" / "cap_array.spice").read_text()
+    counts = {role: len(re.findall(rf"^XC{role}P_\d+ ", text, flags=re.MULTILINE))
+              for role in ("S1", "S2", "I")}
+    assert counts["S1"] == counts["S2"] > 0 and counts["I"] > 0
+    ratio = (counts["S1"] + counts["S2"]) / (2.0 * counts["I"]) / load_spec(SPEC).coefficient
+    assert coefficient_tt["k_ratio"] == pytest.approx(ratio, rel=0.01)
+
+
+def test_larger_ci_moves_the_coefficient_by_its_ratio(tmp_path, coefficient_tt):
+    # a copy of the block with 5 % more Ci, from one extra plate a side
+    from icefloe.sizing.method import MIM_WIDEN
+    netlists = tmp_path / "netlist"
+    shutil.copytree(ROOT / "build" / "netlist", netlists)
+    array = netlists / "cap_array.spice"
+    text = array.read_text()
+    units = len(re.findall(r"^XCIP_\d+ ", text, flags=re.MULTILINE))
+    unit = (ROOT / "build" / "netlist" / "mim_unit.spice").read_text()
+    side = float(re.search(r"W=(\S+)", unit).group(1))
+    extra = math.sqrt(0.05 * units * (side + MIM_WIDEN) ** 2) - MIM_WIDEN
+    text = text.replace(".subckt cap_array", f".subckt ci_extra top bot\n"
+                        f"XC1 top bot sky130_fd_pr__cap_mim_m3_1 W={extra:.4f} L={extra:.4f}\n"
+                        f".ends ci_extra\n.subckt cap_array", 1)
+    text = text.replace(".ends cap_array", "XCIEXTRAP xp voutp ci_extra\n"
+                        "XCIEXTRAN xn voutn ci_extra\n.ends cap_array")
+    array.write_text(text)
+    config = tmp_path / "larger_ci.toml"
+    config.write_text(f'''include = "signoff/cp_integrator.limits.toml"
+
+[library]
+cells     = ["cp_integrator", "cap_array", "cmfb", "ota", "tgate", "mim_unit"]
+layout    = ""
+schematic = "{netlists}/{{cell}}.spice"
+
+[[bench]]
+name    = "coefficient"
+command = ".venv/bin/python benches/integrator/run.py coefficient"
+cell    = "cp_integrator"
+''')
+    done = subprocess.run(["signoff", "sim", str(config), "coefficient", "--schematic",
+                           "--corner", "tt", "--samples", "0"], cwd=ROOT, capture_output=True,
+                          text=True)
+    found = re.search(r"\bk_ratio=(\S+?),", done.stdout)
+    assert found, done.stdout + done.stderr
+    moved = 1.0 - float(found.group(1)) / coefficient_tt["k_ratio"]
+    assert moved == pytest.approx(1.0 - 1.0 / 1.05, abs=0.005)
+
+
+# ==================================================================
+# Finite-gain pole at tt
+# ==================================================================
+def test_pole_error_of_two_levels():
+    run = _run_module()
+    # 1 - p = 100 ppm on +0.2 V and -0.2 V over 10 cycles, with a drift of 5 uV a cycle
+    def held(level):
+        return level, level * (1 - 100e-6) ** 10 + 10 * 5e-6
+    assert run.pole_error(held(0.2), held(-0.2), 10) == pytest.approx(100e-6, rel=0.01)
+    # the other order of the levels gives the same pole
+    assert run.pole_error(held(-0.2), held(0.2), 10) == pytest.approx(100e-6, rel=0.01)
+    with pytest.raises(BenchError, match="do not differ"):
+        run.pole_error(held(0.2), held(0.2), 10)
+    with pytest.raises(BenchError, match="do not differ"):
+        run.pole_error((0.2, math.nan), held(-0.2), 10)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the held output leaks 160 ppm a cycle "
+                   "at tt against the 51 ppm that Table II gives from the dc_gain bench's "
+                   "73.8 dB")
+def test_pole_against_table_two_at_tt(dc_gain_tt):
+    from icefloe import integrator
+    measured = simulate("pole", "--corner", "tt", "--samples", "0")["tt"]["pole_error_ppm"]
+    gain = 10 ** (dc_gain_tt["gain_top_zero_db"] / 20.0)
+    predicted = 1.0 - integrator.finite_gain("cp", load_spec(SPEC).coefficient, gain).pole
+    assert measured * 1e-6 == pytest.approx(predicted, rel=0.3), (measured, predicted * 1e6)

@@ -2,6 +2,7 @@
 # run.py  clocked testbenches of the CP integrator
 # ------------------------------------------------------------------
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -32,6 +33,8 @@ KICK_EDGE     = 0.1e-9                # s, 0 to 100 %
 KICK_READ     = 1e-9                  # s, kick read after the pulse
 DECAY_START   = 5e-9                  # s, first decay point after the pulse
 DECAY_SPAN    = 30e-9                 # s, second decay point after the first
+COEFFICIENT_INPUT  = 0.12             # V, differential input each way
+COEFFICIENT_CYCLES = 3                # cycles each way
 
 _templates = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE),
                                 undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -307,9 +310,146 @@ def cm_step(env):
 
 
 # ==================================================================
+# Coefficient
+# ==================================================================
+def input_steps(input_cm, changes, levels):
+    """PWL points of one input pin: its level changes at each time, over 0.5 ns."""
+    points = [(0.0, input_cm + levels[0])]
+    for time, level in zip(changes, levels[1:]):
+        points += [(time, points[-1][1]), (time + 0.5e-9, input_cm + level)]
+    return points
+
+
+def coefficient_run(env, spec, sizing, input_cm):
+    period = 1.0 / spec.sampling_rate
+    ports = sizing["ports"]
+    settle = sizing["common_mode"]["settle_in_cycles"]
+    steps = COEFFICIENT_CYCLES
+    cycles = settle + 2 * steps
+    point = clocked.predicted(sizing, spec, env["SIGNOFF_CORNER"], input_cm)
+    name = clocked.end_name(input_cm)
+
+    # the input turns just before the phase 2 that samples it
+    phase2 = clocked.phase_intervals(cycles, period)["phi2"]
+    changes = [phase2[settle][0] - clocked.LEAD - 0.25e-9,
+               phase2[settle + steps][0] - clocked.LEAD - 0.25e-9]
+    half = COEFFICIENT_INPUT / 2.0
+    text = _templates.get_template("coefficient.sp.j2").render(
+        name=name, steps=steps, corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+        netlist=env["SIGNOFF_NETLIST"], load=next_stage(env, spec, sizing),
+        ibias=ports["ibias_ua"] * 1e-6, vcmi=ports["vcmi"],
+        vcmo=sizing["common_mode"]["vcmo"], vref_cm=ports["vref_cm"],
+        vinp=pwl_text(input_steps(input_cm, changes, (0.0, half, -half))),
+        vinn=pwl_text(input_steps(input_cm, changes, (0.0, -half, half))),
+        clocks=clocked.clock_sources(cycles, period, float(env["SIGNOFF_VDD"])),
+        ic={"vx": point.vx, "cmfb": point.cmfb, "vocm": point.vocm},
+        t_start=clocked.end_of_phase1(cycles, period, cycle=settle - 1),
+        t_turn=clocked.end_of_phase1(cycles, period, cycle=settle + steps - 1),
+        t_end=clocked.end_of_phase1(cycles, period),
+        t_stop=clocked.end_of_phase1(cycles, period) + 2e-9, t_max=STEP_LIMIT)
+    output = simulate(text, env["SIGNOFF_DIR"], f"coefficient_{name}")
+    values = clocked.figures(output, ("out_start", "out_turn", "out_end", "vx_end", "vocm_end"))
+    return values, clocked.loop_check(point, values["vx_end"], values["vocm_end"])
+
+
+def coefficient(env):
+    spec = load_spec(SPEC)
+    sizing = clocked.read_sizing(SIZING)
+    names = [clocked.end_name(input_cm) for input_cm in clocked.input_ends(spec)]
+    ratios, open_loops = {}, []
+    for name, input_cm in zip(names, clocked.input_ends(spec)):
+        values, misses = coefficient_run(env, spec, sizing, input_cm)
+        print(f"{name}_vx_v = {values['vx_end']:.6g}")
+        print(f"{name}_vocm_v = {values['vocm_end']:.6g}")
+        if misses:
+            open_loops += [f"{name}: {miss}" for miss in misses]
+            continue
+        up = values["out_turn"] - values["out_start"]
+        down = values["out_end"] - values["out_turn"]
+        ratios[name] = clocked.coefficient_ratio(up, down, COEFFICIENT_INPUT,
+                                                 COEFFICIENT_CYCLES, spec.coefficient)
+        print(f"{name}_up_mv = {up * 1e3:.6g}")
+        print(f"{name}_down_mv = {down * 1e3:.6g}")
+        print(f"{name}_k_ratio = {ratios[name]:.6g}")
+    if open_loops:
+        for line in open_loops:
+            print(f"loop open: {line}")
+        return
+    worse, value = clocked.worse_end(ratios, names)
+    print(f"worse end: {worse}")
+    print(f"k_ratio = {value:.6g}")
+    print(f"predicted_k_ratio = "
+          f"{sizing['predictions'][env['SIGNOFF_CORNER']]['coefficient_ratio']:.6g}")
+
+
+# ==================================================================
+# Finite-gain pole
+# ==================================================================
+POLE_LEVEL  = 0.2                     # V, differential output held either way
+POLE_CYCLES = 10                      # cycles held at each level
+POLE_TURN   = 4                       # cycles that carry the output across
+
+
+def pole_error(first, second, cycles):
+    """1 - p of the integrator's pole from two held levels: each is (start, end)
+    of the differential output over the same number of cycles with zero input,
+    so a constant drift a cycle cancels between them."""
+    (a0, a1), (b0, b1) = first, second
+    levels = 0.5 * (a0 + a1) - 0.5 * (b0 + b1)
+    if not all(math.isfinite(value) for value in (a0, a1, b0, b1)) or abs(levels) < 1e-3:
+        raise BenchError(f"pole: held levels {a0!r}, {a1!r}, {b0!r}, {b1!r} do not differ")
+    return -((a1 - a0) - (b1 - b0)) / (cycles * levels)
+
+
+def pole(env):
+    spec = load_spec(SPEC)
+    sizing = clocked.read_sizing(SIZING)
+    period = 1.0 / spec.sampling_rate
+    ports = sizing["ports"]
+    settle = sizing["common_mode"]["settle_in_cycles"]
+    input_cm = spec.input_cm_min
+    cycles = settle + 2 * POLE_CYCLES + POLE_TURN
+    point = clocked.predicted(sizing, spec, env["SIGNOFF_CORNER"], input_cm)
+
+    # zero input, then an input that carries the output to the other level
+    across = -2.0 * POLE_LEVEL / (spec.coefficient * POLE_TURN)
+    phase2 = clocked.phase_intervals(cycles, period)["phi2"]
+    starts = (settle + POLE_CYCLES, settle + POLE_CYCLES + POLE_TURN)
+    changes = [phase2[cycle][0] - clocked.LEAD - 0.25e-9 for cycle in starts]
+    ends = {name: clocked.end_of_phase1(cycles, period, cycle=cycle) for name, cycle in (
+        ("a0", settle - 1), ("a1", settle + POLE_CYCLES - 1),
+        ("b0", settle + POLE_CYCLES + POLE_TURN - 1), ("b1", cycles - 1))}
+    text = _templates.get_template("pole.sp.j2").render(
+        corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+        netlist=env["SIGNOFF_NETLIST"], load=next_stage(env, spec, sizing),
+        ibias=ports["ibias_ua"] * 1e-6, vcmi=ports["vcmi"],
+        vcmo=sizing["common_mode"]["vcmo"], vref_cm=ports["vref_cm"],
+        vinp=pwl_text(input_steps(input_cm, changes, (0.0, across / 2.0, 0.0))),
+        vinn=pwl_text(input_steps(input_cm, changes, (0.0, -across / 2.0, 0.0))),
+        clocks=clocked.clock_sources(cycles, period, float(env["SIGNOFF_VDD"])),
+        ic={"vx": point.vx, "cmfb": point.cmfb, "vocm": point.vocm,
+            "outp": point.vocm + POLE_LEVEL / 2.0, "outn": point.vocm - POLE_LEVEL / 2.0},
+        times=ends, t_stop=ends["b1"] + 2e-9, t_max=STEP_LIMIT)
+    output = simulate(text, env["SIGNOFF_DIR"], "pole")
+    values = clocked.figures(output, ("a0", "a1", "b0", "b1", "vx_end", "vocm_end"))
+    print(f"vx_v = {values['vx_end']:.6g}")
+    print(f"vocm_v = {values['vocm_end']:.6g}")
+    misses = clocked.loop_check(point, values["vx_end"], values["vocm_end"])
+    if misses:
+        for miss in misses:
+            print(f"loop open: {miss}")
+        return
+    for name in ("a0", "a1", "b0", "b1"):
+        print(f"{name}_mv = {values[name] * 1e3:.6g}")
+    error = pole_error((values["a0"], values["a1"]), (values["b0"], values["b1"]), POLE_CYCLES)
+    print(f"pole_error_ppm = {error * 1e6:.6g}")
+
+
+# ==================================================================
 # Command line
 # ==================================================================
-BENCHES = {"settling": settling, "supply": supply, "cm_step": cm_step}
+BENCHES = {"settling": settling, "supply": supply, "cm_step": cm_step,
+           "coefficient": coefficient, "pole": pole}
 
 
 def main(argv=None):

@@ -246,8 +246,34 @@ def error_sigma(spec, devices, points):
         relative = points[role]["gm"] / device.current * _sigma_vt(spec, device)
         need = devices["sink"].current + devices["sink_control"].current
         currents += (share * relative * need / gm_control) ** 2
-    total = math.sqrt(replica ** 2 + sinks ** 2 + currents)
+    total = math.sqrt(replica ** 2 + sinks ** 2 + currents + bias_chain(spec, devices, points))
     return total, replica
+
+
+def bias_chain(spec, devices, points):
+    """Variance of the output common-mode error from the bias diodes and their
+    nfet mirrors, V^2.
+
+    The tail diode or its mirror moves the tail current, and half of that
+    lands in each sink. The source diode or its mirror moves vbp1, so both
+    sources and the replica's feed, and the feed's share takes back the
+    sources' part, which leaves minus half the tail current's worth. Both
+    chains therefore act as a relative error of I_tail/2, and the shared
+    reference diode, which moves both mirrors alike, cancels.
+    """
+    gm_control = points["sink_control"]["gm"]
+    half_tail = devices["tail"].current / 2.0
+    variance = 0.0
+    for role, follower in (("tail_diode", "tail"), ("mirror_tail", "mirror_tail"),
+                           ("source_diode", "source"), ("mirror_source", "mirror_source")):
+        if role not in devices:
+            continue
+        if follower not in points:
+            raise SizingError(f"common mode: no operating point of {follower} for the bias chain")
+        density = points[follower]["gm"] / devices[follower].current
+        relative = density * _sigma_vt(spec, devices[role])
+        variance += (relative * half_tail / gm_control) ** 2
+    return variance
 
 
 # ==================================================================
@@ -423,7 +449,8 @@ def predict_errors(tables, spec, devices, vx_ends):
     for condition in conditions(spec):
         temp = condition.temp
         points = {role: ota.operating_point(tables, condition.process, temp, devices[role])
-                  for role in ("sink", "sink_control", "replica_feed", "source", "tail")}
+                  for role in ("sink", "sink_control", "replica_feed", "source", "tail",
+                               "mirror_tail", "mirror_source") if role in devices}
         sigma, replica = error_sigma(spec, devices, points)
         for vx in vx_ends:
             row = common_mode_error(tables, spec, condition, devices, vx)

@@ -51,7 +51,8 @@ from the same result. `signoff sim signoff/cp_integrator.toml BENCH` runs
 one bench (dc_gain, offset or ota_ac) on the extracted OTA while designing,
 and `--schematic` runs it on the schematic, which ota_op needs because its
 probes name the schematic's instances. The integrator's benches settling,
-supply and cm_step are signoff command benches, `benches/integrator/run.py`,
+supply, cm_step, coefficient and pole are signoff command benches,
+`benches/integrator/run.py`,
 which write one ngspice deck a case from the templates beside it, with the
 clocks of `icefloe/clocked.py` and the next-stage load of
 `benches/integrator/next_stage.sp.j2`, whose switch counts come from the

@@ -110,41 +110,41 @@ The phase-1 load of each output holds, besides the feedback network, these parts
 
 Each sink is split into a fixed part of 8/8 um (2 fingers, 6.32 uA at tt) with its gate on cmref and a controlled part of 8/4 um (2 fingers, 11.68 uA) on the control node. The replica holds 1 and 1 fingers of the two parts, a scale of 1/2, and its feed of 45 fingers on vbp1 carries 9 uA. The replica's mismatch moves the output common mode by 0.93 mV (one sigma, at most).
 
-The SC-CMFB holds Cc = 1 and Cr = 1 units a side, so rho = 0.50. From an initial error of 9.0 mV (the largest predicted error plus 3 sigma) the refresh needs 7 settle-in cycles to come within 0.1 mV.
+The SC-CMFB holds Cc = 1 and Cr = 1 units a side, so rho = 0.50. From an initial error of 17.5 mV (the largest predicted error plus 3 sigma) the refresh needs 8 settle-in cycles to come within 0.1 mV.
 
 The table below gives, at each sign-off corner, V(cmref), the control voltage the sinks need and the output common-mode error between them (at the V_X end where the error is worse), its 3 sigma from mismatch, the control node's capacitance, the share of it the sensing capacitors hold, the common-mode and differential time constants of phase 1, and the least predicted DC gain at the chosen vcmo.
 
 | Corner | V(cmref) (V) | V(cmfb) (V) | error (mV) | 3 sigma (mV) | control node (pF) | sense divider | tau CM (ns) | tau diff (ns) | DC gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.7654 | 0.7667 | +1.27 | 6.74 | 0.406 | 0.495 | 30.4 | 15.5 | 72.0 |
-| ss_1v62_125c | 0.7601 | 0.7616 | +1.54 | 6.82 | 0.414 | 0.517 | 39.3 | 20.1 | 66.1 |
-| ff_1v98_m40c | 0.7690 | 0.7703 | +1.32 | 6.81 | 0.403 | 0.468 | 24.9 | 11.9 | 71.3 |
-| sf_1v62_m40c | 0.7477 | 0.7484 | +0.68 | 6.79 | 0.409 | 0.520 | 25.9 | 13.1 | 71.7 |
-| fs_1v98_125c | 0.7799 | 0.7820 | +2.10 | 6.87 | 0.408 | 0.464 | 37.6 | 17.6 | 66.9 |
+| tt | 0.7654 | 0.7667 | +1.27 | 15.11 | 0.406 | 0.495 | 30.4 | 15.5 | 72.0 |
+| ss_1v62_125c | 0.7601 | 0.7616 | +1.54 | 15.43 | 0.414 | 0.517 | 39.3 | 20.1 | 66.1 |
+| ff_1v98_m40c | 0.7690 | 0.7703 | +1.32 | 15.06 | 0.403 | 0.468 | 24.9 | 11.9 | 71.3 |
+| sf_1v62_m40c | 0.7477 | 0.7484 | +0.68 | 15.09 | 0.409 | 0.520 | 25.9 | 13.1 | 71.7 |
+| fs_1v98_125c | 0.7799 | 0.7820 | +2.10 | 15.40 | 0.408 | 0.464 | 37.6 | 17.6 | 66.9 |
 
 The crossings of the corner table and the corners of the tolerance box (tt table at 27 C and 1.62 V) give these errors.
 
 | Condition | V(cmref) (V) | V(cmfb) (V) | error (mV) | 3 sigma (mV) |
 |---|---|---|---|---|
-| ss at 1.62 V, -40 C | 0.7927 | 0.7936 | +0.82 | 6.77 |
-| ff at 1.62 V, 125 C | 0.7263 | 0.7282 | +1.86 | 6.83 |
-| box threshold +1, overdrive +1 | 0.9503 | 0.9516 | +1.24 | 6.74 |
-| box threshold +1, overdrive -1 | 0.8658 | 0.8646 | -1.11 | 6.74 |
-| box threshold -1, overdrive +1 | 0.6608 | 0.6626 | +1.79 | 6.74 |
-| box threshold -1, overdrive -1 | 0.5657 | 0.5668 | +1.13 | 6.74 |
+| ss at 1.62 V, -40 C | 0.7927 | 0.7936 | +0.82 | 15.03 |
+| ff at 1.62 V, 125 C | 0.7263 | 0.7282 | +1.86 | 15.31 |
+| box threshold +1, overdrive +1 | 0.9503 | 0.9516 | +1.24 | 15.11 |
+| box threshold +1, overdrive -1 | 0.8658 | 0.8646 | -1.11 | 15.11 |
+| box threshold -1, overdrive +1 | 0.6608 | 0.6626 | +1.79 | 15.11 |
+| box threshold -1, overdrive -1 | 0.5657 | 0.5668 | +1.13 | 15.11 |
 
-The output window is 0.557 to 1.278 V. With the error at most 7.84 mV down and 8.97 mV up (3 sigma included) and a residual of 0.041 mV from the switch charge of one cycle, the lowest vcmo of the window is 0.720 V. vcmo is 0.760 V, the lowest value at which the predicted DC gain holds 66 dB at every corner.
+The output window is 0.557 to 1.278 V. With the error at most 16.22 mV down and 17.50 mV up (3 sigma included) and a residual of 0.041 mV from the switch charge of one cycle, the lowest vcmo of the window is 0.725 V. vcmo is 0.760 V, the lowest value at which the predicted DC gain holds 66 dB at every corner.
 
 Each SC-CMFB switch is a transmission gate of the fingers below, sized from its peak on-resistance over its node's range at every sign-off corner and at the slow-and-cold crossing, with its time constant on Cr.
 
 | Switch | Fingers | nfet W (um) | pfet W (um) | node range (V) | peak (kohm) | peak at | tau (ns) |
 |---|---|---|---|---|---|---|---|
-| output | 6 | 12 | 24 | 0.602 to 0.919 | 83.0 | ss at 1.62 V, -40 C | 9.19 |
+| output | 6 | 12 | 24 | 0.594 to 0.928 | 82.4 | ss at 1.62 V, -40 C | 9.13 |
 | vcmo | 1 | 2 | 4 | 0.760 to 0.760 | 28.7 | ss at 1.62 V, -40 C | 3.18 |
-| control | 6 | 12 | 24 | 0.559 to 0.958 | 82.5 | ss at 1.62 V, -40 C | 9.15 |
+| control | 6 | 12 | 24 | 0.551 to 0.967 | 82.4 | ss at 1.62 V, -40 C | 9.14 |
 | reference | 6 | 12 | 24 | 0.566 to 0.950 | 83.2 | ss at 1.62 V, -40 C | 9.22 |
 
-In series the phase-2 pair charges Cr in 12.39 ns and the phase-1 pair in 18.34 ns.
+In series the phase-2 pair charges Cr in 12.39 ns and the phase-1 pair in 18.27 ns.
 
 V_X is set by the charge balance of the cycle. The ideal value holds for bare capacitors. The switch junctions on the sampling plate and the series node, and the charge the virtual-ground, series and phase-2 switches leave behind, move it as below (schematic, without the MIM plate parasitics that the drawn array adds). The testbenches start from this value and check that they end near it.
 
@@ -165,8 +165,8 @@ The testbenches' next stage is sized by the same rule, within a tenth of the pha
 
 | Switch | Fingers | nfet W (um) | pfet W (um) | node range (V) | peak (kohm) | peak at | tau (ns) |
 |---|---|---|---|---|---|---|---|
-| load | 11 | 22 | 44 | 0.602 to 0.919 | 45.2 | ss at 1.62 V, -40 C | 18.10 |
-| reset | 6 | 12 | 24 | 0.602 to 0.919 | 83.0 | ss at 1.62 V, -40 C | 16.59 |
+| load | 11 | 22 | 44 | 0.594 to 0.928 | 45.0 | ss at 1.62 V, -40 C | 17.98 |
+| reset | 6 | 12 | 24 | 0.594 to 0.928 | 82.4 | ss at 1.62 V, -40 C | 16.48 |
 
 ## 7. Table I of the charge-pump paper
 
