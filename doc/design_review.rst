@@ -39,10 +39,10 @@ The following parts are built in this release:
 
 This release adds the OTA layout with its extracted rows, the schematic of
 the whole integrator with its SC-CMFB cell and capacitor array, and its
-settling, supply and cm_step testbenches (see the datasheets of the OTA and
-of the integrator). The layouts of the capacitor array, the SC-CMFB cell and
-the block, the coefficient and noise testbenches, the other planted faults
-and the hand-over views are not built yet. A test or run that belongs to one
+settling, supply, cm_step, coefficient and pole testbenches (see the
+datasheets of the OTA and of the integrator). The layouts of the capacitor
+array, the SC-CMFB cell and the block, the noise testbench, the other planted
+faults and the hand-over views are not built yet. A test or run that belongs to one
 of them is marked "planned".
 
 
@@ -196,8 +196,8 @@ release.
    * - DR-1
      - settling and coefficient rows at sf_1v62_m40c
      - settling met on the schematic, 0.0090 % at sf_1v62_m40c with the
-       next stage's switches sized from their peak on-resistance (commit
-       20aae29); coefficient planned
+       next stage's switches sized from their peak on-resistance, and
+       coefficient met, 1.0414 ± 0.0004 (3σ) there (commit b7bb6e0)
    * - DR-1
      - slow-and-cold crossing run (ss, 1.62 V, −40 °C) outside CI
      - planned
@@ -229,17 +229,19 @@ release.
        sizing's charge balance with switch junctions and switch charge
        (``icefloe/sizing/balance.py``, ``test_balance.py``)
      - in place on the schematic (settling, supply, cm_step); every run
-       within the loop check, 9.6 mV of 11.1 mV at worst
+       within the loop check, 8.7 mV of 22.1 mV at worst (commit b7bb6e0)
    * - DR-3
      - coefficient row, 40 samples at five corners
-     - planned
+     - met on the schematic, 1.0403 to 1.0418 with 3σ (commit b7bb6e0)
    * - DR-3
      - hand check of Cs/(2Ci) from the extracted capacitors
-     - planned
+     - from the schematic's unit counts, within 0.25 %
+       (``test_coefficient_against_the_netlists_capacitors``); extracted
+       capacitors planned
    * - DR-3
      - planted fault with the integrating capacitor array doubled, which must
        fail spec:coefficient
-     - planned
+     - ci_doubled caught on the schematic; the array's layout planned
    * - DR-4
      - noise row from .noise
      - planned
@@ -419,8 +421,8 @@ release.
    * - C-1
      - settling, coefficient, supply and noise benches at both input
        common-mode ends from their equilibrium V_X
-     - settling and supply in place on the schematic; coefficient and noise
-       planned (pending row release:case:fixed_reference_cm)
+     - settling, supply and coefficient in place on the schematic; noise
+       planned
    * - C-2
      - noise bench with the held operating point and its consistency test
      - planned (pending row release:case:noise_operating_point)
@@ -729,7 +731,8 @@ sizing and of the OTA).
      - in place
    * - R3-7
      - coefficient row, 40 samples at five corners, none void
-     - planned (pending row cp_integrator:spec:coefficient)
+     - none void on the schematic after the bias chains entered the sizing's
+       σ (commit b7bb6e0); 27 of 200 were void before
    * - R3-8
      - offset target edge at 1.698 and 1.702 mV with the controlled part
        named (``test_commonmode.py``, ``test_offset_target_edge``), and one

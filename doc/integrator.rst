@@ -21,10 +21,10 @@ sky130, and names the key. The block is not drawn yet, so every figure on
 this page is taken on the schematic of the block and of every cell in it,
 the OTA included.
 
-The unit counts and sizes below are those of the sizing of commit 20aae29
+The unit counts and sizes below are those of the sizing of commit b7bb6e0
 (``make size``). The simulated figures come from ``signoff run`` in
 ``make test`` on a clean clone of the same commit (``.ci/run``, empty HOME,
-8 cores), which runs each testbench at the five corners. ``signoff sim signoff/cp_integrator.toml BENCH
+``taskset -c 0,1``), which runs each testbench at the five corners. ``signoff sim signoff/cp_integrator.toml BENCH
 --schematic`` runs one of them while designing.
 
 
@@ -140,7 +140,7 @@ the series node, as the sizing chose, and the bottom plate of Ci faces the
 output. Table 3 gives the unit counts of the cells, each unit a
 ``mim_unit`` of 6.9 × 6.9 µm (99.4 fF at tt).
 
-.. list-table:: Table 3. Capacitors and switches (make size, commit 20aae29)
+.. list-table:: Table 3. Capacitors and switches (make size, commit b7bb6e0)
    :header-rows: 1
    :widths: 30 20 50
 
@@ -209,11 +209,11 @@ with these counts into each run folder. The reference drive is V_ref,cm ±
 The control node floats at the operating point, so each run starts with
 initial conditions on both virtual grounds, both outputs, vcmfb and the
 next-stage plates at the sizing's predicted values. The run then takes the
-sizing's seven settle-in cycles before the cycle it measures. At the end of
+sizing's eight settle-in cycles before the cycle it measures. At the end of
 the measured Φ1 the bench reads V_X and the output common mode, and prints
 no figure (one "loop open" line in its place) when either lies further from
 the prediction than four times the predicted σ of the output common-mode
-error plus 2 mV, 11.0 to 11.2 mV. A copy of the settling testbench started
+error plus 2 mV, 22.0 to 22.6 mV. A copy of the settling testbench started
 without the initial conditions and with one cycle before the measured one
 prints no figure (``test_bench_without_its_start_prints_no_figure``).
 
@@ -302,9 +302,9 @@ difference of the levels.
 ------------
 
 Table 4 gives the error of every case at every corner, from ``signoff
-run`` in ``make test`` on a clean clone of commit 20aae29.
+run`` in ``make test`` on a clean clone of commit b7bb6e0.
 
-.. list-table:: Table 4. Settling error of each case (%), schematic (commit 20aae29)
+.. list-table:: Table 4. Settling error of each case (%), schematic (commit b7bb6e0)
    :header-rows: 1
    :widths: 25 15 15 15 15 15
 
@@ -315,41 +315,41 @@ run`` in ``make test`` on a clean clone of commit 20aae29.
      - sf_1v62_m40c
      - fs_1v98_125c
    * - cm020_pos_zero
-     - 0.0090
-     - 0.0142
-     - 0.0201
-     - 0.0053
-     - 0.0212
+     - 0.0089
+     - 0.0144
+     - 0.0204
+     - 0.0052
+     - 0.0210
    * - cm020_pos_from_end
      - 0.0090
      - 0.0090
      - 0.0206
      - 0.0051
-     - 0.0194
+     - 0.0181
    * - cm020_pos_to_end
      - 0.0103
      - 0.0219
-     - 0.0206
+     - 0.0194
      - 0.0077
-     - 0.0245
+     - 0.0233
    * - cm020_neg_zero
-     - 0.0090
-     - 0.0140
+     - 0.0092
+     - 0.0144
      - 0.0204
-     - 0.0053
-     - 0.0212
+     - 0.0052
+     - 0.0210
    * - cm020_neg_from_end
      - 0.0090
      - 0.0090
      - 0.0193
      - 0.0051
-     - 0.0181
+     - 0.0194
    * - cm020_neg_to_end
      - 0.0103
-     - 0.0219
+     - 0.0232
      - 0.0206
      - 0.0077
-     - 0.0245
+     - 0.0233
    * - cm030_pos_zero
      - 0.0121
      - 0.0198
@@ -358,22 +358,22 @@ run`` in ``make test`` on a clean clone of commit 20aae29.
      - 0.0388
    * - cm030_pos_from_end
      - 0.0116
-     - 0.0155
+     - 0.0142
      - 0.0310
      - 0.0064
      - 0.0362
    * - cm030_pos_to_end
      - 0.0129
-     - 0.0284
+     - 0.0271
      - 0.0310
      - 0.0090
      - 0.0414
    * - cm030_neg_zero
-     - 0.0122
-     - 0.0198
+     - 0.0121
+     - 0.0197
      - 0.0308
-     - 0.0061
-     - 0.0386
+     - 0.0059
+     - 0.0389
    * - cm030_neg_from_end
      - 0.0116
      - 0.0142
@@ -382,9 +382,9 @@ run`` in ``make test`` on a clean clone of commit 20aae29.
      - 0.0362
    * - cm030_neg_to_end
      - 0.0129
-     - 0.0271
+     - 0.0284
      - 0.0310
-     - 0.0090
+     - 0.0077
      - 0.0414
 
 Table 5 sets the worst case of each corner beside the sizing's prediction,
@@ -393,7 +393,7 @@ the change of the output from the normal end of Φ1 to 100 ns later, which
 shows how far the loop had still to settle. The drift is the slope of the
 held output over the rest of its 20 T.
 
-.. list-table:: Table 5. Settling error against the prediction, schematic (commit 20aae29)
+.. list-table:: Table 5. Settling error against the prediction, schematic (commit b7bb6e0)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -407,12 +407,12 @@ held output over the rest of its 20 T.
      - 0.0016
      - 0.0129
      - 0.0013
-     - 1.19
+     - 1.18
      - 77.5 to 77.6
    * - ss_1v62_125c
      - 0.0294
      - 0.0284
-     - 0.0168
+     - 0.0180
      - 1.17
      - 77.6 to 77.7
    * - ff_1v98_m40c
@@ -430,8 +430,8 @@ held output over the rest of its 20 T.
    * - fs_1v98_125c
      - 0.0077
      - 0.0414
-     - 0.0052
-     - 3.68
+     - 0.0039
+     - 3.76
      - 77.4 to 77.5
 
 The row of 0.05 % is met at every corner. The worst case is 0.0414 % at
@@ -473,7 +473,7 @@ measures k.
 
 Table 6 gives the supply figures, from the same run.
 
-.. list-table:: Table 6. Supply current, schematic (commit 20aae29)
+.. list-table:: Table 6. Supply current, schematic (commit b7bb6e0)
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -523,7 +523,7 @@ beside the sizing's prediction and its two parts, from the same run. The
 last column is the greatest distance of the twelve cases from the
 prediction against what the loop check allows.
 
-.. list-table:: Table 7. V_X against the sizing's charge balance, schematic (commit 20aae29)
+.. list-table:: Table 7. V_X against the sizing's charge balance, schematic (commit b7bb6e0)
    :header-rows: 1
    :widths: 16 10 10 12 12 12 16 12
 
@@ -541,83 +541,83 @@ prediction against what the loop check allows.
      - -0.79
      - +2.46
      - 201.67
-     - 206.82 to 207.03
-     - 5.4 of 11.0
+     - 206.49 to 206.65
+     - 5.0 of 22.2
    * - tt
      - 0.30
      - 0.0
      - +3.68
      - +3.53
      - 7.21
-     - 11.06 to 11.24
-     - 4.0 of 11.0
+     - 10.63 to 10.77
+     - 3.6 of 22.2
    * - ss_1v62_125c
      - 0.20
      - 200.0
      - -0.81
      - +1.81
      - 201.00
-     - 203.78 to 203.81
-     - 2.8 of 11.1
+     - 203.70 to 203.74
+     - 2.7 of 22.6
    * - ss_1v62_125c
      - 0.30
      - 0.0
      - +3.80
      - +2.85
      - 6.65
-     - 7.71 to 7.78
-     - 1.1 of 11.1
+     - 7.53 to 7.59
+     - 0.9 of 22.6
    * - ff_1v98_m40c
      - 0.20
      - 200.0
      - -0.75
      - +3.26
      - 202.51
-     - 211.49 to 212.10
-     - 9.6 of 11.1
+     - 210.67 to 211.17
+     - 8.7 of 22.1
    * - ff_1v98_m40c
      - 0.30
      - 0.0
      - +3.52
      - +4.42
      - 7.94
-     - 16.10 to 16.69
-     - 8.8 of 11.1
+     - 15.18 to 15.70
+     - 7.8 of 22.1
    * - sf_1v62_m40c
      - 0.20
      - 200.0
      - -0.67
      - +1.79
      - 201.12
-     - 204.79 to 205.07
-     - 3.9 of 11.1
+     - 204.58 to 204.81
+     - 3.7 of 22.1
    * - sf_1v62_m40c
      - 0.30
      - 0.0
      - +3.10
      - +2.74
      - 5.84
-     - 8.49 to 8.84
-     - 3.0 of 11.1
+     - 8.21 to 8.52
+     - 2.7 of 22.1
    * - fs_1v98_125c
      - 0.20
      - 200.0
      - -0.93
      - +3.17
      - 202.24
-     - 207.82 to 207.89
-     - 5.6 of 11.2
+     - 207.57 to 207.63
+     - 5.4 of 22.5
    * - fs_1v98_125c
      - 0.30
      - 0.0
      - +4.38
      - +4.60
      - 8.98
-     - 12.85 to 12.92
-     - 3.9 of 11.2
+     - 12.45 to 12.54
+     - 3.6 of 22.5
 
-Every run passes the loop check. The closest is ff_1v98_m40c, 9.6 mV from
-the prediction against 11.1 mV. Two parts make up the distance. A probe of
+Every run passes the loop check. The closest is ff_1v98_m40c, 8.7 mV from
+the prediction against 22.1 mV. Two parts make up the distance. A probe of
 the zero cases with 40 cycles of normal operation instead of 7 (the netlists
 of commit 20aae29, run outside CI) ended with V_X 0.2 to 4.5 mV above the
 prediction, so the model leaves out 0.2 to 4.5 mV. The largest misses are
@@ -627,12 +627,15 @@ rest is the start of the run. It begins inside a Φ2 with the outputs at
 their Φ1 common mode, while in Φ2 the switch charge of the SC-CMFB's
 control switches lifts the output common mode by about 80 mV (a probe of
 one cycle at ff_1v98_m40c, outside CI). V_X follows it and returns at about
-0.85 of the error a cycle, so after seven cycles it is still about 5 mV
+0.85 of the error a cycle, so after the settle-in it is still about 5 mV
 above its settled value there.
 
-The output common mode ends 1.5 to 7.7 mV above the prediction, 7.7 mV at
-ff_1v98_m40c. The sizing's prediction of the output common-mode error
-leaves out the charge of the SC-CMFB switches as well.
+The output common mode ends a few millivolts above the prediction, 7.7 mV at
+ff_1v98_m40c in the settling runs. The sizing's prediction of the output
+common-mode error leaves out the charge of the SC-CMFB switches. The loop
+check's σ is the sizing's σ of the output common-mode error from mismatch,
+5.0 to 5.1 mV, which Table 10 sets beside the coefficient testbench's
+samples.
 
 3.4 Common-mode step
 --------------------
@@ -640,7 +643,7 @@ leaves out the charge of the SC-CMFB switches as well.
 Table 8 gives the cm_step figures beside the sizing's prediction, from the
 same run.
 
-.. list-table:: Table 8. Common-mode step, schematic (commit 20aae29)
+.. list-table:: Table 8. Common-mode step, schematic (commit b7bb6e0)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -672,7 +675,7 @@ same run.
      - 12.05
      - 18.9
      - 25.9
-     - 0.032
+     - 0.031
      - 0.062
    * - fs_1v98_125c
      - 13.24
@@ -686,27 +689,143 @@ prediction at every corner, and ``test_cm_step_tau_against_sizing_at_tt``
 holds it within a factor of 1.5 at tt. The prediction is therefore
 conservative, and the residual lies below it at every corner.
 
-3.5 Cost
+3.5 Coefficient
+---------------
+
+Table 9 gives k/0.5 of the coefficient testbench at each corner over its 40
+fixed-seed mismatch samples, with the worse end of each sample, beside the
+sizing's prediction, from the same run. No sample printed no figure.
+
+.. list-table:: Table 9. Coefficient k/0.5, schematic (commit b7bb6e0)
+   :header-rows: 1
+   :widths: 20 16 12 16 16 20
+
+   * - Corner
+     - Predicted
+     - Samples
+     - Mean
+     - σ (%)
+     - Mean ± 3σ
+   * - tt
+     - 1.0052
+     - 40
+     - 1.04106
+     - 0.0143
+     - 1.04063 to 1.04149
+   * - ss_1v62_125c
+     - 1.0048
+     - 40
+     - 1.04109
+     - 0.0122
+     - 1.04072 to 1.04146
+   * - ff_1v98_m40c
+     - 1.0053
+     - 40
+     - 1.04100
+     - 0.0236
+     - 1.04029 to 1.04170
+   * - sf_1v62_m40c
+     - 1.0056
+     - 40
+     - 1.04140
+     - 0.0122
+     - 1.04104 to 1.04177
+   * - fs_1v98_125c
+     - 1.0045
+     - 40
+     - 1.04070
+     - 0.0120
+     - 1.04034 to 1.04106
+
+The row of 0.95 to 1.05 with 3σ is met at every corner, at worst 1.0418 at
+sf_1v62_m40c. The mean lies 3.6 % above the sizing's prediction because the
+sizing makes Ci 23 units to offset the plate parasitics of the drawn array,
+which the schematic lacks (Section 3.1). Cs/(2Ci) of the rendered netlist is
+24/46 units, k/0.5 = 1.0435, and the testbench's nominal run at tt gives
+1.0409, 0.25 % below it, the part of ε1 that the switch junctions make
+(``test_coefficient_against_the_netlists_capacitors``, within 1 %). The
+sizing's ε1 and ε2 at tt, 3.64 % and 4.77 %, count the plate parasitics as
+well. A copy of the block with 5 % more Ci, one extra MIM plate a side,
+moves the nominal tt figure from 1.0409 to 0.9913, down by 4.76 % against
+1 − 1/1.05 = 4.76 % (``test_larger_ci_moves_the_coefficient_by_its_ratio``,
+within 0.5 point). The σ is 0.012 to 0.024 %, the MIM units' mismatch and
+the solver's tolerance together.
+
+Table 10 sets the sizing's σ of the output common-mode error beside the σ of
+the output common mode over the same samples (both ends), and the mean's
+distance from the prediction.
+
+.. list-table:: Table 10. Output common mode over the coefficient samples, schematic (commit b7bb6e0)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Predicted σ (mV)
+     - Sampled σ (mV)
+     - Mean − prediction (mV)
+   * - tt
+     - 5.04
+     - 5.32
+     - +4.4
+   * - ss_1v62_125c
+     - 5.14
+     - 5.56
+     - +2.8
+   * - ff_1v98_m40c
+     - 5.02
+     - 5.36
+     - +5.0
+   * - sf_1v62_m40c
+     - 5.03
+     - 5.05
+     - +6.1
+   * - fs_1v98_125c
+     - 5.13
+     - 5.99
+     - +3.9
+
+The sampled σ is 1.00 to 1.17 times the prediction. Until commit b7bb6e0
+the sizing left out the bias diodes and their mirrors and predicted 2.25 mV
+at tt. The loop check then allowed 11 mV, and 27 of 200 samples of a
+coefficient run on the sizing of commit 20aae29 (outside CI) printed no
+figure.
+
+3.6 Finite-gain pole
+--------------------
+
+The pole testbench at tt holds the output at +199.7 mV and −217.0 mV and
+reads 1 − p = 160 ppm a cycle, the same on both levels (a leak of 32 and
+35 µV a cycle towards zero). Table II of the charge-pump paper gives
+1 − β_A = 51 ppm from the dc_gain testbench's 73.8 dB at the same V_X end
+and zero output, so the testbench leaks about three times what the OTA's
+gain explains (``test_pole_against_table_two_at_tt``, a strict xfail and a
+listed miss). The cause was not traced. Table II holds for bare capacitors
+and an OTA with no input capacitance, and the virtual ground here carries
+the pair's gate, the switch junctions and the series path of Cs2.
+
+3.7 Cost
 --------
 
-The run folders of the same CI run give the simulation time of each row,
-one ngspice at a time for each corner. The settling row took 288
-core-seconds (53 to 63 a corner), its rerun under the fault tail_halved
-292, the supply row 65 and cm_step 46. CI on a clean clone of commit
-20aae29 took 860 s on 8 cores.
+COSTTEXT
 
 
-4. Planted fault
-================
+4. Planted faults
+=================
 
 The fault tail_halved (``tests/faults/tail_halved.patch``) halves the tail's
 finger count where the sizing result is handed to the netlist and the
 layout, and signoff's [[fault]] entry expects the settling row to fail.
 signoff reports it caught by the item settling_error/schematic. With the
 tail halved every case at every corner prints no figure, because the output
-common mode ends 38 to 74 mV below the prediction and the loop check opens.
-The fault is therefore caught through the common-mode path before the
-settling error itself is read.
+common mode ends 38 to 74 mV below the prediction and the loop check opened
+(commit 20aae29, with a check of 11 mV). The fault is therefore caught
+through the common-mode path before the settling error itself is read.
+
+The fault ci_doubled (``tests/faults/ci_doubled.patch``) doubles the Ci unit
+count where the sizing result is handed to the netlist, and its entry
+expects the coefficient row to fail. signoff reports it caught by the item
+coefficient/schematic, with k/0.5 of 0.520 to 0.521 over the samples at the
+five corners, half the clean figure.
 
 
 5. Not run and limits
@@ -729,6 +848,10 @@ settling error itself is read.
   not describe the schematic's start of Φ1.
 * The settling error of a step that ends at the swing end it starts from is
   not run, because its input would lie outside the full scale (Section 2.3).
-* The V_X model leaves out switch leakage (Section 3.3), and the loop check
-  keeps 1.5 mV to spare at ff_1v98_m40c.
+* The V_X model leaves out switch leakage (Section 3.3).
+* The finite-gain pole of the testbench misses Table II by about three
+  (Section 3.6), a listed miss.
+* The coefficient, settling and supply rows are taken on the schematic
+  only. The extracted block, with its plate parasitics, will move k by
+  about −3.6 % and V_X by more than the switch parts of the balance.
 * The crossings of the corner table are not run on the integrator.

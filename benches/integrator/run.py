@@ -23,6 +23,7 @@ SPEC          = ROOT / "specs" / "cp_integrator.toml"
 RUN_LIMIT     = 600                   # s, one ngspice run
 STEP_LIMIT    = 20e-9                 # s, largest time step
 CM_STEP_LIMIT = 5e-9                  # s, largest time step of the common-mode step
+COEFFICIENT_STEP_LIMIT = 50e-9        # s, largest time step of the coefficient bench
 LATE          = 100e-9                # s, after the normal end of phase 1, a recorded point
 TURN_RAMP     = 0.5e-9                # s, reference turn-over in phase 2
 SUPPLY_CYCLES = 4                     # cycles of normal operation averaged
@@ -346,7 +347,7 @@ def coefficient_run(env, spec, sizing, input_cm):
         t_start=clocked.end_of_phase1(cycles, period, cycle=settle - 1),
         t_turn=clocked.end_of_phase1(cycles, period, cycle=settle + steps - 1),
         t_end=clocked.end_of_phase1(cycles, period),
-        t_stop=clocked.end_of_phase1(cycles, period) + 2e-9, t_max=STEP_LIMIT)
+        t_stop=clocked.end_of_phase1(cycles, period) + 2e-9, t_max=COEFFICIENT_STEP_LIMIT)
     output = simulate(text, env["SIGNOFF_DIR"], f"coefficient_{name}")
     values = clocked.figures(output, ("out_start", "out_turn", "out_end", "vx_end", "vocm_end"))
     return values, clocked.loop_check(point, values["vx_end"], values["vocm_end"])
