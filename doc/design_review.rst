@@ -197,7 +197,7 @@ release.
      - settling and coefficient rows at sf_1v62_m40c
      - settling met on the schematic, 0.0090 % at sf_1v62_m40c with the
        next stage's switches sized from their peak on-resistance, and
-       coefficient met, 1.0414 ± 0.0004 (3σ) there (commit b7bb6e0)
+       coefficient met, 1.0409 ± 0.0004 (3σ) there (commit ad16ae2)
    * - DR-1
      - slow-and-cold crossing run (ss, 1.62 V, −40 °C) outside CI
      - planned
@@ -229,10 +229,10 @@ release.
        sizing's charge balance with switch junctions and switch charge
        (``icefloe/sizing/balance.py``, ``test_balance.py``)
      - in place on the schematic (settling, supply, cm_step); every run
-       within the loop check, 8.7 mV of 22.1 mV at worst (commit b7bb6e0)
+       within the loop check, 8.7 mV of 22.1 mV at worst (commit ad16ae2)
    * - DR-3
      - coefficient row, 40 samples at five corners
-     - met on the schematic, 1.0403 to 1.0418 with 3σ (commit b7bb6e0)
+     - met on the schematic, 1.0396 to 1.0433 with 3σ (commit ad16ae2)
    * - DR-3
      - hand check of Cs/(2Ci) from the extracted capacitors
      - from the schematic's unit counts, within 0.25 %
@@ -732,7 +732,7 @@ sizing and of the OTA).
    * - R3-7
      - coefficient row, 40 samples at five corners, none void
      - none void on the schematic after the bias chains entered the sizing's
-       σ (commit b7bb6e0); 27 of 200 were void before
+       σ (commit ad16ae2); 27 of 200 were void before
    * - R3-8
      - offset target edge at 1.698 and 1.702 mV with the controlled part
        named (``test_commonmode.py``, ``test_offset_target_edge``), and one

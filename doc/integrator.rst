@@ -21,7 +21,7 @@ sky130, and names the key. The block is not drawn yet, so every figure on
 this page is taken on the schematic of the block and of every cell in it,
 the OTA included.
 
-The unit counts and sizes below are those of the sizing of commit b7bb6e0
+The unit counts and sizes below are those of the sizing of commit ad16ae2
 (``make size``). The simulated figures come from ``signoff run`` in
 ``make test`` on a clean clone of the same commit (``.ci/run``, empty HOME,
 ``taskset -c 0,1``), which runs each testbench at the five corners. ``signoff sim signoff/cp_integrator.toml BENCH
@@ -140,7 +140,7 @@ the series node, as the sizing chose, and the bottom plate of Ci faces the
 output. Table 3 gives the unit counts of the cells, each unit a
 ``mim_unit`` of 6.9 × 6.9 µm (99.4 fF at tt).
 
-.. list-table:: Table 3. Capacitors and switches (make size, commit b7bb6e0)
+.. list-table:: Table 3. Capacitors and switches (make size, commit ad16ae2)
    :header-rows: 1
    :widths: 30 20 50
 
@@ -302,9 +302,9 @@ difference of the levels.
 ------------
 
 Table 4 gives the error of every case at every corner, from ``signoff
-run`` in ``make test`` on a clean clone of commit b7bb6e0.
+run`` in ``make test`` on a clean clone of commit ad16ae2.
 
-.. list-table:: Table 4. Settling error of each case (%), schematic (commit b7bb6e0)
+.. list-table:: Table 4. Settling error of each case (%), schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 25 15 15 15 15 15
 
@@ -393,7 +393,7 @@ the change of the output from the normal end of Φ1 to 100 ns later, which
 shows how far the loop had still to settle. The drift is the slope of the
 held output over the rest of its 20 T.
 
-.. list-table:: Table 5. Settling error against the prediction, schematic (commit b7bb6e0)
+.. list-table:: Table 5. Settling error against the prediction, schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -473,7 +473,7 @@ measures k.
 
 Table 6 gives the supply figures, from the same run.
 
-.. list-table:: Table 6. Supply current, schematic (commit b7bb6e0)
+.. list-table:: Table 6. Supply current, schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -523,7 +523,7 @@ beside the sizing's prediction and its two parts, from the same run. The
 last column is the greatest distance of the twelve cases from the
 prediction against what the loop check allows.
 
-.. list-table:: Table 7. V_X against the sizing's charge balance, schematic (commit b7bb6e0)
+.. list-table:: Table 7. V_X against the sizing's charge balance, schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 16 10 10 12 12 12 16 12
 
@@ -643,7 +643,7 @@ samples.
 Table 8 gives the cm_step figures beside the sizing's prediction, from the
 same run.
 
-.. list-table:: Table 8. Common-mode step, schematic (commit b7bb6e0)
+.. list-table:: Table 8. Common-mode step, schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -696,7 +696,7 @@ Table 9 gives k/0.5 of the coefficient testbench at each corner over its 40
 fixed-seed mismatch samples, with the worse end of each sample, beside the
 sizing's prediction, from the same run. No sample printed no figure.
 
-.. list-table:: Table 9. Coefficient k/0.5, schematic (commit b7bb6e0)
+.. list-table:: Table 9. Coefficient k/0.5, schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 20 16 12 16 16 20
 
@@ -709,53 +709,55 @@ sizing's prediction, from the same run. No sample printed no figure.
    * - tt
      - 1.0052
      - 40
-     - 1.04106
-     - 0.0143
-     - 1.04063 to 1.04149
+     - 1.04043
+     - 0.0130
+     - 1.04004 to 1.04082
    * - ss_1v62_125c
      - 1.0048
      - 40
-     - 1.04109
-     - 0.0122
-     - 1.04072 to 1.04146
+     - 1.04201
+     - 0.0420
+     - 1.04075 to 1.04327
    * - ff_1v98_m40c
      - 1.0053
      - 40
-     - 1.04100
-     - 0.0236
-     - 1.04029 to 1.04170
+     - 1.04015
+     - 0.0197
+     - 1.03956 to 1.04074
    * - sf_1v62_m40c
      - 1.0056
      - 40
-     - 1.04140
-     - 0.0122
-     - 1.04104 to 1.04177
+     - 1.04094
+     - 0.0128
+     - 1.04056 to 1.04133
    * - fs_1v98_125c
      - 1.0045
      - 40
-     - 1.04070
-     - 0.0120
-     - 1.04034 to 1.04106
+     - 1.04046
+     - 0.0275
+     - 1.03964 to 1.04129
 
-The row of 0.95 to 1.05 with 3σ is met at every corner, at worst 1.0418 at
-sf_1v62_m40c. The mean lies 3.6 % above the sizing's prediction because the
+The row of 0.95 to 1.05 with 3σ is met at every corner, at worst 1.0433 at
+ss_1v62_125c. The mean lies 3.5 % above the sizing's prediction because the
 sizing makes Ci 23 units to offset the plate parasitics of the drawn array,
 which the schematic lacks (Section 3.1). Cs/(2Ci) of the rendered netlist is
 24/46 units, k/0.5 = 1.0435, and the testbench's nominal run at tt gives
-1.0409, 0.25 % below it, the part of ε1 that the switch junctions make
+1.0404, 0.3 % below it, the part of ε1 that the switch junctions make
 (``test_coefficient_against_the_netlists_capacitors``, within 1 %). The
 sizing's ε1 and ε2 at tt, 3.64 % and 4.77 %, count the plate parasitics as
 well. A copy of the block with 5 % more Ci, one extra MIM plate a side,
-moves the nominal tt figure from 1.0409 to 0.9913, down by 4.76 % against
+moves the nominal tt figure from 1.0404 to 0.9907, down by 4.78 % against
 1 − 1/1.05 = 4.76 % (``test_larger_ci_moves_the_coefficient_by_its_ratio``,
-within 0.5 point). The σ is 0.012 to 0.024 %, the MIM units' mismatch and
-the solver's tolerance together.
+within 0.5 point, run in the working tree of the same commit). The σ is
+0.013 to 0.042 %. At reltol 3e-4 (commit b7bb6e0, whose CI run was stopped
+after its spec rows) it was 0.012 to 0.024 %, so part of it is the solver's
+tolerance. Either way it is far inside the row.
 
 Table 10 sets the sizing's σ of the output common-mode error beside the σ of
 the output common mode over the same samples (both ends), and the mean's
 distance from the prediction.
 
-.. list-table:: Table 10. Output common mode over the coefficient samples, schematic (commit b7bb6e0)
+.. list-table:: Table 10. Output common mode over the coefficient samples, schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -765,26 +767,26 @@ distance from the prediction.
      - Mean − prediction (mV)
    * - tt
      - 5.04
-     - 5.32
-     - +4.4
+     - 5.31
+     - +4.1
    * - ss_1v62_125c
      - 5.14
-     - 5.56
+     - 5.55
      - +2.8
    * - ff_1v98_m40c
      - 5.02
-     - 5.36
-     - +5.0
+     - 5.37
+     - +5.4
    * - sf_1v62_m40c
      - 5.03
      - 5.05
-     - +6.1
+     - +5.9
    * - fs_1v98_125c
      - 5.13
-     - 5.99
-     - +3.9
+     - 5.91
+     - +3.0
 
-The sampled σ is 1.00 to 1.17 times the prediction. Until commit b7bb6e0
+The sampled σ is 1.00 to 1.15 times the prediction. Until commit b7bb6e0
 the sizing left out the bias diodes and their mirrors and predicted 2.25 mV
 at tt. The loop check then allowed 11 mV, and 27 of 200 samples of a
 coefficient run on the sizing of commit 20aae29 (outside CI) printed no
@@ -806,7 +808,21 @@ the pair's gate, the switch junctions and the series path of Cs2.
 3.7 Cost
 --------
 
-COSTTEXT
+The run folders of the CI run of commit ad16ae2 on six cores (``taskset -c
+2-7``, the same commit and clone recipe) give the simulation time of each
+row, from the first deck to the last output of each corner or sample. The
+settling row took 349 core-seconds, supply 78, cm_step 54 and the coefficient
+row 1119 (18.7 core-minutes for its 200 samples, against the 23 of the
+plan's budget), and the fault reruns 425 (tail_halved) and about as much as
+the coefficient row (ci_doubled). The coefficient testbench runs at reltol
+1e-3 with a 50 ns step limit for that reason (Section 2.5). That CI run took
+2561 s on six cores. The same commit on two cores (``taskset -c 0,1``)
+finished its spec rows after 35 minutes and had half of the ci_doubled rerun
+left at 48 minutes, when it was stopped, which puts it near 65 minutes. The
+fault's entry therefore left CI (Section 4). Without it, the tail_halved
+rerun took 7 minutes of the same two-core run, so CI on two cores comes to
+about 43 minutes, an estimate from those stage times that was not measured
+on its own.
 
 
 4. Planted faults
@@ -822,10 +838,14 @@ common mode ends 38 to 74 mV below the prediction and the loop check opened
 through the common-mode path before the settling error itself is read.
 
 The fault ci_doubled (``tests/faults/ci_doubled.patch``) doubles the Ci unit
-count where the sizing result is handed to the netlist, and its entry
-expects the coefficient row to fail. signoff reports it caught by the item
+count where the sizing result is handed to the netlist. With an entry that
+expects the coefficient row to fail, ``signoff run --only faults`` on the
+code of commit b7bb6e0 (outside CI) reported it caught by the item
 coefficient/schematic, with k/0.5 of 0.520 to 0.521 over the samples at the
-five corners, half the clean figure.
+five corners, half the clean figure. Its rerun of the 200 coefficient
+samples put CI on two cores at about 65 minutes, past the limit of 60, so
+the entry waits in ``signoff/pending`` until the coefficient testbench is
+cheaper.
 
 
 5. Not run and limits
