@@ -241,7 +241,9 @@ release.
    * - DR-3
      - planted fault with the integrating capacitor array doubled, which must
        fail spec:coefficient
-     - ci_doubled caught on the schematic; the array's layout planned
+     - ci_doubled caught on the schematic outside CI; its entry waits for CI
+       time (pending row release:fault:ci_doubled); the array's layout
+       planned
    * - DR-4
      - noise row from .noise
      - planned

@@ -24,7 +24,7 @@ the OTA included.
 The unit counts and sizes below are those of the sizing of commit ad16ae2
 (``make size``). The simulated figures come from ``signoff run`` in
 ``make test`` on a clean clone of the same commit (``.ci/run``, empty HOME,
-``taskset -c 0,1``), which runs each testbench at the five corners. ``signoff sim signoff/cp_integrator.toml BENCH
+``taskset -c 2-7``), which runs each testbench at the five corners. ``signoff sim signoff/cp_integrator.toml BENCH
 --schematic`` runs one of them while designing.
 
 
