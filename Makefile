@@ -16,12 +16,14 @@ TABLE_SOURCES := $(SPEC) $(addprefix icefloe/, characterise.py grid.py mismatch.
 
 SIZE    := build/size/cp_integrator.json
 REPORT  := design/cp_integrator.sizing.md
+MAGIC   := build/extracted/ota.spice
+MERGED  := build/extracted/ota_merged.spice
 
 # inputs of the sizing result
 SIZE_SOURCES := $(SPEC) $(CELLS) $(wildcard icefloe/sizing/*.py) \
-                $(addprefix icefloe/, integrator.py ota.py sizingreport.py tables.py mismatch.py)
+                $(addprefix icefloe/, cli.py integrator.py ota.py results.py sizingreport.py tables.py mismatch.py)
 
-.PHONY: all setup netlists layout wiring tables figures point-cost size views signoff test clean
+.PHONY: all setup netlists layout extracted extract-ota wiring tables figures point-cost block-cost size views signoff test clean
 
 all: tables $(SIZE) signoff
 
@@ -45,10 +47,21 @@ netlists: setup $(SIZE)
 layout: setup $(SIZE)
 	$(BIN)/python -m layout --cells $(CELLS) --sizing $(SIZE) --out build/gds $(LEAVES) ota
 
+# Magic's extraction of the OTA, and the merged-finger form its rows are signed off on
+extracted: layout
+	$(MAKE) --no-print-directory extract-ota
+
+# signoff extract writes the project's own netlist for a cell that names one, so
+# Magic's is taken through a copy of the configuration without that setting
+extract-ota:
+	mkdir -p build/extracted
+	sed '/^extracted *=/d' $(CONFIG) > build/extracted/magic.toml
+	signoff extract build/extracted/magic.toml ota
+	$(BIN)/python -m layout.merge $(MAGIC) -o $(MERGED)
+
 # wiring capacitance of the two halves of the OTA, from its extraction
-wiring: layout
-	signoff extract $(CONFIG) ota
-	$(BIN)/python -m layout.wiring build/extracted/ota.spice --pair outp outn --pair inp inn
+wiring: extracted
+	$(BIN)/python -m layout.wiring $(MAGIC) --pair outp outn --pair inp inn
 
 $(TABLES)/.built: $(BIN)/.installed $(TABLE_SOURCES)
 	$(BIN)/icefloe characterise --spec $(SPEC) --out $(TABLES)
@@ -65,6 +78,10 @@ figures: tables layout
 point-cost: setup
 	$(BIN)/icefloe point-cost --spec $(SPEC) --corner tt --points 20 --out build/pointcost
 
+# one coefficient sample at tt by OTA netlist, outside CI
+block-cost: netlists extracted $(SIZE)
+	$(BIN)/python benches/integrator/cost.py --magic $(MAGIC) --merged $(MERGED) --out build/cost
+
 # sizing result for the flow, and the committed report beside it
 $(SIZE): $(TABLES)/.built $(SIZE_SOURCES)
 	$(BIN)/icefloe size --spec $(SPEC) --cells $(CELLS) --tables $(TABLES) --out build/size
@@ -80,10 +97,10 @@ views:
 # ==================================================================
 # Sign-off and tests
 # ==================================================================
-signoff: netlists layout
+signoff: netlists layout extracted
 	signoff run $(CONFIG)
 
-test: netlists layout tables $(SIZE)
+test: netlists layout extracted tables $(SIZE)
 	$(BIN)/python -m pytest -q
 	$(MAKE) --no-print-directory wiring
 	signoff run $(CONFIG)

@@ -101,6 +101,10 @@ def _size(args):
     report = sizingreport.to_markdown(data, spec)
     path = results.write_json(data, Path(args.out) / "cp_integrator.json", sizing.SizingError)
     print(f"wrote {path}")
+
+    # the whole result, for the tests, so that CI sizes once
+    kept = results.write_pickle(result, Path(args.out) / "cp_integrator.pickle")
+    print(f"wrote {kept}")
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(report)

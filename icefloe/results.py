@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------
-# results.py  JSON result files of the measurements
+# results.py  result files of the sizing and measurements
 # ------------------------------------------------------------------
 import json
 import math
+import pickle
 from pathlib import Path
 
 
@@ -15,6 +16,14 @@ def write_json(result, path, error=ValueError):
         raise error(f"{path}: result holds a value JSON cannot carry ({err})") from err
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text + "\n")
+    return path
+
+
+def write_pickle(result, path):
+    """Write a result with its objects, for readers of the same code only."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(pickle.dumps(result, protocol=pickle.HIGHEST_PROTOCOL))
     return path
 
 

@@ -8,6 +8,7 @@ import math
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -256,7 +257,7 @@ cell    = "cp_integrator"
     spec = load_spec(SPEC)
     sizing = json.loads(SIZING.read_text())
     period = 1.0 / spec.sampling_rate
-    cycles = sizing["common_mode"]["settle_in_cycles"] + 1
+    cycles = _run_module().SETTLE_IN + 1
     start = clocked.phase_intervals(cycles, period)["phi1"][cycles - 1][0]
     end = clocked.end_of_phase1(cycles, period)
     measured = slewing_time(points, start, end)
@@ -423,6 +424,108 @@ cell    = "cp_integrator"
     assert found, done.stdout + done.stderr
     moved = 1.0 - float(found.group(1)) / coefficient_tt["k_ratio"]
     assert moved == pytest.approx(1.0 - 1.0 / 1.05, abs=0.005)
+
+
+# ==================================================================
+# Cuts of the bench cost at tt
+# ==================================================================
+LIMITS = ROOT / "signoff" / "cp_integrator.limits.toml"
+
+
+def _margin(row, value):
+    """Distance of a figure from the nearer bound of its locked row."""
+    rows = {spec["name"]: spec for spec in tomllib.loads(LIMITS.read_text())["spec"]}
+    bounds = [rows[row][side] for side in ("min", "max") if side in rows[row]]
+    assert bounds, row
+    return min(abs(value - bound) for bound in bounds)
+
+
+def _start_copy(folder, bench, replacements):
+    """signoff sim at tt, nominal, of a copy of the integrator benches with text
+    replaced in its files, each replacement found exactly once."""
+    copy = folder / "tree"
+    shutil.copytree(ROOT / "benches" / "integrator", copy / "benches" / "integrator")
+    for part in ("build/size/cp_integrator.json", "specs/cp_integrator.toml"):
+        (copy / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / part, copy / part)
+    for name, changes in replacements.items():
+        path = copy / "benches" / "integrator" / name
+        text = path.read_text()
+        for old, new in changes.items():
+            assert text.count(old) == 1, (name, old)
+            text = text.replace(old, new)
+        path.write_text(text)
+
+    config = folder / f"{folder.name}.toml"
+    config.write_text(f'''include = "signoff/cp_integrator.limits.toml"
+
+[library]
+cells     = ["cp_integrator", "cap_array", "cmfb", "ota", "tgate", "mim_unit"]
+layout    = ""
+schematic = "build/netlist/{{cell}}.spice"
+
+[[bench]]
+name    = "{bench}"
+command = ".venv/bin/python {copy}/benches/integrator/run.py {bench}"
+cell    = "cp_integrator"
+''')
+    process = subprocess.Popen(["signoff", "sim", str(config), bench, "--schematic", "--corner",
+                                "tt", "--samples", "0"], cwd=ROOT, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    return process, config
+
+
+def _copy_figures(started, bench, names):
+    process, config = started
+    output, _ = process.communicate()
+    assert process.returncode == 0, output
+    folder = ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / bench
+    logs = list(folder.glob("tt*/command.log"))
+    assert len(logs) == 1, logs
+    return clocked.figures(logs[0].read_text(), names)
+
+
+def _sizing_settle_in():
+    run = _run_module()
+    cycles = json.loads(SIZING.read_text())["common_mode"]["settle_in_cycles"]
+    assert cycles > run.SETTLE_IN
+    return {"run.py": {f"SETTLE_IN = {run.SETTLE_IN}\n": f"SETTLE_IN = {cycles}\n"}}
+
+
+def test_settle_in_cut_keeps_the_coefficient(tmp_path, coefficient_tt):
+    names = ("cm020_k_ratio", "cm030_k_ratio")
+    old = _copy_figures(_start_copy(tmp_path, "coefficient", _sizing_settle_in()),
+                        "coefficient", names)
+    for name in names:
+        assert coefficient_tt[name] == pytest.approx(old[name], rel=1e-4), (name, old)
+
+
+def test_one_cycle_each_way_keeps_the_coefficient(tmp_path, coefficient_tt):
+    # three cycles each way at reltol 1e-3, the bench before the cut
+    run = _run_module()
+    assert run.COEFFICIENT_CYCLES == 1
+    names = ("cm020_k_ratio", "cm030_k_ratio")
+    old = _copy_figures(_start_copy(tmp_path, "coefficient", {
+        "run.py": {"COEFFICIENT_CYCLES = 1 ": "COEFFICIENT_CYCLES = 3 "},
+        "coefficient.sp.j2": {"reltol=3e-4": "reltol=1e-3"}}), "coefficient", names)
+    for name in names:
+        tenth = _margin("coefficient", old[name]) / 10.0
+        assert abs(coefficient_tt[name] - old[name]) < tenth, (name, coefficient_tt, old)
+
+
+def test_settle_in_cut_keeps_the_settling_error(tmp_path_factory):
+    # both runs at once, the bench as it is and with the sizing's settle-in
+    started = [_start_copy(tmp_path_factory.mktemp(name), "settling", changes)
+               for name, changes in (("settling_now", {}), ("settling_sizing", _sizing_settle_in()))]
+    new, old = (_copy_figures(run, "settling", ("error_pct",))["error_pct"] for run in started)
+    assert abs(new - old) < _margin("settling_error", old) / 10.0, (new, old)
+
+
+def test_settle_in_cut_keeps_the_supply(tmp_path, supply_tt):
+    old = _copy_figures(_start_copy(tmp_path, "supply", _sizing_settle_in()), "supply",
+                        ("ota_ua",))["ota_ua"]
+    assert abs(supply_tt["ota_ua"] - old) < _margin("supply_current", old) / 10.0, \
+        (supply_tt, old)
 
 
 # ==================================================================

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_sizing.py  sizing of the CP integrator on the device tables
 # ------------------------------------------------------------------
+import json
 import math
 import re
 import subprocess
@@ -15,6 +16,7 @@ ROOT   = Path(__file__).resolve().parent.parent
 SPEC   = ROOT / "specs" / "cp_integrator.toml"
 TABLES = ROOT / "build" / "tables"
 REPORT = ROOT / "design" / "cp_integrator.sizing.md"
+SIZE   = ROOT / "build" / "size" / "cp_integrator.json"
 
 
 # ==================================================================
@@ -255,10 +257,13 @@ def test_common_mode_against_behaviour(sized, end):
 # Report and command
 # ==================================================================
 def test_committed_report_is_current(sized):
+    # the build's result, which the sized fixture has held to its sources
     spec, _, unit, result = sized
-    data = sizingreport.to_json(result, spec, unit)
+    data = json.loads(SIZE.read_text())
     assert REPORT.read_text() == sizingreport.to_markdown(data, spec), \
-        "design/cp_integrator.sizing.md differs from a fresh sizing; run make size"
+        "design/cp_integrator.sizing.md differs from the build's sizing; run make size"
+    assert data == json.loads(json.dumps(sizingreport.to_json(result, spec, unit))), \
+        "the build's JSON and its kept result differ; run make size"
 
 
 def test_infeasible_specification_writes_nothing(tmp_path):

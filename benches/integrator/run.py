@@ -35,7 +35,14 @@ KICK_READ     = 1e-9                  # s, kick read after the pulse
 DECAY_START   = 5e-9                  # s, first decay point after the pulse
 DECAY_SPAN    = 30e-9                 # s, second decay point after the first
 COEFFICIENT_INPUT  = 0.12             # V, differential input each way
-COEFFICIENT_CYCLES = 3                # cycles each way
+COEFFICIENT_CYCLES = 1                # cycles each way
+
+# The settling, supply and coefficient benches start at the predicted point and
+# take 3 settle-in cycles, not the sizing's 8, which bring the refresh error
+# to 0.1 mV. What is left of the start moves their figures by far less than a
+# tenth of each row's margin at tt, which their tests hold. cm_step and pole
+# keep the sizing's count.
+SETTLE_IN = 3
 
 _templates = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE),
                                 undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -88,7 +95,7 @@ def simulate(deck_text, folder, name):
 def settling_run(env, spec, sizing, case):
     period = 1.0 / spec.sampling_rate
     ports = sizing["ports"]
-    cycles = sizing["common_mode"]["settle_in_cycles"] + 1
+    cycles = SETTLE_IN + 1
     hold = clocked.HOLD_PERIODS * period
     point = clocked.predicted(sizing, spec, env["SIGNOFF_CORNER"], case.input_cm)
     vref_cm = ports["vref_cm"]
@@ -179,7 +186,7 @@ def turned_reference(spec, vref_cm, cycles, period):
 def supply_run(env, spec, sizing, input_cm):
     period = 1.0 / spec.sampling_rate
     ports = sizing["ports"]
-    settle = sizing["common_mode"]["settle_in_cycles"]
+    settle = SETTLE_IN
     cycles = settle + SUPPLY_CYCLES
     point = clocked.predicted(sizing, spec, env["SIGNOFF_CORNER"], input_cm)
     vrefp, vrefn = turned_reference(spec, ports["vref_cm"], cycles, period)
@@ -324,7 +331,7 @@ def input_steps(input_cm, changes, levels):
 def coefficient_run(env, spec, sizing, input_cm):
     period = 1.0 / spec.sampling_rate
     ports = sizing["ports"]
-    settle = sizing["common_mode"]["settle_in_cycles"]
+    settle = SETTLE_IN
     steps = COEFFICIENT_CYCLES
     cycles = settle + 2 * steps
     point = clocked.predicted(sizing, spec, env["SIGNOFF_CORNER"], input_cm)

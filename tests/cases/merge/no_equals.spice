@@ -1,0 +1,6 @@
+* a parameter written without its '='
+.subckt pair out in tail vss
+X0 out in tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+X1 out in tail vss sky130_fd_pr__nfet_01v8 ad=0.28
++ pd 2.28 w=2 l=0.5
+.ends pair

@@ -1,0 +1,5 @@
+* a finger cut off after its nets
+.subckt pair out in tail vss
+X0 out in tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+X1 out in tail vss
+.ends pair
