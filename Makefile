@@ -80,7 +80,7 @@ point-cost: setup
 
 # one coefficient sample at tt by OTA netlist, outside CI
 block-cost: netlists extracted $(SIZE)
-	$(BIN)/python benches/integrator/cost.py --magic $(MAGIC) --merged $(MERGED) --out build/cost
+	$(BIN)/python benches/integrator/cost.py sample --magic $(MAGIC) --merged $(MERGED) --out build/cost
 
 # sizing result for the flow, and the committed report beside it
 $(SIZE): $(TABLES)/.built $(SIZE_SOURCES)

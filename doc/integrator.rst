@@ -208,8 +208,10 @@ with these counts into each run folder. The reference drive is V_ref,cm ±
 
 The control node floats at the operating point, so each run starts with
 initial conditions on both virtual grounds, both outputs, vcmfb and the
-next-stage plates at the sizing's predicted values. The run then takes the
-sizing's eight settle-in cycles before the cycle it measures. At the end of
+next-stage plates at the sizing's predicted values. The settling, supply and
+coefficient testbenches then take three settle-in cycles before the cycle
+they measure, and the cm_step and pole testbenches the sizing's eight
+(Section 2.6). At the end of
 the measured Φ1 the bench reads V_X and the output common mode, and prints
 no figure (one "loop open" line in its place) when either lies further from
 the prediction than four times the predicted σ of the output common-mode
@@ -255,7 +257,7 @@ and the drift of the held output over the rest of the hold.
 2.4 Supply and common-mode step
 -------------------------------
 
-The supply testbench (row supply_current) runs the settle-in cycles and then
+The supply testbench (row supply_current) runs three settle-in cycles and then
 four cycles of normal operation at each input common-mode end, with zero
 input and the reference sign turned every cycle, so the output steps by
 ∓0.1 V about zero. The figure is the mean current from the block's vdd over
@@ -276,15 +278,17 @@ and 35 ns after the pulse.
 
 The coefficient testbench (``benches/integrator/run.py coefficient``, row
 coefficient) runs at each input common-mode end with the reference at its
-common mode, so that only the input moves charge. After the settle-in cycles
-with zero input it applies +120 mV of differential input for three cycles
-and then −120 mV for three more, in one run. The output moves by
-3·(k·vin + d) and then by 3·(−k·vin + d), where d is the drift a cycle of
-the OTA offset, so k is the difference over 2·3·vin and the offset
-cancels. The figure is k/0.5 of the end further from 1, and the row takes
-it with 40 fixed-seed mismatch samples at each corner and judges the mean
-± 3σ against 0.95 to 1.05. k needs about 0.1 %, so this testbench runs at
-reltol 3e-4, which keeps k within 0.02 % of a run at 1e-4 at tt.
+common mode, so that only the input moves charge. After three settle-in
+cycles with zero input it applies +120 mV of differential input for one
+cycle and then −120 mV for one more, in one run. The output moves by
+k·vin + d and then by −k·vin + d, where d is the drift a cycle of the OTA
+offset, so k is the difference over 2·vin and the offset cancels. The
+figure is k/0.5 of the end further from 1, and the row takes it with 40
+fixed-seed mismatch samples at each corner and judges the mean ± 3σ against
+0.95 to 1.05. k needs about 0.1 %, so this testbench runs at reltol 3e-4
+with a 50 ns step limit. The solver's error then no longer averages over
+three steps each way, which is why reltol is tighter than the 1e-3 of the
+three-cycle form.
 
 The pole testbench (``benches/integrator/run.py pole``) feeds no row and
 runs only for a cross-check. At the 0.20 V end it holds the output at
@@ -294,6 +298,95 @@ cycle moves the two levels in opposite directions and a constant drift moves
 them alike, so 1 − p is the difference of the two moves over ten times the
 difference of the levels.
 
+2.6 Settle-in and step count
+----------------------------
+
+The sizing prints eight settle-in cycles, the cycles that bring the refresh
+error on Cc from its largest predicted start of 17.5 mV down to 0.1 mV at
+ρ = 0.5. The settling, supply and coefficient testbenches start at the
+predicted point and take three. What is left after three cycles, about
+2 mV of common mode, is common to both runs of the settling error, to the
+mean current and to both directions of the coefficient, so their figures
+move by far less than a tenth of each row's margin. The coefficient testbench
+also takes k from one cycle each way instead of three, since the
+offset-cancelled difference of a noiseless transient needs no averaging.
+Table 4 gives the figures before and after each cut at three corners,
+from runs of the testbenches of commit 15603d6 with the cycle counts and
+reltol set by hand (outside CI, nominal, no mismatch). The reference column
+runs the coefficient testbench with eight settle-in cycles, three cycles
+each way and reltol 1e-4.
+
+.. list-table:: Table 4. Figures before and after the cuts, schematic (testbenches of commit 15603d6)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure and cut
+     - tt
+     - ss_1v62_125c
+     - fs_1v98_125c
+     - Tenth of margin at tt
+   * - k/0.5 at 0.20 V, 8 settle-in, 3 cycles, 1e-3
+     - 1.04025
+     - 1.04180
+     - 1.04025
+     -
+   * - k/0.5 at 0.20 V, 3 settle-in, 3 cycles, 1e-3
+     - 1.04026
+     - 1.04181
+     - 1.04025
+     -
+   * - k/0.5 at 0.20 V, 3 settle-in, 1 cycle, 3e-4 (now)
+     - 1.04045
+     - 1.04171
+     - 1.04042
+     - 0.00097
+   * - k/0.5 at 0.20 V, 3 settle-in, 1 cycle, 1e-3 (not used)
+     - 1.03970
+     - 1.04280
+     - 1.03984
+     -
+   * - k/0.5 at 0.20 V, reference
+     - 1.04096
+     - 1.04140
+     - 1.04062
+     -
+   * - Settling error (%), 8 settle-in
+     - 0.01290
+     - 0.02836
+     - 0.04136
+     - 0.0037
+   * - Settling error (%), 3 settle-in (now)
+     - 0.01419
+     - 0.02707
+     - 0.04136
+     -
+   * - Supply (µA), 8 settle-in
+     - 54.897
+     -
+     - 57.936
+     - 0.51
+   * - Supply (µA), 3 settle-in (now)
+     - 54.896
+     -
+     - 57.935
+     -
+
+The 0.30 V end moves alike (at most 0.006 % for the settle-in cut of the
+coefficient). The settle-in cut moves k by at most 0.001 % at tt, and
+``test_settle_in_cut_keeps_the_coefficient`` holds it within 0.01 % at both
+ends. One cycle each way at reltol 3e-4 moves k by 0.02 % at most against
+three cycles at 1e-3, and lies within 0.06 % of the reference, closer than
+the three-cycle form at 1e-3 (up to 0.07 %). At reltol 1e-3 one cycle each
+way would miss the reference by up to 0.13 % at ss_1v62_125c, which is why
+reltol was tightened with the cut.
+``test_one_cycle_each_way_keeps_the_coefficient``,
+``test_settle_in_cut_keeps_the_settling_error`` and
+``test_settle_in_cut_keeps_the_supply`` hold each figure at tt within a tenth
+of its distance to the nearer bound of its row, against the testbench before
+the cut. The cuts take the coefficient testbench from 14 to 5 cycles, the
+settling cases from 9 clocked cycles to 4 before their hold, and the supply
+testbench from 12 to 7 cycles (Section 3.7).
+
 
 3. Figures
 ==========
@@ -301,10 +394,10 @@ difference of the levels.
 3.1 Settling
 ------------
 
-Table 4 gives the error of every case at every corner, from ``signoff
+Table 5 gives the error of every case at every corner, from ``signoff
 run`` in ``make test`` on a clean clone of commit ad16ae2.
 
-.. list-table:: Table 4. Settling error of each case (%), schematic (commit ad16ae2)
+.. list-table:: Table 5. Settling error of each case (%), schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 25 15 15 15 15 15
 
@@ -387,13 +480,13 @@ run`` in ``make test`` on a clean clone of commit ad16ae2.
      - 0.0077
      - 0.0414
 
-Table 5 sets the worst case of each corner beside the sizing's prediction,
+Table 6 sets the worst case of each corner beside the sizing's prediction,
 with the two recorded figures that tell the error apart. The late figure is
 the change of the output from the normal end of Φ1 to 100 ns later, which
 shows how far the loop had still to settle. The drift is the slope of the
 held output over the rest of its 20 T.
 
-.. list-table:: Table 5. Settling error against the prediction, schematic (commit ad16ae2)
+.. list-table:: Table 6. Settling error against the prediction, schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -471,9 +564,9 @@ measures k.
 3.2 Supply current
 ------------------
 
-Table 6 gives the supply figures, from the same run.
+Table 7 gives the supply figures, from the same run.
 
-.. list-table:: Table 6. Supply current, schematic (commit ad16ae2)
+.. list-table:: Table 7. Supply current, schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -518,12 +611,12 @@ vdd.
 3.3 V_X and the output common mode
 ----------------------------------
 
-Table 7 sets the V_X that each run of the settling testbench ends with
+Table 8 sets the V_X that each run of the settling testbench ends with
 beside the sizing's prediction and its two parts, from the same run. The
 last column is the greatest distance of the twelve cases from the
 prediction against what the loop check allows.
 
-.. list-table:: Table 7. V_X against the sizing's charge balance, schematic (commit ad16ae2)
+.. list-table:: Table 8. V_X against the sizing's charge balance, schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 16 10 10 12 12 12 16 12
 
@@ -634,16 +727,16 @@ The output common mode ends a few millivolts above the prediction, 7.7 mV at
 ff_1v98_m40c in the settling runs. The sizing's prediction of the output
 common-mode error leaves out the charge of the SC-CMFB switches. The loop
 check's σ is the sizing's σ of the output common-mode error from mismatch,
-5.0 to 5.1 mV, which Table 10 sets beside the coefficient testbench's
+5.0 to 5.1 mV, which Table 11 sets beside the coefficient testbench's
 samples.
 
 3.4 Common-mode step
 --------------------
 
-Table 8 gives the cm_step figures beside the sizing's prediction, from the
+Table 9 gives the cm_step figures beside the sizing's prediction, from the
 same run.
 
-.. list-table:: Table 8. Common-mode step, schematic (commit ad16ae2)
+.. list-table:: Table 9. Common-mode step, schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -692,11 +785,11 @@ conservative, and the residual lies below it at every corner.
 3.5 Coefficient
 ---------------
 
-Table 9 gives k/0.5 of the coefficient testbench at each corner over its 40
+Table 10 gives k/0.5 of the coefficient testbench at each corner over its 40
 fixed-seed mismatch samples, with the worse end of each sample, beside the
 sizing's prediction, from the same run. No sample printed no figure.
 
-.. list-table:: Table 9. Coefficient k/0.5, schematic (commit ad16ae2)
+.. list-table:: Table 10. Coefficient k/0.5, schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 20 16 12 16 16 20
 
@@ -753,11 +846,11 @@ within 0.5 point, run in the working tree of the same commit). The σ is
 after its spec rows) it was 0.012 to 0.024 %, so part of it is the solver's
 tolerance. Either way it is far inside the row.
 
-Table 10 sets the sizing's σ of the output common-mode error beside the σ of
+Table 11 sets the sizing's σ of the output common-mode error beside the σ of
 the output common mode over the same samples (both ends), and the mean's
 distance from the prediction.
 
-.. list-table:: Table 10. Output common mode over the coefficient samples, schematic (commit ad16ae2)
+.. list-table:: Table 11. Output common mode over the coefficient samples, schematic (commit ad16ae2)
    :header-rows: 1
    :widths: 25 25 25 25
 

@@ -1015,6 +1015,81 @@ and Magic's SKY130 decks, and its LVS matches 25 devices and 9 ports with
 their sizes. The extraction holds 420 devices, 46 of them shorted dummies, and
 1316.6 fF of wiring capacitance without resistors.
 
+4.4 Merged-finger extraction
+----------------------------
+
+Magic's extraction keeps every finger as an instance of its own, 420 in
+all, and a clocked simulation costs in proportion to the instance count. The
+rows of the OTA are therefore signed off on its merged-finger extraction,
+``build/extracted/ota_merged.spice``, which ``make extracted`` writes with
+``python -m layout.merge`` from Magic's netlist and which the OTA's
+``extracted`` setting names. The merger writes one instance for each set of
+parallel fingers with the same model, length, finger width, gate, bulk and
+drain-source pair. Its width, drain and source areas and perimeters are the
+sums over the set, with the areas and perimeters of a finger drawn the other
+way round swapped onto the right net, and nf is the finger count. This is
+the form of the schematic's devices (total W with nf) with the extracted
+junctions. The 46 shorted dummies and all 116 capacitors are kept as Magic
+gives them, so the merged OTA holds 71 instances. signoff checks that the
+merged netlist matches the schematic (25 devices and 9 ports) and holds at
+least half of Magic's capacitance. It holds all of it, 1316.6 fF.
+
+Table 15 sets the merged extraction beside Magic's at tt, from ``signoff
+sim`` at tt of the dc_gain testbench and of the offset testbench with 40
+samples on the netlists of commit 15603d6. The Magic column comes from a
+copy of the configuration without the ``extracted`` setting, as
+``tests/test_merged_ota.py`` runs it. The times are the wall times of each
+``signoff sim`` on eight cores.
+
+.. list-table:: Table 15. Merged-finger and Magic's extraction at tt (commit 15603d6)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Merged
+     - Magic's
+     - Difference
+   * - Instances
+     - 71
+     - 420
+     -
+   * - DC gain, least of six points (dB)
+     - 72.938
+     - 72.933
+     - 0.005 dB
+   * - DC supply, greater V_X end (µA)
+     - 54.9105
+     - 54.9106
+     - 0.0002 %
+   * - σ(Vos), 40 samples (mV)
+     - 1.467
+     - 1.522
+     - −3.6 %
+   * - dc_gain run (s)
+     - 4.4
+     - 18.4
+     -
+   * - offset run, 40 samples (s)
+     - 6.3
+     - 15.1
+     -
+
+``test_gain_and_supply_against_magic`` holds the gain within 0.1 dB and the
+supply within 0.5 %. The σ misses the 2 % of
+``test_offset_sigma_against_magic``, a strict xfail and a listed miss. The
+kit's mismatch term of each device scales with 1/√(W·L·mult) of the whole
+instance, so a merged device and its fingers in parallel have the same σ of
+VT, but the fixed seeds draw one deviation for each of 71 instances in one
+netlist and for each of 420 in the other. Two sets of 40 samples then differ
+by their sampling spread, which for a σ taken from 40 samples is about
+±11 %.
+
+One difference of the two netlists is systematic. The kit scales each
+corner's shift of VT with the instance's w (a factor 0.028·7/w + 0.972 for
+pfet_01v8), so a merged pfet of 80 µm at fs shifts by about 1.7 mV less than
+its 4 µm fingers do. The merged netlist takes the shift of the schematic's
+devices, which carry the total W with nf as well. At tt the shift is zero.
+
 
 5. Not run and limits
 =====================

@@ -8,8 +8,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-SUMMED  = ("w", "ad", "as", "pd", "ps", "nf")
+SIZES   = ("w", "l", "nf")
+AREAS   = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+MULTIPLIERS = ("m", "mult")
 NUMBER  = "%.10g"
 
 # transistor models, as opposed to resistor, capacitor or bipolar subcircuits
@@ -141,9 +143,9 @@ def device(statement, source):
     if "w" not in texts:
         raise failure(source, statement.number, f"{name}: no w")
     for key, text in texts.items():
-        if key in SUMMED or key == "l":
+        if key in SIZES or key in AREAS:
             value = number_of(text, key, statement, source)
-            if key in SUMMED and value < 0:
+            if value < 0:
                 raise failure(source, statement.number, f"{name}: {key}={text} is negative")
             finger.values[key] = value
     return finger
@@ -214,21 +216,24 @@ def comparable(text):
         return text
 
 
+def multiplied(finger):
+    return any(name.lower() in MULTIPLIERS for name, _ in finger.params)
+
+
 def key_of(finger, cell):
-    # nf says the fingers are equal, so fingers of another width stay apart
     others = tuple(sorted((name.lower(), comparable(text)) for name, text in finger.params
-                          if name.lower() not in SUMMED and name.lower() != "l"))
-    width = round(finger.values["w"] / finger.values.get("nf", 1.0), 9)
-    return (cell, finger.name[0].lower(), finger.model, finger.values.get("l"), width,
-            finger.gate, finger.bulk, frozenset((finger.drain, finger.source)), others)
+                          if name.lower() not in AREAS + SIZES))
+    sizes = tuple(finger.values.get(key, 1.0 if key == "nf" else None) for key in SIZES)
+    return (cell, finger.name[0].lower(), finger.model, sizes, finger.gate, finger.bulk,
+            frozenset((finger.drain, finger.source)), others)
 
 
 def oriented(finger, first, source):
-    """Summed values of a finger as seen from the first finger's drain."""
-    values = dict(finger.values)
+    """Areas and perimeters of a finger as seen from the first finger's drain."""
+    values = {key: value for key, value in finger.values.items() if key in AREAS}
     if finger.drain != first.drain:
-        values = {SWAPPED.get(key, key): value for key, value in values.items()}
-    for key in ("ad", "as", "pd", "ps"):
+        values = {SWAPPED[key]: value for key, value in values.items()}
+    for key in AREAS:
         if (key in values) != (key in first.values):
             raise failure(source, finger.statement.number,
                           f"{finger.name}: {key} given on only one of {finger.name} and {first.name}, "
@@ -236,27 +241,27 @@ def oriented(finger, first, source):
     return values
 
 
+# One instance of the finger's own size with the kit's multiplier, m for the
+# current and mult for the mismatch term, each copy carrying the mean of the
+# set's areas. A summed W with nf instead takes the kit's width-scaled corner
+# shift of VT at the whole width, which moved the OTA's supply by 1.4 % at
+# fs_1v98_125c against Magic's own netlist.
 def merged(fingers, source):
     first = fingers[0]
     if len(fingers) == 1:
         return first.statement.lines
 
-    # sums over the set
-    totals = {}
+    # mean areas and perimeters over the set
+    sums = {}
     for finger in fingers:
-        values = oriented(finger, first, source)
-        values.setdefault("nf", 1.0)
-        for key in SUMMED:
-            if key in values:
-                totals.setdefault(key, []).append(values[key])
-    totals = {key: math.fsum(values) for key, values in totals.items()}
+        for key, value in oriented(finger, first, source).items():
+            sums.setdefault(key, []).append(value)
+    count = len(fingers)
+    means = {key: math.fsum(values) / count for key, values in sums.items()}
 
-    params = []
-    for name, text in first.params:
-        key = name.lower()
-        params.append((name, NUMBER % totals[key] if key in totals else text))
-    if "nf" not in first.values:
-        params.append(("nf", NUMBER % totals["nf"]))
+    params = [(name, NUMBER % means[name.lower()] if name.lower() in means else text)
+              for name, text in first.params]
+    params += [("mult", str(count)), ("m", str(count))]
     one = Finger(first.statement, first.name, first.drain, first.gate, first.source,
                  first.bulk, first.model, params)
     return [one.line()]
@@ -273,7 +278,7 @@ def merge(text, source="<netlist>"):
     for item in found:
         if isinstance(item, Statement) and item.fields[0].lower() == ".subckt":
             cell += 1
-        if isinstance(item, Finger) and item.drain != item.source:
+        if isinstance(item, Finger) and item.drain != item.source and not multiplied(item):
             key = key_of(item, cell)
             if key not in sets:
                 sets[key] = heads[id(item)] = []
@@ -285,7 +290,7 @@ def merge(text, source="<netlist>"):
             lines.append(item)
         elif isinstance(item, Statement):
             lines.extend(item.lines)
-        elif item.drain == item.source:
+        elif item.drain == item.source or multiplied(item):
             lines.extend(item.statement.lines)
         elif id(item) in heads:
             lines.extend(merged(heads[id(item)], source))

@@ -129,22 +129,20 @@ def test_cm_step_tau_against_sizing_at_tt(cm_step_tt):
 # ==================================================================
 # Start of the integrator benches
 # ==================================================================
-NO_START = ROOT / "tests" / "cases" / "benches" / "no_start.patch"
-
-
-def test_bench_without_its_start_prints_no_figure(tmp_path):
-    # a copy of the settling bench with the planted patch, run by signoff at tt
-    copy = tmp_path / "tree"
-    (copy / "benches").mkdir(parents=True)
+def _bench_tree(folder):
+    """A copy of the integrator benches with the sizing result and specification
+    they read, for a test to change."""
+    copy = folder / "tree"
     shutil.copytree(ROOT / "benches" / "integrator", copy / "benches" / "integrator")
     for part in ("build/size/cp_integrator.json", "specs/cp_integrator.toml"):
         (copy / part).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / part, copy / part)
-    done = subprocess.run(["patch", "-p1", "-i", str(NO_START)], cwd=copy,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    return copy
 
-    config = tmp_path / "no_start.toml"
+
+def _bench_config(folder, name, bench, copy):
+    """A schematic-only configuration that runs one bench of a copied tree."""
+    config = folder / f"{name}.toml"
     config.write_text(f'''include = "signoff/cp_integrator.limits.toml"
 
 [library]
@@ -153,10 +151,23 @@ layout    = ""
 schematic = "build/netlist/{{cell}}.spice"
 
 [[bench]]
-name    = "settling"
-command = ".venv/bin/python {copy}/benches/integrator/run.py settling"
+name    = "{bench}"
+command = ".venv/bin/python {copy}/benches/integrator/run.py {bench}"
 cell    = "cp_integrator"
 ''')
+    return config
+
+
+NO_START = ROOT / "tests" / "cases" / "benches" / "no_start.patch"
+
+
+def test_bench_without_its_start_prints_no_figure(tmp_path):
+    # a copy of the settling bench with the planted patch, run by signoff at tt
+    copy = _bench_tree(tmp_path)
+    done = subprocess.run(["patch", "-p1", "-i", str(NO_START)], cwd=copy,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    config = _bench_config(tmp_path, "no_start", "settling", copy)
     done = subprocess.run(["signoff", "sim", str(config), "settling", "--schematic",
                            "--corner", "tt"], cwd=ROOT, capture_output=True, text=True)
     # the row gets no value, which signoff sim reports with exit 1, and no crash
@@ -219,11 +230,7 @@ def test_slewing_time_of_a_ramp(sign):
                    "fraction")
 def test_slewing_fraction_against_the_settling_bench_at_tt(tmp_path):
     # a copy of the settling bench, first case only, that also writes its output
-    copy = tmp_path / "tree"
-    shutil.copytree(ROOT / "benches" / "integrator", copy / "benches" / "integrator")
-    for part in ("build/size/cp_integrator.json", "specs/cp_integrator.toml"):
-        (copy / part).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / part, copy / part)
+    copy = _bench_tree(tmp_path)
     run = copy / "benches" / "integrator" / "run.py"
     run.write_text(run.read_text().replace("    for case in cases:\n",
                                            "    for case in cases[:1]:\n"))
@@ -232,19 +239,7 @@ def test_slewing_fraction_against_the_settling_bench_at_tt(tmp_path):
     deck.write_text(text.replace("let out_start",
                                  "wrdata slew.txt v(voutp)-v(voutn)\nlet out_start", 1))
 
-    config = tmp_path / "slew.toml"
-    config.write_text(f'''include = "signoff/cp_integrator.limits.toml"
-
-[library]
-cells     = ["cp_integrator", "cap_array", "cmfb", "ota", "tgate", "mim_unit"]
-layout    = ""
-schematic = "build/netlist/{{cell}}.spice"
-
-[[bench]]
-name    = "settling"
-command = ".venv/bin/python {copy}/benches/integrator/run.py settling"
-cell    = "cp_integrator"
-''')
+    config = _bench_config(tmp_path, "slew", "settling", copy)
     done = subprocess.run(["signoff", "sim", str(config), "settling", "--schematic",
                            "--corner", "tt"], cwd=ROOT, capture_output=True, text=True)
     # one case leaves the worst-case pick without the others, so the run ends in
@@ -443,11 +438,7 @@ def _margin(row, value):
 def _start_copy(folder, bench, replacements):
     """signoff sim at tt, nominal, of a copy of the integrator benches with text
     replaced in its files, each replacement found exactly once."""
-    copy = folder / "tree"
-    shutil.copytree(ROOT / "benches" / "integrator", copy / "benches" / "integrator")
-    for part in ("build/size/cp_integrator.json", "specs/cp_integrator.toml"):
-        (copy / part).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / part, copy / part)
+    copy = _bench_tree(folder)
     for name, changes in replacements.items():
         path = copy / "benches" / "integrator" / name
         text = path.read_text()
@@ -456,19 +447,7 @@ def _start_copy(folder, bench, replacements):
             text = text.replace(old, new)
         path.write_text(text)
 
-    config = folder / f"{folder.name}.toml"
-    config.write_text(f'''include = "signoff/cp_integrator.limits.toml"
-
-[library]
-cells     = ["cp_integrator", "cap_array", "cmfb", "ota", "tgate", "mim_unit"]
-layout    = ""
-schematic = "build/netlist/{{cell}}.spice"
-
-[[bench]]
-name    = "{bench}"
-command = ".venv/bin/python {copy}/benches/integrator/run.py {bench}"
-cell    = "cp_integrator"
-''')
+    config = _bench_config(folder, folder.name, bench, copy)
     process = subprocess.Popen(["signoff", "sim", str(config), bench, "--schematic", "--corner",
                                 "tt", "--samples", "0"], cwd=ROOT, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)

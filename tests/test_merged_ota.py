@@ -24,11 +24,11 @@ def _magic_config(folder):
     return config
 
 
-def _rows(config, bench, *options):
-    """Row values of one signoff sim at tt, from its values.csv."""
+def _rows(config, bench, *options, corner="tt"):
+    """Row values of one signoff sim at one corner, from its values.csv."""
     for path in (MERGED, MAGIC):
         assert path.is_file(), f"{path} is missing: make extracted builds it"
-    done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", "tt", *options],
+    done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner, *options],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "Extracted netlists" in done.stdout, done.stdout
@@ -42,16 +42,20 @@ def magic(tmp_path_factory):
     return _magic_config(tmp_path_factory.mktemp("magic"))
 
 
-def _instances(config, bench):
+def _instances(config, bench, corner):
     runs = list((ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / bench)
-                .glob("tt*/cells.spice"))
+                .glob(f"{corner}*/cells.spice"))
     assert len(runs) == 1, runs
     return sum(1 for line in runs[0].read_text().splitlines() if line[:1] in "Xx")
 
 
-def test_gain_and_supply_against_magic(magic):
-    merged, whole = _rows(CONFIG, "dc_gain"), _rows(magic, "dc_gain")
-    assert _instances(CONFIG, "dc_gain") * 4 < _instances(magic, "dc_gain")
+# fs_1v98_125c as well, where the kit's width-scaled shift of VT tells a merged
+# instance of the whole width from its fingers
+@pytest.mark.parametrize("corner", ["tt", "fs_1v98_125c"])
+def test_gain_and_supply_against_magic(magic, corner):
+    merged = _rows(CONFIG, "dc_gain", corner=corner)
+    whole = _rows(magic, "dc_gain", corner=corner)
+    assert _instances(CONFIG, "dc_gain", corner) * 4 < _instances(magic, "dc_gain", corner)
     assert merged["dc_gain"] == pytest.approx(whole["dc_gain"], abs=0.1), (merged, whole)
     assert merged["ota_supply_dc"] == pytest.approx(whole["ota_supply_dc"], rel=0.005)
 
@@ -59,7 +63,7 @@ def test_gain_and_supply_against_magic(magic):
 # Both netlists scale each device's mismatch by its whole area, but Magic's has
 # 420 instances and the merged one 71, so the same seeds draw other deviations.
 @pytest.mark.xfail(strict=True, reason="listed miss: over 40 samples at tt the merged OTA's "
-                   "offset sigma reads 1.467 mV against 1.522 mV for Magic's, 3.6 % apart, "
+                   "offset sigma reads 1.483 mV against 1.522 mV for Magic's, 2.6 % apart, "
                    "because the fixed seeds draw other deviations on fewer instances")
 def test_offset_sigma_against_magic(magic):
     merged = _rows(CONFIG, "offset", "--samples", "40")

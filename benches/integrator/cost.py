@@ -127,29 +127,80 @@ def measure(netlists, build, repeats=REPEATS):
 
 
 # ==================================================================
+# Run folders of a signoff run
+# ==================================================================
+# signoff writes these when it lays out the runs, which may be long before a
+# queued run starts, so they do not mark its start
+PREPARED = ("cells.spice", "header.spice")
+
+
+def run_seconds(folder):
+    """Seconds from the first file that the run itself wrote to the last one,
+    which is its time on its one core less the start of a command's Python."""
+    times = [path.stat().st_mtime for path in Path(folder).iterdir()
+             if path.is_file() and path.name not in PREPARED and path.suffix != ".cmd"]
+    if len(times) < 2:
+        raise BenchError(f"{folder}: {len(times)} files of the run, too few to time it")
+    return max(times) - min(times)
+
+
+def bench_seconds(spec):
+    """(runs, core-seconds) of each bench folder under a signoff run's spec folder."""
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise BenchError(f"{spec}: no such folder")
+    found = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        runs = [path for path in bench.iterdir() if path.is_dir()]
+        if not runs:
+            raise BenchError(f"{bench}: no run folder")
+        found[bench.name] = (len(runs), sum(run_seconds(run) for run in runs))
+    if not found:
+        raise BenchError(f"{spec}: no bench folder")
+    return found
+
+
+# ==================================================================
 # Command line
 # ==================================================================
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/integrator/cost.py")
-    parser.add_argument("--magic", required=True, help="Magic's extraction of the OTA")
-    parser.add_argument("--merged", required=True, help="the merged-finger extraction")
-    parser.add_argument("--out", default="build/cost")
-    args = parser.parse_args(argv)
-    try:
-        for path in (args.magic, args.merged):
-            if not Path(path).is_file():
-                raise BenchError(f"{path}: no such netlist")
-        rows = measure({"schematic": None, "magic": args.magic, "merged": args.merged},
-                       ROOT / args.out)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as err:
-        print(f"cost: error: {err}", file=sys.stderr)
-        return 1
+def _sample(args):
+    for path in (args.magic, args.merged):
+        if not Path(path).is_file():
+            raise BenchError(f"{path}: no such netlist")
+    rows = measure({"schematic": None, "magic": args.magic, "merged": args.merged},
+                   ROOT / args.out)
     (ROOT / args.out / "cost.json").write_text(json.dumps(rows, indent=2) + "\n")
     print(f"{'OTA netlist':12} {'instances':>9} {'core s':>8} {'wall s':>8} {'factor':>7} "
           f"{'k/0.5':>9}")
     for label, row in rows.items():
         print(f"{label:12} {row['instances']:9d} {row['core_s']:8.2f} {row['wall_s']:8.2f} "
               f"{row['factor']:7.2f} {row['k_ratio']:9.6f}")
+
+
+def _rows(args):
+    print(f"{'bench':14} {'runs':>5} {'core s':>9}")
+    for bench, (runs, seconds) in bench_seconds(args.spec).items():
+        print(f"{bench:14} {runs:5d} {seconds:9.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/integrator/cost.py")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sample = commands.add_parser("sample", help="one coefficient sample at tt by OTA netlist")
+    sample.add_argument("--magic", required=True, help="Magic's extraction of the OTA")
+    sample.add_argument("--merged", required=True, help="the merged-finger extraction")
+    sample.add_argument("--out", default="build/cost")
+    sample.set_defaults(run=_sample)
+    rows = commands.add_parser("rows", help="core-seconds of each bench of a signoff run")
+    rows.add_argument("spec", help="the spec folder of a signoff run, e.g. "
+                      "build/signoff/cp_integrator/spec")
+    rows.set_defaults(run=_rows)
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (BenchError, OSError, subprocess.TimeoutExpired) as err:
+        print(f"cost: error: {err}", file=sys.stderr)
+        return 1
     return 0
 
 

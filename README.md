@@ -11,7 +11,9 @@ written from the sizing result with its dc_gain, offset, ota_ac and ota_op
 testbenches, the laygo2 technology for SKY130 and three drawn cells, the
 transmission gate `tgate`, the MIM unit capacitor `mim_unit` and the OTA,
 each through DRC, LVS and extraction. The OTA's dc_gain and offset_sigma
-rows are held to its extracted netlist at the five corners. The schematic
+rows are held at the five corners to its merged-finger extraction, in which
+the parallel fingers of each device of Magic's extraction are one instance
+again, with every capacitance of the extraction kept. The schematic
 of the whole CP integrator, with its SC-CMFB cell and capacitor array, is
 written from the same result, and its clocked settling, supply and cm_step
 testbenches run on it at the five corners.
@@ -39,9 +41,12 @@ Each creates the Python environment in `.venv` when it is missing.
 Both end non-zero when signoff says FAIL or ERROR. The tables are rebuilt
 only when the specification or the characterisation code changes, and the
 sizing result `build/size/cp_integrator.json` when the tables or the sizing
-code change. `make size` sizes the integrator, prints the sizing report and
+code change. The same run keeps the whole result in
+`build/size/cp_integrator.pickle`, which the sizing tests read, so that the
+flow sizes once. They fail when `make -q` finds the result older than its
+sources. `make size` sizes the integrator, prints the sizing report and
 writes it to `design/cp_integrator.sizing.md`, which is committed and which a
-test holds equal to a fresh sizing. `.venv/bin/icefloe table1` recomputes
+test holds equal to the build's sizing result. `.venv/bin/icefloe table1` recomputes
 Table I of the charge-pump paper and prints the paper's values beside it.
 `make netlists` writes the schematics of the leaf cells, the OTA and the
 integrator (`cap_array`, `cmfb` and the block `cp_integrator`), whose sizes
@@ -56,13 +61,20 @@ supply, cm_step, coefficient and pole are signoff command benches,
 which write one ngspice deck a case from the templates beside it, with the
 clocks of `icefloe/clocked.py` and the next-stage load of
 `benches/integrator/next_stage.sp.j2`, whose switch counts come from the
-sizing result. `make wiring` extracts the OTA and
-compares the wiring capacitance of outp with outn and of inp with inn, and
-fails where a pair differs by 5 % or more. Two more targets serve
-the datasheet and run outside CI: `make figures` redraws the plots of
+sizing result. `make extracted` writes Magic's extraction of the OTA,
+`build/extracted/ota.spice`, and its merged-finger form
+`build/extracted/ota_merged.spice` (`python -m layout.merge`), which the OTA's
+`extracted` setting in `signoff/cp_integrator.toml` names. `signoff extract`
+writes the project's own netlist for a cell with that setting, so the target
+runs it on a copy of the configuration without it. `make wiring` compares the
+wiring capacitance of outp with outn and of inp with inn in Magic's
+extraction, and fails where a pair differs by 5 % or more. Three more targets
+serve the datasheets and run outside CI: `make figures` redraws the plots of
 `doc/characterisation.rst` from the tables and the OTA floorplan of
-`doc/ota.rst` from its GDS, and `make point-cost` times a
-batch corner against one ngspice process per bias point. CI runs `.ci/run`,
+`doc/ota.rst` from its GDS, `make point-cost` times a batch corner against
+one ngspice process per bias point, and `make block-cost` times one
+coefficient sample at tt with the OTA as its schematic, as Magic's extraction
+and as the merged extraction (`benches/integrator/cost.py`). CI runs `.ci/run`,
 which installs the Debian packages it needs, calls `make test` and prints the
 open items of `signoff/pending`.
 
@@ -106,12 +118,16 @@ One part is not done by laygo2. Its GDS exporter depends on gdspy, so
 with a pin shape and a label for each port. No shape of a cell is drawn
 with klayout.db.
 
-Three scripts read the GDS and the extracted netlist with klayout.db or as
+Four scripts read the GDS and the extracted netlist with klayout.db or as
 text. `python -m layout.checks.centroid GDS` finds the fingers of the input
 pair and checks their common centroid and the end dummies of each row,
 `python -m layout.picture GDS PNG` draws a floorplan with its ports and a
-scale bar, and `python -m layout.wiring NETLIST --pair A B` sums the wiring
-capacitance of each net of a Magic extraction.
+scale bar, `python -m layout.wiring NETLIST --pair A B` sums the wiring
+capacitance of each net of a Magic extraction, and
+`python -m layout.merge NETLIST -o OUT` writes one instance for each set of
+parallel fingers of equal model, length, finger width, gate, bulk and
+drain-source pair, with summed width, areas, perimeters and nf. It keeps
+shorted dummies and every other element as Magic gives them.
 
 ## 4. Repository
 
