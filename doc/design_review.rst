@@ -37,7 +37,7 @@ The following parts are built in this release:
   switches and the predicted output common-mode error (see the datasheet of
   the sizing).
 
-This release adds the OTA layout with its extracted rows, the schematic of
+The release before this one added the OTA layout with its extracted rows, the schematic of
 the whole integrator with its SC-CMFB cell and capacitor array, and its
 settling, supply, cm_step, coefficient and pole testbenches (see the
 datasheets of the OTA and of the integrator). The layouts of the capacitor
@@ -764,3 +764,146 @@ tables still interpolate gm_w linearly between grid lengths, where it runs
 high, and every length that the sizing uses is a grid length. Every case
 that needs the SC-CMFB in a circuit waits for the integrator, because the
 OTA testbenches close the common-mode loop with an ideal element.
+
+
+4. Cases from the fourth review
+===============================
+
+Design review of the architecture, Section 4, read the plan against the
+figures of the integrator's schematic, the sizing report and a clean-clone CI
+run on eight and two cores, and found R4-1 to R4-5. The review of the change
+that followed found R4-6 to R4-10. The plan was changed for each one (the
+architecture of icefloe-sizer, Sections 3.2, 4.5, 6, 7 and 8). Table 7 gives
+each case and its fix.
+
+.. list-table:: Table 7. Cases from the fourth review and their fixes
+   :header-rows: 1
+   :widths: 7 9 44 40
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+   * - R4-1
+     - high
+     - The supply row read up to 57.9 µA against 60 µA on the schematic, and
+       the extracted OTA drew 1.4 % more. The replica at half the sink's
+       fingers draws 9 µA for 0.93 mV of common-mode σ, beside 5 mV from the
+       bias chains, and the sizing predicted no supply current.
+     - The replica's σ is a share of the common-mode budget, and the sizing
+       predicts the supply branch by branch at every corner and holds the
+       worst to 51 µA.
+   * - R4-2
+     - high
+     - The ci_doubled fault's rerun of 200 coefficient samples put CI on two
+       cores near 65 minutes, so its entry waited in the pending list.
+     - The coefficient testbench is cut to the cycles that its
+       offset-cancelled difference needs, the sizing runs once in CI, and the
+       entry returns.
+   * - R4-3
+     - medium
+     - The pole testbench leaks 160 ppm a cycle at tt against 51 ppm from
+       Table II of the charge-pump paper at 73.8 dB, and the cause is not
+       traced.
+     - Copies of the pole testbench that change one thing each trace it, and
+       the prediction counts the cause.
+   * - R4-4
+     - medium
+     - 72 table points between grid lengths gave ID/W up to 5.17 % off a
+       direct operating point after the log(ID) interpolation.
+     - Off-grid lengths stay out of the sizing until the table meets 2 %.
+   * - R4-5
+     - medium
+     - The schematic's MIM has no plate parasitic, so k/0.5 reads 1.040 to
+       1.043 where the sizing predicts 1.005 for the drawn array.
+     - The sizing prints k for bare capacitors, and the capacitor array's
+       extraction measures the plate parasitics against the sizing's.
+   * - R4-6
+     - high
+     - The first form of the R4-2 change raised the CI limit that the
+       specification sets at 60 minutes.
+     - The limit stays at 60 minutes with a mark of 50 on two cores.
+   * - R4-7
+     - high
+     - Magic extracts every finger as a device (420 against 25 in the OTA),
+       and the simulation cost follows the instance count, so the block's
+       rows and faults on its extraction would pass the CI limit by
+       themselves.
+     - The block is signed off on the project's merged-finger extraction,
+       whose cost factor is measured on one coefficient sample before the
+       block is drawn.
+   * - R4-8
+     - medium
+     - A copy of the pole trace ran the OTA testbenches' common-mode loop in
+       a clocked transient, where it oscillates.
+     - That loop runs behind a low-pass of about 10 T and counts only when its
+       loop check holds.
+   * - R4-9
+     - medium
+     - Cs/(2Ci) leaves out ε1 and ε2 and would fail a correct drawn block,
+       and the coefficient's finite-gain error cannot catch a factor of 2 in
+       the gain.
+     - The coefficient is compared with equations 23 and 24 on the extracted
+       capacitances, and the gain with an AC analysis and the traced pole.
+   * - R4-10
+     - medium
+     - A fault build that remakes only the patched cell's GDS never reaches
+       the extracted block.
+     - Each fault's build remakes every netlist and GDS from the patched cell
+       up to the block.
+
+Table 8 gives the test or run that covers each case and its status in this
+release.
+
+.. list-table:: Table 8. Coverage of the cases from the fourth review
+   :header-rows: 1
+   :widths: 8 67 25
+
+   * - ID
+     - Test or run
+     - Status
+   * - R4-1
+     - supply predicted branch by branch and held to 51 µA
+     - planned; the supply row reads 51.24 to 57.93 µA on the schematic
+       (CI of commit 15603d6)
+   * - R4-2
+     - ci_doubled entry in ``signoff/cp_integrator.toml``, caught in CI
+       (coefficient/schematic 0.5196 to 0.5212); coefficient testbench at 3
+       settle-in cycles and one cycle each way
+       (``test_settle_in_cut_keeps_the_coefficient``,
+       ``test_one_cycle_each_way_keeps_the_coefficient``); sizing once in CI
+       (``test_committed_report_is_current`` reads the build's result)
+     - in place (commit 15603d6)
+   * - R4-3
+     - copies of the pole testbench that trace the leak
+     - planned; the pole cross-check stays a listed miss
+   * - R4-4
+     - off-grid table points as strict xfails
+     - in place (pending row release:case:table_off_grid_length)
+   * - R4-5
+     - cap_array extraction against the sizing's plate fractions
+     - planned with the drawn array
+   * - R4-6
+     - CI on two cores within 50 minutes: 2156 s on commit 15603d6
+       (``taskset -c 0,1``, clean clone, empty HOME)
+     - in place
+   * - R4-7
+     - merged-finger extraction of the OTA (``layout/merge.py``,
+       ``make extracted``), the OTA's rows signed off on it, gain and supply
+       against Magic's at tt and fs_1v98_125c
+       (``test_gain_and_supply_against_magic``), one coefficient sample timed
+       on the three netlists (``make block-cost``, factor 1.17)
+     - in place for the OTA; the offset σ against Magic's is a listed miss
+       (pending row release:case:merged_offset_sigma); the block waits for
+       its layout
+   * - R4-8
+     - loop check of the pole copies
+     - planned
+   * - R4-9
+     - coefficient against equations 23 and 24 on the extracted capacitors,
+       gain against an AC analysis (``test_dc_gain_against_ac_at_tt``)
+     - gain in place; coefficient planned with the drawn array
+   * - R4-10
+     - tail_halved build remakes the OTA's netlist, GDS and both extractions;
+       ci_doubled build remakes the array, SC-CMFB and block netlists
+     - in place up to the cells drawn so far

@@ -898,25 +898,141 @@ listed miss). The cause was not traced. Table II holds for bare capacitors
 and an OTA with no input capacitance, and the virtual ground here carries
 the pair's gate, the switch junctions and the series path of Cs2.
 
-3.7 Cost
+3.7 Rows after the cuts
+-----------------------
+
+Sections 3.1 to 3.6 give the figures of commit ad16ae2, before the cuts of
+Section 2.6. Table 12 gives the row figures of the CI run of commit 15603d6,
+with the cuts, on a clean clone with an empty HOME (``taskset -c 2-7``). Every
+row is met on the schematic at every corner, and no coefficient sample
+printed no figure.
+
+.. list-table:: Table 12. Row figures with the cuts, schematic (CI of commit 15603d6)
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - Settling error, worst (%)
+     - Supply, greater end (µA)
+     - k/0.5, mean ± 3σ of 40 samples
+   * - tt
+     - 0.0142
+     - 54.90
+     - 1.04023 to 1.04111
+   * - ss_1v62_125c
+     - 0.0271
+     - 55.26
+     - 1.04079 to 1.04278
+   * - ff_1v98_m40c
+     - 0.0310
+     - 55.27
+     - 1.03994 to 1.04146
+   * - sf_1v62_m40c
+     - 0.0077
+     - 51.24
+     - 1.04063 to 1.04144
+   * - fs_1v98_125c
+     - 0.0414
+     - 57.93
+     - 1.04003 to 1.04101
+
+3.8 Cost
 --------
 
-The run folders of the CI run of commit ad16ae2 on six cores (``taskset -c
-2-7``, the same commit and clone recipe) give the simulation time of each
-row, from the first deck to the last output of each corner or sample. The
-settling row took 349 core-seconds, supply 78, cm_step 54 and the coefficient
-row 1119 (18.7 core-minutes for its 200 samples, against the 23 of the
-plan's budget), and the fault reruns 425 (tail_halved) and about as much as
-the coefficient row (ci_doubled). The coefficient testbench runs at reltol
-1e-3 with a 50 ns step limit for that reason (Section 2.5). That CI run took
-2561 s on six cores. The same commit on two cores (``taskset -c 0,1``)
-finished its spec rows after 35 minutes and had half of the ci_doubled rerun
-left at 48 minutes, when it was stopped, which puts it near 65 minutes. The
-fault's entry therefore left CI (Section 4). Without it, the tail_halved
-rerun took 7 minutes of the same two-core run, so CI on two cores comes to
-about 43 minutes, an estimate from those stage times that was not measured
-on its own.
+Table 13 gives the core-seconds of each row and fault from the run folders
+of the CI run of commit 15603d6 on two cores (``taskset -c 0,1``, clean
+clone, empty HOME), summed by ``benches/integrator/cost.py rows``. Each run
+counts from the first file that it wrote to its last, so the start of a
+command bench's Python, about 0.3 s a run, is left out. The whole run took
+2156 s: the tables 198 s, the sizing 189 s, pytest 411 s (1017 passed, 11
+strict xfails), the spec check 590 s and the faults 736 s. The two row faults
+ran side by side, one core each, and each reran its row's runs one at a time,
+so ci_doubled set the length of the fault check (729 s from its build to its
+last run).
 
+.. list-table:: Table 13. Core-seconds of the rows and faults (CI of commit 15603d6, two cores)
+   :header-rows: 1
+   :widths: 30 15 20 35
+
+   * - Row or fault
+     - Runs
+     - Core-seconds
+     - Before the cuts (commit ad16ae2)
+   * - settling
+     - 5
+     - 182
+     - 349
+   * - supply
+     - 5
+     - 45
+     - 78
+   * - cm_step
+     - 5
+     - 65
+     - 54
+   * - coefficient
+     - 200
+     - 705
+     - 1119
+   * - offset (merged OTA)
+     - 200
+     - 79
+     -
+   * - dc_gain, ota_ac, tgate_ron
+     - 20
+     - 14
+     -
+   * - tail_halved, its settling rerun
+     - 5
+     - 211
+     - 425
+   * - ci_doubled, its coefficient rerun
+     - 200
+     - 675
+     - about 1119, outside CI
+
+Table 14 gives one coefficient sample at tt, both input common-mode ends,
+on the block's schematic with the OTA as its schematic, as Magic's
+extraction and as the merged extraction, from ``make block-cost`` on commit
+6f76206 on an idle machine. Each time is the least core time of three runs of
+one ngspice thread.
+
+.. list-table:: Table 14. One coefficient sample at tt by OTA netlist (make block-cost, commit 6f76206)
+   :header-rows: 1
+   :widths: 30 15 20 15 20
+
+   * - OTA netlist
+     - Instances
+     - Core-seconds
+     - Factor
+     - k/0.5
+   * - schematic
+     - 25
+     - 2.90
+     - 1.00
+     - 1.040490
+   * - Magic's extraction
+     - 420
+     - 8.38
+     - 2.89
+     - 1.040410
+   * - merged extraction
+     - 71
+     - 3.40
+     - 1.17
+     - 1.040410
+
+The merged OTA costs 1.17 times the schematic, against 2.89 for Magic's
+netlist, and gives Magic's k. The architecture's budget takes this factor
+for the block on its merged extraction. With it, the settling, supply and
+coefficient rows (932 core-seconds) grow by about 160 core-seconds, 80 s on
+two cores, and the ci_doubled rerun, which sets the fault check, by about
+125 s, so the same CI would take about 2360 s, 39 minutes, on two cores. That
+projection leaves out what the drawn block adds: DRC, LVS and Magic's
+extraction of the block and of the series-node fault's copy, and the fault
+builds that remake the block's GDS and extraction. They are not measured yet.
+The row and fault figures above it are within the plan's mark of 50 minutes,
+so no further bench was cut.
 
 4. Planted faults
 =================
@@ -931,19 +1047,23 @@ common mode ends 38 to 74 mV below the prediction and the loop check opened
 through the common-mode path before the settling error itself is read.
 
 The fault ci_doubled (``tests/faults/ci_doubled.patch``) doubles the Ci unit
-count where the sizing result is handed to the netlist. With an entry that
-expects the coefficient row to fail, ``signoff run --only faults`` on the
-code of commit b7bb6e0 (outside CI) reported it caught by the item
-coefficient/schematic, with k/0.5 of 0.520 to 0.521 over the samples at the
-five corners, half the clean figure. Its rerun of the 200 coefficient
-samples put CI on two cores at about 65 minutes, past the limit of 60, so
-the entry waits in ``signoff/pending`` until the coefficient testbench is
-cheaper.
-
+count where the sizing result is handed to the netlist, and its build
+rewrites the netlists of cap_array, cmfb and cp_integrator. Its entry is back
+in ``signoff/cp_integrator.toml``, and in the CI runs of commit 15603d6
+signoff reported both row faults caught. Under ci_doubled the item
+coefficient/schematic failed with mean ± 3σ of 0.5196 to 0.5212 over the
+corners (two-core run), half the clean figure, and no sample printed no
+figure. The tail_halved build now also rewrites the
+OTA's Magic and merged extractions (``make extract-ota``).
 
 5. Not run and limits
 =====================
 
+* The two-core CI time was measured on commit 15603d6, whose merger wrote
+  summed W with nf. Commit 6f76206 changes the merged form to the kit's
+  multipliers and was run in CI on eight cores only.
+* Sections 3.1 to 3.6 keep the per-case figures of commit ad16ae2, before
+  the cuts. Table 12 gives the row figures after them.
 * Every figure is taken on the schematic of the block. The capacitor array,
   the SC-CMFB cell and the block are not drawn, and the rows on the
   extracted block stand in ``signoff/pending``. The V_X prediction leaves

@@ -1024,24 +1024,35 @@ rows of the OTA are therefore signed off on its merged-finger extraction,
 ``build/extracted/ota_merged.spice``, which ``make extracted`` writes with
 ``python -m layout.merge`` from Magic's netlist and which the OTA's
 ``extracted`` setting names. The merger writes one instance for each set of
-parallel fingers with the same model, length, finger width, gate, bulk and
-drain-source pair. Its width, drain and source areas and perimeters are the
-sums over the set, with the areas and perimeters of a finger drawn the other
-way round swapped onto the right net, and nf is the finger count. This is
-the form of the schematic's devices (total W with nf) with the extracted
-junctions. The 46 shorted dummies and all 116 capacitors are kept as Magic
-gives them, so the merged OTA holds 71 instances. signoff checks that the
-merged netlist matches the schematic (25 devices and 9 ports) and holds at
-least half of Magic's capacitance. It holds all of it, 1316.6 fF.
+parallel fingers with the same model, size, gate, bulk and drain-source
+pair. The instance keeps the finger's own width and length and carries the
+kit's multipliers, ``m`` for the current and ``mult`` for the mismatch term,
+both set to the finger count. Its areas and perimeters are the mean over the
+set, with those of a finger drawn the other way round swapped onto the right
+net, so that the whole junction stays on each net. The 46 shorted dummies and
+all 116 capacitors are kept as Magic gives them, so the merged OTA holds 71
+instances. signoff checks that the merged netlist matches the schematic (25
+devices and 9 ports) and holds at least half of Magic's capacitance. It holds
+all of it, 1316.6 fF.
 
-Table 15 sets the merged extraction beside Magic's at tt, from ``signoff
-sim`` at tt of the dc_gain testbench and of the offset testbench with 40
-samples on the netlists of commit 15603d6. The Magic column comes from a
-copy of the configuration without the ``extracted`` setting, as
+The first form of the merger wrote the schematic's form, the summed width
+with nf. The kit scales each corner's shift of VT with the instance's w (a
+factor 0.028·7/w + 0.972 for pfet_01v8), so that form took the shift of one
+wide device, where Magic's netlist takes it finger by finger. At fs_1v98_125c
+it drew 57.944 µA against 58.780 µA for Magic's netlist, 1.4 % less, and at
+sf_1v62_m40c 2.3 % more (``signoff sim`` of dc_gain at every corner, outside
+CI). The multiplied form gives Magic's figures at every corner to the digits
+printed. The schematic, which carries total W with nf, keeps that difference
+against the layout.
+
+Table 15 sets the merged extraction beside Magic's, from ``signoff sim`` of
+the dc_gain testbench at every corner and of the offset testbench with 40
+samples at tt on the netlists of commit 6f76206. The Magic column comes from
+a copy of the configuration without the ``extracted`` setting, as
 ``tests/test_merged_ota.py`` runs it. The times are the wall times of each
-``signoff sim`` on eight cores.
+``signoff sim`` at tt on eight cores.
 
-.. list-table:: Table 15. Merged-finger and Magic's extraction at tt (commit 15603d6)
+.. list-table:: Table 15. Merged-finger and Magic's extraction (commit 6f76206)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -1053,43 +1064,35 @@ copy of the configuration without the ``extracted`` setting, as
      - 71
      - 420
      -
-   * - DC gain, least of six points (dB)
-     - 72.938
-     - 72.933
-     - 0.005 dB
-   * - DC supply, greater V_X end (µA)
-     - 54.9105
-     - 54.9106
-     - 0.0002 %
-   * - σ(Vos), 40 samples (mV)
-     - 1.467
+   * - DC gain at tt, ss, ff, sf, fs (dB)
+     - 72.933, 66.921, 73.032, 72.305, 66.032
+     - the same
+     - below 0.001 dB
+   * - DC supply at tt, ss, ff, sf, fs (µA)
+     - 54.911, 54.949, 55.761, 50.119, 58.780
+     - the same
+     - below 0.001 µA
+   * - σ(Vos) at tt, 40 samples (mV)
+     - 1.483
      - 1.522
-     - −3.6 %
-   * - dc_gain run (s)
-     - 4.4
-     - 18.4
+     - −2.6 %
+   * - dc_gain run at tt (s)
+     - 5.8
+     - 20.2
      -
-   * - offset run, 40 samples (s)
-     - 6.3
-     - 15.1
+   * - offset run at tt, 40 samples (s)
+     - 5.5
+     - 14.0
      -
 
 ``test_gain_and_supply_against_magic`` holds the gain within 0.1 dB and the
-supply within 0.5 %. The σ misses the 2 % of
+supply within 0.5 % at tt and at fs_1v98_125c. The σ misses the 2 % of
 ``test_offset_sigma_against_magic``, a strict xfail and a listed miss. The
-kit's mismatch term of each device scales with 1/√(W·L·mult) of the whole
-instance, so a merged device and its fingers in parallel have the same σ of
-VT, but the fixed seeds draw one deviation for each of 71 instances in one
-netlist and for each of 420 in the other. Two sets of 40 samples then differ
-by their sampling spread, which for a σ taken from 40 samples is about
-±11 %.
-
-One difference of the two netlists is systematic. The kit scales each
-corner's shift of VT with the instance's w (a factor 0.028·7/w + 0.972 for
-pfet_01v8), so a merged pfet of 80 µm at fs shifts by about 1.7 mV less than
-its 4 µm fingers do. The merged netlist takes the shift of the schematic's
-devices, which carry the total W with nf as well. At tt the shift is zero.
-
+kit's mismatch term scales with 1/√(w·l·mult), so a merged instance and its
+fingers in parallel have the same σ of VT, but the fixed seeds draw one
+deviation for each of 71 instances in one netlist and for each of 420 in the
+other. Two sets of 40 samples then differ by their sampling spread, which
+for a σ taken from 40 samples is about ±11 %.
 
 5. Not run and limits
 =====================

@@ -125,8 +125,9 @@ pair and checks their common centroid and the end dummies of each row,
 scale bar, `python -m layout.wiring NETLIST --pair A B` sums the wiring
 capacitance of each net of a Magic extraction, and
 `python -m layout.merge NETLIST -o OUT` writes one instance for each set of
-parallel fingers of equal model, length, finger width, gate, bulk and
-drain-source pair, with summed width, areas, perimeters and nf. It keeps
+parallel fingers of equal model, size, gate, bulk and drain-source pair: the
+finger's own size with the kit's multipliers `m` and `mult` set to the
+finger count, and the mean of the set's areas and perimeters. It keeps
 shorted dummies and every other element as Magic gives them.
 
 ## 4. Repository
