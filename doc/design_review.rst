@@ -43,7 +43,8 @@ settling, supply, cm_step, coefficient and pole testbenches (see the
 datasheets of the OTA and of the integrator). The layouts of the capacitor
 array, the SC-CMFB cell and the block, the noise testbench, the other planted
 faults and the hand-over views are not built yet. A test or run that belongs to one
-of them is marked "planned".
+of them is marked "planned". This release adds the merged-finger extraction
+of the OTA and the cuts of the clocked testbenches (Section 4).
 
 
 1. Findings
