@@ -216,8 +216,10 @@ def comparable(text):
         return text
 
 
-def multiplied(finger):
-    return any(name.lower() in MULTIPLIERS for name, _ in finger.params)
+def kept_as_given(finger):
+    """Shorted dummies and fingers that already carry a multiplier."""
+    return (finger.drain == finger.source
+            or any(name.lower() in MULTIPLIERS for name, _ in finger.params))
 
 
 def key_of(finger, cell):
@@ -278,7 +280,7 @@ def merge(text, source="<netlist>"):
     for item in found:
         if isinstance(item, Statement) and item.fields[0].lower() == ".subckt":
             cell += 1
-        if isinstance(item, Finger) and item.drain != item.source and not multiplied(item):
+        if isinstance(item, Finger) and not kept_as_given(item):
             key = key_of(item, cell)
             if key not in sets:
                 sets[key] = heads[id(item)] = []
@@ -290,7 +292,7 @@ def merge(text, source="<netlist>"):
             lines.append(item)
         elif isinstance(item, Statement):
             lines.extend(item.lines)
-        elif item.drain == item.source or multiplied(item):
+        elif kept_as_given(item):
             lines.extend(item.statement.lines)
         elif id(item) in heads:
             lines.extend(merged(heads[id(item)], source))
