@@ -25,12 +25,12 @@ Einp   inp   vx vid 0  0.5
 Einn   inn   vx vid 0 -0.5
 
 * output common-mode loop
-Vcmo  vcmo 0 dc 0.76
+Vcmo  vcmo 0 dc 0.8
 Bcm   cmfb 0 V = v(vdd) / 2 * (1 + tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcmo))))
 
 * integration-phase load of the sizing at tt (predictions.tt.load_pf)
-Cloadp outp 0 1.534p
-Cloadn outn 0 1.534p
+Cloadp outp 0 1.532p
+Cloadn outn 0 1.532p
 
 .control
 * A loop left open still yields numbers, so every operating point is

@@ -197,8 +197,8 @@ def predicted(sizing, spec, corner, input_cm):
     if abs(point["vx"] - ideal) > 1e-6:
         raise BenchError(f"sizing result: no common-mode point at {corner} and V_X {ideal:.3f} V")
     return Predicted(vx=predicted_x(sizing, corner, input_cm),
-                     vocm=vcmo + point["error_mv"] * 1e-3, cmfb=point["cmfb"],
-                     sigma=point["sigma_mv"] * 1e-3)
+                     vocm=vcmo + point["output_error_mv"] * 1e-3, cmfb=point["cmfb"],
+                     sigma=point["output_sigma_mv"] * 1e-3)
 
 
 def loop_check(prediction, vx, vocm):

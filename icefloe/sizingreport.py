@@ -27,6 +27,8 @@ def _common_mode(result):
                   "control_fingers": split.control_fingers,
                   "fixed_fingers": split.fixed_fingers, "replica_fixed": split.replica_fixed,
                   "replica_control": split.replica_control, "feed_fingers": split.feed_fingers,
+                  "replica_fixed_wf": split.replica_fixed_wf,
+                  "replica_control_wf": split.replica_control_wf,
                   "replica_scale": split.scale,
                   "fixed_current_ua": round(split.fixed_current * 1e6, 6),
                   "control_current_ua": round(split.control_current * 1e6, 6)},
@@ -42,10 +44,14 @@ def _common_mode(result):
         "switches": plan["switches"], "pair_tau_ns": plan["pair_tau_ns"],
         "next_stage": plan["next_stage"],
         "corners": plan["corners"],
+        "plate_gain": plan["plate_gain"],
         "points": [{"condition": row["condition"], "vx": round(row["vx"], 9),
                     "cmref": row["cmref"], "cmfb": row["cmfb"], "error_mv": row["error"] * 1e3,
-                    "sigma_mv": row["sigma"] * 1e3, "fold": row["fold"],
-                    "need_ua": row["need_ua"], "feed_ua": row["feed_ua"]} for row in rows],
+                    "sigma_mv": row["sigma"] * 1e3,
+                    "output_error_mv": plan["plate_gain"] * row["error"] * 1e3,
+                    "output_sigma_mv": plan["plate_gain"] * row["sigma"] * 1e3,
+                    "fold": row["fold"], "need_ua": row["need_ua"], "feed_ua": row["feed_ua"]}
+                   for row in rows],
     }
 
 
@@ -79,8 +85,18 @@ def to_json(result, spec, unit):
         "sampling_switch": dict(result["sampling"], l=0.15),
         "ota": {
             "tail_ua": state.tail * 1e6,
-            "supply_ua": result["supply"] * 1e6,
+            "supply_ua": result["supply"]["design_ua"],
             "devices": _devices(result),
+        },
+        "supply": {
+            "limit_ua": sizing.SUPPLY_LIMIT * 1e6,
+            "branches": list(sizing.supply.BRANCHES),
+            "corners": {name: {"vx": round(row["vx"], 9), "total_ua": row["total_ua"],
+                               "branches_ua": row["branches_ua"]}
+                        for name, row in result["supply"]["corners"].items()},
+            "worst": {"corner": result["supply"]["worst"][0],
+                      "total_ua": result["supply"]["worst"][1]},
+            "replica_options": result["supply"]["replica_options"],
         },
         "windows": {"floor": result["floor"], "top": sizing.WINDOW_TOP,
                     "ota_input": [x_low, x_high], "output": list(result["out_range"])},
@@ -156,7 +172,9 @@ def to_markdown(data, spec):
         f"The corner that sets the CP current is {cp_corner}. The OTA draws "
         f"{otadata['supply_ua']:.1f} uA from vdd at its design point, counting the tail, both "
         f"top current sources, the pfet bias branches and the feed of the common-mode "
-        f"replica.",
+        f"replica, and the greatest predicted supply current is "
+        f"{data['supply']['worst']['total_ua']:.2f} uA at {data['supply']['worst']['corner']} "
+        f"(Section 5).",
         "",
         "## 2. Ports and windows",
         "",
@@ -223,16 +241,20 @@ def to_markdown(data, spec):
         "## 5. Predictions",
         "",
         "The predicted figures at each sign-off corner are listed below. Settling error, DC "
-        "gain and offset are for the CP integrator at the chosen tail current.",
+        "gain and offset are for the CP integrator at the chosen tail current. k/0.5 is the "
+        "coefficient of the drawn array, with the MIM plate parasitics and the switch "
+        "junctions in equations 23 and 24 of the charge-pump paper, and k/0.5 schematic the "
+        "same with the switch junctions alone, as the schematic's bare units give it.",
         "",
         _table(["Corner", "gm/ID", "Vov (mV)", "beta", "C_L (pF)", "N'", "switch tau (ns)",
                 "required (uA)", "slewing fraction", "settling error (%)", "DC gain (dB)",
-                "k/0.5", "offset sigma (mV)", "noise (uVrms)"],
+                "k/0.5", "k/0.5 schematic", "offset sigma (mV)", "noise (uVrms)"],
                [[name, f"{row['gm_id']:.1f}", f"{row['vov_mv']:.0f}", f"{row['beta']:.3f}",
                  f"{row['load_pf']:.3f}", f"{row['count']:.2f}", f"{row['switch_tau_ns']:.2f}",
                  f"{row['required_ua']:.2f}", f"{row['slewing_fraction']:.3f}",
                  f"{row['settling_error_pct']:.4f}", f"{row['dc_gain_db']:.1f}",
-                 f"{row['coefficient_ratio']:.4f}", f"{row['offset_sigma_mv']:.2f}",
+                 f"{row['coefficient_ratio']:.4f}", f"{row['coefficient_schematic_ratio']:.4f}",
+                 f"{row['offset_sigma_mv']:.2f}",
                  f"{row['noise_uvrms']:.1f}"] for name, row in predictions.items()]),
         "",
         "The noise splits into the sampled thermal part and the 1/f part of the OTA.",
@@ -248,6 +270,7 @@ def to_markdown(data, spec):
         _table(["Part", "pF"], [[name, f"{value:.4f}"] for name, value
                                 in predictions[next(iter(predictions))]["load_parts_pf"].items()]),
         "",
+        *_supply_section(data),
         *_common_mode_section(data, spec),
         "## 7. Table I of the charge-pump paper",
         "",
@@ -265,6 +288,45 @@ def to_markdown(data, spec):
         "",
     ]
     return "\n".join(text)
+
+
+def _supply_section(data):
+    """Supply current of Section 5, branch by branch at every corner."""
+    supply = data["supply"]
+    names = {"tail": "tail", "sources": "top sources", "replica_feed": "replica feed",
+             "tail_diode": "tail diode", "source_diode": "source diode",
+             "pcas_diode": "pcas diode", "ncas_feed": "ncas feed"}
+    rows = [[name, f"{row['vx']:.3f}", *(f"{row['branches_ua'][branch]:.3f}"
+                                         for branch in supply["branches"]),
+             f"{row['total_ua']:.2f}"] for name, row in supply["corners"].items()]
+    worst = supply["worst"]
+    return [
+        "The supply current from vdd is predicted branch by branch at each sign-off corner, "
+        "from the tables at each device's own operating point, with the reference current "
+        "as the nfet mirrors deliver it at their drain voltages. Each row is the V_X end of "
+        "the greater current, in uA.",
+        "",
+        _table(["Corner", "V_X (V)", *(names[branch] for branch in supply["branches"]),
+                "total"], rows),
+        "",
+        f"The greatest is {worst['total_ua']:.2f} uA at {worst['corner']}, against the "
+        f"{supply['limit_ua']:.0f} uA that the sizing holds, 85 % of the supply row.",
+        "",
+    ]
+
+
+def _replica_rows(data):
+    rows = []
+    for option in data["supply"]["replica_options"]:
+        rows.append([f"1/{option['scale']:g}",
+                     f"{option['replica_fixed']} x {option['fixed_wf']:g}, "
+                     f"{option['replica_control']} x {option['control_wf']:g}",
+                     f"{option['feed_ua']:.2f}", f"{option['sigma_mv']:.2f}",
+                     f"{option['error_mv'][0]:+.1f} to {option['error_mv'][1]:+.1f}",
+                     f"{option['down_mv']:.1f}", f"{option['up_mv']:.1f}",
+                     f"{option['supply_ua']:.2f}",
+                     "chosen" if option["chosen"] else (option["miss"] or "more supply")])
+    return rows
 
 
 def _common_mode_section(data, spec):
@@ -314,10 +376,22 @@ def _common_mode_section(data, spec):
         f"gate on cmref and a controlled part of {control['w']:g}/{control['l']:g} um "
         f"({split['control_fingers']} fingers, {split['control_current_ua']:.2f} uA) on the "
         f"control node. The replica holds {split['replica_fixed']} and "
-        f"{split['replica_control']} fingers of the two parts, a scale of "
+        f"{split['replica_control']} fingers of {split['replica_fixed_wf']:g} and "
+        f"{split['replica_control_wf']:g} um of the two parts, a scale of "
         f"1/{split['replica_scale']:g}, and its feed of {split['feed_fingers']} fingers on vbp1 "
         f"carries {devices['replica_feed']['current_ua']:g} uA. The replica's mismatch moves "
         f"the output common mode by {cm['replica_sigma_mv']:.2f} mV (one sigma, at most).",
+        "",
+        "The replica's share of the output common-mode sigma is not bounded by itself. Of "
+        "the exact replicas of this split below, the sizing takes the one of least feed "
+        "current that keeps both outputs in the output window with the whole error's "
+        "3 sigma and the DC gain at every corner. A finger narrower than the part it copies "
+        "is read from the tables at its own width, so its threshold shift shows in the "
+        "error. Fingers are given as count x width (um), fixed part first, and the supply is "
+        "the greatest predicted over the corners.",
+        "",
+        _table(["Scale", "fingers", "feed (uA)", "sigma (mV)", "error (mV)", "down (mV)",
+                "up (mV)", "supply (uA)", "choice"], _replica_rows(data)),
         "",
         f"The SC-CMFB holds Cc = {cm['cc_units']} and Cr = {cm['cr_units']} units a side, so "
         f"rho = {cm['rho']:.2f}. From an initial error of {cm['initial_error_mv']:.1f} mV (the "
@@ -340,9 +414,14 @@ def _common_mode_section(data, spec):
         _table(["Condition", "V(cmref) (V)", "V(cmfb) (V)", "error (mV)", "3 sigma (mV)"],
                other_rows),
         "",
+        f"The top plate of each Cr swings between the control node and cmref, and the "
+        f"junctions of the switches on it move charge with it, so the output common mode "
+        f"settles at vcmo plus {cm['plate_gain']:.3f} times the error above (1 + C_T/Cr at "
+        f"the worst corner).",
+        "",
         f"The output window is {cm['output_window'][0]:.3f} to {cm['output_window'][1]:.3f} V. "
-        f"With the error at most {cm['error_down_mv']:.2f} mV down and {cm['error_up_mv']:.2f} mV "
-        f"up (3 sigma included) and a residual of {cm['residual_mv']:.3f} mV from the switch "
+        f"With the output error at most {cm['error_down_mv']:.2f} mV down and "
+        f"{cm['error_up_mv']:.2f} mV up (3 sigma included) and a residual of {cm['residual_mv']:.3f} mV from the switch "
         f"charge of one cycle, the lowest vcmo of the window is {cm['vcmo_window']:.3f} V. vcmo "
         f"is {cm['vcmo']:.3f} V, the lowest value at which the predicted DC gain holds "
         f"{sizing.DC_GAIN_TARGET:g} dB at every corner.",

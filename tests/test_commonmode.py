@@ -28,15 +28,72 @@ def test_split_carries_the_whole_sink(sized):
     devices, split = result["devices"], _split(result)
     parts = devices["sink"].current + devices["sink_control"].current
     assert parts == pytest.approx(split.fixed_current + split.control_current, rel=1e-12)
-    # the replica is an exact scaled copy, fed the scaled sink current
+    # the replica is an exact scaled copy in width, fed the scaled sink current
     scale = split.scale
-    assert split.fixed_fingers == pytest.approx(scale * split.replica_fixed, abs=1e-9)
-    assert split.control_fingers == pytest.approx(scale * split.replica_control, abs=1e-9)
+    assert devices["sink"].w == pytest.approx(scale * devices["replica_fixed"].w, rel=1e-9)
+    assert devices["sink_control"].w == pytest.approx(scale * devices["replica_control"].w,
+                                                      rel=1e-9)
     assert devices["replica_feed"].current == pytest.approx(parts / scale, rel=1e-12)
     unit = commonmode.feed_unit(devices)
     assert devices["replica_feed"].current == pytest.approx(split.feed_fingers * unit, rel=1e-9)
     for role, part in (("replica_fixed", "sink"), ("replica_control", "sink_control")):
-        assert (devices[role].l, devices[role].wf) == (devices[part].l, devices[part].wf)
+        assert devices[role].l == devices[part].l
+        assert devices[role].wf <= devices[part].wf
+
+
+def _exact(result, spec):
+    devices = result["devices"]
+    return commonmode.exact_replicas(spec, devices["sink"], devices["sink_control"], 2.0,
+                                     commonmode.feed_unit(devices))
+
+
+def test_exact_replicas_least_feed_first(sized):
+    spec, _, _, result = sized
+    rows = _exact(result, spec)
+    feeds = [row[3] for row in rows]
+    assert feeds == sorted(feeds) and len(set(feeds)) == len(feeds) > 1
+    devices = result["devices"]
+    for scale, fixed, control, feed, fixed_wf, control_wf, _ in rows:
+        assert fixed * fixed_wf * scale == pytest.approx(devices["sink"].w, rel=1e-9)
+        assert control * control_wf * scale == pytest.approx(devices["sink_control"].w, rel=1e-9)
+        need = devices["sink"].current + devices["sink_control"].current
+        assert feed * commonmode.feed_unit(devices) == pytest.approx(need / scale, rel=1e-9)
+        assert fixed_wf <= devices["sink"].wf and control_wf <= devices["sink_control"].wf
+
+
+def test_exact_replicas_keep_the_wider_fingers(sized):
+    # 2 x 1 um and 1 x 2 um make the same scale, and the 2 um finger is kept
+    spec, _, _, result = sized
+    for scale, _, _, _, fixed_wf, control_wf, _ in _exact(result, spec):
+        devices = result["devices"]
+        for width, finger in ((devices["sink"].w / scale, fixed_wf),
+                              (devices["sink_control"].w / scale, control_wf)):
+            wider = [wf for wf in sizing.FINGER_WIDTHS if finger < wf <= width + 1e-9
+                     and abs(width / wf - round(width / wf)) < 1e-6]
+            assert not wider, (scale, width, finger)
+
+
+def test_choose_split_takes_the_least_feed_that_fits(sized):
+    spec, tables, unit, result = sized
+    state = result["state"]
+    devices = sizing.build_devices(tables, spec, state.tail, state.pair_l, state.lengths)
+    corners = sizing.signoff_corners(spec)
+    cap = sizing.unit_capacitance(unit)
+    cmfb = result["state"].cmfb
+    found = commonmode.candidates(tables, spec, devices, cmfb, cap)
+    feeds = sorted({row[0] for row in found})
+    assert len(feeds) > 1
+
+    # every feed below a bar misses, and the least feed at the bar is taken
+    for bar in feeds[1:3]:
+        def fits(parts, bar=bar):
+            fed = round(parts["replica_feed"].current / commonmode.feed_unit(parts))
+            return None if fed >= bar else f"output window: feed of {fed} fingers"
+        split = commonmode.choose_split(tables, spec, devices, cmfb, cap, corners, fits=fits)
+        assert split.feed_fingers == bar
+    with pytest.raises(SizingError, match="output window: feed of"):
+        commonmode.choose_split(tables, spec, devices, cmfb, cap, corners,
+                                fits=lambda parts: "output window: feed of every finger")
 
 
 def test_split_with_a_wrong_current_is_refused(sized):
@@ -47,11 +104,6 @@ def test_split_with_a_wrong_current_is_refused(sized):
                            _split(result).fixed_current + _split(result).control_current)
     with pytest.raises(SizingError, match="the split carries"):
         commonmode.split_devices(whole, split)
-
-
-@pytest.mark.parametrize("sigma, inside", [(0.998e-3, True), (1.0e-3, True), (1.002e-3, False)])
-def test_replica_sigma_bound(sigma, inside):
-    assert commonmode.replica_within(sigma) is inside
 
 
 def test_replica_sigma_by_hand(sized):
@@ -67,7 +119,6 @@ def test_replica_sigma_by_hand(sized):
     control = ota.sigma_vt(spec.nfet, devices["replica_control"].w, devices["replica_control"].l)
     total, replica = commonmode.error_sigma(spec, devices, points)
     assert replica == pytest.approx(math.sqrt((ratio * fixed) ** 2 + control ** 2), rel=1e-12)
-    assert replica <= method.REPLICA_SIGMA
     assert total > replica
 
 
@@ -171,6 +222,30 @@ def test_error_span_in_both_orders():
     backward = commonmode.error_span(rows[::-1])
     assert forward == backward
     assert forward == pytest.approx((6e-3, 6.5e-3))
+
+
+def test_error_span_takes_the_plate_gain():
+    rows = [{"error": -2e-3, "sigma": 1e-3}, {"error": 3e-3, "sigma": 0.5e-3}]
+    assert commonmode.error_span(rows, 1.5) == pytest.approx((7.5e-3, 6.75e-3))
+
+
+def test_plate_gain_by_hand(sized):
+    # 1 + (control and reference switch junctions at cmref) / Cr, greatest corner
+    spec, tables, unit, result = sized
+    cmfb = result["state"].cmfb
+    rows = result["common_mode"]["rows"]
+    gains = []
+    for corner in sizing.signoff_corners(spec):
+        node = [row["cmref"] for row in rows if row["condition"] == corner.name]
+        node = sum(node) / len(node)
+        plate = sum(sizing.switch_junction(tables, corner, cmfb.switch(kind), node)
+                    for kind in ("control", "reference"))
+        gains.append(1.0 + plate / (cmfb.cr_units * sizing.unit_capacitance(unit, corner.cap)))
+    assert result["common_mode"]["plate_gain"] == pytest.approx(max(gains), rel=1e-12)
+    assert 1.05 < max(gains) < 2.0
+    with pytest.raises(SizingError, match="no error row at tt"):
+        commonmode.plate_gain(tables, spec, cmfb, unit,
+                              [row for row in rows if row["condition"] != "tt"])
 
 
 def test_fixed_part_alone_past_the_need_is_refused(sized):

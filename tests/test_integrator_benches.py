@@ -23,6 +23,7 @@ SIZING = ROOT / "build" / "size" / "cp_integrator.json"
 BLOCK = ROOT / "build" / "netlist" / "cp_integrator.spice"
 SPEC = ROOT / "specs" / "cp_integrator.toml"
 RUN = ROOT / "benches" / "integrator" / "run.py"
+SUPPLY_CORNERS = ("tt", "fs_1v98_125c")
 
 
 def _run_module():
@@ -38,8 +39,14 @@ def _block_figures(bench):
 
 
 @pytest.fixture(scope="module")
-def supply_tt():
-    return _block_figures("supply")
+def supply_corners():
+    assert BLOCK.is_file(), f"{BLOCK} is missing: make netlists builds it"
+    return simulate("supply", "--corner", ",".join(SUPPLY_CORNERS))
+
+
+@pytest.fixture(scope="module")
+def supply_tt(supply_corners):
+    return supply_corners["tt"]
 
 
 @pytest.fixture(scope="module")
@@ -118,6 +125,30 @@ def test_reference_turns_over_outside_phase_1():
 # ==================================================================
 def test_supply_against_dc_gain_at_tt(supply_tt, dc_gain_tt):
     assert supply_tt["ota_ua"] == pytest.approx(dc_gain_tt["supply_ua"], rel=0.05)
+
+
+@pytest.mark.parametrize("corner", SUPPLY_CORNERS)
+def test_supply_branch_sum_against_the_testbench(supply_corners, corner):
+    # the sizing's branch sum at the V_X end of the greater current, against the
+    # testbench's greater end
+    from icefloe.sizing import supply
+    row = json.loads(SIZING.read_text())["supply"]["corners"][corner]
+    predicted = supply.branch_sum(row["branches_ua"])
+    assert supply_corners[corner]["ota_ua"] == pytest.approx(predicted, rel=0.03), \
+        (corner, supply_corners[corner], row)
+
+
+@pytest.mark.parametrize("corner", SUPPLY_CORNERS)
+def test_output_common_mode_against_the_plate_gain(supply_corners, corner):
+    # The supply testbench's output common mode at the greater input common mode,
+    # against vcmo plus the plate gain times the control-node error. Without the
+    # gain the prediction would sit (gain - 1) times the error away, about 15 mV
+    # at fs_1v98_125c.
+    sizing = json.loads(SIZING.read_text())
+    spec = load_spec(SPEC)
+    point = clocked.predicted(sizing, spec, corner, spec.input_cm_max)
+    simulated = supply_corners[corner]["cm030_vocm_v"]
+    assert abs(simulated - point.vocm) < 5e-3, (corner, simulated, point)
 
 
 def test_cm_step_tau_against_sizing_at_tt(cm_step_tt):
@@ -380,6 +411,16 @@ def test_coefficient_against_the_netlists_capacitors(coefficient_tt):
     assert counts["S1"] == counts["S2"] > 0 and counts["I"] > 0
     ratio = (counts["S1"] + counts["S2"]) / (2.0 * counts["I"]) / load_spec(SPEC).coefficient
     assert coefficient_tt["k_ratio"] == pytest.approx(ratio, rel=0.01)
+
+
+def test_coefficient_against_the_schematic_prediction(coefficient_tt):
+    # equations 23 and 24 with the switch junctions alone, as the schematic's bare
+    # units give them, against the testbench's nominal run at tt
+    predicted = json.loads(SIZING.read_text())["predictions"]["tt"]
+    assert coefficient_tt["k_ratio"] == pytest.approx(
+        predicted["coefficient_schematic_ratio"], rel=0.005), (coefficient_tt, predicted)
+    # the drawn array's prediction sits 3.5 % lower, past the tolerance
+    assert abs(predicted["coefficient_ratio"] / coefficient_tt["k_ratio"] - 1.0) > 0.005
 
 
 def test_larger_ci_moves_the_coefficient_by_its_ratio(tmp_path, coefficient_tt):

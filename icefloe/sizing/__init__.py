@@ -5,7 +5,7 @@ from icefloe.integrator import IntegratorError
 from icefloe.ota import OtaError
 from icefloe.tables import TableError
 from icefloe.sizing import (balance, checks, commonmode, conventional, corners, devices, flow,
-                            method, network, noise, reduction, switches, windows)
+                            method, network, noise, reduction, supply, switches, windows)
 # every constant of the method, as before the split
 from icefloe.sizing.method import *
 from icefloe.sizing.reduction import reduce_corners
@@ -24,6 +24,7 @@ from icefloe.sizing.commonmode import Cmfb, SinkSplit, offset_refusal, offset_wo
 from icefloe.sizing.conventional import size_conventional
 from icefloe.sizing.checks import (corner_margins, dc_gain_least, predictions, saturation_rows,
                                    supply_current)
+from icefloe.sizing.supply import branch_sum, corner_supply, supply_refusal, worst_supply
 
 # ==================================================================
 # Entry
@@ -48,6 +49,12 @@ def _size(spec, tables, unit):
 
     sigma, where = offset_worst(tables, spec, devices, signoff_corners(spec))
     reason = offset_refusal(sigma, where, state.split)
+    if reason:
+        raise SizingError(reason)
+
+    supplies = corner_supply(plan["rows"], signoff_corners(spec))
+    replicas = flow.replica_options(tables, spec, state, devices, signoff_corners(spec), unit)
+    reason = supply_refusal(supplies)
     if reason:
         raise SizingError(reason)
 
@@ -84,6 +91,8 @@ def _size(spec, tables, unit):
         "vcmo": vcmo, "floor": floor, "x_range": (x_low, x_high), "out_range": (out_low, out_high),
         "windows": windows, "saturation": rows,
         "conventional": {"tail": conv_tail, "currents": conv_currents, "units": conv_units},
-        "predictions": predicted, "supply": supply_current(devices), "common_mode": plan,
+        "predictions": predicted, "common_mode": plan,
+        "supply": {"design_ua": supply_current(devices) * 1e6, "corners": supplies,
+                   "worst": worst_supply(supplies), "replica_options": replicas},
         "sampling": sampling, "x_balance": x_points,
     }

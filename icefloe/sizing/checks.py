@@ -66,6 +66,9 @@ def predictions(tables, spec, unit, state, devices, cs2_bottom, vcmo):
         terms = integrator.finite_gain("cp", spec.coefficient, gain)
         epsilon_1, epsilon_2 = integrator.coefficient_errors(net.cs, net.cp_top, net.cp_bottom)
         coefficient = state.cs_half * (1.0 - epsilon_1) / state.ci * terms.alpha
+        # the schematic's units have no plate parasitic, only the switch junctions
+        bare_1, _ = integrator.coefficient_errors(net.cs, net.junctions, net.junctions)
+        bare = state.cs_half * (1.0 - bare_1) / state.ci * terms.alpha
         sigma, _ = ota.offset_sigma(devices, points, spec.nfet, spec.pfet)
         white_times_gm, flicker = ota_noise(tables, corner.process, corner.temp, devices, points)
         thermal = thermal_inband(spec, corner.temp, net.cs, net.shunt, signal_capacitance(net),
@@ -84,6 +87,7 @@ def predictions(tables, spec, unit, state, devices, cs2_bottom, vcmo):
             "settling_error_pct": 100.0 * settling_prediction(spec, net, vov, state.tail),
             "dc_gain_db": 20.0 * math.log10(gain),
             "coefficient_ratio": coefficient / spec.coefficient,
+            "coefficient_schematic_ratio": bare / spec.coefficient,
             "epsilon_1": epsilon_1, "epsilon_2": epsilon_2,
             "offset_sigma_mv": sigma * 1e3,
             "noise_thermal_uvrms": thermal * 1e6, "noise_flicker_uvrms": low_noise * 1e6,

@@ -10,10 +10,11 @@ from icefloe.tables import TableError
 from icefloe.sizing.method import (BIAS_CURRENT, CMFB_SWITCH_SHARE,
                                    CONTROL_MAX_FINGERS, CONTROL_MAX_SHARE, FINGER_WIDTHS,
                                    LOAD_LENGTHS, MIM_BOTTOM, MIM_TOP, NEXT_STAGE_SHARE,
-                                   OFFSET_TARGET, REPLICA_SIGMA, SAMPLING_FINENESS,
+                                   OFFSET_TARGET, SAMPLING_FINENESS,
                                    SENSE_DIVIDER, SETTLE_IN_TOLERANCE, SWITCH_MAX_FINGERS,
                                    VCMO_STEP, WINDOW_TOLERANCE, SizingError)
-from icefloe.sizing.corners import Corner, integration_time, signoff_corners
+from icefloe.sizing.corners import (Corner, integration_time, signoff_corners,
+                                    unit_capacitance)
 from icefloe.sizing.switches import Switch, switch_junction, switch_resistance
 
 # gate-voltage search range of every solve, V
@@ -38,10 +39,13 @@ class SinkSplit:
     feed_fingers:    int
     fixed_current:   float
     control_current: float
+    replica_fixed_wf:   float = None
+    replica_control_wf: float = None
 
     @property
     def scale(self):
-        return self.control_fingers / self.replica_control
+        return (self.control_fingers * self.control_wf
+                / (self.replica_control * self.replica_control_wf))
 
 
 @dataclass(frozen=True)
@@ -75,11 +79,12 @@ def split_devices(devices, split):
                            vds=SINK_VDS)
     parts["sink_control"] = Device("sink_control", split.control_l, split.control_wf,
                                    split.control_fingers, split.control_current, vds=SINK_VDS)
-    parts["replica_fixed"] = Device("replica_fixed", sink.l, sink.wf, split.replica_fixed,
-                                    split.fixed_current / scale, vds=REPLICA_VDS)
-    parts["replica_control"] = Device("replica_control", split.control_l, split.control_wf,
-                                      split.replica_control, split.control_current / scale,
-                                      vds=REPLICA_VDS)
+    parts["replica_fixed"] = Device("replica_fixed", sink.l, split.replica_fixed_wf,
+                                    split.replica_fixed, split.fixed_current / scale,
+                                    vds=REPLICA_VDS)
+    parts["replica_control"] = Device("replica_control", split.control_l,
+                                      split.replica_control_wf, split.replica_control,
+                                      split.control_current / scale, vds=REPLICA_VDS)
     parts["replica_feed"] = Device("replica_feed", feed.l, feed.wf, split.feed_fingers,
                                    total / scale, vds=1.0)
     return parts
@@ -162,23 +167,23 @@ def mirrored(tables, spec, condition, devices, diode_role, mirror_role, ref_vgs)
     return into, vsg
 
 
-def common_mode_error(tables, spec, condition, devices, vx):
-    """V(cmref), the control voltage the sinks need, and the output common-mode
-    error between them, from the bias currents as the mirrors deliver them."""
+def bias_point(tables, spec, condition, devices, vx):
+    """Bias nodes and the current of every branch from vdd, from the reference
+    current as the mirrors deliver it, each device at its own drain voltage."""
     ref_vgs = _diode(tables, spec, condition, devices["ref"], BIAS_CURRENT)
-    _, source_vsg = mirrored(tables, spec, condition, devices, "source_diode", "mirror_source",
-                             ref_vgs)
-    _, tail_vsg = mirrored(tables, spec, condition, devices, "tail_diode", "mirror_tail",
-                           ref_vgs)
-    _, pcas_vsg = mirrored(tables, spec, condition, devices, "pcas_diode", "mirror_pcas",
-                           ref_vgs)
+    source_into, source_vsg = mirrored(tables, spec, condition, devices, "source_diode",
+                                       "mirror_source", ref_vgs)
+    tail_into, tail_vsg = mirrored(tables, spec, condition, devices, "tail_diode", "mirror_tail",
+                                   ref_vgs)
+    pcas_into, pcas_vsg = mirrored(tables, spec, condition, devices, "pcas_diode", "mirror_pcas",
+                                   ref_vgs)
 
     # cascode gates and the folding node
     ncas_gate = 0.8
     for _ in range(3):
-        ncas_gate = _diode(tables, spec, condition, devices["ncas_diode"],
-                           current(tables, spec, condition, devices["ncas_feed"], source_vsg,
-                                   condition.vdd - ncas_gate))
+        ncas_feed = current(tables, spec, condition, devices["ncas_feed"], source_vsg,
+                            condition.vdd - ncas_gate)
+        ncas_gate = _diode(tables, spec, condition, devices["ncas_diode"], ncas_feed)
     source = devices["source"]
     pcas = devices["pcas"]
     source_drain = condition.vdd - pcas_vsg + _solve(
@@ -195,7 +200,6 @@ def common_mode_error(tables, spec, condition, devices, vx):
                       "the pair")
     tail_current = current(tables, spec, condition, devices["tail"], tail_vsg,
                            condition.vdd - vx - pair_vsg)
-    need = source_current + 0.5 * tail_current
 
     # replica and its feed
     feed = devices["replica_feed"]
@@ -208,6 +212,19 @@ def common_mode_error(tables, spec, condition, devices, vx):
                            + current(tables, spec, condition, devices["replica_control"], v, v),
                            feed_current, "the replica")
 
+    branches = {"tail": tail_current, "sources": 2.0 * source_current,
+                "replica_feed": feed_current, "tail_diode": tail_into,
+                "source_diode": source_into, "pcas_diode": pcas_into, "ncas_feed": ncas_feed}
+    return {"fold": fold, "cmref": reference, "need": source_current + 0.5 * tail_current,
+            "branches": branches}
+
+
+def common_mode_error(tables, spec, condition, devices, vx):
+    """V(cmref), the control voltage the sinks need, and the output common-mode
+    error between them, with the supply current of each branch."""
+    bias = bias_point(tables, spec, condition, devices, vx)
+    reference, fold, need = bias["cmref"], bias["fold"], bias["need"]
+
     # the controlled part makes up what the fixed part leaves
     fixed_current = current(tables, spec, condition, devices["sink"], reference, fold)
     if fixed_current >= need:
@@ -217,13 +234,15 @@ def common_mode_error(tables, spec, condition, devices, vx):
     control = _solve(lambda v: current(tables, spec, condition, devices["sink_control"], v,
                                        fold), need - fixed_current, "the controlled part")
     return {"cmref": reference, "cmfb": control, "error": control - reference, "fold": fold,
-            "need_ua": need * 1e6, "feed_ua": feed_current * 1e6}
+            "need_ua": need * 1e6, "feed_ua": bias["branches"]["replica_feed"] * 1e6,
+            "supply_ua": {name: value * 1e6 for name, value in bias["branches"].items()}}
 
 
-def _sigma_vt(spec, device, fingers=None):
+def _sigma_vt(spec, device, fingers=None, finger=None):
     fingers = device.fingers if fingers is None else fingers
+    finger = device.wf if finger is None else finger
     name = spec.nfet if device.dev == "nfet" else spec.pfet
-    return ota.sigma_vt(name, device.wf * fingers, device.l)
+    return ota.sigma_vt(name, finger * fingers, device.l)
 
 
 def error_sigma(spec, devices, points):
@@ -283,27 +302,47 @@ def _density(tables, temp, l, wf, vgs):
     return tables.value("tt", "nfet", "id_w", temp, l, wf, vgs, SINK_VDS)
 
 
-def _replicas(spec, fixed, control, gm_ratio, unit):
-    """Exact replica scalings of a split, each with its feed fingers and sigma, largest first."""
+def _fingers_of(width, widths):
+    """Widest finger of widths that makes up width in a whole count, as (count, finger)."""
+    for finger in sorted(widths, reverse=True):
+        count = width / finger
+        if count >= 1.0 - 1e-9 and abs(count - round(count)) < 1e-6:
+            return round(count), finger
+    return None
+
+
+def exact_replicas(spec, fixed, control, gm_ratio, unit):
+    """Exact replica scalings of a split, each with its finger counts and widths, its
+    feed fingers and sigma, least feed first.
+
+    Each part of the replica keeps its own length and the two parts their width
+    ratio. A finger may be narrower than the part it copies, which the error
+    prediction then reads at its own width. Of two realisations of one scale the
+    wider fingers are kept.
+    """
     need = fixed.current + control.current
-    found = []
-    for replica_control in range(1, control.fingers + 1):
-        if (fixed.fingers * replica_control) % control.fingers:
+    found = {}
+    for finger in FINGER_WIDTHS:
+        if finger > control.wf:
             continue
-        replica_fixed = fixed.fingers * replica_control // control.fingers
-        scale = control.fingers / replica_control
-        feed = need / scale / unit
-        if abs(feed - round(feed)) > 1e-6 or round(feed) < 1:
-            continue
-        sigma = math.hypot(gm_ratio * _sigma_vt(spec, fixed, replica_fixed),
-                           _sigma_vt(spec, control, replica_control))
-        found.append((scale, replica_fixed, replica_control, round(feed), sigma))
-    return sorted(found, reverse=True)
-
-
-def replica_within(sigma):
-    """Whether the replica's share of the output common-mode sigma keeps its bound."""
-    return sigma <= REPLICA_SIGMA
+        for count in range(1, control.fingers * round(control.wf / FINGER_WIDTHS[0]) + 1):
+            scale = control.w / (count * finger)
+            if scale < 1.0 - 1e-9:
+                break
+            fixed_part = _fingers_of(fixed.w / scale,
+                                     [width for width in FINGER_WIDTHS if width <= fixed.wf])
+            if fixed_part is None:
+                continue
+            feed = need / scale / unit
+            if abs(feed - round(feed)) > 1e-6 or round(feed) < 1:
+                continue
+            key = round(scale, 6)
+            if key in found and found[key][4] + found[key][5] >= finger + fixed_part[1]:
+                continue
+            sigma = math.hypot(gm_ratio * _sigma_vt(spec, fixed, fixed_part[0], fixed_part[1]),
+                               _sigma_vt(spec, control, count, finger))
+            found[key] = (scale, fixed_part[0], count, round(feed), fixed_part[1], finger, sigma)
+    return sorted(found.values(), key=lambda row: (row[3], -row[4] - row[5]))
 
 
 def control_node(tables, corner, devices, points, cmfb, unit_cap):
@@ -322,8 +361,8 @@ def sense_divider(cmfb, unit_cap, node):
 
 
 def candidates(tables, spec, devices, cmfb, unit_cap):
-    """Every split of the sink with an exact replica inside the replica's sigma bound,
-    cheapest feed first, then the lightest control node."""
+    """Every split of the sink with each of its exact replicas, least feed first, then
+    the lightest control node."""
     sink = devices["sink"]
     temp = spec.temp_nominal
     tt = Condition("tt", "tt", temp, spec.supply_nominal)
@@ -360,29 +399,29 @@ def candidates(tables, spec, devices, cmfb, unit_cap):
                 except TableError:
                     continue
                 ratio = fixed_point["gm"] / control_point["gm"]
-                for scale, replica_fixed, replica_control, feed, sigma in _replicas(
-                        spec, fixed, control, ratio, unit):
-                    if not replica_within(sigma):
-                        continue
+                node = 2.0 * control_point["cgg"] + 2.0 * (cmfb.cc_units + cmfb.cr_units) \
+                    * unit_cap * MIM_TOP
+                for (_, replica_fixed, replica_control, feed, fixed_finger, control_finger,
+                     sigma) in exact_replicas(spec, fixed, control, ratio, unit):
                     split = SinkSplit(l, wf, fingers, fixed_fingers, replica_fixed,
-                                      replica_control, feed, fixed_current, control_current)
-                    node = 2.0 * control_point["cgg"] + 2.0 * (cmfb.cc_units + cmfb.cr_units) \
-                        * unit_cap * MIM_TOP
+                                      replica_control, feed, fixed_current, control_current,
+                                      fixed_finger, control_finger)
                     found.append((feed, node, split, sigma))
-                    break
-    found.sort(key=lambda row: (row[0], row[1], row[2].control_l, row[2].control_wf))
+    found.sort(key=lambda row: (row[0], row[1], row[2].control_l, row[2].control_wf,
+                                -row[2].replica_fixed_wf - row[2].replica_control_wf))
     return found
 
 
-def choose_split(tables, spec, devices, cmfb, unit_cap, corners, build=None):
-    """The cheapest split whose offset holds at every corner and whose control node
-    leaves the sensing capacitors at least SENSE_DIVIDER of the node. build turns a
-    split into the OTA's devices, split_devices by default. Where no split meets the offset
-    target, the one with the least offset is returned, and the sizing refuses it once
-    the rest has settled."""
-    why = "no split of the sink keeps the replica's common-mode sigma within " \
-          f"{REPLICA_SIGMA * 1e3:.2f} mV"
-    least = None
+def choose_split(tables, spec, devices, cmfb, unit_cap, corners, build=None, fits=None):
+    """The split of least feed current whose control node leaves the sensing capacitors
+    at least SENSE_DIVIDER of the node, whose offset holds at every corner and which
+    fits, where fits(parts) gives the reason a split's devices miss the output window
+    or the gain, or None. build turns a split into the OTA's devices, split_devices by
+    default. Where no split meets the offset target, the one with the least offset is
+    returned, and the sizing refuses it once the rest has settled. Where some meet it
+    and none fits, the last miss is raised."""
+    why = "no split of the sink has an exact replica"
+    least, missed = None, None
     for feed, node, split, _ in candidates(tables, spec, devices, cmfb, unit_cap):
         if sense_divider(cmfb, unit_cap, node) < SENSE_DIVIDER:
             why = (f"the controlled parts put {node * 1e15:.0f} fF on the control node, "
@@ -390,10 +429,16 @@ def choose_split(tables, spec, devices, cmfb, unit_cap, corners, build=None):
             continue
         parts = build(split) if build is not None else split_devices(devices, split)
         worst = offset_worst(tables, spec, parts, corners)
-        if worst[0] <= OFFSET_TARGET:
+        if worst[0] > OFFSET_TARGET:
+            if least is None or worst[0] < least[0]:
+                least = (worst[0], split)
+            continue
+        reason = fits(parts) if fits is not None else None
+        if reason is None:
             return split
-        if least is None or worst[0] < least[0]:
-            least = (worst[0], split)
+        missed = reason
+    if missed is not None:
+        raise SizingError(f"common mode: {missed}")
     if least is None:
         raise SizingError(f"common mode: {why}")
     return least[1]
@@ -459,11 +504,35 @@ def predict_errors(tables, spec, devices, vx_ends):
     return rows
 
 
-def error_span(rows):
-    """Greatest downward and upward excursion of the output common mode, each with 3 sigma."""
-    down = max(max(0.0, -row["error"]) + 3.0 * row["sigma"] for row in rows)
-    up = max(max(0.0, row["error"]) + 3.0 * row["sigma"] for row in rows)
+def error_span(rows, gain=1.0):
+    """Greatest downward and upward excursion of the output common mode, each with
+    3 sigma, the control-node error taken to the outputs by the plate gain."""
+    down = max(gain * (max(0.0, -row["error"]) + 3.0 * row["sigma"]) for row in rows)
+    up = max(gain * (max(0.0, row["error"]) + 3.0 * row["sigma"]) for row in rows)
     return down, up
+
+
+def plate_gain(tables, spec, cmfb, unit, rows):
+    """Gain from the control-node error V(cmfb) - V(cmref) to the output common mode.
+
+    The top plate of Cr swings between the control node in phase 1 and cmref in
+    phase 2, and the junctions of the switches on it swing with it. In the steady
+    state the charge of the plate's node returns each cycle, so
+    V_ocm - vcmo = (1 + C_T/Cr)(V(cmfb) - V(cmref)), with C_T the junctions of the
+    control and reference switches. The greatest gain over the sign-off corners
+    is taken, at the smallest Cr of each corner's capacitor end.
+    """
+    gains = []
+    for corner in signoff_corners(spec):
+        nodes = [row["cmref"] for row in rows if row["condition"] == corner.name]
+        if not nodes:
+            raise SizingError(f"common mode: no error row at {corner.name} for the plate gain")
+        node = sum(nodes) / len(nodes)
+        plate = sum(switch_junction(tables, corner, cmfb.switch(kind), node)
+                    for kind in ("control", "reference"))
+        refresh = cmfb.cr_units * unit_capacitance(unit, corner.cap)
+        gains.append(1.0 + plate / refresh)
+    return max(gains)
 
 
 def lowest_vcmo(out_low, swing, down, residual):

@@ -44,16 +44,16 @@ def whole_multiple(current):
 def _cascode_diode(tables, spec, role, cascode, drop, vsb):
     """Narrow, long diode whose gate voltage exceeds the cascode's by at least drop.
 
-    It is one finger of the narrowest table width. The shortest length, and
-    then the least current multiple, that give the drop are taken, so its
-    threshold stays near the cascode's.
+    It is one finger of the narrowest table width. The least current multiple,
+    and then the shortest length, that give the drop are taken, because each
+    multiple is one more reference current drawn from vdd.
     """
     cascode_vgs = ota.operating_point(tables, "tt", spec.temp_nominal, cascode)["vgs"]
     wf = FINGER_WIDTHS[0]
-    for l in DIODE_LENGTHS:
-        if l < cascode.l:
-            continue
-        for multiple in range(1, DIODE_MAX_MULTIPLE + 1):
+    for multiple in range(1, DIODE_MAX_MULTIPLE + 1):
+        for l in DIODE_LENGTHS:
+            if l < cascode.l:
+                continue
             trial = Device(role, l, wf, 1, multiple * BIAS_CURRENT, vds=1.0, vsb=vsb)
             try:
                 vgs = ota.operating_point(tables, "tt", spec.temp_nominal, trial, vds=1.0)["vgs"]
@@ -78,22 +78,29 @@ def build_devices(tables, spec, tail_current, pair_l, lengths, split=None):
     devices = {}
     multiple = tail_multiple(tail_current)
     tail_current = multiple * BIAS_CURRENT
-    source_current = whole_multiple(SOURCE_SHARE * tail_current) * BIAS_CURRENT
-    sink_current = source_current + tail_current / 2.0
 
     # pair, an even finger count a device for the common-centroid row
     pair_fingers = 2 * math.ceil(tail_current / 2.0 / PAIR_DENSITY / PAIR_WF / 2.0)
     devices["pair"] = Device("pair", pair_l, PAIR_WF, pair_fingers, tail_current / 2.0, vds=0.8)
 
-    # mirrored pfets: tail and top sources repeat their diode's fingers
-    for role, diode, current in (("tail", "tail_diode", tail_current),
-                                 ("source", "source_diode", source_current)):
+    # Mirrored pfets. The tail repeats its diode's fingers a whole number of times.
+    # Each top source takes the fewest of its diode's fingers that carry the source
+    # share, so that the replica's feed, on the same diode, can copy the sink
+    # current at scales other than a whole microampere.
+    for role, diode in (("tail", "tail_diode"), ("source", "source_diode")):
         gm_id, l, wf = ROLE_TARGETS[role]
         l = lengths.get(role, l)
         target = _density_at_gm_id(tables, spec, "pfet", gm_id, l, wf, 0.4)
         wf, fingers = _diode_fingers(target)
         devices[diode] = Device(diode, l, wf, fingers, BIAS_CURRENT, vds=1.1)
-        devices[role] = Device(role, l, wf, fingers * whole_multiple(current), current, vds=0.4)
+        if role == "tail":
+            count = fingers * multiple
+        else:
+            count = max(1, math.ceil(SOURCE_SHARE * tail_current * fingers / BIAS_CURRENT
+                                     - 1e-9))
+        devices[role] = Device(role, l, wf, count, count * BIAS_CURRENT / fingers, vds=0.4)
+    source_current = devices["source"].current
+    sink_current = source_current + tail_current / 2.0
 
     # sinks, gate driven by the common-mode loop
     gm_id, _, wf = ROLE_TARGETS["sink"]

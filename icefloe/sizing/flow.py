@@ -19,8 +19,11 @@ from icefloe.sizing.devices import (box_ranges, build_devices, corner_points, ga
                                     output_window, tail_multiple, typical_points)
 from icefloe.sizing.noise import flicker_inband, ota_noise, thermal_inband
 from icefloe.sizing.network import network, required_current, signal_capacitance
-from icefloe.sizing.commonmode import (Cmfb, SinkSplit, choose_split, cmfb_load, control_node,
-                                       error_span, injected_charge, lowest_vcmo, offset_over,
+from icefloe.sizing.supply import corner_supply, worst_supply
+from icefloe.sizing.commonmode import (Cmfb, SinkSplit, exact_replicas, choose_split, cmfb_load,
+                                       control_node, error_span, feed_unit, injected_charge,
+                                       plate_gain,
+                                       lowest_vcmo, offset_over,
                                        pair_tau_check, predict_errors, refuse_window, sense_divider,
                                        settle_in_cycles, size_next_stage,
                                        size_sampling_switch, size_switch, switch_ranges,
@@ -132,22 +135,88 @@ def _settled(state):
             state.sampling, state.load_switch)
 
 
-def split_sinks(tables, spec, devices, state, unit_cap, corners):
+def split_sinks(tables, spec, devices, state, unit, corners):
     """The split of the sink and the fewest SC-CMFB units, equal for Cc and Cr, whose
     sensing capacitors keep the sense divider."""
+    unit_cap = unit_capacitance(unit)
+
     def build(split):
         return build_devices(tables, spec, state.tail, state.pair_l, state.lengths, split)
 
     units = state.cmfb.cc_units
     while True:
         trial = Cmfb(units, units, state.cmfb.switches)
+
+        def fits(parts, trial=trial):
+            return window_miss(tables, spec, state, parts, corners, trial, unit)
+
         try:
             return choose_split(tables, spec, devices, trial, unit_cap, corners,
-                                build), trial
+                                build, fits), trial
         except SizingError:
             if units >= CMFB_MAX_UNITS:
                 raise
         units += 1
+
+
+def replica_options(tables, spec, state, devices, corners, unit):
+    """Every exact replica of the chosen split with its feed, its share of the
+    output common-mode sigma, the error span, the worst predicted supply and why
+    it misses the window or the gain, for the sizing report."""
+    split = state.split
+    fixed, control = devices["sink"], devices["sink_control"]
+    ratio = (ota.operating_point(tables, "tt", spec.temp_nominal, fixed)["gm"]
+             / ota.operating_point(tables, "tt", spec.temp_nominal, control)["gm"])
+    rows = []
+    for (scale, replica_fixed, replica_control, feed, fixed_finger, control_finger,
+         sigma) in exact_replicas(spec, fixed, control, ratio, feed_unit(devices)):
+        trial = replace(split, replica_fixed=replica_fixed, replica_control=replica_control,
+                        feed_fingers=feed, replica_fixed_wf=fixed_finger,
+                        replica_control_wf=control_finger)
+        parts = build_devices(tables, spec, state.tail, state.pair_l, state.lengths, trial)
+        errors = _errors(tables, spec, state, parts)
+        down, up = error_span(errors, plate_gain(tables, spec, state.cmfb, unit, errors))
+        corner, supply = worst_supply(corner_supply(errors, corners))
+        rows.append({"scale": scale, "replica_fixed": replica_fixed,
+                     "replica_control": replica_control, "fixed_wf": fixed_finger,
+                     "control_wf": control_finger, "feed_fingers": feed,
+                     "feed_ua": parts["replica_feed"].current * 1e6,
+                     "sigma_mv": sigma * 1e3,
+                     "error_mv": [min(row["error"] for row in errors) * 1e3,
+                                  max(row["error"] for row in errors) * 1e3],
+                     "down_mv": down * 1e3, "up_mv": up * 1e3,
+                     "supply_ua": supply, "supply_corner": corner,
+                     "miss": window_miss(tables, spec, state, parts, corners, state.cmfb,
+                                         unit),
+                     "chosen": trial == split})
+    return rows
+
+
+def _errors(tables, spec, state, devices):
+    ends = _vx_ends(spec, state)
+    return _remembered("errors", (id(tables), _devices_key(devices), ends),
+                       lambda: predict_errors(tables, spec, devices, ends))
+
+
+def window_miss(tables, spec, state, devices, corners, cmfb, unit):
+    """Why a set of devices leaves no vcmo at which both outputs stay in the output
+    window with the whole common-mode error's 3 sigma and the DC gain holds, or None.
+    The refresh residual is left out here, and common_mode_plan counts it."""
+    swing = spec.output_swing / 2.0
+    out_low, out_high = output_window(tables, spec, devices)
+    rows = _errors(tables, spec, state, devices)
+    down, up = error_span(rows, plate_gain(tables, spec, cmfb, unit, rows))
+    first = lowest_vcmo(out_low, swing, down, 0.0)
+    last = math.floor((out_high - swing - up) / VCMO_STEP + 1e-9) * VCMO_STEP
+    if first > last + 1e-9:
+        return (f"output window: {down * 1e3:.1f} mV down and {up * 1e3:.1f} mV up of "
+                f"common-mode error leave no vcmo between the cascode edges "
+                f"{out_low:.4f} and {out_high:.4f} V")
+    try:
+        lowest_gain_vcmo(tables, spec, state, devices, corners, first, round(last, 6))
+    except SizingError as err:
+        return str(err)
+    return None
 
 
 # roles whose operating points set the DC gain and the nodes it is taken at
@@ -209,9 +278,9 @@ def common_mode_plan(tables, spec, state, unit, devices, corners, cs2_bottom):
     """vcmo, the SC-CMFB switches and every common-mode figure of one sized state."""
     swing = spec.output_swing / 2.0
     out_low, out_high = output_window(tables, spec, devices)
-    rows = _remembered("errors", (id(tables), _devices_key(devices), _vx_ends(spec, state)),
-                       lambda: predict_errors(tables, spec, devices, _vx_ends(spec, state)))
-    down, up = error_span(rows)
+    rows = _errors(tables, spec, state, devices)
+    gain = plate_gain(tables, spec, state.cmfb, unit, rows)
+    down, up = error_span(rows, gain)
     phase = integration_time(spec)
 
     # residual of the largest kick of a cycle at the end of phase 1
@@ -267,8 +336,8 @@ def common_mode_plan(tables, spec, state, unit, devices, corners, cs2_bottom):
     output_low, output_high = switch_ranges(spec, vcmo, rows, down, up, residual)["output"]
     next_stage = size_next_stage(tables, spec, output_low, output_high)
 
-    initial = max(abs(row["error"]) + 3.0 * row["sigma"] for row in rows)
-    return {"vcmo": vcmo, "cmfb": cmfb, "rows": rows, "gains_db": gains,
+    initial = gain * max(abs(row["error"]) + 3.0 * row["sigma"] for row in rows)
+    return {"vcmo": vcmo, "cmfb": cmfb, "rows": rows, "gains_db": gains, "plate_gain": gain,
             "next_stage": next_stage,
             "window_vcmo": lowest_vcmo(out_low, swing, down, residual), "down": down, "up": up,
             "residual": residual, "out_range": (out_low, out_high), "window": window,
@@ -333,8 +402,7 @@ def size_once(tables, spec, unit, cs2_bottom, log):
         # chosen only once the whole-sink design has settled, because the early
         # iterations' short loads cannot meet its offset and gain.
         if splitting:
-            state.split, state.cmfb = split_sinks(tables, spec, devices, state,
-                                                  unit_capacitance(unit), corners)
+            state.split, state.cmfb = split_sinks(tables, spec, devices, state, unit, corners)
             devices = build_devices(tables, spec, state.tail, state.pair_l, state.lengths,
                                     state.split)
 

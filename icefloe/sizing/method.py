@@ -86,12 +86,15 @@ CMFB_UNITS = 2
 CMFB_MAX_UNITS = 8
 
 # split sinks: the controlled part carries at most this share of the sink,
-# the replica's mismatch moves the output common mode by at most this sigma,
 # and the sensing capacitors keep at least this share of the control node
 CONTROL_MAX_FINGERS = 16
 CONTROL_MAX_SHARE   = 0.75
-REPLICA_SIGMA       = 1.0e-3   # V
 SENSE_DIVIDER       = 0.5
+
+# greatest predicted supply current over the corners, 85 % of the 60 uA row,
+# because the simulated current ran 3 to 9 % above the design point and the
+# extraction added 1.4 %
+SUPPLY_LIMIT = 51e-6           # A
 
 # least predicted DC gain the split sinks may leave, the 60 dB row with 6 dB
 # for the gap between the table model and the simulated gain

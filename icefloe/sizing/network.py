@@ -24,6 +24,7 @@ class Network:
     series_c:  float
     resistance: float
     parts:     dict = field(default_factory=dict)
+    junctions: float = 0.0
 
 
 def network(kind, tables, spec, corner, units, unit, switch, cs2_bottom_at_series, cx_gate,
@@ -59,12 +60,14 @@ def network(kind, tables, spec, corner, units, unit, switch, cs2_bottom_at_serie
                       + switch_resistance(tables, corner, switch, series_node)
                       + switch_resistance(tables, corner, switch, vx))
         series_c = integrator.series(cs / 2.0, cs / 2.0)
+        junctions = terminals
     else:
         cp_top = cp_bottom = 0.0
         plate_x = MIM_TOP * cs
         resistance = (switch_resistance(tables, corner, switch, vref_cm + spec.reference / 2.0)
                       + switch_resistance(tables, corner, switch, vx))
         series_c = cs
+        junctions = 0.0
     shunt_extra = cx_gate + MIM_TOP * ci + plate_x + x_junction
 
     # outputs: next-stage load, CMFB, Ci bottom plate, load and CMFB switches, OTA drains
@@ -81,7 +84,7 @@ def network(kind, tables, spec, corner, units, unit, switch, cs2_bottom_at_serie
     cload = integrator.load_capacitance(kind, ci, cs, outside, shunt_extra, cp_top + cp_bottom)
     shunt = integrator.input_capacitance(kind, cs, cp_top + cp_bottom) + shunt_extra
     return Network(kind, cs, ci, cload, beta, shunt, cp_top, cp_bottom, series_c, resistance,
-                   parts)
+                   parts, junctions)
 
 
 def signal_capacitance(net):

@@ -8,12 +8,12 @@ The sizing chose the following currents. Both integrators use the same sampling 
 
 | Figure | CP | Conventional |
 |---|---|---|
-| greatest corner requirement (uA) | 15.95 | 35.75 |
+| greatest corner requirement (uA) | 15.93 | 35.73 |
 | tail current I_SS (uA) | 16 | 36 |
 | ratio CP/conventional of the requirements | 0.446 |  |
 | ratio CP/conventional of the tail currents | 0.444 |  |
 
-The corner that sets the CP current is ss_1v62_125c. The OTA draws 53.0 uA from vdd at its design point, counting the tail, both top current sources, the pfet bias branches and the feed of the common-mode replica.
+The corner that sets the CP current is ss_1v62_125c. The OTA draws 43.4 uA from vdd at its design point, counting the tail, both top current sources, the pfet bias branches and the feed of the common-mode replica, and the greatest predicted supply current is 48.30 uA at fs_1v98_125c (Section 5).
 
 ## 2. Ports and windows
 
@@ -23,12 +23,12 @@ The headroom solve chose the reference and sampling common modes below.
 |---|---|
 | V_ref,cm | 0.250 |
 | vcmi | 0.175 |
-| vcmo | 0.760 |
+| vcmo | 0.800 |
 | V_X at the lowest input common mode | 0.200 |
 | V_X at the highest input common mode | 0.000 |
 | switched-node floor | -0.049 |
 | switched-node top | 0.500 |
-| OTA input range in the tolerance box, low | -0.189 |
+| OTA input range in the tolerance box, low | -0.185 |
 | OTA input range in the tolerance box, high | 0.246 |
 
 ## 3. Capacitors and switches
@@ -56,45 +56,45 @@ Widths are totals per device, split into fingers of the finger width. The device
 | tail_diode | pfet | 1 | vbp0 | vdd | 6 | 1 | 2 | 3 | 1 |
 | tail | pfet | 1 | vbp0 | vdd | 96 | 1 | 2 | 48 | 16 |
 | source_diode | pfet | 1 | vbp1 | vdd | 5 | 2 | 1 | 5 | 1 |
-| source | pfet | 2 | vbp1 | vdd | 50 | 2 | 1 | 50 | 10 |
-| sink | nfet | 2 | cmref | vss | 8 | 8 | 4 | 2 | 6.3191 |
-| ncas | nfet | 2 | vbn2 | vss | 12 | 2 | 4 | 3 | 10 |
-| pcas | pfet | 2 | vbp2 | vdd | 68 | 0.5 | 4 | 17 | 10 |
+| source | pfet | 2 | vbp1 | vdd | 48 | 2 | 1 | 48 | 9.6 |
+| sink | nfet | 2 | cmref | vss | 8 | 8 | 4 | 2 | 6.18291 |
+| ncas | nfet | 2 | vbn2 | vss | 12 | 2 | 4 | 3 | 9.6 |
+| pcas | pfet | 2 | vbp2 | vdd | 64 | 0.5 | 4 | 16 | 9.6 |
 | ref | nfet | 1 | vbn1 | vss | 11 | 1 | 1 | 11 | 1 |
 | mirror_tail | nfet | 1 | vbn1 | vss | 11 | 1 | 1 | 11 | 1 |
 | mirror_source | nfet | 1 | vbn1 | vss | 11 | 1 | 1 | 11 | 1 |
-| sink_control | nfet | 2 | cmfb | vss | 8 | 4 | 4 | 2 | 11.6809 |
-| replica_fixed | nfet | 1 | cmref | vss | 4 | 8 | 4 | 1 | 3.15955 |
-| replica_control | nfet | 1 | cmref | vss | 4 | 4 | 4 | 1 | 5.84045 |
-| replica_feed | pfet | 1 | vbp1 | vdd | 45 | 2 | 1 | 45 | 9 |
+| sink_control | nfet | 2 | cmfb | vss | 8 | 4 | 4 | 2 | 11.4171 |
+| replica_fixed | nfet | 1 | cmref | vss | 1 | 8 | 1 | 1 | 0.772864 |
+| replica_control | nfet | 1 | cmref | vss | 1 | 4 | 1 | 1 | 1.42714 |
+| replica_feed | pfet | 1 | vbp1 | vdd | 11 | 2 | 1 | 11 | 2.2 |
 | ncas_diode | nfet | 1 | vbn2 | vss | 1 | 8 | 1 | 1 | 3 |
 | ncas_feed | pfet | 1 | vbp1 | vdd | 15 | 2 | 1 | 15 | 3 |
-| pcas_diode | pfet | 1 | vbp2 | vdd | 1 | 0.75 | 1 | 1 | 3 |
-| mirror_pcas | nfet | 1 | vbn1 | vss | 33 | 1 | 1 | 33 | 3 |
+| pcas_diode | pfet | 1 | vbp2 | vdd | 1 | 2 | 1 | 1 | 1 |
+| mirror_pcas | nfet | 1 | vbn1 | vss | 11 | 1 | 1 | 11 | 1 |
 
-The least saturation margin over the tolerance box and the process corners at 1.62 V is 33.6 mV.
+The least saturation margin over the tolerance box and the process corners at 1.62 V is 24.4 mV.
 
 ## 5. Predictions
 
-The predicted figures at each sign-off corner are listed below. Settling error, DC gain and offset are for the CP integrator at the chosen tail current.
+The predicted figures at each sign-off corner are listed below. Settling error, DC gain and offset are for the CP integrator at the chosen tail current. k/0.5 is the coefficient of the drawn array, with the MIM plate parasitics and the switch junctions in equations 23 and 24 of the charge-pump paper, and k/0.5 schematic the same with the switch junctions alone, as the schematic's bare units give it.
 
-| Corner | gm/ID | Vov (mV) | beta | C_L (pF) | N' | switch tau (ns) | required (uA) | slewing fraction | settling error (%) | DC gain (dB) | k/0.5 | offset sigma (mV) | noise (uVrms) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 17.4 | 115 | 0.710 | 1.534 | 8.87 | 0.48 | 12.14 | 0.052 | 0.0016 | 72.0 | 1.0052 | 1.49 | 13.6 |
-| ss_1v62_125c | 14.2 | 141 | 0.718 | 1.644 | 9.06 | 0.98 | 15.95 | 0.039 | 0.0294 | 66.1 | 1.0048 | 1.48 | 14.4 |
-| ff_1v98_m40c | 21.5 | 93 | 0.699 | 1.430 | 8.67 | 0.26 | 9.39 | 0.080 | 0.0000 | 71.3 | 1.0053 | 1.48 | 12.9 |
-| sf_1v62_m40c | 22.1 | 91 | 0.711 | 1.648 | 8.63 | 0.51 | 10.38 | 0.086 | 0.0002 | 71.7 | 1.0056 | 1.46 | 11.6 |
-| fs_1v98_125c | 14.3 | 139 | 0.707 | 1.425 | 9.07 | 0.49 | 13.99 | 0.045 | 0.0077 | 66.9 | 1.0045 | 1.49 | 15.8 |
+| Corner | gm/ID | Vov (mV) | beta | C_L (pF) | N' | switch tau (ns) | required (uA) | slewing fraction | settling error (%) | DC gain (dB) | k/0.5 | k/0.5 schematic | offset sigma (mV) | noise (uVrms) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 17.4 | 115 | 0.710 | 1.532 | 8.87 | 0.48 | 12.13 | 0.052 | 0.0015 | 73.6 | 1.0053 | 1.0399 | 1.48 | 13.5 |
+| ss_1v62_125c | 14.2 | 141 | 0.718 | 1.642 | 9.06 | 0.98 | 15.93 | 0.039 | 0.0291 | 70.1 | 1.0051 | 1.0397 | 1.47 | 14.3 |
+| ff_1v98_m40c | 21.5 | 93 | 0.699 | 1.428 | 8.67 | 0.26 | 9.38 | 0.080 | 0.0000 | 72.3 | 1.0054 | 1.0400 | 1.47 | 12.8 |
+| sf_1v62_m40c | 22.1 | 91 | 0.711 | 1.646 | 8.63 | 0.51 | 10.37 | 0.086 | 0.0002 | 72.1 | 1.0057 | 1.0403 | 1.45 | 11.5 |
+| fs_1v98_125c | 14.3 | 139 | 0.707 | 1.424 | 9.07 | 0.49 | 13.97 | 0.045 | 0.0076 | 70.6 | 1.0047 | 1.0392 | 1.48 | 15.7 |
 
 The noise splits into the sampled thermal part and the 1/f part of the OTA.
 
 | Corner | thermal (uVrms) | 1/f (uVrms) | epsilon1 | epsilon2 |
 |---|---|---|---|---|
-| tt | 11.55 | 7.11 | 0.0364 | 0.0477 |
-| ss_1v62_125c | 12.38 | 7.32 | 0.0364 | 0.0479 |
-| ff_1v98_m40c | 11.04 | 6.63 | 0.0362 | 0.0475 |
-| sf_1v62_m40c | 9.68 | 6.32 | 0.0359 | 0.0469 |
-| fs_1v98_125c | 13.94 | 7.39 | 0.0369 | 0.0487 |
+| tt | 11.51 | 7.05 | 0.0364 | 0.0477 |
+| ss_1v62_125c | 12.34 | 7.25 | 0.0364 | 0.0479 |
+| ff_1v98_m40c | 10.99 | 6.57 | 0.0362 | 0.0475 |
+| sf_1v62_m40c | 9.64 | 6.25 | 0.0359 | 0.0469 |
+| fs_1v98_125c | 13.89 | 7.33 | 0.0369 | 0.0487 |
 
 The phase-1 load of each output holds, besides the feedback network, these parts (pF, typical corner). The wiring is not counted before extraction.
 
@@ -104,47 +104,74 @@ The phase-1 load of each output holds, besides the feedback network, these parts
 | cmfb | 0.2429 |
 | ci bottom plate | 0.1600 |
 | switches | 0.0327 |
-| ota drains | 0.0348 |
+| ota drains | 0.0331 |
+
+The supply current from vdd is predicted branch by branch at each sign-off corner, from the tables at each device's own operating point, with the reference current as the nfet mirrors deliver it at their drain voltages. Each row is the V_X end of the greater current, in uA.
+
+| Corner | V_X (V) | tail | top sources | replica feed | tail diode | source diode | pcas diode | ncas feed | total |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.000 | 16.789 | 19.745 | 2.302 | 1.055 | 1.047 | 1.014 | 3.129 | 45.08 |
+| ss_1v62_125c | 0.000 | 16.827 | 19.796 | 2.293 | 1.053 | 1.043 | 1.009 | 3.111 | 45.13 |
+| ff_1v98_m40c | 0.000 | 17.067 | 19.990 | 2.347 | 1.073 | 1.066 | 1.035 | 3.194 | 45.77 |
+| sf_1v62_m40c | 0.000 | 15.186 | 18.029 | 2.116 | 0.972 | 0.965 | 0.930 | 2.877 | 41.07 |
+| fs_1v98_125c | 0.000 | 18.124 | 21.089 | 2.451 | 1.119 | 1.110 | 1.080 | 3.330 | 48.30 |
+
+The greatest is 48.30 uA at fs_1v98_125c, against the 51 uA that the sizing holds, 85 % of the supply row.
 
 ## 6. Common-mode path
 
-Each sink is split into a fixed part of 8/8 um (2 fingers, 6.32 uA at tt) with its gate on cmref and a controlled part of 8/4 um (2 fingers, 11.68 uA) on the control node. The replica holds 1 and 1 fingers of the two parts, a scale of 1/2, and its feed of 45 fingers on vbp1 carries 9 uA. The replica's mismatch moves the output common mode by 0.93 mV (one sigma, at most).
+Each sink is split into a fixed part of 8/8 um (2 fingers, 6.18 uA at tt) with its gate on cmref and a controlled part of 8/4 um (2 fingers, 11.42 uA) on the control node. The replica holds 1 and 1 fingers of 1 and 1 um of the two parts, a scale of 1/8, and its feed of 11 fingers on vbp1 carries 2.2 uA. The replica's mismatch moves the output common mode by 2.21 mV (one sigma, at most).
 
-The SC-CMFB holds Cc = 1 and Cr = 1 units a side, so rho = 0.50. From an initial error of 17.5 mV (the largest predicted error plus 3 sigma) the refresh needs 8 settle-in cycles to come within 0.1 mV.
+The replica's share of the output common-mode sigma is not bounded by itself. Of the exact replicas of this split below, the sizing takes the one of least feed current that keeps both outputs in the output window with the whole error's 3 sigma and the DC gain at every corner. A finger narrower than the part it copies is read from the tables at its own width, so its threshold shift shows in the error. Fingers are given as count x width (um), fixed part first, and the supply is the greatest predicted over the corners.
+
+| Scale | fingers | feed (uA) | sigma (mV) | error (mV) | down (mV) | up (mV) | supply (uA) | choice |
+|---|---|---|---|---|---|---|---|---|
+| 1/8 | 1 x 1, 1 x 1 | 2.20 | 2.20 | -49.3 to -19.8 | 91.1 | 24.8 | 48.30 | chosen |
+| 1/4 | 1 x 2, 1 x 2 | 4.40 | 1.39 | -18.4 to -8.9 | 47.0 | 22.2 | 50.75 | more supply |
+| 1/2.66667 | 3 x 1, 3 x 1 | 6.60 | 1.09 | -49.3 to -19.8 | 87.7 | 21.3 | 53.20 | more supply |
+| 1/2 | 1 x 4, 1 x 4 | 8.80 | 0.93 | -0.8 to +2.3 | 21.6 | 23.9 | 55.66 | more supply |
+| 1/1.6 | 5 x 1, 5 x 1 | 11.00 | 0.82 | -49.3 to -19.8 | 87.0 | 20.6 | 58.11 | more supply |
+| 1/1.33333 | 3 x 2, 3 x 2 | 13.20 | 0.74 | -18.4 to -8.9 | 45.3 | 20.5 | 60.56 | more supply |
+| 1/1.14286 | 7 x 1, 7 x 1 | 15.40 | 0.68 | -49.3 to -19.8 | 86.7 | 20.3 | 63.01 | more supply |
+| 1/1 | 2 x 4, 2 x 4 | 17.60 | 0.63 | -0.8 to +2.3 | 21.0 | 23.2 | 65.46 | more supply |
+
+The SC-CMFB holds Cc = 1 and Cr = 1 units a side, so rho = 0.50. From an initial error of 91.1 mV (the largest predicted error plus 3 sigma) the refresh needs 10 settle-in cycles to come within 0.1 mV.
 
 The table below gives, at each sign-off corner, V(cmref), the control voltage the sinks need and the output common-mode error between them (at the V_X end where the error is worse), its 3 sigma from mismatch, the control node's capacitance, the share of it the sensing capacitors hold, the common-mode and differential time constants of phase 1, and the least predicted DC gain at the chosen vcmo.
 
 | Corner | V(cmref) (V) | V(cmfb) (V) | error (mV) | 3 sigma (mV) | control node (pF) | sense divider | tau CM (ns) | tau diff (ns) | DC gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.7654 | 0.7667 | +1.27 | 15.11 | 0.406 | 0.495 | 30.4 | 15.5 | 72.0 |
-| ss_1v62_125c | 0.7601 | 0.7616 | +1.54 | 15.43 | 0.414 | 0.517 | 39.3 | 20.1 | 66.1 |
-| ff_1v98_m40c | 0.7690 | 0.7703 | +1.32 | 15.06 | 0.403 | 0.468 | 24.9 | 11.9 | 71.3 |
-| sf_1v62_m40c | 0.7477 | 0.7484 | +0.68 | 15.09 | 0.409 | 0.520 | 25.9 | 13.1 | 71.7 |
-| fs_1v98_125c | 0.7799 | 0.7820 | +2.10 | 15.40 | 0.408 | 0.464 | 37.6 | 17.6 | 66.9 |
+| tt | 0.7861 | 0.7503 | -35.80 | 18.13 | 0.405 | 0.495 | 30.7 | 15.5 | 73.6 |
+| ss_1v62_125c | 0.7894 | 0.7400 | -49.34 | 18.41 | 0.413 | 0.518 | 39.5 | 20.1 | 70.1 |
+| ff_1v98_m40c | 0.7828 | 0.7588 | -23.92 | 18.14 | 0.402 | 0.468 | 25.1 | 11.9 | 72.3 |
+| sf_1v62_m40c | 0.7634 | 0.7356 | -27.77 | 18.15 | 0.408 | 0.521 | 26.2 | 13.1 | 72.1 |
+| fs_1v98_125c | 0.8057 | 0.7629 | -42.87 | 18.44 | 0.407 | 0.465 | 37.8 | 17.5 | 70.6 |
 
 The crossings of the corner table and the corners of the tolerance box (tt table at 27 C and 1.62 V) give these errors.
 
 | Condition | V(cmref) (V) | V(cmfb) (V) | error (mV) | 3 sigma (mV) |
 |---|---|---|---|---|
-| ss at 1.62 V, -40 C | 0.7927 | 0.7936 | +0.82 | 15.03 |
-| ff at 1.62 V, 125 C | 0.7263 | 0.7282 | +1.86 | 15.31 |
-| box threshold +1, overdrive +1 | 0.9503 | 0.9516 | +1.24 | 15.11 |
-| box threshold +1, overdrive -1 | 0.8658 | 0.8646 | -1.11 | 15.11 |
-| box threshold -1, overdrive +1 | 0.6608 | 0.6626 | +1.79 | 15.11 |
-| box threshold -1, overdrive -1 | 0.5657 | 0.5668 | +1.13 | 15.11 |
+| ss at 1.62 V, -40 C | 0.8205 | 0.7724 | -48.09 | 18.06 |
+| ff at 1.62 V, 125 C | 0.7376 | 0.7171 | -20.52 | 18.34 |
+| box threshold +1, overdrive +1 | 0.9753 | 0.9310 | -44.30 | 18.13 |
+| box threshold +1, overdrive -1 | 0.8869 | 0.8493 | -37.60 | 18.13 |
+| box threshold -1, overdrive +1 | 0.6813 | 0.6466 | -34.70 | 18.13 |
+| box threshold -1, overdrive -1 | 0.5817 | 0.5546 | -27.09 | 18.13 |
 
-The output window is 0.557 to 1.278 V. With the error at most 16.22 mV down and 17.50 mV up (3 sigma included) and a residual of 0.041 mV from the switch charge of one cycle, the lowest vcmo of the window is 0.725 V. vcmo is 0.760 V, the lowest value at which the predicted DC gain holds 66 dB at every corner.
+The top plate of each Cr swings between the control node and cmref, and the junctions of the switches on it move charge with it, so the output common mode settles at vcmo plus 1.345 times the error above (1 + C_T/Cr at the worst corner).
+
+The output window is 0.559 to 1.258 V. With the output error at most 91.13 mV down and 24.79 mV up (3 sigma included) and a residual of 0.050 mV from the switch charge of one cycle, the lowest vcmo of the window is 0.800 V. vcmo is 0.800 V, the lowest value at which the predicted DC gain holds 66 dB at every corner.
 
 Each SC-CMFB switch is a transmission gate of the fingers below, sized from its peak on-resistance over its node's range at every sign-off corner and at the slow-and-cold crossing, with its time constant on Cr.
 
 | Switch | Fingers | nfet W (um) | pfet W (um) | node range (V) | peak (kohm) | peak at | tau (ns) |
 |---|---|---|---|---|---|---|---|
-| output | 6 | 12 | 24 | 0.594 to 0.928 | 82.4 | ss at 1.62 V, -40 C | 9.13 |
-| vcmo | 1 | 2 | 4 | 0.760 to 0.760 | 28.7 | ss at 1.62 V, -40 C | 3.18 |
-| control | 6 | 12 | 24 | 0.551 to 0.967 | 82.4 | ss at 1.62 V, -40 C | 9.14 |
-| reference | 6 | 12 | 24 | 0.566 to 0.950 | 83.2 | ss at 1.62 V, -40 C | 9.22 |
+| output | 6 | 12 | 24 | 0.559 to 0.975 | 82.7 | ss at 1.62 V, -40 C | 9.16 |
+| vcmo | 1 | 2 | 4 | 0.800 to 0.800 | 81.9 | ss at 1.62 V, -40 C | 9.08 |
+| control | 6 | 12 | 24 | 0.536 to 0.952 | 83.0 | ss at 1.62 V, -40 C | 9.20 |
+| reference | 6 | 12 | 24 | 0.582 to 0.975 | 82.5 | ss at 1.62 V, -40 C | 9.15 |
 
-In series the phase-2 pair charges Cr in 12.39 ns and the phase-1 pair in 18.27 ns.
+In series the phase-2 pair charges Cr in 18.23 ns and the phase-1 pair in 18.36 ns.
 
 V_X is set by the charge balance of the cycle. The ideal value holds for bare capacitors. The switch junctions on the sampling plate and the series node, and the charge the virtual-ground, series and phase-2 switches leave behind, move it as below (schematic, without the MIM plate parasitics that the drawn array adds). The testbenches start from this value and check that they end near it.
 
@@ -165,8 +192,8 @@ The testbenches' next stage is sized by the same rule, within a tenth of the pha
 
 | Switch | Fingers | nfet W (um) | pfet W (um) | node range (V) | peak (kohm) | peak at | tau (ns) |
 |---|---|---|---|---|---|---|---|
-| load | 11 | 22 | 44 | 0.594 to 0.928 | 45.0 | ss at 1.62 V, -40 C | 17.98 |
-| reset | 6 | 12 | 24 | 0.594 to 0.928 | 82.4 | ss at 1.62 V, -40 C | 16.48 |
+| load | 11 | 22 | 44 | 0.559 to 0.975 | 45.1 | ss at 1.62 V, -40 C | 18.04 |
+| reset | 6 | 12 | 24 | 0.559 to 0.975 | 82.7 | ss at 1.62 V, -40 C | 16.53 |
 
 ## 7. Table I of the charge-pump paper
 
