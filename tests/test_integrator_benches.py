@@ -526,7 +526,13 @@ def test_pole_error_of_two_levels():
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the held output leaks 160 ppm a cycle "
                    "at tt against the 51 ppm that Table II gives from the dc_gain bench's "
-                   "73.8 dB")
+                   "73.8 dB (53.8 ppm from C_ser/(Ci A) at the held levels). The rest is the "
+                   "charge of the virtual-ground switch, which splits between x and x2 by the "
+                   "held level when it opens, because the next-stage switches at the outputs "
+                   "sit in the tgate dead band. Copies of the bench read 54.5 ppm with an ideal "
+                   "virtual-ground switch, 50.6 with ideal switches, 64.6 with ideal next-stage "
+                   "switches, 83.3 without the next stage and 98.9 with a linear OTA; the bench "
+                   "common-mode loop behind a 10 T low-pass did not hold")
 def test_pole_against_table_two_at_tt(dc_gain_tt):
     from icefloe import integrator
     measured = simulate("pole", "--corner", "tt", "--samples", "0")["tt"]["pole_error_ppm"]

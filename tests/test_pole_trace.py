@@ -285,7 +285,7 @@ Cinn  inn   vss {c_in:.6g}
 def _common_mode_loop(sizing, spec):
     """Deck and run.py changes of the bench common-mode loop in place of the
     SC-CMFB, with its hold check."""
-    vdd = 1.8
+    vdd = spec.supply_nominal
     period = 1.0 / spec.sampling_rate
     point = clocked.predicted(sizing, spec, "tt", spec.input_cm_min)
     vcmo = sizing["common_mode"]["vcmo"]
@@ -302,7 +302,8 @@ Bcm    vcmfb   0 V = v(vdd) / 2 * (1 + tanh({LOOP_GAIN} * (v(cmlow) - v(vcmo))))
 * clocks
 """
     check = "\n".join(
-        [f"let cm_{name} = abs(({name}p + {name}n) / 2 - {vcmo})" for name in ("a0", "a1", "b0", "b1")]
+        [f"let cm_{name} = abs(({name}p + {name}n) / 2 - {vcmo})"
+         for name in ("a0", "a1", "b0", "b1")]
         + ["let cm_miss = max(max(cm_a0, cm_a1), max(cm_b0, cm_b1))",
            "echo cm_miss = $&cm_miss", "echo vocm_end = $&vocm_end", ""])
     held = f'''    misses = clocked.loop_check(point, values["vx_end"], values["vocm_end"])
@@ -322,6 +323,24 @@ Bcm    vcmfb   0 V = v(vdd) / 2 * (1 + tanh({LOOP_GAIN} * (v(cmlow) - v(vcmo))))
     return bench, netlist
 
 
+# The output is also read at the ends of one phase 2, the phase 1 after it and
+# the next phase 2, in the middle of the first hold.
+PHASE_STEPS = {"run.py": [
+    ('    text = _templates.get_template("pole.sp.j2").render(\n',
+     '    middle = settle + POLE_CYCLES // 2\n'
+     '    sampling = clocked.phase_intervals(cycles, period)["phi2a"]\n'
+     '    ends.update(p2=sampling[middle][1] - clocked.EDGE,\n'
+     '                p1=clocked.end_of_phase1(cycles, period, cycle=middle),\n'
+     '                q2=sampling[middle + 1][1] - clocked.EDGE)\n'
+     '    text = _templates.get_template("pole.sp.j2").render(\n', 1),
+    ('    for name in ("a0", "a1", "b0", "b1"):\n',
+     '    for name in ("a0", "a1", "b0", "b1", "p2", "sharing", "edge"):\n', 1)],
+    # the steps are taken in ngspice, whose echo keeps six digits
+    "pole.sp.j2": [("echo vocm_end = $&vocm_end\n",
+                    "echo vocm_end = $&vocm_end\nlet sharing = p2 - p1\necho sharing = "
+                    "$&sharing\nlet edge = p1 - q2\necho edge = $&edge\n", 1)]}
+
+
 def _copies(sizing, spec, gain, capacitors):
     """Bench and netlist changes of each copy, one change each."""
     loop_bench, loop_netlist = _common_mode_loop(sizing, spec)
@@ -332,6 +351,7 @@ def _copies(sizing, spec, gain, capacitors):
                                                  "next_stage.sp.j2").read_text()))
     return {
         "as_is":          ({}, {}),
+        "phase_steps":    (PHASE_STEPS, {}),
         "linear_ota":     ({}, {"ota.spice": _linear_ota(sizing, spec, gain, capacitors)}),
         "no_load":        ({"pole.sp.j2": [
             ("Xload voutp voutn vcmi phi1 phi1b phi2 phi2b vdd 0 next_stage\n", "", 1),
@@ -427,6 +447,19 @@ def test_ideal_virtual_ground_switch_closes_the_gap(traced, capacitors, held_gai
 def test_ideal_load_switches_close_the_gap(traced, capacitors, held_gain):
     leak, formula = _leak(traced["ideal_load_switches"]), _formula(capacitors, held_gain)
     assert _closes(leak, formula), (leak, formula)
+
+
+def test_excess_leak_falls_between_phase_1_and_phase_2(traced, capacitors, held_gain):
+    # Phase 1 shares the held charge with the series capacitors, which is the
+    # formula. Between its end and the end of the next phase 2 the virtual ground
+    # is open, so no leak is due there, yet the rest of it falls there.
+    found = clocked.figures(traced["phase_steps"], ("p2_mv", "sharing_mv", "edge_mv"))
+    sharing, edge = (found[f"{name}_mv"] / found["p2_mv"] for name in ("sharing", "edge"))
+    formula = _formula(capacitors, held_gain)
+    excess = _leak(traced["as_is"]) - _leak(traced["ideal_virtual_ground"])
+    assert _closes(sharing, formula), (sharing, formula)
+    assert edge == pytest.approx(excess, rel=CLOSE), (edge, excess)
+    assert _leak(traced["phase_steps"]) == pytest.approx(_leak(traced["as_is"]), rel=1e-6)
 
 
 # ==================================================================
