@@ -865,8 +865,14 @@ release.
      - Status
    * - R4-1
      - supply predicted branch by branch and held to 51 µA
-     - planned; the supply row reads 51.24 to 57.93 µA on the schematic
-       (CI of commit 15603d6)
+       (``icefloe/sizing/supply.py``, ``tests/test_supply.py``), the branch
+       sum against the supply testbench at tt and fs_1v98_125c within 3 %
+       (``test_supply_branch_sum_against_the_testbench``), the supply row at
+       five corners on the schematic and the dc_gain testbench's supply on
+       the merged-finger extraction
+     - in place (commit ab127d0): 41.91 to 47.47 µA on the schematic, 48.20 µA
+       extracted at fs_1v98_125c (``signoff run --only drc,lvs,pex,spec``);
+       the block's extraction waits for its layout
    * - R4-2
      - ci_doubled entry in ``signoff/cp_integrator.toml``, caught in CI
        (coefficient/schematic 0.5196 to 0.5212); coefficient testbench at 3
@@ -877,13 +883,21 @@ release.
      - in place (commit 15603d6)
    * - R4-3
      - copies of the pole testbench that trace the leak
-     - planned; the pole cross-check stays a listed miss
+       (``tests/test_pole_trace.py``); the copy with the virtual-ground switch
+       alone ideal reads the formula
+     - traced to the virtual-ground switch's charge; the sizing has no model
+       of it, so the Table II cross-check stays a strict xfail
+       (``test_pole_against_table_two_at_tt``, a listed miss)
    * - R4-4
      - off-grid table points as strict xfails
      - in place (pending row release:case:table_off_grid_length)
    * - R4-5
-     - cap_array extraction against the sizing's plate fractions
-     - planned with the drawn array
+     - k/0.5 of the schematic's bare units printed beside the drawn array's
+       prediction, and held within 0.5 % of the coefficient testbench at tt
+       (``test_coefficient_against_the_schematic_prediction``); cap_array
+       extraction against the sizing's plate fractions
+     - schematic k in place (commit ab127d0); the extraction waits for the
+       drawn array
    * - R4-6
      - CI on two cores within 50 minutes: 2156 s on commit 15603d6
        (``taskset -c 0,1``, clean clone, empty HOME)
@@ -898,11 +912,14 @@ release.
        (pending row release:case:merged_offset_sigma); the block waits for
        its layout
    * - R4-8
-     - loop check of the pole copies
-     - planned
+     - loop check of the pole copies (``test_bench_common_mode_loop_copy``)
+     - in place; that copy's loop does not hold, so it does not count (a
+       strict xfail)
    * - R4-9
      - coefficient against equations 23 and 24 on the extracted capacitors,
-       gain against an AC analysis (``test_dc_gain_against_ac_at_tt``)
+       gain against an AC analysis (``test_dc_gain_against_ac_at_tt``) and
+       against the gain the traced pole implies
+       (``test_implied_gain_against_dc_gain_at_tt``)
      - gain in place; coefficient planned with the drawn array
    * - R4-10
      - tail_halved build remakes the OTA's netlist, GDS and both extractions;

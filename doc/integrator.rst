@@ -22,9 +22,12 @@ this page is taken on the schematic of the block and of every cell in it,
 the OTA included.
 
 The unit counts and sizes below are those of the sizing of commit ad16ae2
-(``make size``). The simulated figures come from ``signoff run`` in
-``make test`` on a clean clone of the same commit (``.ci/run``, empty HOME,
-``taskset -c 2-7``), which runs each testbench at the five corners. ``signoff sim signoff/cp_integrator.toml BENCH
+(``make size``). The simulated figures of Sections 3.1 to 3.5 come from
+``signoff run`` in ``make test`` on a clean clone of the same commit
+(``.ci/run``, empty HOME, ``taskset -c 2-7``), which runs each testbench at
+the five corners. The sizing of commit ab127d0 resized the OTA, which keeps
+the capacitor and switch counts of Table 3, and Section 3.10 gives the rows
+on it. ``signoff sim signoff/cp_integrator.toml BENCH
 --schematic`` runs one of them while designing.
 
 
@@ -888,15 +891,14 @@ figure.
 3.6 Finite-gain pole
 --------------------
 
-The pole testbench at tt holds the output at +199.7 mV and −217.0 mV and
-reads 1 − p = 160 ppm a cycle, the same on both levels (a leak of 32 and
-35 µV a cycle towards zero). Table II of the charge-pump paper gives
-1 − β_A = 51 ppm from the dc_gain testbench's 73.8 dB at the same V_X end
-and zero output, so the testbench leaks about three times what the OTA's
-gain explains (``test_pole_against_table_two_at_tt``, a strict xfail and a
-listed miss). The cause was not traced. Table II holds for bare capacitors
-and an OTA with no input capacitance, and the virtual ground here carries
-the pair's gate, the switch junctions and the series path of Cs2.
+The pole testbench at tt holds the output near +0.2 V and −0.2 V with zero
+input and reads the leak 1 − p a cycle from both levels. The charge balance
+of the virtual ground gives 1 − p = C_ser/(Ci·A) for the CP integrator, with
+C_ser the series value of Cs1 and Cs2. A parasitic capacitance at the
+virtual ground cancels between the phases, since the node returns to the
+same voltage. The testbench leaks about three times as much.
+
+Section 3.9 traces the excess.
 
 3.7 Rows after the cuts
 -----------------------
@@ -1034,6 +1036,202 @@ builds that remake the block's GDS and extraction. They are not measured yet.
 The row and fault figures above it are within the plan's mark of 50 minutes,
 so no further bench was cut.
 
+3.9 Finite-gain pole traced
+---------------------------
+
+The leak was traced with copies of the testbench, each with one change, in
+``tests/test_pole_trace.py``. A is the gain between the two held levels,
+6/(1/A(−L) + 4/A(0) + 1/A(+L)) from a copy of the dc_gain testbench with its
+targets at ±0.2 V at the top of V_X, where the pole testbench sits. Table 15
+gives each copy's leak on the sizing of commit ab127d0 (A = 5462, 74.7 dB),
+from the run of ``tests/test_pole_trace.py`` on that commit, beside the
+formula's 47.8 ppm. The copies on the sizing of commit a73395e are in the
+last column (formula 53.8 ppm).
+
+.. list-table:: Table 15. Leak a cycle of the pole testbench copies at tt (ppm)
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Copy
+     - Leak (ab127d0)
+     - Loop check
+     - Leak (a73395e)
+   * - testbench as it is
+     - 150.8
+     - held
+     - 160.2
+   * - OTA replaced by a linear transconductor with the same gain
+     - 91.7
+     - held
+     - 98.9
+   * - no next-stage load
+     - 78.3
+     - held
+     - 83.3
+   * - SC-CMFB replaced by the OTA testbenches' loop behind a 10 T low-pass
+     - none
+     - open
+     - none
+   * - every switch ideal (1 kΩ a tgate unit)
+     - 31.2
+     - held
+     - 50.6
+   * - virtual-ground switch alone ideal
+     - 47.8
+     - held
+     - 54.5
+   * - next-stage switches alone ideal
+     - 59.1
+     - held
+     - 64.6
+
+The copy with the virtual-ground switch alone ideal reads the formula to
+within 0.1 ppm, so that switch names the cause. A copy that reads the output
+at each phase end puts the formula's share in phase 1 and the rest between
+the end of phase 1 and the end of phase 2, while the virtual ground is open.
+When the switch opens, its channel charge divides between the virtual
+ground and the series node by the impedances on either side, and these
+depend on the held level, because the next-stage switches at the outputs
+sit in the transmission-gate dead band. The charge left on the virtual
+ground then grows with the output, which looks like a leak. Doubling that
+switch to 4 units gave 360 ppm in a hand run outside the tests.
+
+The sizing has no model of how that charge divides, so its pole prediction
+is still Table II at the predicted gain, and the cross-check against the
+testbench (``test_pole_against_table_two_at_tt``) stays a strict xfail
+whose reason names the cause and these figures. The copy with every switch
+ideal reads 35 % below the formula (``test_ideal_switches_close_the_gap``,
+a strict xfail), so the other switches take about 17 ppm off the leak, and
+that part is not traced. The copy with the bench loop on the control node
+does not count, because that loop did not hold the output common mode (it
+ended at 0.533 V against 0.752 V predicted): the output node integrates the
+sink current and the low-pass adds a second pole under the loop's
+crossover (``test_bench_common_mode_loop_copy``, a strict xfail).
+
+The DC gain that the pole implies, A = C_ser/(Ci·(1 − p)) from the copy with
+the ideal virtual-ground switch, is compared with the dc_gain testbench at tt
+within 30 % (``test_implied_gain_against_dc_gain_at_tt``). The testbench as
+it is would imply a gain about three times too low.
+
+3.10 Rows on the resized OTA
+----------------------------
+
+The sizing of commit ab127d0 resized the OTA for its supply current (the OTA
+datasheet, Sections 1.3 and 3.2): the replica at an eighth of the sink, top
+sources of 9.6 µA, the pcas diode at 1 µA and vcmo at 0.80 V. Table 16 gives
+the rows on its schematic at the five corners, from
+``signoff run --only drc,lvs,pex,spec`` on that commit, with the bench cuts
+of Section 2.6. Every row is met, and no coefficient sample printed no
+figure.
+
+.. list-table:: Table 16. Rows of the resized OTA, schematic (commit ab127d0)
+   :header-rows: 1
+   :widths: 16 14 14 14 22 20
+
+   * - Corner
+     - Settling error, worst (%)
+     - Supply, predicted (µA)
+     - Supply, testbench (µA)
+     - k/0.5, mean ± 3σ of 40 samples
+     - cm_step residual (%), τ (ns)
+   * - tt
+     - 0.0168
+     - 45.08
+     - 44.95
+     - 1.04032 to 1.04118
+     - 0.047, 24.2
+   * - ss_1v62_125c
+     - 0.0271
+     - 45.13
+     - 45.28
+     - 1.04078 to 1.04274
+     - 0.259, 30.4
+   * - ff_1v98_m40c
+     - 0.0336
+     - 45.77
+     - 45.24
+     - 1.03992 to 1.04148
+     - −0.009, 19.8
+   * - sf_1v62_m40c
+     - 0.0155
+     - 41.07
+     - 41.91
+     - 1.04068 to 1.04144
+     - −0.009, 20.3
+   * - fs_1v98_125c
+     - 0.0414
+     - 48.30
+     - 47.47
+     - 1.03998 to 1.04095
+     - 0.296, 30.6
+
+The settling error is worst at fs_1v98_125c, 0.0414 %, 17 % inside the row,
+as before the change. The supply current is 47.47 µA at worst, 20.9 % below
+the row and 6.9 % below the 51 µA that the sizing holds. The sizing predicts
+k/0.5 = 1.0399 at tt for the schematic's bare units, equations 23 and 24 of
+the charge-pump paper with the switch junctions alone, against a mean of
+1.04075 over the 40 samples and 1.0404 in the nominal run, within 0.1 %
+(``test_coefficient_against_the_schematic_prediction`` holds 0.5 %). Its
+prediction for the drawn array, with the MIM plate parasitics, is 1.0053.
+
+The replica's control-node error reaches the outputs through the SC-CMFB's
+plate gain. The top plate of each Cr swings between the control node in
+Φ1 and cmref in Φ2, and the junctions of the control and reference switches
+swing with it, so in the steady state the output common mode settles at
+vcmo + (1 + C_T/Cr)·(V(cmfb) − V(cmref)). The sizing takes the gain at its
+worst corner, 1.345, for the output window and for the start and loop check
+of every integrator testbench. Table 17
+gives the output common mode of the supply testbench's nominal run at the
+greater input common mode and the spread over the coefficient samples,
+beside the prediction, from the same run.
+
+.. list-table:: Table 17. Output common mode against the sizing, schematic (commit ab127d0)
+   :header-rows: 1
+   :widths: 18 16 16 18 16 16
+
+   * - Corner
+     - Predicted (V)
+     - Nominal run (V)
+     - Samples, mean (V)
+     - σ predicted (mV)
+     - σ of 40 samples (mV)
+   * - tt
+     - 0.7527
+     - 0.7586
+     - 0.7592
+     - 8.13
+     - 6.75
+   * - ss_1v62_125c
+     - 0.7346
+     - 0.7382
+     - 0.7389
+     - 8.26
+     - 6.98
+   * - ff_1v98_m40c
+     - 0.7685
+     - 0.7784
+     - 0.7738
+     - 8.13
+     - 6.85
+   * - sf_1v62_m40c
+     - 0.7639
+     - 0.7733
+     - 0.7742
+     - 8.14
+     - 6.45
+   * - fs_1v98_125c
+     - 0.7430
+     - 0.7400
+     - 0.7411
+     - 8.26
+     - 7.46
+
+The nominal runs lie −3.0 to +9.9 mV from the prediction, against −17.7 to
++1.8 mV without the plate gain, and the samples' σ stays below the
+predicted one. The rest grows with temperature falling, and its cause is
+not traced. ``test_output_common_mode_against_the_plate_gain`` holds the
+prediction within 8 mV at tt and fs_1v98_125c.
+
 4. Planted faults
 =================
 
@@ -1083,7 +1281,15 @@ OTA's Magic and merged extractions (``make extract-ota``).
   not run, because its input would lie outside the full scale (Section 2.3).
 * The V_X model leaves out switch leakage (Section 3.3).
 * The finite-gain pole of the testbench misses Table II by about three
-  (Section 3.6), a listed miss.
+  (Section 3.6), a listed miss. The excess is traced to the charge of the
+  virtual-ground switch (Section 3.9), which the sizing does not model, and
+  the part that the other switches take off the leak is not traced.
+* The output common mode of the nominal runs lies −3.0 to +9.9 mV from the
+  sizing's prediction with the plate gain (Section 3.10), and the part that
+  grows as the temperature falls is not traced.
+* Sections 3.1 to 3.7 keep the figures of the sizing before commit ab127d0,
+  with the replica at half the sink and vcmo at 0.76 V. Section 3.10 gives
+  the rows on the resized OTA.
 * The coefficient, settling and supply rows are taken on the schematic
   only. The extracted block, with its plate parasitics, will move k by
   about −3.6 % and V_X by more than the switch parts of the balance.

@@ -25,19 +25,23 @@ that is not its finger count times its finger width, or any kit but sky130.
 ``make layout`` draws the cell from the same result (Section 4), and
 signoff holds the dc_gain and offset_sigma rows to its extracted netlist.
 
-The sizes and predictions below are those of the sizing of commit ad7dbca
-(``make size``), as the CP integrator sizing report and
-``build/size/cp_integrator.json`` hold them. The sizing of commit e68ec8a gives
-the same result. The schematic figures come from
-``signoff sim signoff/cp_integrator.toml BENCH --schematic``, one bench at a
-time: dc_gain, offset with ``--samples 40``, ota_ac, and ota_op once at each
-corner's own supply and once with ``--at vdd=1.62``. They were taken on
-commit ad7dbca, and the dc_gain, offset and ota_ac runs repeated on commit
-e68ec8a gave the same figures to the digits printed. signoff sim prints the first
-figures of an ota_op corner and cuts the rest of its line. The rest were read
-from the run log of each corner. The extracted figures are those of
-``signoff run`` in ``make test`` on commit e68ec8a, which simulates the benches
-on Magic's extraction of the drawn cell.
+The sizes in Section 1 and the supply current of Section 3.2 are those of
+the sizing of commit ab127d0 (``make size``), as the CP integrator sizing
+report and ``build/size/cp_integrator.json`` hold them, and Section 4.5
+gives the rows of ``signoff run --only drc,lvs,pex,spec`` on that commit,
+which simulates the dc_gain and offset testbenches on the merged-finger
+extraction of the redrawn cell. Sections 3.1 and 3.3 to 3.6 and the layout
+of Section 4 keep the figures of the earlier sizing of commit ad7dbca, with
+the replica at half the sink and vcmo at 0.76 V. Their schematic figures
+come from ``signoff sim signoff/cp_integrator.toml BENCH --schematic``, one
+bench at a time: dc_gain, offset with ``--samples 40``, ota_ac, and ota_op
+once at each corner's own supply and once with ``--at vdd=1.62``. They were
+taken on commit ad7dbca, and the dc_gain, offset and ota_ac runs repeated on
+commit e68ec8a gave the same figures to the digits printed. signoff sim
+prints the first figures of an ota_op corner and cuts the rest of its line.
+The rest were read from the run log of each corner. Their extracted figures
+are those of ``signoff run`` in ``make test`` on commit e68ec8a, on Magic's
+extraction of the drawn cell.
 
 
 1. Circuit
@@ -84,7 +88,7 @@ integrator sizing report, Section 4). The currents are the design currents
 at tt, and the split of each sink between its parts is the one the tables
 give at tt.
 
-.. list-table:: Table 2. Devices (make size, commit ad7dbca)
+.. list-table:: Table 2. Devices (make size, commit ab127d0)
    :header-rows: 1
    :widths: 18 8 8 14 10 10 32
 
@@ -114,35 +118,35 @@ give at tt.
      - 2
      - 8/8
      - 2
-     - 6.32
+     - 6.18
      - cmref
    * - sink_control
      - nfet
      - 2
      - 8/4
      - 2
-     - 11.68
+     - 11.42
      - cmfb
    * - ncas
      - nfet
      - 2
      - 12/2
      - 3
-     - 10
+     - 9.6
      - vbn2
    * - pcas
      - pfet
      - 2
-     - 68/0.5
-     - 17
-     - 10
+     - 64/0.5
+     - 16
+     - 9.6
      - vbp2
    * - source
      - pfet
      - 2
-     - 50/2
-     - 50
-     - 10
+     - 48/2
+     - 48
+     - 9.6
      - vbp1
    * - ref
      - nfet
@@ -161,9 +165,9 @@ give at tt.
    * - mirror_pcas
      - nfet
      - 1
-     - 33/1
-     - 33
-     - 3
+     - 11/1
+     - 11
+     - 1
      - ibias
    * - tail_diode
      - pfet
@@ -182,9 +186,9 @@ give at tt.
    * - pcas_diode
      - pfet
      - 1
-     - 1/0.75
+     - 1/2
      - 1
-     - 3
+     - 1
      - vbp2 (diode)
    * - ncas_feed
      - pfet
@@ -203,26 +207,30 @@ give at tt.
    * - replica_fixed
      - nfet
      - 1
-     - 4/8
+     - 1/8
      - 1
-     - 3.16
+     - 0.77
      - cmref (diode)
    * - replica_control
      - nfet
      - 1
-     - 4/4
+     - 1/4
      - 1
-     - 5.84
+     - 1.43
      - cmref (diode)
    * - replica_feed
      - pfet
      - 1
-     - 45/2
-     - 45
-     - 9
+     - 11/2
+     - 11
+     - 2.2
      - vbp1
 
-The cascode gates come from narrow diodes at three times the branch current.
+The cascode gates come from narrow diodes of one 1 µm finger. Each takes the
+least multiple of the reference current that raises its gate by the drop it
+must give, and then the shortest length. The pcas diode gives its 187 mV at
+1 µA with L = 2 µm. The ncas diode needs 296 mV, which 1 and 2 µA do not give
+even at L = 8 µm, so it runs at 3 µA.
 vbn2 sets the folding nodes at VGS(ncas_diode) − VGS(ncas), and vbp2 sets the
 source drains at vdd − VSG(pcas_diode) + VSG(pcas). The sizing predicts the
 drain voltages from this structure, so the saturation margins of Section 3.4
@@ -231,15 +239,33 @@ are predicted and simulated on the same bias.
 1.3 Common-mode reference
 -------------------------
 
-Each sink carries the source current and half the tail, 18 µA at the design
-point. Its fixed part (8/8 µm) has its gate on ``cmref`` and its controlled
-part (8/4 µm) has its gate on ``cmfb``. The replica holds one finger of each
-part, exactly half of a sink, with gates and drains tied to ``cmref``. Its
-feed is a pfet on vbp1 of 45 fingers of the vbp1 diode's geometry, so it
-carries 9 µA, half the sink's design current. The tail is an even multiple
-of the reference current, so that the sink current is a whole number of
-microamperes and the feed, a whole number of fingers, carries exactly half
-of it.
+Each sink carries the source current and half the tail, 17.6 µA at the
+design point. Its fixed part (8/8 µm) has its gate on ``cmref`` and its
+controlled part (8/4 µm) has its gate on ``cmfb``. The replica holds one
+finger of 1/8 µm and one of 1/4 µm, an eighth of each part's width at its
+own length, with gates and drains tied to ``cmref``. Its feed is a pfet on
+vbp1 of 11 fingers of the vbp1 diode's geometry, so it carries 2.2 µA, an
+eighth of the sink's design current. The tail is an even multiple of the
+reference current, and each top source takes the fewest fingers of the
+vbp1 diode that carry 0.6 of the tail (48 fingers, 9.6 µA), so that the
+feed, a whole number of those fingers, carries exactly the scaled sink
+current.
+
+The replica's scale is the sizing's choice (the CP integrator sizing report,
+Section 6). Of the exact replicas of the sink, it takes the one of least feed
+current that keeps both outputs in the output window with the whole
+common-mode error's 3σ and holds the predicted DC gain at every corner. The
+replica at half the sink, with fingers as wide as the sink's, fed 9 µA
+(before this change) and held its share of the common-mode σ to 0.93 mV,
+while the bias chains gave about 5 mV. The replica at an eighth feeds
+2.2 µA. Its 1 µm fingers sit at another threshold than the sink's 4 µm
+fingers, so the control-node error V(cmfb) − V(cmref) is −20 to −49 mV over
+the corners, crossings and the tolerance box, and its share of the σ is
+2.2 mV, 6.1 mV in all. The sizing reads the narrow fingers at their own
+width in the tables, so the error is predicted. The SC-CMFB takes it to the
+outputs with the plate gain 1 + C_T/Cr = 1.345 (the CP integrator
+datasheet), and vcmo rises from 0.76 to 0.80 V to keep the low swing end at
+the NMOS cascode edge with 3σ.
 
 With the output common mode at vcmo, the SC-CMFB refreshes its capacitors
 between vcmo and ``cmref``, so the output common mode settles at
@@ -256,7 +282,7 @@ simulation.
 The four decks in ``benches/`` drive the inputs at inp = V_X + vid/2 and
 inn = V_X − vid/2 and feed both supplies from the corner's vdd, with ibias
 from its own supply so that the supply current is the OTA's alone. A loop on
-``cmfb`` holds the output common mode at vcmo = 0.76 V, and a servo sets vid
+``cmfb`` holds the output common mode at vcmo = 0.80 V, and a servo sets vid
 until the differential output reaches its target. Both loops are bounded by
 tanh, because an unbounded common-mode source let the first operating point
 settle with cmfb at several hundred volts. V_X, vcmo, the swing, C_L and β
@@ -404,72 +430,85 @@ so the layout adds no systematic offset of note.
 3.2 Supply current
 ------------------
 
-Table 5 gives the DC current from vdd before and after the split of the
-sinks. The prediction is the sum of the design currents of the tail, both
-sources, the four pfet bias branches and, after the split, the replica's
-feed. The figures before the split are those of this datasheet for commit
-c8a1b55, from ``signoff run`` on that commit (greater V_X end). The figures
-after are from the dc_gain testbench at each V_X end with the output at zero,
-on the schematic and, at the greater end, on the extracted cell.
+The sizing predicts the DC current from vdd branch by branch at every
+sign-off corner: the tail, both top sources, the replica's feed, the tail
+and source diodes, the pcas diode and the ncas feed. Each branch is read from
+the tables at its own operating point, with the reference current as each
+nfet mirror delivers it at its drain voltage and each pfet mirror at its own
+drain voltage, at both ends of V_X. The greatest corner is held to 51 µA,
+85 % of the 60 µA row, because the simulated current ran 3 to 9 % above the
+design point before this change and the extraction added 1.4 %. The sizing
+refuses a design past it and names the corner.
 
-.. list-table:: Table 5. Supply current before and after the split, schematic, and extracted (commit e68ec8a)
+The replica at half the sink fed 9 µA for 0.93 mV of common-mode σ, and the
+pcas diode ran at 3 µA. The sizing now takes the replica of least feed that
+fits the output window with the whole error's 3σ (Section 1.3), the least
+multiple of the reference for each cascode diode, and top sources of 0.6 of
+the tail in fingers of the vbp1 diode rather than in whole microamperes.
+Table 5 sets the currents before and after the change side by side. Before
+are the design point and the supply testbench of the CI run of commit
+15603d6. After are the branch sum of the sizing and the supply testbench of
+``signoff run --only spec`` on the sizing of this change, both at the V_X
+end of the greater current, and the dc_gain testbench's supply on the
+merged-finger extraction of the redrawn cell in the same run.
+
+.. list-table:: Table 5. Supply current before and after the change (µA)
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
    * - Corner
-     - Before, predicted (µA)
-     - Before, simulated (µA)
-     - After, predicted (µA)
-     - After, at V_X 0.20 V (µA)
-     - After, at V_X 0.00 V (µA)
-     - After, extracted (µA)
+     - Before, design point
+     - Before, supply testbench
+     - After, predicted
+     - After, supply testbench
+     - After, predicted / testbench
+     - After, extracted
    * - tt
-     - 41.0
-     - 42.40
      - 53.0
-     - 54.79
-     - 54.91
-     - 54.91
+     - 54.90
+     - 45.08
+     - 44.95
+     - 1.003
+     - 44.97
    * - ss_1v62_125c
-     - 41.0
-     - 42.70
      - 53.0
-     - 55.14
      - 55.26
-     - 54.95
+     - 45.13
+     - 45.28
+     - 0.997
+     - 45.04
    * - ff_1v98_m40c
-     - 41.0
-     - 42.67
      - 53.0
-     - 55.18
-     - 55.30
-     - 55.76
+     - 55.27
+     - 45.77
+     - 45.24
+     - 1.012
+     - 45.63
    * - sf_1v62_m40c
-     - 41.0
-     - 39.49
      - 53.0
-     - 51.06
-     - 51.26
-     - 50.12
+     - 51.24
+     - 41.07
+     - 41.91
+     - 0.980
+     - 40.94
    * - fs_1v98_125c
-     - 41.0
-     - 44.82
      - 53.0
-     - 57.86
-     - 57.95
-     - 58.78
+     - 57.93
+     - 48.30
+     - 47.47
+     - 1.017
+     - 48.20
 
-The design sum rose from 41 to 53 µA by design. The replica's feed adds 9 µA,
-the tail grew from 15 to 16 µA, an even multiple of the reference, and each
-source grew with it from 9 to 10 µA. The simulated current exceeds the design
-sum by up to 9 % (fs_1v98_125c) and falls below it at sf_1v62_m40c, because
-the mirrors sit at a larger VDS than the reference diode, which the prediction
-leaves out. The worst on the schematic, 57.95 µA at fs_1v98_125c, lies 3.4 %
-below the 60 µA limit of the integrator's supply row. The extracted cell draws
-the same at tt, 2.2 % less at sf_1v62_m40c and 1.4 % more at fs_1v98_125c,
-58.78 µA and 2.0 % below the limit. The cause of that difference was not
-traced. The row is measured
-on the integrator's own clocked testbench, which is not built yet.
+The design point fell from 53.0 to 43.4 µA: 6.8 µA from the replica's feed,
+2 µA from the pcas diode and 0.8 µA from the top sources. The worst corner is
+fs_1v98_125c before and after, where the nfet mirrors deliver about 11 % more
+than the reference because they sit about 0.5 V higher in VDS than the
+reference diode. The branch sum lies within 2.0 % of the supply testbench at
+every corner, high at fs_1v98_125c and low at sf_1v62_m40c.
+``test_supply_branch_sum_against_the_testbench`` holds it within 3 % at tt and
+fs_1v98_125c in CI. The worst on the schematic, 47.47 µA, is 6.9 % below the
+51 µA of the sizing and 20.9 % below the row. The extracted cell draws 1.5 %
+more at fs_1v98_125c, 48.20 µA.
 
 3.3 Cross-checks
 ----------------
@@ -1093,6 +1132,65 @@ fingers in parallel have the same σ of VT, but the fixed seeds draw one
 deviation for each of 71 instances in one netlist and for each of 420 in the
 other. Two sets of 40 samples then differ by their sampling spread, which
 for a σ taken from 40 samples is about ±11 %.
+
+4.5 Redrawn cell
+----------------
+
+``make layout`` redraws the cell from the sizing of commit ab127d0, with
+the replica of 1/8 and 1/4 µm, top sources of 48 fingers, pcas cascodes of
+16 fingers and the pcas diode at L = 2 µm. It passes signoff's drc, lvs and
+pex, and its area is 5150.1 µm² against 5577.3 µm² before. The input pair
+keeps its common-centroid row. Table 16 gives the OTA's rows on the
+merged-finger extraction at the five corners, from
+``signoff run --only drc,lvs,pex,spec`` on commit ab127d0, beside the
+sizing's predictions.
+
+.. list-table:: Table 16. Rows of the redrawn cell, merged-finger extraction (commit ab127d0)
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - DC gain, predicted (dB)
+     - DC gain, least of six (dB)
+     - Offset σ, predicted (mV)
+     - Offset σ, 40 samples (mV)
+     - Supply at the greater V_X end (µA)
+   * - tt
+     - 73.6
+     - 74.18
+     - 1.48
+     - 1.542
+     - 44.97
+   * - ss_1v62_125c
+     - 70.1
+     - 70.57
+     - 1.47
+     - 1.543
+     - 45.04
+   * - ff_1v98_m40c
+     - 72.3
+     - 73.95
+     - 1.47
+     - 1.511
+     - 45.63
+   * - sf_1v62_m40c
+     - 72.1
+     - 72.25
+     - 1.45
+     - 1.530
+     - 40.94
+   * - fs_1v98_125c
+     - 70.6
+     - 70.37
+     - 1.48
+     - 1.530
+     - 48.20
+
+The least gain is 70.37 dB at fs_1v98_125c, 10.4 dB above the row and
+4.3 dB more than the earlier sizing's 66.03 dB. The sizing's prediction at
+that corner rose from 66.9 to 70.6 dB with vcmo, from 0.76 to 0.80 V. The
+greatest offset σ is
+1.543 mV at ss_1v62_125c, 0.46 mV inside the row.
 
 5. Not run and limits
 =====================

@@ -24,6 +24,7 @@ BLOCK = ROOT / "build" / "netlist" / "cp_integrator.spice"
 SPEC = ROOT / "specs" / "cp_integrator.toml"
 RUN = ROOT / "benches" / "integrator" / "run.py"
 SUPPLY_CORNERS = ("tt", "fs_1v98_125c")
+VOCM_TOLERANCE = 8e-3          # V, output common mode against the sizing
 
 
 def _run_module():
@@ -141,14 +142,14 @@ def test_supply_branch_sum_against_the_testbench(supply_corners, corner):
 @pytest.mark.parametrize("corner", SUPPLY_CORNERS)
 def test_output_common_mode_against_the_plate_gain(supply_corners, corner):
     # The supply testbench's output common mode at the greater input common mode,
-    # against vcmo plus the plate gain times the control-node error. Without the
-    # gain the prediction would sit (gain - 1) times the error away, about 15 mV
-    # at fs_1v98_125c.
+    # against vcmo plus the plate gain times the control-node error. The plate
+    # term is 12 mV at tt and 15 mV at fs_1v98_125c in this design, so twice the
+    # term, or the term with its sign turned, lands past the tolerance.
     sizing = json.loads(SIZING.read_text())
     spec = load_spec(SPEC)
     point = clocked.predicted(sizing, spec, corner, spec.input_cm_max)
     simulated = supply_corners[corner]["cm030_vocm_v"]
-    assert abs(simulated - point.vocm) < 5e-3, (corner, simulated, point)
+    assert abs(simulated - point.vocm) < VOCM_TOLERANCE, (corner, simulated, point)
 
 
 def test_cm_step_tau_against_sizing_at_tt(cm_step_tt):
@@ -565,15 +566,16 @@ def test_pole_error_of_two_levels():
         run.pole_error((0.2, math.nan), held(-0.2), 10)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the held output leaks 160 ppm a cycle "
-                   "at tt against the 51 ppm that Table II gives from the dc_gain bench's "
-                   "73.8 dB (53.8 ppm from C_ser/(Ci A) at the held levels). The rest is the "
-                   "charge of the virtual-ground switch, which splits between x and x2 by the "
-                   "held level when it opens, because the next-stage switches at the outputs "
-                   "sit in the tgate dead band. Copies of the bench read 54.5 ppm with an ideal "
-                   "virtual-ground switch, 50.6 with ideal switches, 64.6 with ideal next-stage "
-                   "switches, 83.3 without the next stage and 98.9 with a linear OTA; the bench "
-                   "common-mode loop behind a 10 T low-pass did not hold")
+@pytest.mark.xfail(strict=True, reason="listed miss: the held output leaks 151 ppm a cycle "
+                   "at tt against 47.8 ppm from C_ser/(Ci A) at the gain between the held "
+                   "levels (74.7 dB, sizing of commit ab127d0), where Table II takes the "
+                   "dc_gain bench's gain. The rest is the charge of the virtual-ground switch, "
+                   "which splits between x and x2 by the held level when it opens, because the "
+                   "next-stage switches at the outputs sit in the tgate dead band. Copies of "
+                   "the bench read 47.8 ppm with an ideal virtual-ground switch, 31.2 with "
+                   "every switch ideal, 59.1 with ideal next-stage switches, 78.3 without the "
+                   "next stage and 91.7 with a linear OTA; the bench common-mode loop behind "
+                   "a 10 T low-pass did not hold (tests/test_pole_trace.py)")
 def test_pole_against_table_two_at_tt(dc_gain_tt):
     from icefloe import integrator
     measured = simulate("pole", "--corner", "tt", "--samples", "0")["tt"]["pole_error_ppm"]

@@ -208,14 +208,19 @@ def test_ota_op_least_margin_in_both_orders(tmp_path, margins_low_supply):
                if name.startswith("margin_") and name != "margin_least_mv"}
     assert row["margin_least_mv"] == pytest.approx(min(margins.values()), abs=1e-3)
 
-    # the least search visits the nfets first in this copy
+    # The least search visits the nfets first in this copy, last one first, so
+    # that the first device it meets is a diode and not the least.
     deck = (BENCHES / "ota_op.sp").read_text()
     loop = "let least = 1e3\nforeach name $pfets $nfets"
     assert loop in deck
-    reordered = _kit_run(deck.replace(loop, "let least = 1e3\nforeach name $nfets $pfets"),
-                         tmp_path / "reordered", "tt", 1.62, 27)
+    nfets = re.search(r"^set nfets = \( (.*) \)$", deck, flags=re.MULTILINE)
+    names = nfets.group(1).split()
+    reordered_deck = deck.replace(loop, "let least = 1e3\nforeach name $nfets $pfets")
+    reordered_deck = reordered_deck.replace(nfets.group(0),
+                                            f"set nfets = ( {' '.join(names[::-1])} )")
+    reordered = _kit_run(reordered_deck, tmp_path / "reordered", "tt", 1.62, 27)
     assert reordered["margin_least_mv"] == pytest.approx(row["margin_least_mv"], abs=2e-3)
-    first_nfet = reordered["margin_sinkn_mv"]
+    first_nfet = reordered[f"margin_{names[-1]}_mv"]
     assert first_nfet > reordered["margin_least_mv"]
     # each side's cascode takes its least at the opposite swing end
     for left, right in (("ncasn", "ncasp"), ("pcasn", "pcasp")):

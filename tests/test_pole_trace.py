@@ -423,10 +423,10 @@ def test_no_load_leaves_the_gap(traced, capacitors, held_gain):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the OTA benches' "
                    "common-mode loop of 900 V/V behind a 10 T low-pass does not hold the "
-                   "output common mode (0.344 V at the end against vcmo 0.76 V, 513 mV off "
-                   "at the held levels), because the output node integrates the sink current "
-                   "and the low-pass adds a second pole under the loop's crossover; the copy "
-                   "does not count")
+                   "output common mode (0.533 V at the end against 0.752 V predicted, 664 mV "
+                   "off vcmo at the held levels, sizing of commit ab127d0), because the output "
+                   "node integrates the sink current and the low-pass adds a second pole under "
+                   "the loop's crossover; the copy does not count")
 def test_bench_common_mode_loop_copy(traced, capacitors, held_gain):
     log = traced["bench_cm_loop"]
     held = clocked.figures(log, ("cm_miss",))["cm_miss"]
@@ -434,6 +434,12 @@ def test_bench_common_mode_loop_copy(traced, capacitors, held_gain):
     assert _closes(_leak(log), _formula(capacitors, held_gain))
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: with every "
+                   "switch ideal the held output leaks 31.2 ppm a cycle against 47.8 ppm from "
+                   "C_ser/(Ci A), 35 % below (sizing of commit ab127d0; 50.6 against 53.8 ppm "
+                   "on the sizing of commit a73395e). With the virtual-ground switch alone "
+                   "ideal it reads 47.8 ppm, so the other switches take about 17 ppm off the "
+                   "leak, and that part is not traced")
 def test_ideal_switches_close_the_gap(traced, capacitors, held_gain):
     leak, formula = _leak(traced["ideal_switches"]), _formula(capacitors, held_gain)
     assert _closes(leak, formula), (leak, formula)

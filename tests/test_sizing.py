@@ -460,3 +460,22 @@ def test_corner_margins_refuse_a_missing_corner(sized):
             if row.get("corner") != "sf"]
     with pytest.raises(sizing.SizingError, match="no row at sf_1v62_m40c"):
         sizing.corner_margins(spec, result["state"], rows)
+
+
+def test_loop_points_carry_the_sink_the_loop_leaves(sized):
+    # the fixed part at cmref and the controlled part with the rest of the need
+    from icefloe.sizing import checks, commonmode
+    from icefloe.sizing.corners import Corner
+    spec, tables, _, result = sized
+    devices = result["devices"]
+    corner = Corner("tt", "tt at 27 C", spec.supply_min, spec.temp_nominal, "nominal")
+    design = sizing.corner_points(tables, corner, devices)
+    placed = checks.loop_points(tables, spec, corner, devices, design, 0.0)
+    condition = commonmode.Condition(corner.name, "tt", spec.temp_nominal, spec.supply_min)
+    row = commonmode.common_mode_error(tables, spec, condition, devices, 0.0)
+    assert placed["sink"]["vgs"] == pytest.approx(row["cmref"], abs=2e-3)
+    assert placed["sink_control"]["vgs"] == pytest.approx(row["cmfb"], abs=2e-3)
+    for role in set(design) - {"sink", "sink_control"}:
+        assert placed[role] is design[role]
+    whole = {role: device for role, device in devices.items() if role != "sink_control"}
+    assert checks.loop_points(tables, spec, corner, whole, design, 0.0) is design

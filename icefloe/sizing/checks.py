@@ -2,8 +2,10 @@
 # checks.py  saturation checks and predictions
 # ------------------------------------------------------------------
 import math
+from dataclasses import replace
 
 from icefloe import integrator, ota
+from icefloe.sizing.commonmode import Condition, common_mode_error, current
 from icefloe.sizing.method import SizingError
 from icefloe.sizing.corners import signoff_corners
 from icefloe.sizing.devices import (box_check, corner_points, gain_least, process_points,
@@ -15,17 +17,35 @@ from icefloe.sizing.flow import _networks, _vx_ends, overdrive
 # ==================================================================
 # Checks and predictions
 # ==================================================================
+def loop_points(tables, spec, corner, devices, points, vx):
+    """Operating points with the sink parts at the currents the common-mode loop
+    leaves them: the fixed part at cmref and the controlled part with the rest.
+    The replica's error moves cmref away from the design split."""
+    if "sink_control" not in devices:
+        return points
+    condition = Condition(corner.name, corner.process, corner.temp, corner.vdd)
+    row = common_mode_error(tables, spec, condition, devices, vx)
+    fixed = current(tables, spec, condition, devices["sink"], row["cmref"], row["fold"])
+    placed = dict(points)
+    for role, amps in (("sink", fixed), ("sink_control", row["need_ua"] * 1e-6 - fixed)):
+        placed[role] = ota.operating_point(tables, corner.process, corner.temp,
+                                           replace(devices[role], current=amps))
+    return placed
+
+
 def saturation_rows(tables, spec, state, devices, vcmo):
-    """Tolerance-box rows and process-corner rows at the lowest supply."""
+    """Tolerance-box rows and process-corner rows at the lowest supply, the latter
+    with the sink parts at the currents the common-mode loop leaves them."""
     swing = spec.output_swing / 2.0
     vx_ends = _vx_ends(spec, state)
     out_ends = (vcmo - swing, vcmo + swing)
     typical = typical_points(tables, spec, devices)
     rows = box_check(spec, typical, vx_ends, out_ends)
-    for corner, points in process_points(tables, spec, devices):
-        vgs = {role: point["vgs"] for role, point in points.items()}
-        saturation = {role: point["vdsat"] for role, point in points.items()}
+    for corner, design in process_points(tables, spec, devices):
         for vx in vx_ends:
+            points = loop_points(tables, spec, corner, devices, design, vx)
+            vgs = {role: point["vgs"] for role, point in points.items()}
+            saturation = {role: point["vdsat"] for role, point in points.items()}
             for vout in out_ends:
                 for role, margin in ota.margins(vgs, saturation, spec.supply_min, vx,
                                                 vout).items():

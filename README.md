@@ -24,9 +24,15 @@ section of the method. The OTA has the ports
 sinks is split into a fixed part whose gate is `cmref` and a controlled part
 whose gate is `cmfb`, which the SC-CMFB of the integrator drives. `cmref` is made by a diode-connected
 replica of both parts, scaled down by an exact ratio and fed the sink current
-over the same ratio. From the output common-mode error that this path
-leaves, the sizing sets vcmo and sizes the SC-CMFB capacitors and switches,
-whose cell is not built yet.
+over the same ratio. The sizing takes the replica of least feed current that
+keeps both outputs in the output window with the common-mode error's 3σ,
+predicts the supply current branch by branch at every corner and refuses a
+design whose worst corner passes 51 µA. From the output common-mode error
+that this path leaves, taken to the outputs by the SC-CMFB's plate gain, the
+sizing sets vcmo and sizes the SC-CMFB capacitors and switches, whose cell is
+not built yet. The tests in `tests/test_pole_trace.py` run copies of the
+pole testbench, each with one change, which trace its leak to the charge of
+the virtual-ground switch.
 
 ## 1. Running
 
