@@ -2,6 +2,7 @@
 # standin.py  stand-ins shared by the tests
 # ------------------------------------------------------------------
 import copy
+import importlib.util
 from dataclasses import dataclass
 
 # a value that mutated() deletes
@@ -35,3 +36,11 @@ def mutated(data, changes):
         else:
             table[key] = value
     return data
+
+
+def script_module(name, path):
+    """A script of the project, such as a bench runner, loaded as a module."""
+    loader = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(module)
+    return module

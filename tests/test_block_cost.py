@@ -1,13 +1,13 @@
 # ------------------------------------------------------------------
 # test_block_cost.py  netlist swap and run timing of cost.py
 # ------------------------------------------------------------------
-import importlib.util
 import os
 from pathlib import Path
 
 import pytest
 
 from icefloe.clocked import BenchError
+from standin import script_module
 
 ROOT = Path(__file__).resolve().parent.parent
 COST = ROOT / "benches" / "integrator" / "cost.py"
@@ -33,10 +33,7 @@ Cw0 tail vss 1e-15
 
 @pytest.fixture(scope="module")
 def cost():
-    loader = importlib.util.spec_from_file_location("block_cost", COST)
-    module = importlib.util.module_from_spec(loader)
-    loader.loader.exec_module(module)
-    return module
+    return script_module("block_cost", COST)
 
 
 # ==================================================================

@@ -2,7 +2,6 @@
 # test_integrator_benches.py  clocked integrator benches and their figures
 # ------------------------------------------------------------------
 import bisect
-import importlib.util
 import json
 import math
 import re
@@ -16,6 +15,7 @@ import pytest
 from icefloe import clocked
 from icefloe.clocked import BenchError
 from icefloe.spec import load_spec
+from standin import script_module
 from test_ota_benches import simulate
 
 ROOT = Path(__file__).parents[1]
@@ -28,10 +28,7 @@ VOCM_TOLERANCE = 8e-3          # V, output common mode against the sizing
 
 
 def _run_module():
-    loader = importlib.util.spec_from_file_location("integrator_run", RUN)
-    module = importlib.util.module_from_spec(loader)
-    loader.loader.exec_module(module)
-    return module
+    return script_module("integrator_run", RUN)
 
 
 def _block_figures(bench):
