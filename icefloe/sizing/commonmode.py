@@ -39,8 +39,8 @@ class SinkSplit:
     feed_fingers:    int
     fixed_current:   float
     control_current: float
-    replica_fixed_wf:   float = None
-    replica_control_wf: float = None
+    replica_fixed_wf:   float
+    replica_control_wf: float
 
     @property
     def scale(self):

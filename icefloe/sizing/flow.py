@@ -20,10 +20,9 @@ from icefloe.sizing.devices import (box_ranges, build_devices, corner_points, ga
 from icefloe.sizing.noise import flicker_inband, ota_noise, thermal_inband
 from icefloe.sizing.network import network, required_current, signal_capacitance
 from icefloe.sizing.supply import corner_supply, worst_supply
-from icefloe.sizing.commonmode import (Cmfb, SinkSplit, exact_replicas, choose_split, cmfb_load,
-                                       control_node, error_span, feed_unit, injected_charge,
-                                       plate_gain,
-                                       lowest_vcmo, offset_over,
+from icefloe.sizing.commonmode import (Cmfb, SinkSplit, choose_split, cmfb_load, control_node,
+                                       error_span, exact_replicas, feed_unit, injected_charge,
+                                       lowest_vcmo, offset_over, plate_gain,
                                        pair_tau_check, predict_errors, refuse_window, sense_divider,
                                        settle_in_cycles, size_next_stage,
                                        size_sampling_switch, size_switch, switch_ranges,
