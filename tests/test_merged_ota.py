@@ -61,10 +61,13 @@ def test_gain_and_supply_against_magic(magic, corner):
 
 
 # Both netlists scale each device's mismatch by its whole area, but Magic's has
-# 420 instances and the merged one 71, so the same seeds draw other deviations.
+# 356 instances and the merged one 69, so the same seeds draw other deviations.
 @pytest.mark.xfail(strict=True, reason="listed miss: over 40 samples at tt the merged OTA's "
-                   "offset sigma reads 1.483 mV against 1.522 mV for Magic's, 2.6 % apart, "
-                   "because the fixed seeds draw other deviations on fewer instances")
+                   "offset sigma reads 1.542 mV against 1.277 mV for Magic's, 17 % apart "
+                   "(1.483 against 1.522 mV, 2.6 %, on the layout of commit 6f76206), because "
+                   "the fixed seeds draw other deviations on fewer instances, and the "
+                   "difference of two independent sigmas of 40 samples has a standard "
+                   "deviation of about 16 %")
 def test_offset_sigma_against_magic(magic):
     merged = _rows(CONFIG, "offset", "--samples", "40")
     whole = _rows(magic, "offset", "--samples", "40")
