@@ -899,8 +899,8 @@ release.
      - schematic k in place (commit ab127d0); the extraction waits for the
        drawn array
    * - R4-6
-     - CI on two cores within 50 minutes: 2156 s on commit 15603d6
-       (``taskset -c 0,1``, clean clone, empty HOME)
+     - CI on two cores within 50 minutes: 2156 s on commit 15603d6 and
+       2510 s on commit d861ece (``taskset -c 0,1``, clean clone, empty HOME)
      - in place
    * - R4-7
      - merged-finger extraction of the OTA (``layout/merge.py``,

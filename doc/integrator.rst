@@ -1036,6 +1036,14 @@ builds that remake the block's GDS and extraction. They are not measured yet.
 The row and fault figures above it are within the plan's mark of 50 minutes,
 so no further bench was cut.
 
+The CI run of commit d861ece, with the resized OTA, took 2510 s, 42 minutes,
+on two cores (``taskset -c 0,1``, clean clone, empty HOME). The tables took
+201 s, the sizing about 285 s (189 s before, because the sizing report now
+weighs every exact replica), pytest 538 s (411 s before, with the copies of
+the pole testbench), the spec rows 604 s and the faults 849 s. The rows of
+that run took 720 core-seconds for the coefficient, 182 for settling, 48 for
+supply and 69 for cm_step (``benches/integrator/cost.py rows``).
+
 3.9 Finite-gain pole traced
 ---------------------------
 
