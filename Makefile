@@ -25,7 +25,7 @@ MERGED_CMFB := build/extracted/cmfb_merged.spice
 SIZE_SOURCES := $(SPEC) $(CELLS) $(wildcard icefloe/sizing/*.py) \
                 $(addprefix icefloe/, cli.py integrator.py ota.py results.py sizingreport.py tables.py mismatch.py)
 
-.PHONY: all setup netlists layout extracted extract-ota extract-cmfb extract-cap-array plates wiring tables figures point-cost block-cost size views signoff test clean
+.PHONY: all setup netlists layout extracted extract-ota extract-cmfb extract-cap-array extract-tgate plates wiring tables figures point-cost block-cost size views signoff test clean
 
 all: tables $(SIZE) signoff
 
@@ -55,6 +55,7 @@ extracted: layout
 	$(MAKE) --no-print-directory extract-ota
 	$(MAKE) --no-print-directory extract-cmfb
 	$(MAKE) --no-print-directory extract-cap-array
+	$(MAKE) --no-print-directory extract-tgate
 
 # signoff extract writes the project's own netlist for a cell that names one, so
 # Magic's is taken through a copy of the configuration without that setting
@@ -78,6 +79,14 @@ extract-cap-array:
 	signoff extract build/extracted/magic.toml cap_array
 	$(BIN)/python -m layout.plates build/extracted/cap_array.spice
 	$(BIN)/python -m layout.checks.centroid --array build/gds/cap_array.gds
+
+# Magic's extraction of the transmission gate, for the block's own switches in
+# the block_gain testbench
+extract-tgate:
+	mkdir -p build/extracted
+	sed '/^extracted *=/d' $(CONFIG) > build/extracted/magic.toml
+	signoff extract build/extracted/magic.toml tgate
+	$(BIN)/python -m layout.merge build/extracted/tgate.spice -o build/extracted/tgate_merged.spice
 
 # plate fractions for the sizing from the array's extraction, committed
 plates: extract-cap-array

@@ -347,3 +347,89 @@ def figures(text, names):
     if missing:
         raise BenchError(f"not printed: {', '.join(missing)}")
     return found
+
+
+# ==================================================================
+# Drawn cells in the block's netlist
+# ==================================================================
+SUBCKT = re.compile(r"^\.subckt[ \t]+(\S+)([^\n]*(?:\n\+[^\n]*)*)", flags=re.MULTILINE | re.IGNORECASE)
+
+
+def subcircuits(text, where):
+    """(name, ports, start, end) of every subcircuit of a netlist text, in order."""
+    found = []
+    for match in SUBCKT.finditer(text):
+        name = match.group(1).lower()
+        ports = [word.lower() for word in match.group(2).replace("\n+", " ").split()]
+        closing = re.compile(rf"^\.ends\b[ \t]*(\S*)[ \t]*$", flags=re.MULTILINE | re.IGNORECASE)
+        ends = closing.search(text, match.end())
+        if ends is None:
+            raise BenchError(f"{where}: .subckt {name} has no .ends")
+        if ends.group(1) and ends.group(1).lower() != name:
+            raise BenchError(f"{where}: .subckt {name} is closed by '.ends {ends.group(1)}'")
+        found.append((name, ports, match.start(), ends.end()))
+    return found
+
+
+def swap_cells(netlist, cells, where="netlist"):
+    """The netlist with each schematic subcircuit replaced by a drawn cell's own.
+
+    cells maps a label (the drawn netlist's path) to its text, which must hold
+    exactly one subcircuit with the name and ports of one schematic subcircuit.
+    """
+    text = netlist
+    for label, drawn in cells.items():
+        found = subcircuits(drawn, label)
+        if len(found) != 1:
+            raise BenchError(f"{label}: {len(found)} subcircuits, expected one drawn cell")
+        name, ports, _, _ = found[0]
+        matches = [row for row in subcircuits(text, where) if row[0] == name]
+        if len(matches) != 1:
+            raise BenchError(f"{where}: {len(matches)} subcircuits named {name}, expected one")
+        _, schematic, start, end = matches[0]
+        if ports != schematic:
+            raise BenchError(f"{label}: ports of {name} are {' '.join(ports)}, the schematic's "
+                             f"are {' '.join(schematic)}")
+        text = text[:start] + f"* {name} as drawn, from {label}\n" + drawn.strip() + "\n" \
+            + text[end:]
+    return text
+
+
+# ==================================================================
+# OTA gain at the block's operating point
+# ==================================================================
+SWING_GAINS = ("gain_top_low_db", "gain_top_high_db", "gain_bottom_low_db", "gain_bottom_high_db")
+
+
+def _replace_once(text, pattern, line, what):
+    found = re.findall(pattern, text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"gain deck: {len(found)} lines of {what}, expected one")
+    return re.sub(pattern, line, text, flags=re.MULTILINE)
+
+
+def gain_deck(deck, header, netlist, vcmo, vx_ends):
+    """The dc_gain testbench with its own models and cells, its output common mode at
+    vcmo and its two V_X levels at vx_ends."""
+    if len(vx_ends) != 2 or not all(math.isfinite(value) for value in (vcmo, *vx_ends)):
+        raise BenchError(f"gain deck: output common mode {vcmo!r} and V_X {vx_ends!r} "
+                         "must be three numbers")
+    text = _replace_once(deck, r"^Vcmo\s+vcmo 0 dc \S+$", f"Vcmo  vcmo 0 dc {vcmo:.6g}",
+                         "the vcmo source")
+    for index, value in enumerate(vx_ends):
+        text = _replace_once(text, rf"^let vx_ends\[{index}\] = \S+$",
+                             f"let vx_ends[{index}] = {value:.6g}", f"V_X level {index}")
+    title, _, rest = text.partition("\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def least(values, names):
+    """Name and value of the least figure; every name must have a finite value."""
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise BenchError(f"no number for {', '.join(bad)}")
+    name = min(names, key=lambda item: (values[item], item))
+    return name, values[name]

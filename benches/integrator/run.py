@@ -18,6 +18,7 @@ from icefloe.clocked import BenchError            # noqa: E402
 from icefloe.spec import load_spec                # noqa: E402
 
 HERE          = Path(__file__).resolve().parent
+GAIN_DECK     = ROOT / "benches" / "dc_gain.sp"
 SIZING        = ROOT / "build" / "size" / "cp_integrator.json"
 SPEC          = ROOT / "specs" / "cp_integrator.toml"
 RUN_LIMIT     = 600                   # s, one ngspice run
@@ -251,7 +252,7 @@ def kick_points(rise, charge, times):
 # Take the 5 ns step here, at some 20 % more time: at 20 ns the residual of
 # 15 uV at tt came out 6 uV low, where runs at 5 ns and at reltol 1e-6 agree
 # to 0.2 uV.
-def cm_step_run(env, spec, sizing, input_cm, charge, label):
+def cm_step_run(env, spec, sizing, input_cm, charge, label, t_max=CM_STEP_LIMIT):
     period = 1.0 / spec.sampling_rate
     ports = sizing["ports"]
     cycles = sizing["common_mode"]["settle_in_cycles"] + 1
@@ -274,7 +275,7 @@ def cm_step_run(env, spec, sizing, input_cm, charge, label):
         kick=pwl_text(kick_points(rise, charge, times.values())),
         clocks=clocked.clock_sources(cycles, period, float(env["SIGNOFF_VDD"])),
         ic={"vx": point.vx, "cmfb": point.cmfb, "vocm": point.vocm},
-        t_stop=times["t_end"] + 2e-9, t_max=CM_STEP_LIMIT, **times)
+        t_stop=times["t_end"] + 2e-9, t_max=t_max, **times)
     output = simulate(text, env["SIGNOFF_DIR"], case.name)
     values = clocked.figures(output, ("vocm_kick", "vocm_first", "vocm_second", "vocm_end",
                                       "vx_end"))
@@ -454,18 +455,85 @@ def pole(env):
 
 
 # ==================================================================
+# OTA gain at the block's operating point
+# ==================================================================
+def drawn_netlist(env, drawn):
+    """The block's netlist with the drawn cells' extractions, in the run folder."""
+    cells = {}
+    for path in drawn:
+        try:
+            cells[path] = (ROOT / path).read_text()
+        except OSError as err:
+            raise BenchError(f"{path}: cannot read the drawn cell ({err})") from None
+    netlist = Path(env["SIGNOFF_NETLIST"])
+    text = clocked.swap_cells(netlist.read_text(), cells, str(netlist))
+    path = Path(env["SIGNOFF_DIR"]) / "drawn.spice"
+    path.write_text(text)
+    return path
+
+
+def block_gain(env, drawn):
+    spec = load_spec(SPEC)
+    sizing = clocked.read_sizing(SIZING)
+    block = dict(env, SIGNOFF_NETLIST=str(drawn_netlist(env, drawn)))
+
+    # output common mode and V_X where the refresh has settled, no net charge
+    ends, open_loops = {}, []
+    for input_cm in clocked.input_ends(spec):
+        name, values, misses = cm_step_run(block, spec, sizing, input_cm, 0.0, "block",
+                                           t_max=STEP_LIMIT)
+        point = clocked.predicted(sizing, spec, env["SIGNOFF_CORNER"], input_cm)
+        end = clocked.end_name(input_cm)
+        print(f"{end}_vx_v = {values['vx_end']:.6g}")
+        print(f"{end}_vocm_v = {values['vocm_end']:.6g}")
+        print(f"{end}_vocm_predicted_v = {point.vocm:.6g}")
+        open_loops += [f"{name}: {miss}" for miss in misses]
+        ends[end] = values
+    if open_loops:
+        for line in open_loops:
+            print(f"loop open: {line}")
+        return
+
+    # the dc_gain testbench at the lower output common mode and both V_X levels
+    vcmo = min(values["vocm_end"] for values in ends.values())
+    vx_levels = [ends[clocked.end_name(input_cm)]["vx_end"] for input_cm in clocked.input_ends(spec)]
+    deck = clocked.gain_deck(GAIN_DECK.read_text(), env["SIGNOFF_HEADER"], block["SIGNOFF_NETLIST"],
+                             vcmo, vx_levels)
+    output = simulate(deck, env["SIGNOFF_DIR"], "dc_gain_block")
+    print(f"vcmo_v = {vcmo:.6g}")
+    misses = [line for line in output.splitlines() if line.startswith("loop open:")]
+    if misses:
+        for line in misses:
+            print(line)
+        return
+    values = clocked.figures(output, clocked.SWING_GAINS)
+    for name in clocked.SWING_GAINS:
+        print(f"{name} = {values[name]:.6g}")
+    worst, value = clocked.least(values, clocked.SWING_GAINS)
+    print(f"least: {worst}")
+    print(f"gain_db = {value:.6g}")
+
+
+# ==================================================================
 # Command line
 # ==================================================================
 BENCHES = {"settling": settling, "supply": supply, "cm_step": cm_step,
-           "coefficient": coefficient, "pole": pole}
+           "coefficient": coefficient, "pole": pole, "block_gain": block_gain}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/integrator/run.py")
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--drawn", nargs="+", metavar="NETLIST", default=[],
+                        help="extracted cells put in place of their schematics (block_gain)")
     args = parser.parse_args(argv)
+    if (args.bench == "block_gain") != bool(args.drawn):
+        parser.error("--drawn goes with block_gain, which needs it")
     try:
-        BENCHES[args.bench](environment())
+        if args.bench == "block_gain":
+            block_gain(environment(), args.drawn)
+        else:
+            BENCHES[args.bench](environment())
     except (BenchError, OSError, KeyError) as err:
         print(f"{args.bench}: error: {err}", file=sys.stderr)
         return 1

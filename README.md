@@ -68,12 +68,19 @@ supply, cm_step, coefficient and pole are signoff command benches,
 which write one ngspice deck a case from the templates beside it, with the
 clocks of `icefloe/clocked.py` and the next-stage load of
 `benches/integrator/next_stage.sp.j2`, whose switch counts come from the
-sizing result. `make extracted` writes Magic's extraction of the OTA,
+sizing result. The command bench block_gain puts the drawn cells'
+extractions (`--drawn`) in place of their schematics in the block's netlist,
+runs the block until its SC-CMFB has settled, and then runs the dc_gain
+testbench on the extracted OTA at the output common mode and V_X that the
+block reached, so that the row dc_gain_in_block holds the OTA's gain at both
+swing ends where the block's own loops put its outputs. `make extracted` writes
+Magic's extraction of the OTA,
 `build/extracted/ota.spice`, and its merged-finger form
 `build/extracted/ota_merged.spice` (`python -m layout.merge`), which the OTA's
 `extracted` setting in `signoff/cp_integrator.toml` names, and the same pair
 for the SC-CMFB (`make extract-cmfb`, `build/extracted/cmfb.spice` and
-`build/extracted/cmfb_merged.spice`), and Magic's extraction of the capacitor
+`build/extracted/cmfb_merged.spice`), the same pair for the transmission gate
+(`make extract-tgate`), and Magic's extraction of the capacitor
 array (`make extract-cap-array`, `build/extracted/cap_array.spice`), which it
 reads with `layout.plates` and whose GDS it checks with the centroid check.
 `make plates` writes the array's greatest plate fractions to
