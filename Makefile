@@ -7,6 +7,7 @@ BIN     := $(VENV)/bin
 CONFIG  := signoff/cp_integrator.toml
 CELLS   := specs/cells.toml
 SPEC    := specs/cp_integrator.toml
+REFRESH := specs/refresh.toml
 TABLES  := build/tables
 LEAVES  := tgate mim_unit
 
@@ -22,10 +23,10 @@ MAGIC_CMFB  := build/extracted/cmfb.spice
 MERGED_CMFB := build/extracted/cmfb_merged.spice
 
 # inputs of the sizing result
-SIZE_SOURCES := $(SPEC) $(CELLS) $(wildcard icefloe/sizing/*.py) \
+SIZE_SOURCES := $(SPEC) $(CELLS) $(REFRESH) $(wildcard icefloe/sizing/*.py) \
                 $(addprefix icefloe/, cli.py integrator.py ota.py results.py sizingreport.py tables.py mismatch.py)
 
-.PHONY: all setup netlists layout extracted extract-ota extract-cmfb extract-cap-array extract-tgate plates wiring tables figures point-cost block-cost size views signoff test clean
+.PHONY: all setup netlists layout extracted extract-ota extract-cmfb extract-cap-array extract-tgate plates refresh wiring tables figures point-cost block-cost size views signoff test clean
 
 all: tables $(SIZE) signoff
 
@@ -93,6 +94,11 @@ plates: extract-cap-array
 	$(BIN)/python -m layout.plates build/extracted/cap_array.spice --fractions specs/plates.toml \
 	    --run "signoff extract of cap_array at commit $$(git rev-parse --short HEAD)"
 
+# top-plate wiring of Cr for the sizing from the SC-CMFB's extraction, committed
+refresh: extract-cmfb
+	$(BIN)/python -m layout.refresh $(MAGIC_CMFB) --record $(REFRESH) \
+	    --run "signoff extract of cmfb at commit $$(git rev-parse --short HEAD)"
+
 # wiring capacitance of the two halves of the OTA, from its extraction
 wiring: extracted
 	$(BIN)/python -m layout.wiring $(MAGIC) --pair outp outn --pair inp inn
@@ -119,11 +125,12 @@ block-cost: netlists extracted $(SIZE)
 
 # sizing result for the flow, and the committed report beside it
 $(SIZE): $(TABLES)/.built $(SIZE_SOURCES)
-	$(BIN)/icefloe size --spec $(SPEC) --cells $(CELLS) --tables $(TABLES) --out build/size
+	$(BIN)/icefloe size --spec $(SPEC) --cells $(CELLS) --refresh $(REFRESH) --tables $(TABLES) \
+	    --out build/size
 
 size: $(TABLES)/.built
-	$(BIN)/icefloe size --spec $(SPEC) --cells $(CELLS) --tables $(TABLES) --out build/size \
-	    --report $(REPORT)
+	$(BIN)/icefloe size --spec $(SPEC) --cells $(CELLS) --refresh $(REFRESH) --tables $(TABLES) \
+	    --out build/size --report $(REPORT)
 
 views:
 	@echo "make $@: not built yet, see signoff/pending" >&2

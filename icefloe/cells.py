@@ -175,3 +175,31 @@ def load_plates(path):
         found[plate] = float(value)
     return found["bottom"], found["top"], f"{run} ({path.name})"
 
+
+
+# ==================================================================
+# Top-plate wiring of the drawn SC-CMFB
+# ==================================================================
+REFRESH_KEYS = {"top": "wiring_ff", "between": "wiring_ff", "clock": "imbalance_ff"}
+
+
+def load_refresh(path):
+    """Top, between-plate and clock wiring of Cr in farads, and the run that measured them."""
+    path = Path(path)
+    data = read_toml(path)
+    run = data.get("run")
+    if not isinstance(run, str) or not run:
+        raise CellError(f"{path}: run: expected the run that made the record")
+    found = {}
+    for name, key in REFRESH_KEYS.items():
+        entry = data.get(name)
+        if not isinstance(entry, dict) or key not in entry:
+            raise CellError(f"{path}: {name}: expected a table with {key}")
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise CellError(f"{path}: {name}.{key}: {value!r} is not a number")
+        if name != "clock" and not 0.0 <= value < 1000.0:
+            raise CellError(f"{path}: {name}.{key}: {value!r} fF is not between 0 and 1000 fF")
+        found[name] = float(value) * 1e-15
+    return found["top"], found["between"], found["clock"], f"{path.name}, {run}"

@@ -83,7 +83,7 @@ def _point_cost(args):
 
 def _size(args):
     from icefloe import results, sizing, sizingreport
-    from icefloe.cells import load_plates
+    from icefloe.cells import load_plates, load_refresh
     from icefloe.sizing import method
     from icefloe.spec import load_spec
     from icefloe.tables import load_tables
@@ -97,6 +97,8 @@ def _size(args):
     unit = cells["mim_unit"]
     if args.plates:
         method.set_plates(*load_plates(args.plates))
+    if args.refresh:
+        method.set_refresh(*load_refresh(args.refresh))
     tables = load_tables(args.tables, spec)
     result = sizing.size(spec, tables, unit)
 
@@ -181,6 +183,8 @@ def main(argv=None):
     sub.add_argument("--plates", default=None,
                      help="plate fractions measured on the drawn capacitor array, in place of "
                           "the plan's")
+    sub.add_argument("--refresh", default=None,
+                     help="top-plate wiring of Cr measured on the drawn SC-CMFB")
     sub.add_argument("--tables", default="build/tables")
     sub.add_argument("--out", default="build/size")
     sub.add_argument("--report", default=None, help="also write the report here")

@@ -4,7 +4,7 @@
 from pathlib import Path
 
 from icefloe import integrator, ota, sizing
-from icefloe.sizing.method import PLATES
+from icefloe.sizing.method import PLATES, REFRESH
 
 REPORT_GENERATOR = "make size"
 
@@ -46,6 +46,10 @@ def _common_mode(result):
         "next_stage": plan["next_stage"],
         "corners": plan["corners"],
         "plate_gain": plan["plate_gain"],
+        "refresh": {"top_ff": REFRESH["top"] * 1e15, "between_ff": REFRESH["between"] * 1e15,
+                    "clock_ff": REFRESH["clock"] * 1e15, "source": REFRESH["source"],
+                    "clock_shift_mv": plan["clock_shift"][0] * 1e3,
+                    "clock_shift_at": plan["clock_shift"][1]},
         "points": [{"condition": row["condition"], "vx": round(row["vx"], 9),
                     "cmref": row["cmref"], "cmfb": row["cmfb"], "error_mv": row["error"] * 1e3,
                     "sigma_mv": row["sigma"] * 1e3,
@@ -408,7 +412,8 @@ def _common_mode_section(data, spec):
         "sinks need and the output common-mode error between them (at the V_X end where the "
         "error is worse), its 3 sigma from mismatch, the control node's capacitance, the "
         "share of it the sensing capacitors hold, the common-mode and differential time "
-        "constants of phase 1, and the least predicted DC gain at the chosen vcmo.",
+        "constants of phase 1, and the least predicted DC gain at the chosen vcmo, with the "
+        "outputs about the common mode where the SC-CMFB settles.",
         "",
         _table(["Corner", "V(cmref) (V)", "V(cmfb) (V)", "error (mV)", "3 sigma (mV)",
                 "control node (pF)", "sense divider", "tau CM (ns)", "tau diff (ns)",
@@ -421,16 +426,23 @@ def _common_mode_section(data, spec):
                other_rows),
         "",
         f"The top plate of each Cr swings between the control node and cmref, and the "
-        f"junctions of the switches on it move charge with it, so the output common mode "
-        f"settles at vcmo plus {cm['plate_gain']:.3f} times the error above (1 + C_T/Cr at "
-        f"the worst corner).",
+        f"junctions of the switches on it and its wiring to every other net move charge "
+        f"with it, so the output common mode settles at vcmo plus {cm['plate_gain']:.3f} "
+        f"times the error above (1 + C_T/Cr at the worst corner). The wiring is that of the "
+        f"drawn SC-CMFB ({cm['refresh']['source']}), {cm['refresh']['top_ff']:.2f} fF on the "
+        f"top plate and {cm['refresh']['between_ff']:.2f} fF between the plates, which counts "
+        f"in Cr. Each clock and its complement leave {cm['refresh']['clock_ff']:+.3f} fF of "
+        f"coupling on the top plate, which moves the output common mode by "
+        f"{cm['refresh']['clock_shift_mv']:+.2f} mV at {cm['refresh']['clock_shift_at']} "
+        f"(at most {sizing.CLOCK_SHIFT_LIMIT * 1e3:g} mV).",
         "",
         f"The output window is {cm['output_window'][0]:.3f} to {cm['output_window'][1]:.3f} V. "
         f"With the output error at most {cm['error_down_mv']:.2f} mV down and "
         f"{cm['error_up_mv']:.2f} mV up (3 sigma included) and a residual of {cm['residual_mv']:.3f} mV from the switch "
         f"charge of one cycle, the lowest vcmo of the window is {cm['vcmo_window']:.3f} V. vcmo "
         f"is {cm['vcmo']:.3f} V, the lowest value at which the predicted DC gain holds "
-        f"{sizing.DC_GAIN_TARGET:g} dB at every corner.",
+        f"{sizing.DC_GAIN_TARGET:g} dB at every corner with the outputs about the common "
+        f"mode where the SC-CMFB settles.",
         "",
         "Each SC-CMFB switch is a transmission gate of the fingers below, sized from its peak "
         "on-resistance over its node's range at every sign-off corner and at the slow-and-cold "

@@ -42,9 +42,13 @@ SEARCH_STEP = 50
 # their shared vdd rail; groups are listed from the axis outward. Nets
 # named with {s} belong to one side. The reference and vcmo switches are
 # turned so that their port nets sit on the strap nearest the buses.
+# The control and reference switches both put rt on strap b, the middle
+# diffusion. Each clock then couples onto rt as its complement does, so no
+# clock charge is carried between the control node and cmref, and rt takes
+# the smaller junction.
 ROWS = (
     ("phi1", (("output",    "common_mode.switches.output",    "rb{s}", "out{s}"),
-              ("control",   "common_mode.switches.control",   "rt{s}", "ctrl"))),
+              ("control",   "common_mode.switches.control",   "ctrl",  "rt{s}"))),
     ("phi2", (("reference", "common_mode.switches.reference", "cmref", "rt{s}"),
               ("vcmo",      "common_mode.switches.vcmo",      "vcmo",  "rb{s}"))),
 )

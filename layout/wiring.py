@@ -28,6 +28,7 @@ class Netlist:
     """One extracted subcircuit; capacitor devices are in devices too."""
     name:       str
     wiring:     dict = field(default_factory=dict)
+    pairs:      dict = field(default_factory=dict)     # (net, net) sorted: farads
     devices:    int = 0
     capacitors: int = 0
 
@@ -81,6 +82,8 @@ def capacitor(netlist, fields, path, number):
             raise failure(path, number, f"{name}: negative capacitance {fields[3]}")
         for net in {fields[1], fields[2]}:
             netlist.wiring[net] = netlist.wiring.get(net, 0.0) + value
+        key = tuple(sorted((fields[1], fields[2])))
+        netlist.pairs[key] = netlist.pairs.get(key, 0.0) + value
         return
 
     # a model and parameters make a device, such as a MIM capacitor

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from icefloe.cells import load_cells
+from icefloe.cells import load_cells, load_refresh
+from icefloe.sizing import method
 from icefloe.spec import load_spec
 from icefloe.tables import load_tables
 
@@ -33,4 +34,7 @@ def sized():
     spec = load_spec(ROOT / "specs" / "cp_integrator.toml")
     tables = load_tables(ROOT / "build" / "tables", spec)
     _, cells = load_cells(ROOT / "specs" / "cells.toml")
+
+    # the record that make size hands the sizing
+    method.set_refresh(*load_refresh(ROOT / "specs" / "refresh.toml"))
     return spec, tables, cells["mim_unit"], build_result()

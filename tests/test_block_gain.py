@@ -132,6 +132,12 @@ def _outputs(records):
     return simulate
 
 
+def _tolerance():
+    spec = load_spec(SPEC)
+    sizing = json.loads(SIZING.read_text())
+    return clocked.predicted(sizing, spec, "fs_1v98_125c", spec.input_cm_min).tolerance
+
+
 def _records(shift=0.0, gains=None):
     spec = load_spec(SPEC)
     sizing = json.loads(SIZING.read_text())
@@ -160,7 +166,8 @@ def _bench(tmp_path, monkeypatch, records):
 
 
 def test_bench_prints_the_least_swing_gain(tmp_path, capsys, monkeypatch):
-    _bench(tmp_path, monkeypatch, _records(shift=-0.02))
+    # the output common mode 1 mV inside the loop check
+    _bench(tmp_path, monkeypatch, _records(shift=-(_tolerance() - 1e-3)))
     out = capsys.readouterr().out
     printed = clocked.figures(out, ("gain_db", "vcmo_v", "cm020_vocm_v"))
     assert printed["gain_db"] == pytest.approx(60.5544)
@@ -170,8 +177,8 @@ def test_bench_prints_the_least_swing_gain(tmp_path, capsys, monkeypatch):
 
 
 def test_bench_with_an_open_block_loop_prints_no_gain(tmp_path, capsys, monkeypatch):
-    # the output common mode 40 mV from the prediction, past 4 sigma and 2 mV
-    _bench(tmp_path, monkeypatch, _records(shift=-0.04))
+    # the output common mode 1 mV past 4 sigma and 2 mV from the prediction
+    _bench(tmp_path, monkeypatch, _records(shift=-(_tolerance() + 1e-3)))
     out = capsys.readouterr().out
     assert "loop open: cm020_block: output common mode" in out
     assert "gain_db =" not in out

@@ -230,17 +230,22 @@ def test_error_span_takes_the_plate_gain():
 
 
 def test_plate_gain_by_hand(sized):
-    # 1 + (control and reference switch junctions at cmref) / Cr, greatest corner
+    # 1 + (control and reference switch junctions at cmref and the drawn top
+    # wiring) / (Cr and the wiring between its plates), greatest corner; the
+    # sized fixture hands the functions the build's record
     spec, tables, unit, result = sized
     cmfb = result["state"].cmfb
     rows = result["common_mode"]["rows"]
+    top, between = method.REFRESH["top"], method.REFRESH["between"]
+    assert top > 10e-15 and between > 1e-15
     gains = []
     for corner in sizing.signoff_corners(spec):
         node = [row["cmref"] for row in rows if row["condition"] == corner.name]
         node = sum(node) / len(node)
         plate = sum(sizing.switch_junction(tables, corner, cmfb.switch(kind), node)
                     for kind in ("control", "reference"))
-        gains.append(1.0 + plate / (cmfb.cr_units * sizing.unit_capacitance(unit, corner.cap)))
+        refresh = cmfb.cr_units * sizing.unit_capacitance(unit, corner.cap)
+        gains.append(1.0 + (plate + top) / (refresh + between))
     assert result["common_mode"]["plate_gain"] == pytest.approx(max(gains), rel=1e-12)
     assert 1.05 < max(gains) < 2.0
     with pytest.raises(SizingError, match="no error row at tt"):

@@ -136,16 +136,25 @@ def test_supply_branch_sum_against_the_testbench(supply_corners, corner):
         (corner, supply_corners[corner], row)
 
 
+@pytest.fixture(scope="module")
+def block_gain_corners():
+    assert BLOCK.is_file(), f"{BLOCK} is missing: make netlists builds it"
+    return simulate("block_gain", "--corner", ",".join(SUPPLY_CORNERS))
+
+
 @pytest.mark.parametrize("corner", SUPPLY_CORNERS)
-def test_output_common_mode_against_the_plate_gain(supply_corners, corner):
-    # The supply testbench's output common mode at the greater input common mode,
-    # against vcmo plus the plate gain times the control-node error. The plate
-    # term is 12 mV at tt and 15 mV at fs_1v98_125c in this design, so twice the
-    # term, or the term with its sign turned, lands past the tolerance.
+def test_output_common_mode_against_the_plate_gain(block_gain_corners, corner):
+    # The block with the drawn cells, at the greater input common mode, against
+    # vcmo plus the plate gain times the control-node error. The plate term is
+    # 58 mV at tt and 69 mV at fs_1v98_125c in this design, so twice the term or
+    # the term with its sign turned lands past the tolerance; the term without
+    # the drawn top wiring, 11 mV less at fs_1v98_125c, lands past it there.
     sizing = json.loads(SIZING.read_text())
     spec = load_spec(SPEC)
     point = clocked.predicted(sizing, spec, corner, spec.input_cm_max)
-    simulated = supply_corners[corner]["cm030_vocm_v"]
+    simulated = block_gain_corners[corner]["cm030_vocm_v"]
+    assert block_gain_corners[corner]["cm030_vocm_predicted_v"] == pytest.approx(point.vocm,
+                                                                                abs=1e-5)
     assert abs(simulated - point.vocm) < VOCM_TOLERANCE, (corner, simulated, point)
 
 

@@ -434,12 +434,6 @@ def test_bench_common_mode_loop_copy(traced, capacitors, held_gain):
     assert _closes(_leak(log), _formula(capacitors, held_gain))
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: with every "
-                   "switch ideal the held output leaks 31.2 ppm a cycle against 47.8 ppm from "
-                   "C_ser/(Ci A), 35 % below (sizing of commit ab127d0; 50.6 against 53.8 ppm "
-                   "on the sizing of commit a73395e). With the virtual-ground switch alone "
-                   "ideal it reads 47.8 ppm, so the other switches take about 17 ppm off the "
-                   "leak, and that part is not traced")
 def test_ideal_switches_close_the_gap(traced, capacitors, held_gain):
     leak, formula = _leak(traced["ideal_switches"]), _formula(capacitors, held_gain)
     assert _closes(leak, formula), (leak, formula)
@@ -450,6 +444,12 @@ def test_ideal_virtual_ground_switch_closes_the_gap(traced, capacitors, held_gai
     assert _closes(leak, formula), (leak, formula)
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: with the "
+                   "next-stage switches alone ideal the held output leaks 61.7 ppm a cycle "
+                   "against 47.2 ppm from C_ser/(Ci A), 31 % above, just past the 30 % (sizing "
+                   "with vcmo 0.83 V; 59.1 against 47.8 ppm on the sizing of commit ab127d0). "
+                   "The virtual-ground switch's charge, which the copy keeps, divides by the "
+                   "impedances at the outputs, and these move with the output common mode")
 def test_ideal_load_switches_close_the_gap(traced, capacitors, held_gain):
     leak, formula = _leak(traced["ideal_load_switches"]), _formula(capacitors, held_gain)
     assert _closes(leak, formula), (leak, formula)

@@ -25,13 +25,20 @@ def _branches(**changes):
 
 def _scaled(table, total):
     """The sizing's supply table with every branch scaled so that the worst corner
-    draws total uA."""
+    draws total uA. The scale is stepped down by one unit in the last place while
+    rounding leaves the branch sum above total, so that a table at the limit is at
+    it and not a rounding error past it."""
     _, worst = supply.worst_supply(table)
     scale = total / worst
-    return {name: dict(row, branches_ua={branch: value * scale for branch, value
-                                         in row["branches_ua"].items()},
-                       total_ua=row["total_ua"] * scale)
-            for name, row in table.items()}
+
+    def build(scale):
+        return {name: dict(row, branches_ua={branch: value * scale for branch, value
+                                             in row["branches_ua"].items()},
+                           total_ua=row["total_ua"] * scale)
+                for name, row in table.items()}
+    while supply.worst_supply(build(scale))[1] > total:
+        scale = math.nextafter(scale, 0.0)
+    return build(scale)
 
 
 # ==================================================================

@@ -7,10 +7,10 @@ from dataclasses import dataclass
 from icefloe import integrator, ota
 from icefloe.ota import Device
 from icefloe.tables import TableError
-from icefloe.sizing.method import (BIAS_CURRENT, CMFB_SWITCH_SHARE,
+from icefloe.sizing.method import (BIAS_CURRENT, CLOCK_SHIFT_LIMIT, CMFB_SWITCH_SHARE,
                                    CONTROL_MAX_FINGERS, CONTROL_MAX_SHARE, FINGER_WIDTHS,
                                    LOAD_LENGTHS, PLATES, NEXT_STAGE_SHARE,
-                                   OFFSET_TARGET, SAMPLING_FINENESS,
+                                   OFFSET_TARGET, REFRESH, SAMPLING_FINENESS,
                                    SENSE_DIVIDER, SETTLE_IN_TOLERANCE, SWITCH_MAX_FINGERS,
                                    VCMO_STEP, WINDOW_TOLERANCE, SizingError)
 from icefloe.sizing.corners import (Corner, integration_time, signoff_corners,
@@ -516,11 +516,13 @@ def plate_gain(tables, spec, cmfb, unit, rows):
     """Gain from the control-node error V(cmfb) - V(cmref) to the output common mode.
 
     The top plate of Cr swings between the control node in phase 1 and cmref in
-    phase 2, and the junctions of the switches on it swing with it. In the steady
-    state the charge of the plate's node returns each cycle, so
-    V_ocm - vcmo = (1 + C_T/Cr)(V(cmfb) - V(cmref)), with C_T the junctions of the
-    control and reference switches. The greatest gain over the sign-off corners
-    is taken, at the smallest Cr of each corner's capacitor end.
+    phase 2, and everything on it swings with it: the junctions of the control
+    and reference switches and the plate's wiring to every other net. In the
+    steady state the charge of the plate's node returns each cycle, so
+    V_ocm - vcmo = (1 + C_T/Cr)(V(cmfb) - V(cmref)), with C_T the junctions and
+    the top wiring of the drawn cell, and the wiring between the two plates
+    counted in Cr. The greatest gain over the sign-off corners is taken, at the
+    smallest Cr of each corner's capacitor end.
     """
     gains = []
     for corner in signoff_corners(spec):
@@ -529,10 +531,31 @@ def plate_gain(tables, spec, cmfb, unit, rows):
             raise SizingError(f"common mode: no error row at {corner.name} for the plate gain")
         node = sum(nodes) / len(nodes)
         plate = sum(switch_junction(tables, corner, cmfb.switch(kind), node)
-                    for kind in ("control", "reference"))
-        refresh = cmfb.cr_units * unit_capacitance(unit, corner.cap)
+                    for kind in ("control", "reference")) + REFRESH["top"]
+        refresh = cmfb.cr_units * unit_capacitance(unit, corner.cap) + REFRESH["between"]
         gains.append(1.0 + plate / refresh)
     return max(gains)
+
+
+def clock_shift(spec, cmfb, unit):
+    """Greatest output common-mode shift of the clock charge onto the top plate of Cr,
+    V, with the corner. Each phase's clock and its complement move opposite charges
+    onto the plate, and what is left moves with it between the two nodes."""
+    shifts = []
+    for corner in signoff_corners(spec):
+        refresh = cmfb.cr_units * unit_capacitance(unit, corner.cap) + REFRESH["between"]
+        shifts.append((-corner.vdd * REFRESH["clock"] / refresh, corner.name))
+    return max(shifts, key=lambda item: abs(item[0]))
+
+
+def refuse_clock_shift(spec, cmfb, unit):
+    shift, where = clock_shift(spec, cmfb, unit)
+    if abs(shift) > CLOCK_SHIFT_LIMIT:
+        raise SizingError(f"common mode: the clock charge onto the top plate of Cr "
+                          f"({REFRESH['clock'] * 1e15:.3f} fF, {REFRESH['source']}) moves the "
+                          f"output common mode by {shift * 1e3:.2f} mV at {where}, past "
+                          f"{CLOCK_SHIFT_LIMIT * 1e3:g} mV")
+    return shift, where
 
 
 def lowest_vcmo(out_low, swing, down, residual):

@@ -22,7 +22,7 @@ from icefloe.sizing.network import network, required_current, signal_capacitance
 from icefloe.sizing.supply import corner_supply, worst_supply
 from icefloe.sizing.commonmode import (Cmfb, SinkSplit, choose_split, cmfb_load, control_node,
                                        error_span, exact_replicas, feed_unit, injected_charge,
-                                       lowest_vcmo, offset_over, plate_gain,
+                                       lowest_vcmo, offset_over, plate_gain, refuse_clock_shift,
                                        pair_tau_check, predict_errors, refuse_window, sense_divider,
                                        settle_in_cycles, size_next_stage,
                                        size_sampling_switch, size_switch, switch_ranges,
@@ -204,7 +204,8 @@ def window_miss(tables, spec, state, devices, corners, cmfb, unit):
     swing = spec.output_swing / 2.0
     out_low, out_high = output_window(tables, spec, devices)
     rows = _errors(tables, spec, state, devices)
-    down, up = error_span(rows, plate_gain(tables, spec, cmfb, unit, rows))
+    gain = plate_gain(tables, spec, cmfb, unit, rows)
+    down, up = error_span(rows, gain)
     first = lowest_vcmo(out_low, swing, down, 0.0)
     last = math.floor((out_high - swing - up) / VCMO_STEP + 1e-9) * VCMO_STEP
     if first > last + 1e-9:
@@ -212,7 +213,8 @@ def window_miss(tables, spec, state, devices, corners, cmfb, unit):
                 f"common-mode error leave no vcmo between the cascode edges "
                 f"{out_low:.4f} and {out_high:.4f} V")
     try:
-        lowest_gain_vcmo(tables, spec, state, devices, corners, first, round(last, 6))
+        lowest_gain_vcmo(tables, spec, state, devices, corners, first, round(last, 6),
+                         settled_shifts(rows, gain))
     except SizingError as err:
         return str(err)
     return None
@@ -240,29 +242,42 @@ def _remembered(name, key, compute):
     return _memo[key]
 
 
-def gain_at(tables, spec, state, devices, corners, vcmo):
-    """Least predicted DC gain at each corner, dB."""
+def settled_shifts(rows, gain):
+    """Output common mode less vcmo where the SC-CMFB settles, by corner and V_X end."""
+    return {(row["condition"], row["vx"]): gain * row["error"] for row in rows}
+
+
+def gain_at(tables, spec, state, devices, corners, vcmo, shifts):
+    """Least predicted DC gain at each corner, dB, with the outputs about the common
+    mode where the SC-CMFB settles at each V_X end."""
     parts = {role: devices[role] for role in GAIN_ROLES if role in devices}
     vx_ends = _vx_ends(spec, state)
+    for corner in corners:
+        for vx in vx_ends:
+            if (corner.name, vx) not in shifts:
+                raise SizingError(f"dc gain: no output common mode at {corner.name} and V_X "
+                                  f"{vx:.3f} V")
 
     def compute():
-        return {corner.name: 20.0 * math.log10(gain_least(tables, spec, corner, parts, vx_ends,
-                                                          vcmo))
-                for corner in corners}
+        return {corner.name: 20.0 * math.log10(min(
+            gain_least(tables, spec, corner, parts, (vx,), vcmo + shifts[(corner.name, vx)])
+            for vx in vx_ends)) for corner in corners}
+    key = tuple(round(shifts[(corner.name, vx)], 9) for corner in corners for vx in vx_ends)
     return _remembered("gain", (id(tables), _devices_key(parts), vx_ends, vcmo,
-                                tuple(corners)), compute)
+                                tuple(corners), key), compute)
 
 
-def lowest_gain_vcmo(tables, spec, state, devices, corners, first, last):
+def lowest_gain_vcmo(tables, spec, state, devices, corners, first, last, shifts):
     """Lowest vcmo on the VCMO_STEP grid from first to last at which the predicted DC
-    gain reaches DC_GAIN_TARGET at every corner, and those gains. The gain is not
-    monotonic in vcmo (each cascode loses it near its own edge), so the grid is
-    walked up from first."""
+    gain, about the output common mode where the SC-CMFB settles, reaches
+    DC_GAIN_TARGET at every corner, and those gains. The gain is not monotonic in
+    vcmo (each cascode loses it near its own edge), so the grid is walked up from
+    first."""
     steps = round((last - first) / VCMO_STEP)
     best = None
     for step in range(steps + 1):
         vcmo = round(first + step * VCMO_STEP, 6)
-        gains = gain_at(tables, spec, state, devices, corners, vcmo)
+        gains = gain_at(tables, spec, state, devices, corners, vcmo, shifts)
         if min(gains.values()) >= DC_GAIN_TARGET:
             return vcmo, gains
         if best is None or min(gains.values()) > min(best[1].values()):
@@ -279,6 +294,7 @@ def common_mode_plan(tables, spec, state, unit, devices, corners, cs2_bottom):
     out_low, out_high = output_window(tables, spec, devices)
     rows = _errors(tables, spec, state, devices)
     gain = plate_gain(tables, spec, state.cmfb, unit, rows)
+    shift, shift_at = refuse_clock_shift(spec, state.cmfb, unit)
     down, up = error_span(rows, gain)
     phase = integration_time(spec)
 
@@ -307,7 +323,7 @@ def common_mode_plan(tables, spec, state, unit, devices, corners, cs2_bottom):
     first = lowest_vcmo(out_low, swing, down, residual)
     last = math.floor((out_high - swing - up - residual) / VCMO_STEP + 1e-9) * VCMO_STEP
     vcmo, gains = lowest_gain_vcmo(tables, spec, state, devices, corners, first,
-                                   max(first, round(last, 6)))
+                                   max(first, round(last, 6)), settled_shifts(rows, gain))
     window = window_rows(vcmo, swing, down, up, residual, out_low, out_high)
     refuse_window(window)
 
@@ -337,6 +353,7 @@ def common_mode_plan(tables, spec, state, unit, devices, corners, cs2_bottom):
 
     initial = gain * max(abs(row["error"]) + 3.0 * row["sigma"] for row in rows)
     return {"vcmo": vcmo, "cmfb": cmfb, "rows": rows, "gains_db": gains, "plate_gain": gain,
+            "clock_shift": (shift, shift_at),
             "next_stage": next_stage,
             "window_vcmo": lowest_vcmo(out_low, swing, down, residual), "down": down, "up": up,
             "residual": residual, "out_range": (out_low, out_high), "window": window,

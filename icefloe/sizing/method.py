@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # method.py  sizing method constants and the error
 # ------------------------------------------------------------------
+import math
+
 from icefloe import grid
 
 GENERATOR = "icefloe.sizing"
@@ -88,6 +90,29 @@ def set_plates(bottom, top, source):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0.0 < value < 0.5:
             raise ValueError(f"plate fraction {name}: {value!r} is not a fraction between 0 and 0.5")
     PLATES.update(bottom=float(bottom), top=float(top), source=str(source))
+
+# wiring on the top plate of each refresh capacitor Cr, measured on the drawn
+# SC-CMFB: to every net but its own bottom plate, between its two plates, and
+# the clock charge onto it, C(phi1) + C(phi2b) - C(phi1b) - C(phi2), in farads.
+# Until a record is given the plate carries the switch junctions alone.
+REFRESH = {"top": 0.0, "between": 0.0, "clock": 0.0,
+           "source": "switch junctions alone, no drawn cell"}
+
+# greatest output common-mode shift the clock charge onto Cr may make, V
+CLOCK_SHIFT_LIMIT = 1e-3
+
+
+def set_refresh(top, between, clock, source):
+    """Top-plate wiring of Cr measured on the drawn SC-CMFB, for the rest of the run."""
+    for name, value in (("top", top), ("between", between), ("clock", clock)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise ValueError(f"refresh {name}: {value!r} is not a number")
+    for name, value in (("top", top), ("between", between)):
+        if not 0.0 <= value < 1e-12:
+            raise ValueError(f"refresh {name}: {value!r} F is not between 0 and 1 pF")
+    REFRESH.update(top=float(top), between=float(between), clock=float(clock),
+                   source=str(source))
 
 # SC-CMFB sensing and refresh capacitors, units per side at the start of the search
 CMFB_UNITS = 2
