@@ -405,12 +405,19 @@ The SC-CMFB cell ``cmfb`` contains the sensing capacitors Cc, the refresh
 capacitors Cr and their transmission-gate switches, drawn from the project's
 own tgate and mim_unit cells (``layout/cmfb.py``). Each switch is made of
 parallel tgate units as the sizing sets them: 6 output, 6 control,
-6 reference and 1 vcmo switch per side in the sizing of commit ab127d0. The
-phase-1 and phase-2 switches sit in two rows that share the vdd rail, with
-the MIM units above a met2 bus channel. The two halves are mirror images
-about a vertical axis, so outp and outn, and each side's internal nodes,
-carry equal wiring capacitance. Every capm is kept 1.34 µm from any met3
-that is not its own plate (Magic's capm.11).
+6 reference and 3 vcmo switches per side in the current sizing (``make
+size``). The phase-1 and phase-2 switches sit in two rows that share the vdd
+rail, with the MIM units above a met2 bus channel. The two halves are mirror
+images about a vertical axis, so outp and outn, and each side's internal
+nodes, carry equal wiring capacitance. Every capm is kept 1.34 µm from any
+met3 that is not its own plate (Magic's capm.11).
+
+The top plate of Cr (rt) is switched between the control node in Φ1 and
+cmref in Φ2, so every capacitance on it carries charge between the two each
+cycle. Both the control and the reference switch therefore put rt on the
+tgate's strap b, the middle diffusion. rt then couples to each phase's clock
+as it couples to the complement, so the clocks leave no net charge on it,
+and it carries the smaller junction of each switch.
 
 The floorplan is given in the following table, with y measured from the
 lower edge of the phase-1 row and x from the axis.
@@ -421,7 +428,7 @@ Place (µm)        Contents, from the axis outward
 y −1.2 to 5.3     phase-1 tgate row: 6 output, then 6 control switches a side
 y 5.19            vdd rail shared by both rows
 y 5.1 to 11.6     phase-2 row, flipped about the vdd rail: 6 reference, then
-                  1 vcmo switch a side, cmref joined across the axis
+                  3 vcmo switches a side, cmref joined across the axis
 y 10.28 to 11.96  met2 buses, bottom up: vcmo, rb, out, rt, ctrl
 y 13.55 to 20.45  capm of Cc (x 0.85 to 7.75) and Cr (x 9.45 to 16.35) a side
 x ±20.5 to ±20.9  met2 straps joining the two vss rails
@@ -430,13 +437,24 @@ x ±20.5 to ±20.9  met2 straps joining the two vss rails
 4.2 Figures
 -----------
 
-The cell measures 41.81 µm by 21.97 µm (918 µm²) and passes DRC, LVS and
-extraction in ``signoff run signoff/cp_integrator.toml --only drc,lvs,pex``
-on branch cmfb-layout (commit 840d5c7). Magic's extraction holds 156 devices
-(152 MOS fingers and 4 MIM units), and the merged-finger netlist that the
-cell is signed off on holds 20, with 216.6 fF of wiring. Each output carries
-22.05 fF of wiring in Magic's extraction, rb 29.66 fF and rt 37.09 fF a side,
-equal on both sides.
+The cell measures 41.81 µm by 21.97 µm (918 µm²). Magic's extraction holds
+172 devices (168 MOS fingers and 4 MIM units), and the merged-finger netlist
+that the cell is signed off on holds 20, with 232.7 fF of wiring. Each
+output carries 22.05 fF of wiring, rb 33.64 fF and rt 33.46 fF a side, equal
+on both sides. These figures come from ``signoff extract`` of the cell in
+``make extracted`` on the commit that ``specs/refresh.toml`` names, and the
+cell passes DRC, LVS and extraction in the ``signoff run`` of ``make test`` on
+the same commit.
+
+Of rt's wiring, 6.08 fF lies between the two plates of Cr and counts in Cr,
+and 27.39 fF goes to every other net, most of it to ctrl (10.39 fF) and
+cmref (8.82 fF) across the straps of the switches. ``make refresh`` reads
+these figures with ``python -m layout.refresh`` and writes them to
+``specs/refresh.toml``, a generated file that is committed, which the sizing
+takes into the plate gain (the CP integrator datasheet, Section 3.10). The
+clock coupling that rt keeps, C(phi1) + C(phi2b) − C(phi1b) − C(phi2), is
+−0.004 fF, which moves the output common mode by 0.08 mV. The sizing refuses
+a cell whose clock coupling moves it by more than 1 mV.
 
 
 5. Layout technology

@@ -670,6 +670,12 @@ sizing and of the OTA).
      - in place on the schematic, held within four times the predicted σ
        plus 2 mV (11.0 to 11.2 mV); V_X misses it at the 0.30 V end at
        ff_1v98_m40c and fs_1v98_125c (pending rows of settling and supply)
+   * - R3-2
+     - output common mode with the drawn cells against the prediction with
+       the drawn SC-CMFB's plate gain
+       (``test_output_common_mode_against_the_plate_gain``), OTA gain there
+       (row dc_gain_in_block)
+     - in place: within 4.7 mV; 66.38 dB least
    * - R3-3
      - vcmo of 0.760 V, the window's lowest 0.720 V raised until the
        predicted gain reaches 66 dB at every corner (``make size``)

@@ -17,17 +17,20 @@ instances, so the block holds no ideal element, resistor or typed size.
 ``build/netlist/cap_array.spice``, ``cmfb.spice`` and ``cp_integrator.spice``
 from the templates in ``icefloe/templates``. The command refuses a sizing
 result with a missing capacitor count, a garbled switch size or any kit but
-sky130, and names the key. The block is not drawn yet, so every figure on
-this page is taken on the schematic of the block and of every cell in it,
-the OTA included.
+sky130, and names the key. The block is not drawn yet. Every figure on this
+page is taken on the schematic of the block and of every cell in it, the OTA
+included, except those of the block_gain testbench (Section 2.7) and those
+that Sections 3.10 and 5 name as taken with the drawn cells' extractions in
+the block's schematic.
 
 The unit counts and sizes below are those of the sizing of commit ad16ae2
 (``make size``). The simulated figures of Sections 3.1 to 3.5 come from
 ``signoff run`` in ``make test`` on a clean clone of the same commit
 (``.ci/run``, empty HOME, ``taskset -c 2-7``), which runs each testbench at
 the five corners. The sizing of commit ab127d0 resized the OTA, which keeps
-the capacitor and switch counts of Table 3, and Section 3.10 gives the rows
-on it. ``signoff sim signoff/cp_integrator.toml BENCH
+the capacitor and switch counts of Table 3, and the current sizing keeps
+that OTA and moves vcmo to 0.83 V and the vcmo switch to 3 units. Section
+3.10 gives the rows of the current sizing. ``signoff sim signoff/cp_integrator.toml BENCH
 --schematic`` runs one of them while designing.
 
 
@@ -213,12 +216,12 @@ The control node floats at the operating point, so each run starts with
 initial conditions on both virtual grounds, both outputs, vcmfb and the
 next-stage plates at the sizing's predicted values. The settling, supply and
 coefficient testbenches then take three settle-in cycles before the cycle
-they measure, and the cm_step and pole testbenches the sizing's eight
-(Section 2.6). At the end of
+they measure, and the cm_step, pole and block_gain testbenches the sizing's
+count, eleven in the current sizing (Section 2.6). At the end of
 the measured Φ1 the bench reads V_X and the output common mode, and prints
 no figure (one "loop open" line in its place) when either lies further from
 the prediction than four times the predicted σ of the output common-mode
-error plus 2 mV, 22.0 to 22.6 mV. A copy of the settling testbench started
+error plus 2 mV, 41.0 to 41.6 mV in the current sizing. A copy of the settling testbench started
 without the initial conditions and with one cycle before the measured one
 prints no figure (``test_bench_without_its_start_prints_no_figure``).
 
@@ -304,11 +307,14 @@ difference of the levels.
 2.6 Settle-in and step count
 ----------------------------
 
-The sizing prints eight settle-in cycles, the cycles that bring the refresh
-error on Cc from its largest predicted start of 17.5 mV down to 0.1 mV at
-ρ = 0.5. The settling, supply and coefficient testbenches start at the
-predicted point and take three. What is left after three cycles, about
-2 mV of common mode, is common to both runs of the settling error, to the
+The sizing prints the settle-in cycles that bring the refresh error on Cc
+from its largest predicted start down to 0.1 mV at ρ = 0.5: eight from
+17.5 mV in the sizing of commit 15603d6, on which Table 4 was taken, and
+eleven from 109.3 mV in the current sizing, whose start counts the plate gain
+of the drawn SC-CMFB. The settling, supply and coefficient testbenches start
+at the predicted point and take three. What is left after three cycles is
+an eighth of the prediction's own error, about 2 mV of common mode on the
+schematic, which is common to both runs of the settling error, to the
 mean current and to both directions of the coefficient, so their figures
 move by far less than a tenth of each row's margin. The coefficient testbench
 also takes k from one cycle each way instead of three, since the
@@ -389,6 +395,27 @@ of its distance to the nearer bound of its row, against the testbench before
 the cut. The cuts take the coefficient testbench from 14 to 5 cycles, the
 settling cases from 9 clocked cycles to 4 before their hold, and the supply
 testbench from 12 to 7 cycles (Section 3.7).
+
+2.7 OTA gain in the block
+-------------------------
+
+The block_gain testbench (``benches/integrator/run.py block_gain``, row
+dc_gain_in_block) takes the OTA's gain where the block's own loops put its
+outputs. It puts the drawn cells' extractions in place of their schematics
+in the block's netlist: the merged-finger OTA and SC-CMFB, Magic's
+extraction of the capacitor array and the merged-finger transmission gate,
+each named in its command line and each checked for the schematic's name
+and ports. The MIM unit enters through the array and the SC-CMFB. At each
+input common-mode end the block then runs the cm_step testbench's plain
+run, zero net charge from the predicted start, for the sizing's settle-in
+cycles and one more, and reads V_X and the output common mode at the end of
+Φ1 with the loop check of Section 2.2. The dc_gain testbench of the OTA
+datasheet then runs on the extracted OTA with its output common mode at the
+lower of the two ends' values and its two V_X levels at those of the block.
+The figure is the least gain at the ±0.3 V swing ends, and the row holds it
+to 60 dB at the five corners. With the output common mode and V_X at the
+sizing's vcmo and V_X ends, the generated deck is the dc_gain testbench
+itself (``test_gain_deck_at_the_benchs_own_point_is_the_dc_gain_bench``).
 
 
 3. Figures
@@ -1054,7 +1081,9 @@ targets at ±0.2 V at the top of V_X, where the pole testbench sits. Table 15
 gives each copy's leak on the sizing of commit ab127d0 (A = 5462, 74.7 dB),
 from the run of ``tests/test_pole_trace.py`` on that commit, beside the
 formula's 47.8 ppm. The copies on the sizing of commit a73395e are in the
-last column (formula 53.8 ppm).
+third column (formula 53.8 ppm), and those on the current sizing, with vcmo
+at 0.83 V, in the last (formula 47.2 ppm), from ``make test`` on the commit
+that Section 3.10 names. Every copy's loop check holds but the fourth's.
 
 .. list-table:: Table 15. Leak a cycle of the pole testbench copies at tt (ppm)
    :header-rows: 1
@@ -1062,36 +1091,36 @@ last column (formula 53.8 ppm).
 
    * - Copy
      - Leak (ab127d0)
-     - Loop check
      - Leak (a73395e)
+     - Leak (vcmo 0.83 V)
    * - testbench as it is
      - 150.8
-     - held
      - 160.2
+     - 164.3
    * - OTA replaced by a linear transconductor with the same gain
      - 91.7
-     - held
      - 98.9
+     - 95.3
    * - no next-stage load
      - 78.3
-     - held
      - 83.3
+     - 86.2
    * - SC-CMFB replaced by the OTA testbenches' loop behind a 10 T low-pass
      - none
-     - open
+     - none
      - none
    * - every switch ideal (1 kΩ a tgate unit)
      - 31.2
-     - held
      - 50.6
+     - 59.7
    * - virtual-ground switch alone ideal
      - 47.8
-     - held
      - 54.5
+     - 46.8
    * - next-stage switches alone ideal
      - 59.1
-     - held
      - 64.6
+     - 61.7
 
 The copy with the virtual-ground switch alone ideal reads the formula to
 within 0.1 ppm, so that switch names the cause. A copy that reads the output
@@ -1107,10 +1136,13 @@ switch to 4 units gave 360 ppm in a hand run outside the tests.
 The sizing has no model of how that charge divides, so its pole prediction
 is still Table II at the predicted gain, and the cross-check against the
 testbench (``test_pole_against_table_two_at_tt``) stays a strict xfail
-whose reason names the cause and these figures. The copy with every switch
-ideal reads 35 % below the formula (``test_ideal_switches_close_the_gap``,
-a strict xfail), so the other switches take about 17 ppm off the leak, and
-that part is not traced. The copy with the bench loop on the control node
+whose reason names the cause and these figures. On the current sizing the
+copy with every switch ideal reads 26 % above the formula, within the 30 %
+of ``test_ideal_switches_close_the_gap``, and the copy with the next-stage
+switches alone ideal 31 % above it, just past
+(``test_ideal_load_switches_close_the_gap``, a strict xfail). The part that
+the other switches add to or take off the leak moves with the output common
+mode and is not traced. The copy with the bench loop on the control node
 does not count, because that loop did not hold the output common mode (it
 ended at 0.533 V against 0.752 V predicted): the output node integrates the
 sink current and the low-pass adds a second pole under the loop's
@@ -1121,18 +1153,20 @@ the ideal virtual-ground switch, is compared with the dc_gain testbench at tt
 within 30 % (``test_implied_gain_against_dc_gain_at_tt``). The testbench as
 it is would imply a gain about three times too low.
 
-3.10 Rows on the resized OTA
-----------------------------
+3.10 Rows of the current sizing
+-------------------------------
 
 The sizing of commit ab127d0 resized the OTA for its supply current (the OTA
 datasheet, Sections 1.3 and 3.2): the replica at an eighth of the sink, top
-sources of 9.6 µA, the pcas diode at 1 µA and vcmo at 0.80 V. Table 16 gives
-the rows on its schematic at the five corners, from
-``signoff run --only drc,lvs,pex,spec`` on that commit, with the bench cuts
+sources of 9.6 µA and the pcas diode at 1 µA. The current sizing keeps that
+OTA and takes the drawn SC-CMFB's plate gain, which puts vcmo at 0.83 V and
+the vcmo switch at 3 units (the CP integrator sizing report, Section 6).
+Table 16 gives the rows on the block's schematic at the five corners, from
+``signoff run`` in ``make test`` on commit 76368a6, with the testbench cuts
 of Section 2.6. Every row is met, and no coefficient sample printed no
 figure.
 
-.. list-table:: Table 16. Rows of the resized OTA, schematic (commit ab127d0)
+.. list-table:: Table 16. Rows of the current sizing, schematic (commit 76368a6)
    :header-rows: 1
    :widths: 16 14 14 14 22 20
 
@@ -1146,99 +1180,105 @@ figure.
      - 0.0168
      - 45.08
      - 44.95
-     - 1.04032 to 1.04118
-     - 0.047, 24.2
+     - 1.04036 to 1.04120
+     - 0.051, 24.4
    * - ss_1v62_125c
-     - 0.0271
+     - 0.0258
      - 45.13
-     - 45.28
-     - 1.04078 to 1.04274
-     - 0.259, 30.4
+     - 45.27
+     - 1.04081 to 1.04285
+     - 0.267, 30.5
    * - ff_1v98_m40c
-     - 0.0336
+     - 0.0349
      - 45.77
-     - 45.24
-     - 1.03992 to 1.04148
-     - −0.009, 19.8
+     - 45.23
+     - 1.04001 to 1.04127
+     - −0.009, 20.0
    * - sf_1v62_m40c
-     - 0.0155
+     - 0.0142
      - 41.07
-     - 41.91
-     - 1.04068 to 1.04144
-     - −0.009, 20.3
+     - 41.90
+     - 1.04062 to 1.04140
+     - −0.007, 20.5
    * - fs_1v98_125c
-     - 0.0414
+     - 0.0401
      - 48.30
      - 47.47
-     - 1.03998 to 1.04095
-     - 0.296, 30.6
+     - 1.04000 to 1.04106
+     - 0.305, 30.8
 
-The settling error is worst at fs_1v98_125c, 0.0414 %, 17 % inside the row,
-as before the change. The supply current is 47.47 µA at worst, 20.9 % below
-the row and 6.9 % below the 51 µA that the sizing holds. The sizing predicts
-k/0.5 = 1.0399 at tt for the schematic's bare units, equations 23 and 24 of
-the charge-pump paper with the switch junctions alone, against a mean of
-1.04075 over the 40 samples and 1.0404 in the nominal run, within 0.1 %
-(``test_coefficient_against_the_schematic_prediction`` holds 0.5 %). Its
-prediction for the drawn array, with the MIM plate parasitics, is 1.0053.
+The settling error is worst at fs_1v98_125c, 0.0401 %, 20 % inside the row.
+The supply current is 47.47 µA at worst, 20.9 % below the row and 6.9 %
+below the 51 µA that the sizing holds. The sizing predicts k/0.5 = 1.0399 at
+tt for the schematic's bare units, equations 23 and 24 of the charge-pump
+paper with the switch junctions alone, against a mean of 1.04078 over the 40
+samples, within 0.1 % (``test_coefficient_against_the_schematic_prediction``
+holds 0.5 %). Its prediction for the drawn array, with the MIM plate
+parasitics, is 1.0053.
 
 The replica's control-node error reaches the outputs through the SC-CMFB's
 plate gain. The top plate of each Cr swings between the control node in
-Φ1 and cmref in Φ2, and the junctions of the control and reference switches
-swing with it, so in the steady state the output common mode settles at
-vcmo + (1 + C_T/Cr)·(V(cmfb) − V(cmref)). The sizing takes the gain at its
-worst corner, 1.345, for the output window and for the start and loop check
-of every integrator testbench. Table 17
-gives the output common mode of the supply testbench's nominal run at the
-greater input common mode and the spread over the coefficient samples,
-beside the prediction, from the same run.
+Φ1 and cmref in Φ2, and everything on it swings with it: the junctions of
+the control and reference switches and the plate's wiring to every other
+net. In the steady state the output common mode therefore settles at
+vcmo + (1 + C_T/Cr)·(V(cmfb) − V(cmref)), with the wiring between the two
+plates counted in Cr. The sizing takes the wiring from the drawn cell's
+extraction (``specs/refresh.toml``, 27.39 fF on the top plate and 6.08 fF
+between the plates, the cells datasheet, Section 4.2) and the gain at its
+worst corner, 1.612, for the output window, the DC gain and the start and
+loop check of every integrator testbench. The switch junctions alone give
+1.345, which is what the schematic cell carries.
 
-.. list-table:: Table 17. Output common mode against the sizing, schematic (commit ab127d0)
+Table 17 gives the output common mode at the greater input common mode
+beside the prediction, with the drawn cells' extractions in the block's
+schematic (the block_gain testbench) and with every cell as its schematic
+(the supply testbench's nominal run), and the OTA's least gain at the swing
+ends about the first, from the same run.
+
+.. list-table:: Table 17. Output common mode against the sizing, and the gain there (commit 76368a6)
    :header-rows: 1
-   :widths: 18 16 16 18 16 16
+   :widths: 18 16 18 16 16
 
    * - Corner
      - Predicted (V)
-     - Nominal run (V)
-     - Samples, mean (V)
-     - σ predicted (mV)
-     - σ of 40 samples (mV)
+     - Drawn cells (V)
+     - Schematic (V)
+     - Gain at the swing ends, drawn cells (dB)
    * - tt
-     - 0.7527
-     - 0.7586
-     - 0.7592
-     - 8.13
-     - 6.75
-   * - ss_1v62_125c
-     - 0.7346
-     - 0.7382
-     - 0.7389
-     - 8.26
-     - 6.98
-   * - ff_1v98_m40c
-     - 0.7685
-     - 0.7784
-     - 0.7738
-     - 8.13
-     - 6.85
-   * - sf_1v62_m40c
-     - 0.7639
      - 0.7733
-     - 0.7742
-     - 8.14
-     - 6.45
+     - 0.7760
+     - 0.7881
+     - 73.94
+   * - ss_1v62_125c
+     - 0.7516
+     - 0.7541
+     - 0.7682
+     - 66.75
+   * - ff_1v98_m40c
+     - 0.7923
+     - 0.7962
+     - 0.8068
+     - 73.94
+   * - sf_1v62_m40c
+     - 0.7867
+     - 0.7914
+     - 0.8032
+     - 72.24
    * - fs_1v98_125c
-     - 0.7430
-     - 0.7400
-     - 0.7411
-     - 8.26
-     - 7.46
+     - 0.7617
+     - 0.7575
+     - 0.7697
+     - 66.38
 
-The nominal runs lie −3.0 to +9.9 mV from the prediction, against −17.7 to
-+1.8 mV without the plate gain, and the samples' σ stays below the
-predicted one. The rest grows with temperature falling, and its cause is
-not traced. ``test_output_common_mode_against_the_plate_gain`` holds the
-prediction within 8 mV at tt and fs_1v98_125c.
+With the drawn cells the output common mode lies −4.2 to +4.7 mV from the
+prediction, and ``test_output_common_mode_against_the_plate_gain`` holds it
+within 8 mV at tt and fs_1v98_125c. The schematic cell, without the drawn
+wiring, settles 8.0 to 16.5 mV above it, inside the loop check of 41.0 to
+41.6 mV. The row dc_gain_in_block is met at every corner, least at
+fs_1v98_125c with 66.38 dB, and both swing ends lie inside the output window
+of 0.559 to 1.258 V there, the lower one 48 mV above the NMOS cascode edge
+against 30 mV of predicted 3σ.
+
 
 4. Planted faults
 =================
@@ -1291,13 +1331,15 @@ OTA's Magic and merged extractions (``make extract-ota``).
 * The finite-gain pole of the testbench misses Table II by about three
   (Section 3.6), a listed miss. The excess is traced to the charge of the
   virtual-ground switch (Section 3.9), which the sizing does not model, and
-  the part that the other switches take off the leak is not traced.
-* The output common mode of the nominal runs lies −3.0 to +9.9 mV from the
-  sizing's prediction with the plate gain (Section 3.10), and the part that
-  grows as the temperature falls is not traced.
+  the part that the other switches add to or take off the leak is not
+  traced.
+* With the drawn cells' extractions the output common mode lies −4.2 to
+  +4.7 mV from the sizing's prediction with the drawn SC-CMFB's plate gain
+  (Section 3.10), higher at the cold corners, and that part is not traced.
+  The schematic cell settles 8.0 to 16.5 mV above the prediction.
 * Sections 3.1 to 3.7 keep the figures of the sizing before commit ab127d0,
   with the replica at half the sink and vcmo at 0.76 V. Section 3.10 gives
-  the rows on the resized OTA.
+  the rows of the current sizing.
 * The coefficient, settling and supply rows are taken on the schematic
   only. The extracted block, with its plate parasitics, will move k by
   about −3.6 % and V_X by more than the switch parts of the balance.

@@ -263,9 +263,12 @@ fingers, so the control-node error V(cmfb) − V(cmref) is −20 to −49 mV ove
 the corners, crossings and the tolerance box, and its share of the σ is
 2.2 mV, 6.1 mV in all. The sizing reads the narrow fingers at their own
 width in the tables, so the error is predicted. The SC-CMFB takes it to the
-outputs with the plate gain 1 + C_T/Cr = 1.345 (the CP integrator
-datasheet), and vcmo rises from 0.76 to 0.80 V to keep the low swing end at
-the NMOS cascode edge with 3σ.
+outputs with the plate gain 1 + C_T/Cr = 1.612 of the drawn cell, whose
+top-plate wiring the sizing takes from the cell's extraction (the CP
+integrator datasheet, Section 3.10). The outputs therefore settle 39 to
+80 mV below vcmo at the five corners, and vcmo is 0.83 V, the lowest value at which the predicted
+gain holds 66 dB at every corner with the outputs where the SC-CMFB settles
+them. The low swing end then stays inside the NMOS cascode edge with 3σ.
 
 With the output common mode at vcmo, the SC-CMFB refreshes its capacitors
 between vcmo and ``cmref``, so the output common mode settles at
@@ -282,8 +285,10 @@ simulation.
 The four decks in ``benches/`` drive the inputs at inp = V_X + vid/2 and
 inn = V_X − vid/2 and feed both supplies from the corner's vdd, with ibias
 from its own supply so that the supply current is the OTA's alone. A loop on
-``cmfb`` holds the output common mode at vcmo = 0.80 V, and a servo sets vid
-until the differential output reaches its target. Both loops are bounded by
+``cmfb`` holds the output common mode at vcmo = 0.83 V, and a servo sets vid
+until the differential output reaches its target. In the integrator the
+SC-CMFB settles the outputs below vcmo (Section 1.3), and the block_gain
+testbench of the CP integrator datasheet takes the gain there. Both loops are bounded by
 tanh, because an unbounded common-mode source let the first operating point
 settle with cmfb at several hundred volts. V_X, vcmo, the swing, C_L and β
 are the sizing result's, and a test holds the decks' values equal to it.
@@ -1191,6 +1196,15 @@ The least gain is 70.37 dB at fs_1v98_125c, 10.4 dB above the row and
 that corner rose from 66.9 to 70.6 dB with vcmo, from 0.76 to 0.80 V. The
 greatest offset σ is
 1.543 mV at ss_1v62_125c, 0.46 mV inside the row.
+
+The current sizing keeps this cell and puts vcmo at 0.83 V (Section 1.3).
+With its testbenches at 0.83 V the least gain of six is 74.40, 71.89, 74.04,
+72.25 and 72.05 dB at tt, ss_1v62_125c, ff_1v98_m40c, sf_1v62_m40c and
+fs_1v98_125c against predictions of 73.8, 71.5, 72.4, 72.1 and 71.9 dB, and
+the offset σ is that of Table 16 to the digits given, from ``signoff run``
+in ``make test`` on commit 76368a6. The gain where the block's SC-CMFB puts
+the outputs, 39 to 80 mV below vcmo, is the row dc_gain_in_block of the CP
+integrator datasheet, Section 3.10, 66.38 dB at least.
 
 5. Not run and limits
 =====================

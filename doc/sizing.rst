@@ -189,7 +189,8 @@ the rest has settled, with the offset named.
 ----------------------------
 
 The SC-CMFB refreshes Cr between vcmo and ``cmref``, so the loop settles with
-the output common mode at vcmo + V(cmfb) − V(cmref). The error
+the output common mode at vcmo plus the plate gain of Cr (below) times
+V(cmfb) − V(cmref). The error
 V(cmfb) − V(cmref) is predicted at each condition and both ends of V_X from
 the bias currents as the mirrors deliver them:
 
@@ -278,30 +279,50 @@ is worse. The corners are given in the datasheet of the OTA, Section 3.5.
 The replica's share of the σ is 0.93 mV. Over every condition and both V_X
 ends the error reaches 7.84 mV downward and 8.97 mV upward with 3σ included.
 
+The SC-CMFB takes the error to the outputs with a plate gain. The top plate
+of Cr swings between the control node in Φ1 and cmref in Φ2, and everything
+on it swings with it: the junctions of the control and reference switches at
+V(cmref), read from the switch tables, and the plate's wiring to every other
+net. In the steady state the charge of the plate returns each cycle, so the
+output common mode settles at vcmo + (1 + C_T/Cr)·(V(cmfb) − V(cmref)), with
+the wiring between the two plates counted in Cr. The wiring is that of the
+drawn SC-CMFB, which ``make refresh`` writes to ``specs/refresh.toml`` from
+its extraction and ``make size`` hands the sizing (``--refresh``). The gain
+is taken at the corner where it is greatest, with Cr at that corner's
+capacitor end. Each clock and its complement also couple onto the plate, and
+what is left of the pair, C(phi1) + C(phi2b) − C(phi1b) − C(phi2), moves the
+output common mode by −vdd times that over Cr. The sizing refuses a cell
+whose clock coupling moves it by more than 1 mV at any corner.
+
 2.3 Output common mode
 ----------------------
 
 The output window runs from the NMOS cascode edge to the PMOS cascode edge,
 common to the tolerance box and to every process at −40, 27 and 125 °C at
-1.62 V (0.557 V to 1.278 V). vcmo starts at the lowest value on a 5 mV grid
-that keeps the low swing end inside the window, with the downward error and
-the residual of one cycle's switch charge. In this run the edge is
-0.557 V + 0.15 V + 7.84 mV + 0.039 mV = 0.715 V, which the grid puts at
-0.720 V. The residual is the channel charge of the larger half of the
-output-side SC-CMFB switch and of a signal switch at vcmo, over C_L, decayed
-by the common-mode time constant over one phase. It is largest at
-fs_1v98_125c.
+1.62 V. vcmo starts at the lowest value on a 5 mV grid that keeps the low
+swing end inside the window, with the downward error times the plate gain
+and the residual of one cycle's switch charge. The residual is the channel
+charge of the larger half of the output-side SC-CMFB switch and of a signal
+switch at vcmo, over C_L, decayed by the common-mode time constant over one
+phase. It is largest at fs_1v98_125c.
 
 vcmo is kept low because the SC-CMFB switches sit at vcmo, at the outputs and
 at the control node, and a transmission gate at 1.62 V and −40 °C has its dead
-band near 0.88 V, where the output, control and reference switches of this run
-have their peak on-resistance. The NMOS cascode of the lower output loses gain
-near its edge, however, and the gain is not monotonic in vcmo, so vcmo is
-walked up the grid until the predicted DC gain reaches 66 dB at every corner.
-That is the 60 dB row with 6 dB for the gap between the table model and the
-simulated gain. The run ends at vcmo = 0.760 V, with 66.1 dB at ss_1v62_125c.
+band near 0.88 V. The NMOS cascode of the lower output loses gain near its
+edge, however, and the gain is not monotonic in the output common mode, so
+vcmo is walked up the grid until the predicted DC gain reaches 66 dB at every
+corner. The gain is predicted with the outputs at ±0.15 V about the common
+mode where the SC-CMFB settles them at that corner and V_X end, vcmo plus
+the plate gain times the predicted error, not about vcmo. 66 dB is the 60 dB
+row with 6 dB for the gap between the table model and the simulated gain.
 Both swing ends with the error and the residual must lie inside the window
 within the 1 mV tolerance, or the sizing stops with the edge named.
+
+In the current sizing (``make size``, the CP integrator sizing report,
+Section 6) the window runs from 0.559 V to 1.258 V and the plate gain is
+1.612, so the edge is 0.559 V + 0.15 V + 109.25 mV + 0.055 mV = 0.818 V,
+which the grid puts at 0.820 V. The walk ends at vcmo = 0.830 V, with 66.1 dB
+at ss_1v62_125c about its settled common mode of 0.750 V.
 
 2.4 SC-CMFB capacitors and switches
 -----------------------------------
@@ -313,19 +334,20 @@ their bottom plates, so they enter the current and the settling prediction.
 The four switches of each side are transmission gates of nfet 2 µm and pfet
 4 µm fingers at L = 0.15 µm. Each kind has its node range:
 
-* output, vcmo ± 0.15 V with the error and the residual (0.602 V to 0.919 V),
+* output, vcmo ± 0.15 V with the error and the residual (0.571 V to 1.010 V),
 * vcmo, at vcmo alone,
-* control, the control voltages of every condition ± 3σ (0.559 V to 0.958 V),
-* reference, the values of V(cmref) over every condition (0.566 V to 0.950 V).
+* control, the control voltages of every condition ± 3σ (0.536 V to 0.952 V),
+* reference, the values of V(cmref) over every condition (0.582 V to 0.975 V).
 
 Each switch is the fewest fingers whose peak on-resistance, over its range in
 10 mV steps at every sign-off corner and at ss, 1.62 V, −40 °C, times Cr at
 the high capacitor corner stays within 5 % of the phase (9.57 ns of
 191.3 ns). The pair in series that charges Cr in each phase (vcmo and
-reference in Φ2, output and control in Φ1) must stay within 10 %. The run
-gives 6 fingers for the output, control and reference switches, with peaks
-of 82.5 to 83.2 kΩ at ss, 1.62 V, −40 °C, and one finger for the vcmo
-switch. The pairs charge Cr in 12.39 ns and 18.34 ns. The junctions of the
+reference in Φ2, output and control in Φ1) must stay within 10 %. The
+current sizing gives 6 fingers for the output, control and reference
+switches, with peaks of 82.5 to 83.3 kΩ at ss, 1.62 V, −40 °C, and 3 fingers
+for the vcmo switch, whose node at 0.83 V lies near the dead band (64.4 kΩ).
+The pairs charge Cr in 16.29 ns and 18.43 ns. The junctions of the
 output-side switch count in C_L.
 
 2.5 Phase-2 and next-stage switches

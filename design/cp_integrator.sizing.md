@@ -158,7 +158,7 @@ The crossings of the corner table and the corners of the tolerance box (tt table
 | box threshold -1, overdrive +1 | 0.6813 | 0.6466 | -34.70 | 18.13 |
 | box threshold -1, overdrive -1 | 0.5817 | 0.5546 | -27.09 | 18.13 |
 
-The top plate of each Cr swings between the control node and cmref, and the junctions of the switches on it and its wiring to every other net move charge with it, so the output common mode settles at vcmo plus 1.612 times the error above (1 + C_T/Cr at the worst corner). The wiring is that of the drawn SC-CMFB (refresh.toml, signoff extract of cmfb at commit 91db849), 27.39 fF on the top plate and 6.08 fF between the plates, which counts in Cr. Each clock and its complement leave -0.004 fF of coupling on the top plate, which moves the output common mode by +0.08 mV at ff_1v98_m40c (at most 1 mV).
+The top plate of each Cr swings between the control node and cmref, and the junctions of the switches on it and its wiring to every other net move charge with it, so the output common mode settles at vcmo plus 1.612 times the error above (1 + C_T/Cr at the worst corner). The wiring is that of the drawn SC-CMFB (refresh.toml, signoff extract of cmfb at commit 76368a6), 27.39 fF on the top plate and 6.08 fF between the plates, which counts in Cr. Each clock and its complement leave -0.004 fF of coupling on the top plate, which moves the output common mode by +0.08 mV at ff_1v98_m40c (at most 1 mV).
 
 The output window is 0.559 to 1.258 V. With the output error at most 109.25 mV down and 29.73 mV up (3 sigma included) and a residual of 0.055 mV from the switch charge of one cycle, the lowest vcmo of the window is 0.820 V. vcmo is 0.830 V, the lowest value at which the predicted DC gain holds 66 dB at every corner with the outputs about the common mode where the SC-CMFB settles.
 
