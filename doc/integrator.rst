@@ -1310,11 +1310,17 @@ OTA's Magic and merged extractions (``make extract-ota``).
   multipliers and was run in CI on eight cores only.
 * Sections 3.1 to 3.6 keep the per-case figures of commit ad16ae2, before
   the cuts. Table 12 gives the row figures after them.
-* Every figure is taken on the schematic of the block. The capacitor array,
-  the SC-CMFB cell and the block are not drawn, and the rows on the
-  extracted block stand in ``signoff/pending``. The V_X prediction leaves
-  out the plate parasitics that the drawn array adds, and it must take them
-  before the testbenches run on the extracted block.
+* The block is not drawn, and the rows on the extracted block stand in
+  ``signoff/pending``. With the extractions of the drawn capacitor array,
+  SC-CMFB, OTA and transmission gate in the block's schematic, the to_end
+  cases of the settling testbench already fail the settling row at tt,
+  ss_1v62_125c, ff_1v98_m40c and fs_1v98_125c at the 0.30 V input common
+  mode, with 0.052 to 0.129 %, and at fs_1v98_125c at 0.20 V too, in runs of
+  the settling testbench on the block_gain testbench's netlist outside CI on
+  commit 76368a6. At fs_1v98_125c, 0.090 % of the 0.103 % with the reference
+  at +0.2 V is the drift of the held run. The V_X prediction leaves out the
+  plate parasitics that the drawn array adds, and it must take them before
+  the testbenches run on the extracted block.
 * The slewing fraction that the sizing prints (0.052 at tt, 9.8 ns of
   T_INT) is compared with the time the settling testbench's output holds
   within 10 % of its peak slope at tt, read from a copy of the testbench
@@ -1325,8 +1331,8 @@ OTA's Magic and merged extractions (``make extract-ota``).
   falls at up to 9.9 mV/ns, a slope that decays from its peak rather than
   holding, so the split of the sizing into slewing and linear settling does
   not describe the schematic's start of Φ1.
-* The settling error of a step that ends at the swing end it starts from is
-  not run, because its input would lie outside the full scale (Section 2.3).
+* A step outward from a swing end is not run, because its input would lie
+  outside the full scale (Section 2.3).
 * The V_X model leaves out switch leakage (Section 3.3).
 * The finite-gain pole of the testbench misses Table II by about three
   (Section 3.6), a listed miss. The excess is traced to the charge of the
