@@ -157,13 +157,19 @@ def load_cells(path):
 # ==================================================================
 # Plate fractions of the drawn array
 # ==================================================================
+def _run_of(path, data):
+    """The run that made a generated record, or CellError."""
+    run = data.get("run")
+    if not isinstance(run, str) or not run:
+        raise CellError(f"{path}: run: expected the run that made the record")
+    return run
+
+
 def load_plates(path):
     """Bottom and top plate fractions and the run that measured them."""
     path = Path(path)
     data = read_toml(path)
-    run = data.get("run")
-    if not isinstance(run, str) or not run:
-        raise CellError(f"{path}: run: expected the run that made the fractions")
+    run = _run_of(path, data)
     found = {}
     for plate in ("bottom", "top"):
         entry = data.get(plate)
@@ -187,9 +193,7 @@ def load_refresh(path):
     """Top, between-plate and clock wiring of Cr in farads, and the run that measured them."""
     path = Path(path)
     data = read_toml(path)
-    run = data.get("run")
-    if not isinstance(run, str) or not run:
-        raise CellError(f"{path}: run: expected the run that made the record")
+    run = _run_of(path, data)
     found = {}
     for name, key in REFRESH_KEYS.items():
         entry = data.get(name)

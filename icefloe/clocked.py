@@ -257,14 +257,18 @@ def settling_cases(spec):
     return cases
 
 
-def worst_case(values, names):
-    """Name and value of the greatest error; every case must have a value."""
+def _every_number(values, names):
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")
     bad = [name for name in names if not math.isfinite(values[name])]
     if bad:
         raise BenchError(f"no number for {', '.join(bad)}")
+
+
+def worst_case(values, names):
+    """Name and value of the greatest error; every case must have a value."""
+    _every_number(values, names)
     name = max(names, key=lambda item: (values[item], item))
     return name, values[name]
 
@@ -425,11 +429,6 @@ def gain_deck(deck, header, netlist, vcmo, vx_ends):
 
 def least(values, names):
     """Name and value of the least figure; every name must have a finite value."""
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"no value for {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(values[name])]
-    if bad:
-        raise BenchError(f"no number for {', '.join(bad)}")
+    _every_number(values, names)
     name = min(names, key=lambda item: (values[item], item))
     return name, values[name]
