@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from icefloe.cells import CellError, load_refresh
-from icefloe.sizing import commonmode, method
+from icefloe import sizing
+from icefloe.sizing import commonmode, flow, method
 from icefloe.sizing.commonmode import Cmfb
 from icefloe.sizing.method import SizingError
 from layout import refresh
@@ -177,3 +178,32 @@ def test_cell_before_the_turn_is_refused(sized, kept_refresh):
     method.set_refresh(chosen["top"][0], chosen["between"][0], chosen["clock"][0], "before")
     with pytest.raises(SizingError, match=r"moves the output common mode by -2\d\.\d\d mV"):
         commonmode.refuse_clock_shift(spec, Cmfb(1, 1), unit)
+
+
+def test_gain_is_taken_where_the_outputs_settle(sized):
+    # the chosen vcmo holds 66 dB about the settled common mode and the report's
+    # gains are those; about vcmo itself ss_1v62_125c would read higher
+    spec, tables, unit, result = sized
+    state, devices = result["state"], result["devices"]
+    plan = result["common_mode"]
+    corners = sizing.signoff_corners(spec)
+    shifts = flow.settled_shifts(plan["rows"], plan["plate_gain"])
+    gains = flow.gain_at(tables, spec, state, devices, corners, state.vcmo, shifts)
+    assert gains == pytest.approx(plan["gains_db"], abs=1e-9)
+    assert min(gains.values()) >= method.DC_GAIN_TARGET
+    flat = flow.gain_at(tables, spec, state, devices, corners, state.vcmo,
+                        {key: 0.0 for key in shifts})
+    assert flat["ss_1v62_125c"] > gains["ss_1v62_125c"] + 2.0
+    below = flow.gain_at(tables, spec, state, devices, corners,
+                         round(state.vcmo - method.VCMO_STEP, 6), shifts)
+    assert min(below.values()) < method.DC_GAIN_TARGET
+
+
+def test_gain_needs_every_settled_common_mode(sized):
+    spec, tables, _, result = sized
+    plan = result["common_mode"]
+    shifts = flow.settled_shifts(plan["rows"], plan["plate_gain"])
+    del shifts[next(key for key in shifts if key[0] == "fs_1v98_125c")]
+    with pytest.raises(SizingError, match="no output common mode at fs_1v98_125c"):
+        flow.gain_at(tables, spec, result["state"], result["devices"],
+                     sizing.signoff_corners(spec), result["state"].vcmo, shifts)
