@@ -182,7 +182,6 @@ def load_plates(path):
     return found["bottom"], found["top"], f"{run} ({path.name})"
 
 
-
 # ==================================================================
 # Top-plate wiring of the drawn SC-CMFB
 # ==================================================================

@@ -357,6 +357,7 @@ def figures(text, names):
 # Drawn cells in the block's netlist
 # ==================================================================
 SUBCKT = re.compile(r"^\.subckt[ \t]+(\S+)([^\n]*(?:\n\+[^\n]*)*)", flags=re.MULTILINE | re.IGNORECASE)
+ENDS   = re.compile(r"^\.ends\b[ \t]*(\S*)[ \t]*$", flags=re.MULTILINE | re.IGNORECASE)
 
 
 def subcircuits(text, where):
@@ -365,8 +366,7 @@ def subcircuits(text, where):
     for match in SUBCKT.finditer(text):
         name = match.group(1).lower()
         ports = [word.lower() for word in match.group(2).replace("\n+", " ").split()]
-        closing = re.compile(rf"^\.ends\b[ \t]*(\S*)[ \t]*$", flags=re.MULTILINE | re.IGNORECASE)
-        ends = closing.search(text, match.end())
+        ends = ENDS.search(text, match.end())
         if ends is None:
             raise BenchError(f"{where}: .subckt {name} has no .ends")
         if ends.group(1) and ends.group(1).lower() != name:

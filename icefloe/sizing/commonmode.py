@@ -532,9 +532,13 @@ def plate_gain(tables, spec, cmfb, unit, rows):
         node = sum(nodes) / len(nodes)
         plate = sum(switch_junction(tables, corner, cmfb.switch(kind), node)
                     for kind in ("control", "reference")) + REFRESH["top"]
-        refresh = cmfb.cr_units * unit_capacitance(unit, corner.cap) + REFRESH["between"]
-        gains.append(1.0 + plate / refresh)
+        gains.append(1.0 + plate / _refresh_capacitance(cmfb, unit, corner))
     return max(gains)
+
+
+def _refresh_capacitance(cmfb, unit, corner):
+    """Cr at a corner's capacitor end with the wiring between its plates."""
+    return cmfb.cr_units * unit_capacitance(unit, corner.cap) + REFRESH["between"]
 
 
 def clock_shift(spec, cmfb, unit):
@@ -543,8 +547,8 @@ def clock_shift(spec, cmfb, unit):
     onto the plate, and what is left moves with it between the two nodes."""
     shifts = []
     for corner in signoff_corners(spec):
-        refresh = cmfb.cr_units * unit_capacitance(unit, corner.cap) + REFRESH["between"]
-        shifts.append((-corner.vdd * REFRESH["clock"] / refresh, corner.name))
+        shifts.append((-corner.vdd * REFRESH["clock"] / _refresh_capacitance(cmfb, unit, corner),
+                       corner.name))
     return max(shifts, key=lambda item: abs(item[0]))
 
 
