@@ -184,8 +184,10 @@ def predicted_x(sizing, corner, input_cm):
     return value
 
 
-def predicted(sizing, spec, corner, input_cm):
-    """V_X, output common mode and control node that the sizing predicts."""
+def predicted(sizing, spec, corner, input_cm, x_corner=None):
+    """V_X, output common mode and control node that the sizing predicts; V_X
+    from x_corner's charge balance where given, since the sizing works it out at
+    the sign-off corners only."""
     ports = _key(sizing, "ports")
     ideal = _key(ports, "vref_cm") + 2.0 * (_key(ports, "vcmi") - input_cm)
     vcmo = _key(sizing, "common_mode", "vcmo")
@@ -196,9 +198,20 @@ def predicted(sizing, spec, corner, input_cm):
     point = min(points, key=lambda row: abs(row["vx"] - ideal))
     if abs(point["vx"] - ideal) > 1e-6:
         raise BenchError(f"sizing result: no common-mode point at {corner} and V_X {ideal:.3f} V")
-    return Predicted(vx=predicted_x(sizing, corner, input_cm),
+    return Predicted(vx=predicted_x(sizing, x_corner or corner, input_cm),
                      vocm=vcmo + point["output_error_mv"] * 1e-3, cmfb=point["cmfb"],
                      sigma=point["output_sigma_mv"] * 1e-3)
+
+
+def condition_name(sizing, corner, process, vdd, temp):
+    """The sizing's condition of a run: the crossing of the corner table at this
+    process, supply and temperature where the sizing predicts one, else the
+    sign-off corner."""
+    crossing = f"{process} at {vdd:.2f} V, {temp:g} C"
+    points = _key(sizing, "common_mode", "points")
+    if any(isinstance(point, dict) and point.get("condition") == crossing for point in points):
+        return crossing
+    return corner
 
 
 def loop_check(prediction, vx, vocm):
@@ -284,6 +297,24 @@ def settling_error(normal, held, start):
     if abs(step) < 1e-6:
         raise BenchError(f"step of {step * 1e3:.3f} mV is too small to judge")
     return 100.0 * abs(normal - held) / abs(step)
+
+
+def line_back(times, values, at=0.0):
+    """Value at a time of the least-squares line through the held output's
+    points, each time from the normal end of phase 1."""
+    times, values = list(times), list(values)
+    if len(times) != len(values) or len(times) < 2:
+        raise BenchError(f"held line: {len(times)} times and {len(values)} values, "
+                         "expected as many of each and at least two")
+    if not all(math.isfinite(value) for value in times + values):
+        raise BenchError("held line: a time or value is not a number")
+    mean_t, mean_v = sum(times) / len(times), sum(values) / len(values)
+    spread = sum((time - mean_t) ** 2 for time in times)
+    if spread <= 0.0:
+        raise BenchError("held line: every point is at the same time")
+    slope = sum((time - mean_t) * (value - mean_v)
+                for time, value in zip(times, values)) / spread
+    return mean_v + slope * (at - mean_t)
 
 
 # ==================================================================

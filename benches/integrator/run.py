@@ -58,7 +58,11 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} not set")
-    return {name: os.environ[name] for name in names}
+    told = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_PROCESS", "SIGNOFF_TEMP"):
+        if os.environ.get(name):
+            told[name] = os.environ[name]
+    return told
 
 
 def next_stage(env, spec, sizing):
@@ -93,12 +97,16 @@ def simulate(deck_text, folder, name):
 # ==================================================================
 # Settling
 # ==================================================================
-def settling_run(env, spec, sizing, case):
+def settling_run(env, spec, sizing, case, settle_in=SETTLE_IN, hold=None, fit=(),
+                 condition=None, shift=0.0, t_max=STEP_LIMIT, name=None):
+    """One settling run; fit lists times after the normal end of phase 1 at which
+    the held output is also read, and shift moves the output's starting point."""
     period = 1.0 / spec.sampling_rate
     ports = sizing["ports"]
-    cycles = SETTLE_IN + 1
-    hold = clocked.HOLD_PERIODS * period
-    point = clocked.predicted(sizing, spec, env["SIGNOFF_CORNER"], case.input_cm)
+    cycles = settle_in + 1
+    hold = clocked.HOLD_PERIODS * period if hold is None else hold
+    point = clocked.predicted(sizing, spec, condition or env["SIGNOFF_CORNER"], case.input_cm,
+                              x_corner=env["SIGNOFF_CORNER"])
     vref_cm = ports["vref_cm"]
     zero, step = case.zero_input(spec), case.step_input(spec)
     last = clocked.phase_intervals(cycles, period)["phi2"][cycles - 1][0]
@@ -114,14 +122,16 @@ def settling_run(env, spec, sizing, case):
         t_step=last - clocked.NON_OVERLAP - clocked.EDGE - 0.25e-9,
         clocks=clocked.clock_sources(cycles, period, float(env["SIGNOFF_VDD"]), hold),
         ic={"vx": point.vx, "cmfb": point.cmfb, "vocm": point.vocm,
-            "outp": point.vocm + case.start / 2.0, "outn": point.vocm - case.start / 2.0},
+            "outp": point.vocm + (case.start + shift) / 2.0,
+            "outn": point.vocm - (case.start + shift) / 2.0},
         t_start=clocked.end_of_phase1(cycles, period, cycle=cycles - 2),
         t_normal=clocked.end_of_phase1(cycles, period),
         t_late=clocked.end_of_phase1(cycles, period) + LATE, t_held=t_held, t_stop=t_held + 2e-9,
-        t_max=STEP_LIMIT)
-    output = simulate(text, env["SIGNOFF_DIR"], case.name)
+        t_max=t_max, fits=[clocked.end_of_phase1(cycles, period) + after for after in fit])
+    output = simulate(text, env["SIGNOFF_DIR"], name or case.name)
     values = clocked.figures(output, ("out_start", "out_normal", "out_late", "out_held",
-                                      "vx_end", "vocm_end"))
+                                      "vx_end", "vocm_end")
+                             + tuple(f"out_fit{index}" for index in range(len(fit))))
     return values, clocked.loop_check(point, values["vx_end"], values["vocm_end"])
 
 
@@ -153,6 +163,79 @@ def settling(env):
         drift = (values["out_held"] - values["out_late"]) / (hold_time(spec) - LATE)
         print(f"{case.name}_late_pct = {late:.6g}")
         print(f"{case.name}_drift_uv_per_us = {drift:.6g}")
+    if open_loops:
+        for line in open_loops:
+            print(f"loop open: {line}")
+        return
+    worst, value = clocked.worst_case(errors, [case.name for case in cases])
+    print(f"worst case: {worst}")
+    print(f"error_pct = {value:.6g}")
+
+
+# ==================================================================
+# Settling at a crossing, on the drawn cells
+# ==================================================================
+# The from_end case with the reference at +0.2 V, at both input common-mode
+# ends, run where the corner table's ranges cross (signoff's at). It starts
+# 12 cycles ahead, holds the last phase 1 for 1.2 us more, and takes the held
+# output's leakage drift out with a line fitted over 0.4 to 1.2 us of the
+# held phase, carried back to the normal end of phase 1.
+#
+# The block's own offset walks the output by some mV a cycle over the 12
+# cycles, so a first run finds where the step starts and a second starts that
+# much lower; the step must then leave within START_TOLERANCE of the swing end.
+# At 20 ns the largest time step read 0.066 % at ss, 1.62 V, -40 C where 2 ns,
+# and 5 ns at reltol 1e-6, agree on 0.054 %.
+CROSSING_SETTLE_IN = 12
+CROSSING_HOLD      = 1.2e-6                # s
+CROSSING_FIT       = tuple(0.4e-6 + 0.1e-6 * index for index in range(9))   # s
+CROSSING_STEP      = 2e-9                  # s, largest time step
+START_TOLERANCE    = 2e-3                  # V, differential
+
+
+def crossing_condition(env, sizing):
+    """The sizing's name of the run's process, supply and temperature."""
+    try:
+        process, vdd, temp = (env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
+                              float(env["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError) as err:
+        raise BenchError(f"crossing: no process, supply or temperature ({err})") from None
+    return clocked.condition_name(sizing, env["SIGNOFF_CORNER"], process, vdd, temp)
+
+
+def crossing_settling(env, drawn):
+    spec = load_spec(SPEC)
+    sizing = clocked.read_sizing(SIZING)
+    block = dict(env, SIGNOFF_NETLIST=str(drawn_netlist(env, drawn)))
+    condition = crossing_condition(env, sizing)
+    print(f"condition: {condition}")
+    cases = [case for case in clocked.settling_cases(spec)
+             if case.sign > 0 and case.name.endswith("_from_end")]
+    rise, fall = clocked.phase_intervals(1, 1.0 / spec.sampling_rate)["phi1"][0]
+    hold = fall - rise + CROSSING_HOLD
+    errors, open_loops = {}, []
+    for case in cases:
+        shift = 0.0
+        for name in (f"{case.name}_first", case.name):
+            values, misses = settling_run(block, spec, sizing, case, CROSSING_SETTLE_IN,
+                                          hold, CROSSING_FIT, condition, shift,
+                                          CROSSING_STEP, name)
+            shift += case.start - values["out_start"]
+        print(f"{case.name}_vx_v = {values['vx_end']:.6g}")
+        print(f"{case.name}_vocm_v = {values['vocm_end']:.6g}")
+        print(f"{case.name}_start_v = {values['out_start']:.6g}")
+        if abs(values["out_start"] - case.start) > START_TOLERANCE:
+            misses = misses + [f"the step starts at {values['out_start']:.4f} V, not within "
+                               f"{START_TOLERANCE * 1e3:g} mV of {case.start:.4f} V"]
+        if misses:
+            open_loops += [f"{case.name}: {miss}" for miss in misses]
+            continue
+        held = clocked.line_back(CROSSING_FIT, [values[f"out_fit{index}"] for index
+                                                in range(len(CROSSING_FIT))])
+        error = clocked.settling_error(values["out_normal"], held, values["out_start"])
+        errors[case.name] = error
+        print(f"{case.name}_step_mv = {(held - values['out_start']) * 1e3:.6g}")
+        print(f"{case.name}_error_pct = {error:.6g}")
     if open_loops:
         for line in open_loops:
             print(f"loop open: {line}")
@@ -518,20 +601,23 @@ def block_gain(env, drawn):
 # Command line
 # ==================================================================
 BENCHES = {"settling": settling, "supply": supply, "cm_step": cm_step,
-           "coefficient": coefficient, "pole": pole, "block_gain": block_gain}
+           "coefficient": coefficient, "pole": pole, "block_gain": block_gain,
+           "crossing_settling": crossing_settling}
+DRAWN   = ("block_gain", "crossing_settling")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/integrator/run.py")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--drawn", nargs="+", metavar="NETLIST", default=[],
-                        help="extracted cells put in place of their schematics (block_gain)")
+                        help="extracted cells put in place of their schematics "
+                             f"({', '.join(DRAWN)})")
     args = parser.parse_args(argv)
-    if (args.bench == "block_gain") != bool(args.drawn):
-        parser.error("--drawn goes with block_gain, which needs it")
+    if (args.bench in DRAWN) != bool(args.drawn):
+        parser.error(f"--drawn goes with {' and '.join(DRAWN)}, which need it")
     try:
-        if args.bench == "block_gain":
-            block_gain(environment(), args.drawn)
+        if args.bench in DRAWN:
+            BENCHES[args.bench](environment(), args.drawn)
         else:
             BENCHES[args.bench](environment())
     except (BenchError, OSError, KeyError) as err:
