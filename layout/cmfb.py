@@ -40,16 +40,21 @@ SEARCH_STEP = 50
 # ==================================================================
 # Phase 1 takes the lower row and phase 2 the upper row, mirrored about
 # their shared vdd rail; groups are listed from the axis outward. Nets
-# named with {s} belong to one side. The reference and vcmo switches are
-# turned so that their port nets sit on the strap nearest the buses.
-# The control and reference switches both put rt on strap b, the middle
-# diffusion. Each clock then couples onto rt as its complement does, so no
-# clock charge is carried between the control node and cmref, and rt takes
-# the smaller junction.
+# named with {s} belong to one side. Strap a runs over the nfet and couples
+# more to its gate's clock, strap b over the pfet and its complement.
+# The control and reference switches both put rt on strap a, so each clock
+# couples onto rt as its complement does and no clock charge is carried
+# between the control node and cmref. The control node and cmref take strap
+# b, where each couples more to the complement of its switch's clock. With
+# the control node on strap a, phi1 would outweigh phi1b on it, move the
+# output common mode in every phase 2 and put the settling at the
+# slow-and-cold crossing past its row (the CP integrator datasheet, Section
+# 3.11). The vcmo switch is turned so that vcmo sits on the strap nearest
+# the buses.
 ROWS = (
     ("phi1", (("output",    "common_mode.switches.output",    "rb{s}", "out{s}"),
-              ("control",   "common_mode.switches.control",   "ctrl",  "rt{s}"))),
-    ("phi2", (("reference", "common_mode.switches.reference", "cmref", "rt{s}"),
+              ("control",   "common_mode.switches.control",   "rt{s}", "ctrl"))),
+    ("phi2", (("reference", "common_mode.switches.reference", "rt{s}", "cmref"),
               ("vcmo",      "common_mode.switches.vcmo",      "vcmo",  "rb{s}"))),
 )
 
@@ -295,18 +300,30 @@ def _bus_rows(pins, upper):
             for k, net in enumerate(BUSES)}
 
 
+def _port_strap(upper, net):
+    """The group of the upper row that holds a port net, and the net's strap."""
+    for group in upper["groups"]:
+        for strap, name in group["nets"].items():
+            if name == net:
+                return group, strap
+    raise LayoutError(f"no switch of the phase-2 row holds {net}")
+
+
 def _draw_ports_of_upper_row(drawing, pins, upper, bus_y, taps):
     """cmref straps joined across the axis and the vcmo straps up to their bus."""
-    x0, y0, x1, y1 = _strap(pins, upper, "a")
-    groups = {group["nets"]["a"]: group for group in upper["groups"]}
-    inner = _slot_x(groups["cmref"]["slots"][0])
+    group, strap = _port_strap(upper, "cmref")
+    x0, y0, x1, y1 = _strap(pins, upper, strap)
+    inner = _slot_x(group["slots"][0])
     drawing.rect("met2", (inner + x0, y0, -(inner + x0), y1), mirrored=False)
+    cmref_y = (y0 + y1) // 2
 
-    x = _slot_x(groups["vcmo"]["slots"][0]) + (x0 + x1) // 2
+    group, strap = _port_strap(upper, "vcmo")
+    x0, y0, x1, y1 = _strap(pins, upper, strap)
+    x = _slot_x(group["slots"][0]) + (x0 + x1) // 2
     drawing.rect("met2", (x - BUS_WIDTH // 2, y0, x + BUS_WIDTH // 2,
                           bus_y["vcmo"] + BUS_WIDTH // 2))
     taps["vcmo"].append(x)
-    return (y0 + y1) // 2
+    return cmref_y
 
 
 def _draw_drops(drawing, pins, rows, bus_y, taps):

@@ -12,7 +12,7 @@ from icefloe.sizing import commonmode, flow, method
 from icefloe.sizing.commonmode import Cmfb
 from icefloe.sizing.method import SizingError
 from layout import refresh
-from layout.wiring import WiringError
+from layout.wiring import WiringError, parse
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = ROOT / "tests" / "cases" / "refresh"
@@ -45,10 +45,23 @@ def test_record_follows_the_extraction():
 
 
 def test_drawn_cell_leaves_no_clock_charge():
-    # both switches put rt on the middle diffusion, so each clock pair cancels
+    # both switches put rt on strap a, so each clock pair cancels
     top, between, clock, _ = load_refresh(RECORD)
     assert abs(clock) < 0.05 * FEMTO
     assert 0.0 < between < top
+
+
+def test_control_node_leans_to_phi1b():
+    # The control node on strap b of the control switch couples more to phi1b
+    # than to phi1 (1.27 against 2.52 fF in Magic's extraction of this cell);
+    # on strap a it took 4.24 against 3.48 fF, and the settling at the
+    # slow-and-cold crossing missed its row.
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED.relative_to(ROOT)} is missing: run make extracted first")
+    pairs = parse(EXTRACTED).pairs
+    to = {clock: sum(farads for nets, farads in pairs.items() if set(nets) == {"ctrl", clock})
+          for clock in ("phi1", "phi1b")}
+    assert 0.0 < to["phi1"] < to["phi1b"], to
 
 
 # ==================================================================
