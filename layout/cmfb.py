@@ -293,8 +293,11 @@ def _columns(rows, wanted):
 # Buses
 # ==================================================================
 def _bus_rows(pins, upper):
-    """Bus centres, bottom up above the top strap of the phase-2 row."""
-    top_strap = max(_strap(pins, upper, strap)[3] for strap in ("a", "b"))
+    """Bus centres, bottom up above the top strap of the phase-2 row and the met2 of
+    a drop's via2 on it, which is taller than the strap."""
+    pad = templates.R["via2"] // 2 + templates.R["via2_m2_encl"]
+    top_strap = max(max(box[3], _centre(box)[1] + pad)
+                    for box in (_strap(pins, upper, strap) for strap in ("a", "b")))
     pitch = BUS_WIDTH + BUS_SPACE
     return {net: top_strap + BUS_SPACE + BUS_WIDTH // 2 + k * pitch
             for k, net in enumerate(BUSES)}
