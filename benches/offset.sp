@@ -22,7 +22,7 @@ Einp   inp   vx vid 0  0.5
 Einn   inn   vx vid 0 -0.5
 
 * output common-mode loop
-Vcmo  vcmo 0 dc 0.83
+Vcmo  vcmo 0 dc 0.84
 Bcm   cmfb 0 V = v(vdd) / 2 * (1 + tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcmo))))
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14

@@ -185,11 +185,13 @@ def load_plates(path):
 # ==================================================================
 # Top-plate wiring of the drawn SC-CMFB
 # ==================================================================
-REFRESH_KEYS = {"top": "wiring_ff", "between": "wiring_ff", "clock": "imbalance_ff"}
+REFRESH_KEYS = {"top": "wiring_ff", "between": "wiring_ff", "clock": "imbalance_ff",
+                "junction": "share"}
 
 
 def load_refresh(path):
-    """Top, between-plate and clock wiring of Cr in farads, and the run that measured them."""
+    """Top, between-plate and clock wiring of Cr in farads, the top plate's share of
+    its switches' diffusion, and the run that measured them."""
     path = Path(path)
     data = read_toml(path)
     run = _run_of(path, data)
@@ -202,7 +204,13 @@ def load_refresh(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)) \
                 or not math.isfinite(value):
             raise CellError(f"{path}: {name}.{key}: {value!r} is not a number")
+        if name == "junction":
+            if not 0.0 < value < 1.0:
+                raise CellError(f"{path}: {name}.{key}: {value!r} is not a share between 0 and 1")
+            found[name] = float(value)
+            continue
         if name != "clock" and not 0.0 <= value < 1000.0:
             raise CellError(f"{path}: {name}.{key}: {value!r} fF is not between 0 and 1000 fF")
         found[name] = float(value) * 1e-15
-    return found["top"], found["between"], found["clock"], f"{path.name}, {run}"
+    return (found["top"], found["between"], found["clock"], found["junction"],
+            f"{path.name}, {run}")

@@ -47,7 +47,8 @@ def _common_mode(result):
         "corners": plan["corners"],
         "plate_gain": plan["plate_gain"],
         "refresh": {"top_ff": REFRESH["top"] * 1e15, "between_ff": REFRESH["between"] * 1e15,
-                    "clock_ff": REFRESH["clock"] * 1e15, "source": REFRESH["source"],
+                    "clock_ff": REFRESH["clock"] * 1e15, "junction": REFRESH["junction"],
+                    "source": REFRESH["source"],
                     "clock_shift_mv": plan["clock_shift"][0] * 1e3,
                     "clock_shift_at": plan["clock_shift"][1]},
         "points": [{"condition": row["condition"], "vx": round(row["vx"], 9),
@@ -431,7 +432,9 @@ def _common_mode_section(data, spec):
         f"times the error above (1 + C_T/Cr at the worst corner). The wiring is that of the "
         f"drawn SC-CMFB ({cm['refresh']['source']}), {cm['refresh']['top_ff']:.2f} fF on the "
         f"top plate and {cm['refresh']['between_ff']:.2f} fF between the plates, which counts "
-        f"in Cr. Each clock and its complement leave {cm['refresh']['clock_ff']:+.3f} fF of "
+        f"in Cr, and the top plate holds {cm['refresh']['junction'] * 100:.1f} % of the "
+        f"control and reference switches' diffusion, which sets its share of their "
+        f"junctions. Each clock and its complement leave {cm['refresh']['clock_ff']:+.3f} fF of "
         f"coupling on the top plate, which moves the output common mode by "
         f"{cm['refresh']['clock_shift_mv']:+.2f} mV at {cm['refresh']['clock_shift_at']} "
         f"(at most {sizing.CLOCK_SHIFT_LIMIT * 1e3:g} mV).",

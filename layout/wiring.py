@@ -31,6 +31,7 @@ class Netlist:
     pairs:      dict = field(default_factory=dict)     # (net, net) sorted: farads
     devices:    int = 0
     capacitors: int = 0
+    lines:      list = field(default_factory=list)    # fields of each device line
 
 
 # ==================================================================
@@ -133,6 +134,7 @@ def parse(path):
         if len(fields) < DEVICES[kind]:
             raise failure(path, number, f"{fields[0]}: {len(fields)} fields, expected at least {DEVICES[kind]}")
         netlist.devices += 1
+        netlist.lines.append(fields)
 
     if netlist is None:
         raise failure(path, length, "no .subckt in the file")

@@ -237,13 +237,14 @@ def test_plate_gain_by_hand(sized):
     cmfb = result["state"].cmfb
     rows = result["common_mode"]["rows"]
     top, between = method.REFRESH["top"], method.REFRESH["between"]
-    assert top > 10e-15 and between > 1e-15
+    assert top > 10e-15 and between > 1e-15 and 0.6 < method.REFRESH["junction"] < 0.7
     gains = []
     for corner in sizing.signoff_corners(spec):
         node = [row["cmref"] for row in rows if row["condition"] == corner.name]
         node = sum(node) / len(node)
-        plate = sum(sizing.switch_junction(tables, corner, cmfb.switch(kind), node)
-                    for kind in ("control", "reference"))
+        plate = 2.0 * method.REFRESH["junction"] * sum(
+            sizing.switch_junction(tables, corner, cmfb.switch(kind), node)
+            for kind in ("control", "reference"))
         refresh = cmfb.cr_units * sizing.unit_capacitance(unit, corner.cap)
         gains.append(1.0 + (plate + top) / (refresh + between))
     assert result["common_mode"]["plate_gain"] == pytest.approx(max(gains), rel=1e-12)

@@ -12,6 +12,7 @@ from icefloe.clocked import BenchError
 from icefloe.spec import load_spec
 from standin import script_module
 from test_block_gain import CASES, RUN, SIZING, SPEC, _outputs
+from test_ota_benches import simulate
 
 CROSSING = "ss at 1.62 V, -40 C"
 
@@ -197,3 +198,15 @@ def test_bench_needs_the_drawn_cells():
     run = _run_module()
     with pytest.raises(SystemExit):
         run.main(["crossing_settling"])
+
+
+# ==================================================================
+# The row at the crossing
+# ==================================================================
+def test_slow_cold_crossing_holds_the_settling_row():
+    # signoff judges the row on the block, which is not drawn yet, so it stands
+    # pending there; this run holds the drawn cells' figure to the row
+    figures = simulate("crossing_settling", "--corner", "ss_1v62_125c", "--at", "temp=-40")
+    row = figures["ss_1v62_125c"]
+    assert row["error_pct"] <= 0.05, row
+    assert row["cm020_pos_from_end_start_v"] == pytest.approx(0.3, abs=2e-3)

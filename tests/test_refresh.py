@@ -46,7 +46,7 @@ def test_record_follows_the_extraction():
 
 def test_drawn_cell_leaves_no_clock_charge():
     # both switches put rt on strap a, so each clock pair cancels
-    top, between, clock, _ = load_refresh(RECORD)
+    top, between, clock, _, _ = load_refresh(RECORD)
     assert abs(clock) < 0.05 * FEMTO
     assert 0.0 < between < top
 
@@ -83,6 +83,21 @@ def test_record_takes_the_worse_plate_in_both_orders(case, net):
     assert chosen["top"] == (pytest.approx(14.75 * FEMTO), net)
     assert chosen["between"] == (pytest.approx(5 * FEMTO), net)
     assert chosen["clock"] == (pytest.approx(-0.25 * FEMTO), net)
+    assert chosen["junction"] == (pytest.approx(0.265 / 0.405), net)
+
+
+def test_junction_share_by_hand():
+    # one nfet finger a side: the outer diffusion 0.265 um2, the middle 0.14 um2
+    found = {item.net: item.junction for item in refresh.plates(CASES / "unequal.spice")}
+    assert found == {"rtp": pytest.approx(0.14 / 0.405), "rtn": pytest.approx(0.265 / 0.405)}
+    found = refresh.plates(CASES / "before_turn.spice")
+    assert [item.junction for item in found] == [pytest.approx(0.5)] * 2
+
+
+def test_drawn_cell_puts_the_outer_diffusions_on_rt():
+    # rt on strap a of both switches: two outer diffusions of the tgate's three
+    _, _, _, junction, _ = load_refresh(RECORD)
+    assert 0.6 < junction < 0.7
 
 
 def test_clock_charge_by_hand():
@@ -98,6 +113,9 @@ def test_clock_charge_by_hand():
     ("garbled.spice", "is not a number"),
     ("other_cell.spice", "rtp: no wiring capacitance"),
     ("no_such_cell.spice", "no such file"),
+    ("junction_garbled.spice", "X0: ad '0.1x4' is not an area"),
+    ("junction_missing.spice", "X3: no as"),
+    ("no_switch.spice", "rtn: no switch diffusion"),
 ])
 def test_reader_refuses(case, says):
     with pytest.raises(WiringError, match=says):
@@ -108,9 +126,10 @@ def test_command_writes_a_record_the_sizing_reads(tmp_path, capsys):
     path = tmp_path / "refresh.toml"
     assert refresh.main([str(CASES / "unequal.spice"), "--record", str(path),
                          "--run", "stand-in"]) == 0
-    top, between, clock, source = load_refresh(path)
+    top, between, clock, junction, source = load_refresh(path)
     assert (top, between, clock) == (pytest.approx(14.75 * FEMTO), pytest.approx(5 * FEMTO),
                                      pytest.approx(-0.25 * FEMTO))
+    assert junction == pytest.approx(0.265 / 0.405, abs=1e-4)
     assert source == "refresh.toml, stand-in"
 
 
@@ -123,7 +142,14 @@ def test_command_fails_on_a_bad_netlist(capsys):
 # Record for the sizing
 # ==================================================================
 GOOD = ('run = "probe"\ntop = { wiring_ff = 27.2 }\nbetween = { wiring_ff = 5.9 }\n'
-        'clock = { imbalance_ff = -0.02 }\n')
+        'clock = { imbalance_ff = -0.02 }\njunction = { share = 0.65 }\n')
+
+
+def test_record_read(tmp_path):
+    path = tmp_path / "refresh.toml"
+    path.write_text(GOOD)
+    assert load_refresh(path)[:4] == (pytest.approx(27.2 * FEMTO), pytest.approx(5.9 * FEMTO),
+                                      pytest.approx(-0.02 * FEMTO), 0.65)
 
 
 @pytest.mark.parametrize("text, words", [
@@ -134,6 +160,10 @@ GOOD = ('run = "probe"\ntop = { wiring_ff = 27.2 }\nbetween = { wiring_ff = 5.9 
     (GOOD.replace("-0.02", "nan"),                     "clock.imbalance_ff"),
     (GOOD.replace("clock = { imbalance_ff = -0.02 }\n", ""), "clock"),
     (GOOD.replace("top = {", "top = ["),               "not valid TOML"),
+    (GOOD.replace("0.65", "1.0"),                      "junction.share"),
+    (GOOD.replace("0.65", "0.0"),                      "junction.share"),
+    (GOOD.replace("0.65", "nan"),                      "junction.share"),
+    (GOOD.replace("junction = { share = 0.65 }\n", ""), "junction"),
 ])
 def test_record_refused(tmp_path, text, words):
     path = tmp_path / "refresh.toml"
@@ -150,7 +180,15 @@ def test_record_missing(tmp_path):
 def test_set_refresh_refuses_femtofarads(kept_refresh):
     kept = dict(method.REFRESH)
     with pytest.raises(ValueError):
-        method.set_refresh(27.2, 5.9, 0.0, "femtofarads by mistake")
+        method.set_refresh(27.2, 5.9, 0.0, 0.65, "femtofarads by mistake")
+    assert method.REFRESH == kept
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, 65.0, "0.65"])
+def test_set_refresh_refuses_a_share_outside_0_and_1(kept_refresh, share):
+    kept = dict(method.REFRESH)
+    with pytest.raises(ValueError, match="junction"):
+        method.set_refresh(27.2 * FEMTO, 5.9 * FEMTO, 0.0, share, "a percentage by mistake")
     assert method.REFRESH == kept
 
 
@@ -162,9 +200,23 @@ def test_plate_gain_without_the_wiring_is_lower(sized, kept_refresh):
     spec, tables, unit, result = sized
     cmfb = result["state"].cmfb
     rows = result["common_mode"]["rows"]
-    method.set_refresh(0.0, 0.0, 0.0, "none")
+    method.set_refresh(0.0, 0.0, 0.0, 0.5, "none")
     bare = commonmode.plate_gain(tables, spec, cmfb, unit, rows)
     assert 1.05 < bare < result["common_mode"]["plate_gain"] - 0.1
+
+
+def test_plate_gain_follows_the_junction_share(sized, kept_refresh):
+    # the plate's junctions scale with its share: the gain's step from 0.35 to
+    # 0.5 is as large as from 0.5 to 0.65, and the outer diffusions give more
+    spec, tables, unit, result = sized
+    cmfb = result["state"].cmfb
+    rows = result["common_mode"]["rows"]
+    gains = []
+    for share in (0.35, 0.5, 0.65):
+        method.set_refresh(27.2 * FEMTO, 5.9 * FEMTO, 0.0, share, "share")
+        gains.append(commonmode.plate_gain(tables, spec, cmfb, unit, rows))
+    assert gains[0] < gains[1] < gains[2]
+    assert gains[2] - gains[1] == pytest.approx(gains[1] - gains[0], rel=1e-9)
 
 
 # 1 mV on Cr at the low capacitor corner, 1.78 fF/um2 over 7.05 um squared,
@@ -173,7 +225,7 @@ def test_plate_gain_without_the_wiring_is_lower(sized, kept_refresh):
                                             (-0.0476, False), (-0.0478, True)])
 def test_clock_charge_edge(sized, kept_refresh, clock, refused):
     spec, _, unit, _ = sized
-    method.set_refresh(27.2 * FEMTO, 5.9 * FEMTO, clock * FEMTO, "edge")
+    method.set_refresh(27.2 * FEMTO, 5.9 * FEMTO, clock * FEMTO, 0.5, "edge")
     cmfb = Cmfb(1, 1)
     if refused:
         with pytest.raises(SizingError, match="clock charge onto the top plate of Cr"):
@@ -188,7 +240,8 @@ def test_cell_before_the_turn_is_refused(sized, kept_refresh):
     # the clock pairs of the control switch and of the reference switch added up
     spec, _, unit, _ = sized
     chosen = refresh.record(refresh.plates(CASES / "before_turn.spice"))
-    method.set_refresh(chosen["top"][0], chosen["between"][0], chosen["clock"][0], "before")
+    method.set_refresh(chosen["top"][0], chosen["between"][0], chosen["clock"][0],
+                       chosen["junction"][0], "before")
     with pytest.raises(SizingError, match=r"moves the output common mode by -2\d\.\d\d mV"):
         commonmode.refuse_clock_shift(spec, Cmfb(1, 1), unit)
 

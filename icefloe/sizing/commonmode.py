@@ -521,8 +521,9 @@ def plate_gain(tables, spec, cmfb, unit, rows):
     steady state the charge of the plate's node returns each cycle, so
     V_ocm - vcmo = (1 + C_T/Cr)(V(cmfb) - V(cmref)), with C_T the junctions and
     the top wiring of the drawn cell, and the wiring between the two plates
-    counted in Cr. The greatest gain over the sign-off corners is taken, at the
-    smallest Cr of each corner's capacitor end.
+    counted in Cr. The plate takes the drawn cell's share of each switch's
+    junctions, the diffusion it sits on. The greatest gain over the sign-off
+    corners is taken, at the smallest Cr of each corner's capacitor end.
     """
     gains = []
     for corner in signoff_corners(spec):
@@ -530,8 +531,10 @@ def plate_gain(tables, spec, cmfb, unit, rows):
         if not nodes:
             raise SizingError(f"common mode: no error row at {corner.name} for the plate gain")
         node = sum(nodes) / len(nodes)
-        plate = sum(switch_junction(tables, corner, cmfb.switch(kind), node)
-                    for kind in ("control", "reference")) + REFRESH["top"]
+        # switch_junction gives half of both terminals' junctions
+        plate = 2.0 * REFRESH["junction"] * sum(
+            switch_junction(tables, corner, cmfb.switch(kind), node)
+            for kind in ("control", "reference")) + REFRESH["top"]
         gains.append(1.0 + plate / _refresh_capacitance(cmfb, unit, corner))
     return max(gains)
 

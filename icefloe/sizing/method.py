@@ -93,26 +93,31 @@ def set_plates(bottom, top, source):
 
 # wiring on the top plate of each refresh capacitor Cr, measured on the drawn
 # SC-CMFB: to every net but its own bottom plate, between its two plates, and
-# the clock charge onto it, C(phi1) + C(phi2b) - C(phi1b) - C(phi2), in farads.
-# Until a record is given the plate carries the switch junctions alone.
-REFRESH = {"top": 0.0, "between": 0.0, "clock": 0.0,
+# the clock charge onto it, C(phi1) + C(phi2b) - C(phi1b) - C(phi2), in farads,
+# and the plate's share of its switches' diffusion. Until a record is given the
+# plate carries half of each switch's junctions and no wiring.
+REFRESH = {"top": 0.0, "between": 0.0, "clock": 0.0, "junction": 0.5,
            "source": "switch junctions alone, no drawn cell"}
 
 # greatest output common-mode shift the clock charge onto Cr may make, V
 CLOCK_SHIFT_LIMIT = 1e-3
 
 
-def set_refresh(top, between, clock, source):
-    """Top-plate wiring of Cr measured on the drawn SC-CMFB, for the rest of the run."""
-    for name, value in (("top", top), ("between", between), ("clock", clock)):
+def set_refresh(top, between, clock, junction, source):
+    """Top-plate wiring of Cr and the plate's junction share measured on the drawn
+    SC-CMFB, for the rest of the run."""
+    for name, value in (("top", top), ("between", between), ("clock", clock),
+                        ("junction", junction)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) \
                 or not math.isfinite(value):
             raise ValueError(f"refresh {name}: {value!r} is not a number")
     for name, value in (("top", top), ("between", between)):
         if not 0.0 <= value < 1e-12:
             raise ValueError(f"refresh {name}: {value!r} F is not between 0 and 1 pF")
+    if not 0.0 < junction < 1.0:
+        raise ValueError(f"refresh junction: {junction!r} is not a share between 0 and 1")
     REFRESH.update(top=float(top), between=float(between), clock=float(clock),
-                   source=str(source))
+                   junction=float(junction), source=str(source))
 
 # SC-CMFB sensing and refresh capacitors, units per side at the start of the search
 CMFB_UNITS = 2

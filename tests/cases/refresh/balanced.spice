@@ -19,4 +19,5 @@ Cw12 rtn phi1b 1e-15
 Cw13 phi2 rtn 0.5e-15
 Cw14 phi2b rtn 0.5e-15
 Cw15 rtn vss 2e-15
+X3 rtn phi2 cmref vss sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.265 ps=2.53 w=1 l=0.15
 .ends cmfb

@@ -1,5 +1,7 @@
 * stand-in SC-CMFB with the top-plate wiring that Magic extracted from the
 * cell of commit 003534a, whose control switch put rt on strap a
+* with one nfet finger a switch: rt on strap a of the control switch and on
+* strap b of the reference switch
 .subckt cmfb outp outn ctrl cmref vcmo phi1 phi1b phi2 phi2b vdd vss
 Cw0 cmref rtp 8.8702e-15
 Cw1 ctrl rtp 1.053e-14
@@ -24,4 +26,8 @@ Cw19 rbn rtn 6.3772e-15
 Cw20 rtn vcmo 2.8994e-16
 Cw21 rtn vdd 1.43613e-15
 Cw22 rtn vss 2.82863e-15
+X0 rtp phi1 ctrl vss sky130_fd_pr__nfet_01v8 ad=0.265 pd=2.53 as=0.14 ps=1.28 w=1 l=0.15
+X1 cmref phi2 rtp vss sky130_fd_pr__nfet_01v8 ad=0.265 pd=2.53 as=0.14 ps=1.28 w=1 l=0.15
+X2 rtn phi1 ctrl vss sky130_fd_pr__nfet_01v8 ad=0.265 pd=2.53 as=0.14 ps=1.28 w=1 l=0.15
+X3 cmref phi2 rtn vss sky130_fd_pr__nfet_01v8 ad=0.265 pd=2.53 as=0.14 ps=1.28 w=1 l=0.15
 .ends cmfb

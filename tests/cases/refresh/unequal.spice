@@ -1,5 +1,6 @@
 * stand-in SC-CMFB: rtn carries more top wiring and less between-plate
 * wiring than rtp, and the larger clock charge
+* and the larger share of its switch's diffusion
 .subckt cmfb outp outn ctrl cmref vcmo phi1 phi1b phi2 phi2b vdd vss
 Cw0 rtp ctrl 10e-15
 Cw1 rtp rbp 6e-15
@@ -10,4 +11,6 @@ Cw5 rtn rbn 5e-15
 Cw6 rtn phi1b 1.5e-15
 Cw7 rtn phi1 1e-15
 Cw8 rtn phi2b 0.25e-15
+X0 rtp phi1 ctrl vss sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.265 ps=2.53 w=1 l=0.15
+X1 ctrl phi1 rtn vss sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.265 ps=2.53 w=1 l=0.15
 .ends cmfb

@@ -23,7 +23,7 @@ The headroom solve chose the reference and sampling common modes below.
 |---|---|
 | V_ref,cm | 0.250 |
 | vcmi | 0.175 |
-| vcmo | 0.835 |
+| vcmo | 0.840 |
 | V_X at the lowest input common mode | 0.200 |
 | V_X at the highest input common mode | 0.000 |
 | switched-node floor | -0.049 |
@@ -81,10 +81,10 @@ The predicted figures at each sign-off corner are listed below. Settling error, 
 | Corner | gm/ID | Vov (mV) | beta | C_L (pF) | N' | switch tau (ns) | required (uA) | slewing fraction | settling error (%) | DC gain (dB) | k/0.5 | k/0.5 schematic | offset sigma (mV) | noise (uVrms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 17.4 | 115 | 0.710 | 1.532 | 8.87 | 0.48 | 12.13 | 0.052 | 0.0015 | 73.9 | 1.0053 | 1.0399 | 1.48 | 13.5 |
-| ss_1v62_125c | 14.2 | 141 | 0.718 | 1.642 | 9.06 | 0.98 | 15.93 | 0.039 | 0.0292 | 71.7 | 1.0051 | 1.0397 | 1.47 | 14.3 |
+| ss_1v62_125c | 14.2 | 141 | 0.718 | 1.642 | 9.06 | 0.98 | 15.93 | 0.039 | 0.0292 | 71.8 | 1.0051 | 1.0397 | 1.47 | 14.3 |
 | ff_1v98_m40c | 21.5 | 93 | 0.699 | 1.428 | 8.67 | 0.26 | 9.38 | 0.080 | 0.0000 | 72.4 | 1.0054 | 1.0400 | 1.47 | 12.8 |
 | sf_1v62_m40c | 22.1 | 91 | 0.711 | 1.647 | 8.63 | 0.51 | 10.37 | 0.086 | 0.0002 | 72.1 | 1.0057 | 1.0403 | 1.45 | 11.5 |
-| fs_1v98_125c | 14.3 | 139 | 0.707 | 1.424 | 9.07 | 0.49 | 13.97 | 0.045 | 0.0076 | 72.1 | 1.0047 | 1.0393 | 1.48 | 15.7 |
+| fs_1v98_125c | 14.3 | 139 | 0.707 | 1.424 | 9.07 | 0.49 | 13.97 | 0.045 | 0.0076 | 72.2 | 1.0047 | 1.0393 | 1.48 | 15.7 |
 
 The noise splits into the sampled thermal part and the 1/f part of the OTA.
 
@@ -126,26 +126,26 @@ The replica's share of the output common-mode sigma is not bounded by itself. Of
 
 | Scale | fingers | feed (uA) | sigma (mV) | error (mV) | down (mV) | up (mV) | supply (uA) | choice |
 |---|---|---|---|---|---|---|---|---|
-| 1/8 | 1 x 1, 1 x 1 | 2.20 | 2.20 | -49.3 to -19.8 | 114.5 | 31.2 | 48.30 | chosen |
-| 1/4 | 1 x 2, 1 x 2 | 4.40 | 1.39 | -18.4 to -8.9 | 59.0 | 27.8 | 50.75 | more supply |
-| 1/2.66667 | 3 x 1, 3 x 1 | 6.60 | 1.09 | -49.3 to -19.8 | 110.2 | 26.8 | 53.20 | more supply |
-| 1/2 | 1 x 4, 1 x 4 | 8.80 | 0.93 | -0.8 to +2.3 | 27.1 | 30.0 | 55.66 | more supply |
-| 1/1.6 | 5 x 1, 5 x 1 | 11.00 | 0.82 | -49.3 to -19.8 | 109.3 | 25.9 | 58.11 | more supply |
-| 1/1.33333 | 3 x 2, 3 x 2 | 13.20 | 0.74 | -18.4 to -8.9 | 56.9 | 25.7 | 60.56 | more supply |
-| 1/1.14286 | 7 x 1, 7 x 1 | 15.40 | 0.68 | -49.3 to -19.8 | 109.0 | 25.6 | 63.01 | more supply |
-| 1/1 | 2 x 4, 2 x 4 | 17.60 | 0.63 | -0.8 to +2.3 | 26.3 | 29.2 | 65.46 | more supply |
+| 1/8 | 1 x 1, 1 x 1 | 2.20 | 2.20 | -49.3 to -19.8 | 121.2 | 33.0 | 48.30 | chosen |
+| 1/4 | 1 x 2, 1 x 2 | 4.40 | 1.39 | -18.4 to -8.9 | 62.5 | 29.5 | 50.75 | more supply |
+| 1/2.66667 | 3 x 1, 3 x 1 | 6.60 | 1.09 | -49.3 to -19.8 | 116.6 | 28.3 | 53.20 | more supply |
+| 1/2 | 1 x 4, 1 x 4 | 8.80 | 0.93 | -0.8 to +2.3 | 28.7 | 31.8 | 55.66 | more supply |
+| 1/1.6 | 5 x 1, 5 x 1 | 11.00 | 0.82 | -49.3 to -19.8 | 115.7 | 27.4 | 58.11 | more supply |
+| 1/1.33333 | 3 x 2, 3 x 2 | 13.20 | 0.74 | -18.4 to -8.9 | 60.2 | 27.2 | 60.56 | more supply |
+| 1/1.14286 | 7 x 1, 7 x 1 | 15.40 | 0.68 | -49.3 to -19.8 | 115.3 | 27.0 | 63.01 | more supply |
+| 1/1 | 2 x 4, 2 x 4 | 17.60 | 0.63 | -0.8 to +2.3 | 27.9 | 30.9 | 65.46 | more supply |
 
-The SC-CMFB holds Cc = 1 and Cr = 1 units a side, so rho = 0.50. From an initial error of 114.5 mV (the largest predicted error plus 3 sigma) the refresh needs 11 settle-in cycles to come within 0.1 mV.
+The SC-CMFB holds Cc = 1 and Cr = 1 units a side, so rho = 0.50. From an initial error of 121.2 mV (the largest predicted error plus 3 sigma) the refresh needs 11 settle-in cycles to come within 0.1 mV.
 
 The table below gives, at each sign-off corner, V(cmref), the control voltage the sinks need and the output common-mode error between them (at the V_X end where the error is worse), its 3 sigma from mismatch, the control node's capacitance, the share of it the sensing capacitors hold, the common-mode and differential time constants of phase 1, and the least predicted DC gain at the chosen vcmo, with the outputs about the common mode where the SC-CMFB settles.
 
 | Corner | V(cmref) (V) | V(cmfb) (V) | error (mV) | 3 sigma (mV) | control node (pF) | sense divider | tau CM (ns) | tau diff (ns) | DC gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.7861 | 0.7503 | -35.80 | 18.13 | 0.405 | 0.495 | 30.7 | 15.5 | 73.3 |
-| ss_1v62_125c | 0.7894 | 0.7400 | -49.34 | 18.41 | 0.413 | 0.518 | 39.5 | 20.1 | 66.2 |
+| ss_1v62_125c | 0.7894 | 0.7400 | -49.34 | 18.41 | 0.413 | 0.518 | 39.5 | 20.1 | 66.3 |
 | ff_1v98_m40c | 0.7828 | 0.7588 | -23.92 | 18.14 | 0.402 | 0.468 | 25.1 | 11.9 | 72.3 |
 | sf_1v62_m40c | 0.7634 | 0.7356 | -27.77 | 18.15 | 0.408 | 0.521 | 26.2 | 13.1 | 72.1 |
-| fs_1v98_125c | 0.8057 | 0.7629 | -42.87 | 18.44 | 0.407 | 0.465 | 37.8 | 17.5 | 68.3 |
+| fs_1v98_125c | 0.8057 | 0.7629 | -42.87 | 18.44 | 0.407 | 0.465 | 37.8 | 17.5 | 68.4 |
 
 The crossings of the corner table and the corners of the tolerance box (tt table at 27 C and 1.62 V) give these errors.
 
@@ -158,20 +158,20 @@ The crossings of the corner table and the corners of the tolerance box (tt table
 | box threshold -1, overdrive +1 | 0.6813 | 0.6466 | -34.70 | 18.13 |
 | box threshold -1, overdrive -1 | 0.5817 | 0.5546 | -27.09 | 18.13 |
 
-The top plate of each Cr swings between the control node and cmref, and the junctions of the switches on it and its wiring to every other net move charge with it, so the output common mode settles at vcmo plus 1.690 times the error above (1 + C_T/Cr at the worst corner). The wiring is that of the drawn SC-CMFB (refresh.toml, signoff extract of cmfb at commit 09c98ef), 34.89 fF on the top plate and 6.28 fF between the plates, which counts in Cr. Each clock and its complement leave -0.011 fF of coupling on the top plate, which moves the output common mode by +0.24 mV at ff_1v98_m40c (at most 1 mV).
+The top plate of each Cr swings between the control node and cmref, and the junctions of the switches on it and its wiring to every other net move charge with it, so the output common mode settles at vcmo plus 1.789 times the error above (1 + C_T/Cr at the worst corner). The wiring is that of the drawn SC-CMFB (refresh.toml, signoff extract of cmfb at commit 1acd1cc), 34.86 fF on the top plate and 6.28 fF between the plates, which counts in Cr, and the top plate holds 65.4 % of the control and reference switches' diffusion, which sets its share of their junctions. Each clock and its complement leave -0.012 fF of coupling on the top plate, which moves the output common mode by +0.24 mV at ff_1v98_m40c (at most 1 mV).
 
-The output window is 0.559 to 1.258 V. With the output error at most 114.53 mV down and 31.16 mV up (3 sigma included) and a residual of 0.056 mV from the switch charge of one cycle, the lowest vcmo of the window is 0.825 V. vcmo is 0.835 V, the lowest value at which the predicted DC gain holds 66 dB at every corner with the outputs about the common mode where the SC-CMFB settles.
+The output window is 0.559 to 1.258 V. With the output error at most 121.24 mV down and 32.99 mV up (3 sigma included) and a residual of 0.057 mV from the switch charge of one cycle, the lowest vcmo of the window is 0.830 V. vcmo is 0.840 V, the lowest value at which the predicted DC gain holds 66 dB at every corner with the outputs about the common mode where the SC-CMFB settles.
 
 Each SC-CMFB switch is a transmission gate of the fingers below, sized from its peak on-resistance over its node's range at every sign-off corner and at the slow-and-cold crossing, with its time constant on Cr.
 
 | Switch | Fingers | nfet W (um) | pfet W (um) | node range (V) | peak (kohm) | peak at | tau (ns) |
 |---|---|---|---|---|---|---|---|
-| output | 6 | 12 | 24 | 0.570 to 1.016 | 82.5 | ss at 1.62 V, -40 C | 9.14 |
-| vcmo | 3 | 6 | 12 | 0.835 to 0.835 | 73.2 | ss at 1.62 V, -40 C | 8.12 |
+| output | 6 | 12 | 24 | 0.569 to 1.023 | 82.8 | ss at 1.62 V, -40 C | 9.17 |
+| vcmo | 3 | 6 | 12 | 0.840 to 0.840 | 84.9 | ss at 1.62 V, -40 C | 9.41 |
 | control | 6 | 12 | 24 | 0.536 to 0.952 | 83.0 | ss at 1.62 V, -40 C | 9.20 |
 | reference | 6 | 12 | 24 | 0.582 to 0.975 | 82.5 | ss at 1.62 V, -40 C | 9.15 |
 
-In series the phase-2 pair charges Cr in 17.27 ns and the phase-1 pair in 18.34 ns.
+In series the phase-2 pair charges Cr in 18.56 ns and the phase-1 pair in 18.38 ns.
 
 V_X is set by the charge balance of the cycle. The ideal value holds for bare capacitors. The switch junctions on the sampling plate and the series node, and the charge the virtual-ground, series and phase-2 switches leave behind, move it as below (schematic, without the MIM plate parasitics that the drawn array adds). The testbenches start from this value and check that they end near it.
 
@@ -192,8 +192,8 @@ The testbenches' next stage is sized by the same rule, within a tenth of the pha
 
 | Switch | Fingers | nfet W (um) | pfet W (um) | node range (V) | peak (kohm) | peak at | tau (ns) |
 |---|---|---|---|---|---|---|---|
-| load | 11 | 22 | 44 | 0.570 to 1.016 | 45.0 | ss at 1.62 V, -40 C | 17.99 |
-| reset | 6 | 12 | 24 | 0.570 to 1.016 | 82.5 | ss at 1.62 V, -40 C | 16.50 |
+| load | 11 | 22 | 44 | 0.569 to 1.023 | 45.1 | ss at 1.62 V, -40 C | 18.06 |
+| reset | 6 | 12 | 24 | 0.569 to 1.023 | 82.8 | ss at 1.62 V, -40 C | 16.55 |
 
 ## 7. Table I of the charge-pump paper
 
