@@ -53,9 +53,9 @@ def test_drawn_cell_leaves_no_clock_charge():
 
 def test_control_node_leans_to_phi1b():
     # The control node on strap b of the control switch couples more to phi1b
-    # than to phi1 (1.27 against 2.52 fF in Magic's extraction of this cell);
-    # on strap a it took 4.24 against 3.48 fF, and the settling at the
-    # slow-and-cold crossing missed its row.
+    # than to phi1 (1.27 against 2.52 fF in Magic's extraction of this cell).
+    # On strap a, phi1 outweighs phi1b on it and the settling at the
+    # slow-and-cold crossing misses its row.
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED.relative_to(ROOT)} is missing: run make extracted first")
     pairs = parse(EXTRACTED).pairs

@@ -135,6 +135,17 @@ def settling_run(env, spec, sizing, case, settle_in=SETTLE_IN, hold=None, fit=()
     return values, clocked.loop_check(point, values["vx_end"], values["vocm_end"])
 
 
+def report_worst(errors, cases, open_loops):
+    """The open loops and no figure, or the worst case and its error."""
+    if open_loops:
+        for line in open_loops:
+            print(f"loop open: {line}")
+        return
+    worst, value = clocked.worst_case(errors, [case.name for case in cases])
+    print(f"worst case: {worst}")
+    print(f"error_pct = {value:.6g}")
+
+
 def hold_time(spec):
     return clocked.HOLD_PERIODS / spec.sampling_rate
 
@@ -163,13 +174,7 @@ def settling(env):
         drift = (values["out_held"] - values["out_late"]) / (hold_time(spec) - LATE)
         print(f"{case.name}_late_pct = {late:.6g}")
         print(f"{case.name}_drift_uv_per_us = {drift:.6g}")
-    if open_loops:
-        for line in open_loops:
-            print(f"loop open: {line}")
-        return
-    worst, value = clocked.worst_case(errors, [case.name for case in cases])
-    print(f"worst case: {worst}")
-    print(f"error_pct = {value:.6g}")
+    report_worst(errors, cases, open_loops)
 
 
 # ==================================================================
@@ -185,7 +190,7 @@ def settling(env):
 # cycles, so a first run finds where the step starts and a second starts that
 # much lower; the step must then leave within START_TOLERANCE of the swing end.
 # At 20 ns the largest time step read 0.066 % at ss, 1.62 V, -40 C where 2 ns,
-# and 5 ns at reltol 1e-6, agree on 0.054 %.
+# and 5 ns at reltol 1e-6, agree on 0.054 % (the cells of commit 551ffa2).
 CROSSING_SETTLE_IN = 12
 CROSSING_HOLD      = 1.2e-6                # s
 CROSSING_FIT       = tuple(0.4e-6 + 0.1e-6 * index for index in range(9))   # s
@@ -236,13 +241,7 @@ def crossing_settling(env, drawn):
         errors[case.name] = error
         print(f"{case.name}_step_mv = {(held - values['out_start']) * 1e3:.6g}")
         print(f"{case.name}_error_pct = {error:.6g}")
-    if open_loops:
-        for line in open_loops:
-            print(f"loop open: {line}")
-        return
-    worst, value = clocked.worst_case(errors, [case.name for case in cases])
-    print(f"worst case: {worst}")
-    print(f"error_pct = {value:.6g}")
+    report_worst(errors, cases, open_loops)
 
 
 # ==================================================================
