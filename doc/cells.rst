@@ -414,10 +414,16 @@ met3 that is not its own plate (Magic's capm.11).
 
 The top plate of Cr (rt) is switched between the control node in Φ1 and
 cmref in Φ2, so every capacitance on it carries charge between the two each
-cycle. Both the control and the reference switch therefore put rt on the
-tgate's strap b, the middle diffusion. rt then couples to each phase's clock
-as it couples to the complement, so the clocks leave no net charge on it,
-and it carries the smaller junction of each switch.
+cycle. A tgate's strap a, on its outer diffusions, runs over the nfet and
+couples more to the nfet's clock; strap b, on the middle diffusion, runs
+over the pfet and couples more to the complement. Both the control and the
+reference switch put rt on strap a. rt then couples to each phase's clock
+as it couples to the complement, so the clocks leave no net charge on it.
+The control node and cmref take strap b, so the control node couples more
+to phi1b (2.52 fF) than to phi1 (1.27 fF). With the control node on strap
+a, phi1 outweighs phi1b on it, the output common mode moves in every Φ2,
+and the settling at the slow-and-cold crossing misses its row (the CP
+integrator datasheet, Section 3.11).
 
 The floorplan is given in the following table, with y measured from the
 lower edge of the phase-1 row and x from the axis.
@@ -429,32 +435,35 @@ y −1.2 to 5.3     phase-1 tgate row: 6 output, then 6 control switches a side
 y 5.19            vdd rail shared by both rows
 y 5.1 to 11.6     phase-2 row, flipped about the vdd rail: 6 reference, then
                   3 vcmo switches a side, cmref joined across the axis
-y 10.28 to 11.96  met2 buses, bottom up: vcmo, rb, out, rt, ctrl
-y 13.55 to 20.45  capm of Cc (x 0.85 to 7.75) and Cr (x 9.45 to 16.35) a side
+y 10.29 to 11.97  met2 buses, bottom up: vcmo, rb, out, rt, ctrl
+y 13.56 to 20.46  capm of Cc (x 0.85 to 7.75) and Cr (x 9.45 to 16.35) a side
 x ±20.5 to ±20.9  met2 straps joining the two vss rails
 ================  ===========================================================
 
 4.2 Figures
 -----------
 
-The cell measures 41.81 µm by 21.97 µm (918 µm²). Magic's extraction holds
+The cell measures 41.81 µm by 21.98 µm (919 µm²). Magic's extraction holds
 172 devices (168 MOS fingers and 4 MIM units), and the merged-finger netlist
 that the cell is signed off on holds 20, with 232.7 fF of wiring. Each
-output carries 22.05 fF of wiring, rb 33.64 fF and rt 33.46 fF a side, equal
+output carries 22.05 fF of wiring, rb 33.65 fF and rt 41.14 fF a side, equal
 on both sides. These figures come from ``signoff extract`` of the cell in
 ``make extracted`` on the commit that ``specs/refresh.toml`` names, and the
 cell passes DRC, LVS and extraction in the ``signoff run`` of ``make test`` on
 the same commit.
 
-Of rt's wiring, 6.08 fF lies between the two plates of Cr and counts in Cr,
-and 27.39 fF goes to every other net, most of it to ctrl (10.39 fF) and
-cmref (8.82 fF) across the straps of the switches. ``make refresh`` reads
+Of rt's wiring, 6.28 fF lies between the two plates of Cr and counts in Cr,
+and 34.86 fF goes to every other net, most of it to ctrl (10.54 fF) and
+cmref (8.73 fF) across the straps of the switches. ``make refresh`` reads
 these figures with ``python -m layout.refresh`` and writes them to
 ``specs/refresh.toml``, a generated file that is committed, which the sizing
 takes into the plate gain (the CP integrator datasheet, Section 3.10). The
 clock coupling that rt keeps, C(phi1) + C(phi2b) − C(phi1b) − C(phi2), is
-−0.004 fF, which moves the output common mode by 0.08 mV. The sizing refuses
-a cell whose clock coupling moves it by more than 1 mV.
+−0.012 fF, which moves the output common mode by 0.24 mV. The sizing refuses
+a cell whose clock coupling moves it by more than 1 mV. rt holds 65.4 % of
+the drain and source area of the control and reference switches, the two
+outer diffusions of each tgate against its middle one, and the record
+carries that share, with which the sizing counts their junctions on rt.
 
 
 5. Layout technology

@@ -675,7 +675,7 @@ sizing and of the OTA).
        the drawn SC-CMFB's plate gain
        (``test_output_common_mode_against_the_plate_gain``), OTA gain there
        (row dc_gain_in_block)
-     - in place: within 4.7 mV; 66.38 dB least
+     - in place: within 5.3 mV; 66.57 dB least
    * - R3-3
      - vcmo of 0.760 V, the window's lowest 0.720 V raised until the
        predicted gain reaches 66 dB at every corner (``make size``)
@@ -692,8 +692,10 @@ sizing and of the OTA).
      - in place on the schematic, 0.0958 % against 0.05 % (pending row
        cp_integrator:spec:settling_error/schematic)
    * - R3-3
-     - slow-and-cold crossing run (ss, 1.62 V, −40 °C)
-     - planned (pending row release:run:crossings)
+     - slow-and-cold crossing: row settling_error_slow_cold, the from_end step
+       with the reference at +0.2 V on the drawn cells (crossing_settling)
+     - in place, 0.0232 % (commit cc1d4be); other rows and crossings
+       planned (pending row release:run:crossings)
    * - R3-4
      - copies of all four OTA decks with vcmo at 2.2 V print no figure and
        one loop-open line (``test_ota_benches.py``,

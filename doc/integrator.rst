@@ -19,9 +19,9 @@ from the templates in ``icefloe/templates``. The command refuses a sizing
 result with a missing capacitor count, a garbled switch size or any kit but
 sky130, and names the key. The block is not drawn yet. Every figure on this
 page is taken on the schematic of the block and of every cell in it, the OTA
-included, except those of the block_gain testbench (Section 2.7) and those
-that Sections 3.10 and 5 name as taken with the drawn cells' extractions in
-the block's schematic.
+included, except those of the block_gain and crossing_settling testbenches
+(Sections 2.7 and 2.8) and those that Sections 3.10, 3.11 and 5 name as
+taken with the drawn cells' extractions in the block's schematic.
 
 The unit counts and sizes below are those of the sizing of commit ad16ae2
 (``make size``). The simulated figures of Sections 3.1 to 3.5 come from
@@ -29,7 +29,7 @@ The unit counts and sizes below are those of the sizing of commit ad16ae2
 (``.ci/run``, empty HOME, ``taskset -c 2-7``), which runs each testbench at
 the five corners. The sizing of commit ab127d0 resized the OTA, which keeps
 the capacitor and switch counts of Table 3, and the current sizing keeps
-that OTA and moves vcmo to 0.83 V and the vcmo switch to 3 units. Section
+that OTA and moves vcmo to 0.840 V and the vcmo switch to 3 units. Section
 3.10 gives the rows of the current sizing. ``signoff sim signoff/cp_integrator.toml BENCH
 --schematic`` runs one of them while designing.
 
@@ -310,7 +310,7 @@ difference of the levels.
 The sizing prints the settle-in cycles that bring the refresh error on Cc
 from its largest predicted start down to 0.1 mV at ρ = 0.5: eight from
 17.5 mV in the sizing of commit 15603d6, on which Table 4 was taken, and
-eleven from 109.3 mV in the current sizing, whose start counts the plate gain
+eleven from 121.2 mV in the current sizing, whose start counts the plate gain
 of the drawn SC-CMFB. The settling, supply and coefficient testbenches start
 at the predicted point and take three. What is left after three cycles is
 an eighth of the prediction's own error, about 2 mV of common mode on the
@@ -416,6 +416,33 @@ The figure is the least gain at the ±0.3 V swing ends, and the row holds it
 to 60 dB at the five corners. With the output common mode and V_X at the
 sizing's vcmo and V_X ends, the generated deck is the dc_gain testbench
 itself (``test_gain_deck_at_the_benchs_own_point_is_the_dc_gain_bench``).
+
+2.8 Settling at the slow-and-cold crossing
+------------------------------------------
+
+The crossing_settling testbench (``benches/integrator/run.py
+crossing_settling``, row settling_error_slow_cold) runs the settling
+testbench's from_end case with the reference at +0.2 V at both input
+common-mode ends: the output steps from +0.3 V to +0.225 V with a
+differential input of +50 mV. It builds the block as the block_gain
+testbench does, with the drawn cells' extractions in their schematics'
+place. The row holds it to the settling row's 0.05 % at ss_1v62_125c taken
+to −40 °C by signoff's ``at``, which is the slow-and-cold crossing of the
+corner table: ss transistors and high passives at 1.62 V and −40 °C.
+
+The testbench starts 12 cycles ahead of the step from the sizing's predicted
+point at that crossing, with V_X from the ss_1v62_125c charge balance, since
+the sizing works V_X out at the sign-off corners only. The block's own
+offset walks the output by about 3.3 mV a cycle over those cycles, so a first
+run finds where the step starts and a second run starts that much lower; a
+step that leaves more than 2 mV from +0.3 V prints no figure, as does a run
+that misses the loop check of Section 2.2. The last Φ1 is held for 1.2 µs
+more. A line fitted to the held output over 0.4 to 1.2 µs after the normal
+end of Φ1, carried back to that end, gives the settled value without the
+leakage drift, and the error is the normal output's distance from it over
+the step. The largest time step is 2 ns: at the settling testbench's 20 ns
+the case read 0.066 % where 2 ns, and 5 ns at reltol 1e-6, agree on 0.054 %
+(the design of commit 551ffa2).
 
 
 3. Figures
@@ -1081,9 +1108,9 @@ targets at ±0.2 V at the top of V_X, where the pole testbench sits. Table 15
 gives each copy's leak on the sizing of commit ab127d0 (A = 5462, 74.7 dB),
 from the run of ``tests/test_pole_trace.py`` on that commit, beside the
 formula's 47.8 ppm. The copies on the sizing of commit a73395e are in the
-third column (formula 53.8 ppm), and those on the current sizing, with vcmo
-at 0.83 V, in the last (formula 47.2 ppm), from ``make test`` on the commit
-that Section 3.10 names. Every copy's loop check holds but the fourth's.
+third column (formula 53.8 ppm), and those on the sizing of commit 76368a6,
+with vcmo at 0.83 V, in the last (formula 47.2 ppm), from ``make test`` on
+that commit. Every copy's loop check holds but the fourth's.
 
 .. list-table:: Table 15. Leak a cycle of the pole testbench copies at tt (ppm)
    :header-rows: 1
@@ -1159,14 +1186,14 @@ it is would imply a gain about three times too low.
 The sizing of commit ab127d0 resized the OTA for its supply current (the OTA
 datasheet, Sections 1.3 and 3.2): the replica at an eighth of the sink, top
 sources of 9.6 µA and the pcas diode at 1 µA. The current sizing keeps that
-OTA and takes the drawn SC-CMFB's plate gain, which puts vcmo at 0.83 V and
+OTA and takes the drawn SC-CMFB's plate gain, which puts vcmo at 0.840 V and
 the vcmo switch at 3 units (the CP integrator sizing report, Section 6).
 Table 16 gives the rows on the block's schematic at the five corners, from
-``signoff run`` in ``make test`` on commit 76368a6, with the testbench cuts
+``signoff run`` in ``make test`` on commit cc1d4be, with the testbench cuts
 of Section 2.6. Every row is met, and no coefficient sample printed no
 figure.
 
-.. list-table:: Table 16. Rows of the current sizing, schematic (commit 76368a6)
+.. list-table:: Table 16. Rows of the current sizing, schematic (commit cc1d4be)
    :header-rows: 1
    :widths: 16 14 14 14 22 20
 
@@ -1180,38 +1207,38 @@ figure.
      - 0.0168
      - 45.08
      - 44.95
-     - 1.04036 to 1.04120
+     - 1.04033 to 1.04122
      - 0.051, 24.4
    * - ss_1v62_125c
      - 0.0258
      - 45.13
      - 45.27
-     - 1.04081 to 1.04285
-     - 0.267, 30.5
+     - 1.04080 to 1.04288
+     - 0.269, 30.6
    * - ff_1v98_m40c
-     - 0.0349
+     - 0.0336
      - 45.77
      - 45.23
-     - 1.04001 to 1.04127
-     - −0.009, 20.0
+     - 1.04000 to 1.04131
+     - −0.009, 20.1
    * - sf_1v62_m40c
      - 0.0142
      - 41.07
      - 41.90
-     - 1.04062 to 1.04140
-     - −0.007, 20.5
+     - 1.04064 to 1.04139
+     - −0.008, 20.6
    * - fs_1v98_125c
-     - 0.0401
+     - 0.0414
      - 48.30
      - 47.47
-     - 1.04000 to 1.04106
-     - 0.305, 30.8
+     - 1.03998 to 1.04106
+     - 0.306, 30.8
 
-The settling error is worst at fs_1v98_125c, 0.0401 %, 20 % inside the row.
+The settling error is worst at fs_1v98_125c, 0.0414 %, 17 % inside the row.
 The supply current is 47.47 µA at worst, 20.9 % below the row and 6.9 %
 below the 51 µA that the sizing holds. The sizing predicts k/0.5 = 1.0399 at
 tt for the schematic's bare units, equations 23 and 24 of the charge-pump
-paper with the switch junctions alone, against a mean of 1.04078 over the 40
+paper with the switch junctions alone, against a mean of 1.04077 over the 40
 samples, within 0.1 % (``test_coefficient_against_the_schematic_prediction``
 holds 0.5 %). Its prediction for the drawn array, with the MIM plate
 parasitics, is 1.0053.
@@ -1223,11 +1250,12 @@ the control and reference switches and the plate's wiring to every other
 net. In the steady state the output common mode therefore settles at
 vcmo + (1 + C_T/Cr)·(V(cmfb) − V(cmref)), with the wiring between the two
 plates counted in Cr. The sizing takes the wiring from the drawn cell's
-extraction (``specs/refresh.toml``, 27.39 fF on the top plate and 6.08 fF
-between the plates, the cells datasheet, Section 4.2) and the gain at its
-worst corner, 1.612, for the output window, the DC gain and the start and
-loop check of every integrator testbench. The switch junctions alone give
-1.345, which is what the schematic cell carries.
+extraction (``specs/refresh.toml``, 34.86 fF on the top plate and 6.28 fF
+between the plates, the cells datasheet, Section 4.2), with the top plate's
+share of the control and reference switches' junctions, 65.4 % of their
+drain and source area in the drawn cell, and the gain at its worst corner,
+1.789, for the output window, the DC gain and the start and loop check of
+every integrator testbench.
 
 Table 17 gives the output common mode at the greater input common mode
 beside the prediction, with the drawn cells' extractions in the block's
@@ -1235,7 +1263,7 @@ schematic (the block_gain testbench) and with every cell as its schematic
 (the supply testbench's nominal run), and the OTA's least gain at the swing
 ends about the first, from the same run.
 
-.. list-table:: Table 17. Output common mode against the sizing, and the gain there (commit 76368a6)
+.. list-table:: Table 17. Output common mode against the sizing, and the gain there (commit cc1d4be)
    :header-rows: 1
    :widths: 18 16 18 16 16
 
@@ -1245,39 +1273,81 @@ ends about the first, from the same run.
      - Schematic (V)
      - Gain at the swing ends, drawn cells (dB)
    * - tt
-     - 0.7733
-     - 0.7760
-     - 0.7881
-     - 73.94
+     - 0.7771
+     - 0.7798
+     - 0.7980
+     - 73.98
    * - ss_1v62_125c
-     - 0.7516
-     - 0.7541
-     - 0.7682
-     - 66.75
+     - 0.7530
+     - 0.7560
+     - 0.7781
+     - 66.96
    * - ff_1v98_m40c
-     - 0.7923
-     - 0.7962
-     - 0.8068
-     - 73.94
+     - 0.7981
+     - 0.8014
+     - 0.8167
+     - 73.96
    * - sf_1v62_m40c
-     - 0.7867
-     - 0.7914
-     - 0.8032
-     - 72.24
+     - 0.7919
+     - 0.7973
+     - 0.8132
+     - 72.25
    * - fs_1v98_125c
-     - 0.7617
-     - 0.7575
-     - 0.7697
-     - 66.38
+     - 0.7642
+     - 0.7591
+     - 0.7795
+     - 66.57
 
-With the drawn cells the output common mode lies −4.2 to +4.7 mV from the
+With the drawn cells the output common mode lies −5.1 to +5.3 mV from the
 prediction, and ``test_output_common_mode_against_the_plate_gain`` holds it
 within 8 mV at tt and fs_1v98_125c. The schematic cell, without the drawn
-wiring, settles 8.0 to 16.5 mV above it, inside the loop check of 41.0 to
-41.6 mV. The row dc_gain_in_block is met at every corner, least at
-fs_1v98_125c with 66.38 dB, and both swing ends lie inside the output window
-of 0.559 to 1.258 V there, the lower one 48 mV above the NMOS cascode edge
-against 30 mV of predicted 3σ.
+wiring and junction split, settles 15.3 to 25.1 mV above it, inside the
+loop check of 45.3 to 46.0 mV. The row dc_gain_in_block is met at every
+corner, least at fs_1v98_125c with 66.57 dB, and both swing ends lie inside
+the output window of 0.559 to 1.258 V there, the lower one 50 mV above the
+NMOS cascode edge against 31 mV of predicted 3σ.
+
+
+3.11 Settling at the slow-and-cold crossing
+-------------------------------------------
+
+Table 18 gives the crossing_settling testbench (Section 2.8) at ss, 1.62 V,
+−40 °C with high passives, from ``signoff run`` in ``make test`` on commit
+cc1d4be (8 cores). The row settling_error_slow_cold is met at both input
+common-mode ends, with the worse at 0.0232 %, 54 % inside the row; signoff
+holds it pending with the block's other rows until the block is drawn, and
+``test_slow_cold_crossing_holds_the_settling_row`` holds it to the row in
+CI. The control node sits on strap b of the SC-CMFB's control switch, where
+phi1b outweighs phi1 on it (the cells datasheet, Section 4.1).
+
+.. list-table:: Table 18. From_end step with the reference at +0.2 V at the slow-and-cold crossing, drawn cells (commit cc1d4be)
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Input common mode
+     - Start (V)
+     - Step (mV)
+     - Output common mode (V)
+     - V_X (V)
+     - Error (%)
+   * - 0.20 V
+     - 0.3000
+     - −72.40
+     - 0.7603
+     - 0.1988
+     - 0.0232
+   * - 0.30 V
+     - 0.3000
+     - −72.39
+     - 0.7616
+     - 0.0256
+     - 0.0207
+
+The same method on the to_end cases, which the settling row lists as
+misses on the drawn cells (Section 5), reads 0.112 % with the reference at
++0.2 V and 0.090 % at −0.2 V at ss_1v62_125c, and 0.035 % with the reference
+at +0.2 V at fs_1v98_125c, the worse input common-mode end each (runs
+outside CI on commit cc1d4be).
 
 
 4. Planted faults
@@ -1312,13 +1382,15 @@ OTA's Magic and merged extractions (``make extract-ota``).
   the cuts. Table 12 gives the row figures after them.
 * The block is not drawn, and the rows on the extracted block stand in
   ``signoff/pending``. With the extractions of the drawn capacitor array,
-  SC-CMFB, OTA and transmission gate in the block's schematic, the to_end
-  cases of the settling testbench already fail the settling row at tt,
-  ss_1v62_125c, ff_1v98_m40c and fs_1v98_125c at the 0.30 V input common
-  mode, with 0.052 to 0.129 %, and at fs_1v98_125c at 0.20 V too, in runs of
-  the settling testbench on the block_gain testbench's netlist outside CI on
-  commit 76368a6. At fs_1v98_125c, 0.090 % of the 0.103 % with the reference
-  at +0.2 V is the drift of the held run. The V_X prediction leaves out the
+  SC-CMFB, OTA and transmission gate in the block's schematic, cases of the
+  settling testbench already fail the settling row at ss_1v62_125c at the
+  0.30 V input common mode, with 0.055 to 0.076 %, and at fs_1v98_125c at
+  both ends, with 0.052 to 0.126 %, in runs of the settling testbench on the
+  block_gain testbench's netlist outside CI on commit cc1d4be; the worst case
+  reads 0.0419 % at tt, 0.0495 % at ff_1v98_m40c and 0.0359 % at
+  sf_1v62_m40c. At fs_1v98_125c, 0.103 % of the 0.122 % of the to_end case
+  with the reference at +0.2 V at the 0.30 V end is the drift of the held
+  run. The V_X prediction leaves out the
   plate parasitics that the drawn array adds, and it must take them before
   the testbenches run on the extracted block.
 * The slewing fraction that the sizing prints (0.052 at tt, 9.8 ns of
@@ -1339,14 +1411,19 @@ OTA's Magic and merged extractions (``make extract-ota``).
   virtual-ground switch (Section 3.9), which the sizing does not model, and
   the part that the other switches add to or take off the leak is not
   traced.
-* With the drawn cells' extractions the output common mode lies −4.2 to
-  +4.7 mV from the sizing's prediction with the drawn SC-CMFB's plate gain
-  (Section 3.10), higher at the cold corners, and that part is not traced.
-  The schematic cell settles 8.0 to 16.5 mV above the prediction.
+* With the drawn cells' extractions the output common mode lies −5.1 to
+  +5.3 mV from the sizing's prediction with the drawn SC-CMFB's plate gain
+  (Section 3.10), lower at fs_1v98_125c than at the other corners, and that
+  part is not traced. The schematic cell settles 15.3 to 25.1 mV above the
+  prediction.
 * Sections 3.1 to 3.7 keep the figures of the sizing before commit ab127d0,
   with the replica at half the sink and vcmo at 0.76 V. Section 3.10 gives
   the rows of the current sizing.
 * The coefficient, settling and supply rows are taken on the schematic
   only. The extracted block, with its plate parasitics, will move k by
   about −3.6 % and V_X by more than the switch parts of the balance.
-* The crossings of the corner table are not run on the integrator.
+* Of the crossings of the corner table only the slow-and-cold one is run on
+  the integrator, for the settling row's from_end case with the reference at
+  +0.2 V (Section 3.11). The fast-and-hot crossing at 1.62 V and the
+  crossings of passives against transistors are not run, and no other row
+  or case is run at the slow-and-cold crossing.

@@ -263,10 +263,10 @@ fingers, so the control-node error V(cmfb) − V(cmref) is −20 to −49 mV ove
 the corners, crossings and the tolerance box, and its share of the σ is
 2.2 mV, 6.1 mV in all. The sizing reads the narrow fingers at their own
 width in the tables, so the error is predicted. The SC-CMFB takes it to the
-outputs with the plate gain 1 + C_T/Cr = 1.612 of the drawn cell, whose
+outputs with the plate gain 1 + C_T/Cr = 1.789 of the drawn cell, whose
 top-plate wiring the sizing takes from the cell's extraction (the CP
-integrator datasheet, Section 3.10). The outputs therefore settle 39 to
-80 mV below vcmo at the five corners, and vcmo is 0.83 V, the lowest value at which the predicted
+integrator datasheet, Section 3.10). The outputs therefore settle 42 to
+88 mV below vcmo at the five corners, and vcmo is 0.840 V, the lowest value at which the predicted
 gain holds 66 dB at every corner with the outputs where the SC-CMFB settles
 them. The low swing end then stays inside the NMOS cascode edge with 3σ.
 
@@ -285,7 +285,7 @@ simulation.
 The four decks in ``benches/`` drive the inputs at inp = V_X + vid/2 and
 inn = V_X − vid/2 and feed both supplies from the corner's vdd, with ibias
 from its own supply so that the supply current is the OTA's alone. A loop on
-``cmfb`` holds the output common mode at vcmo = 0.83 V, and a servo sets vid
+``cmfb`` holds the output common mode at vcmo = 0.840 V, and a servo sets vid
 until the differential output reaches its target. In the integrator the
 SC-CMFB settles the outputs below vcmo (Section 1.3), and the block_gain
 testbench of the CP integrator datasheet takes the gain there. Both loops are bounded by
@@ -1197,14 +1197,14 @@ that corner rose from 66.9 to 70.6 dB with vcmo, from 0.76 to 0.80 V. The
 greatest offset σ is
 1.543 mV at ss_1v62_125c, 0.46 mV inside the row.
 
-The current sizing keeps this cell and puts vcmo at 0.83 V (Section 1.3).
-With its testbenches at 0.83 V the least gain of six is 74.40, 71.89, 74.04,
-72.25 and 72.05 dB at tt, ss_1v62_125c, ff_1v98_m40c, sf_1v62_m40c and
-fs_1v98_125c against predictions of 73.8, 71.5, 72.4, 72.1 and 71.9 dB, and
+The current sizing keeps this cell and puts vcmo at 0.840 V (Section 1.3).
+With its testbenches at 0.840 V the least gain of six is 74.45, 72.21, 74.07,
+72.25 and 72.47 dB at tt, ss_1v62_125c, ff_1v98_m40c, sf_1v62_m40c and
+fs_1v98_125c against predictions of 73.9, 71.8, 72.4, 72.1 and 72.2 dB, and
 the offset σ is that of Table 16 to the digits given, from ``signoff run``
-in ``make test`` on commit 76368a6. The gain where the block's SC-CMFB puts
-the outputs, 39 to 80 mV below vcmo, is the row dc_gain_in_block of the CP
-integrator datasheet, Section 3.10, 66.38 dB at least.
+in ``make test`` on commit cc1d4be. The gain where the block's SC-CMFB puts
+the outputs, 42 to 88 mV below vcmo, is the row dc_gain_in_block of the CP
+integrator datasheet, Section 3.10, 66.57 dB at least.
 
 5. Not run and limits
 =====================

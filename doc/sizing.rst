@@ -287,9 +287,13 @@ net. In the steady state the charge of the plate returns each cycle, so the
 output common mode settles at vcmo + (1 + C_T/Cr)·(V(cmfb) − V(cmref)), with
 the wiring between the two plates counted in Cr. The wiring is that of the
 drawn SC-CMFB, which ``make refresh`` writes to ``specs/refresh.toml`` from
-its extraction and ``make size`` hands the sizing (``--refresh``). The gain
-is taken at the corner where it is greatest, with Cr at that corner's
-capacitor end. Each clock and its complement also couple onto the plate, and
+its extraction and ``make size`` hands the sizing (``--refresh``). The
+junctions are those of the diffusion that the plate sits on: the tables give
+a switch's junction for both terminals, and the plate takes the share of the
+drain and source area that it holds in the drawn cell, 65.4 % on the outer
+diffusions of the tgate's strap a (the perimeter's share is about 1 % more).
+The gain is taken at the corner where it is greatest, with Cr at that
+corner's capacitor end. Each clock and its complement also couple onto the plate, and
 what is left of the pair, C(phi1) + C(phi2b) − C(phi1b) − C(phi2), moves the
 output common mode by −vdd times that over Cr. The sizing refuses a cell
 whose clock coupling moves it by more than 1 mV at any corner.
@@ -320,9 +324,9 @@ within the 1 mV tolerance, or the sizing stops with the edge named.
 
 In the current sizing (``make size``, the CP integrator sizing report,
 Section 6) the window runs from 0.559 V to 1.258 V and the plate gain is
-1.612, so the edge is 0.559 V + 0.15 V + 109.25 mV + 0.055 mV = 0.818 V,
-which the grid puts at 0.820 V. The walk ends at vcmo = 0.830 V, with 66.1 dB
-at ss_1v62_125c about its settled common mode of 0.750 V.
+1.789, so the edge is 0.559 V + 0.15 V + 121.24 mV + 0.057 mV = 0.830 V,
+within the tolerance of the grid's 0.830 V. The walk ends at vcmo = 0.840 V, with 66.3 dB
+at ss_1v62_125c about its settled common mode of 0.752 V.
 
 2.4 SC-CMFB capacitors and switches
 -----------------------------------
@@ -334,7 +338,7 @@ their bottom plates, so they enter the current and the settling prediction.
 The four switches of each side are transmission gates of nfet 2 µm and pfet
 4 µm fingers at L = 0.15 µm. Each kind has its node range:
 
-* output, vcmo ± 0.15 V with the error and the residual (0.571 V to 1.010 V),
+* output, vcmo ± 0.15 V with the error and the residual (0.569 V to 1.023 V),
 * vcmo, at vcmo alone,
 * control, the control voltages of every condition ± 3σ (0.536 V to 0.952 V),
 * reference, the values of V(cmref) over every condition (0.582 V to 0.975 V).
@@ -345,9 +349,9 @@ the high capacitor corner stays within 5 % of the phase (9.57 ns of
 191.3 ns). The pair in series that charges Cr in each phase (vcmo and
 reference in Φ2, output and control in Φ1) must stay within 10 %. The
 current sizing gives 6 fingers for the output, control and reference
-switches, with peaks of 82.5 to 83.3 kΩ at ss, 1.62 V, −40 °C, and 3 fingers
-for the vcmo switch, whose node at 0.83 V lies near the dead band (64.4 kΩ).
-The pairs charge Cr in 16.29 ns and 18.43 ns. The junctions of the
+switches, with peaks of 82.5 to 83.0 kΩ at ss, 1.62 V, −40 °C, and 3 fingers
+for the vcmo switch, whose node at 0.840 V lies near the dead band (84.9 kΩ).
+The pairs charge Cr in 18.56 ns and 18.38 ns. The junctions of the
 output-side switch count in C_L.
 
 2.5 Phase-2 and next-stage switches
